@@ -1,0 +1,56 @@
+# Hadpix: build every view, then test and sign off.
+
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := signoff/primitives.toml signoff/pixel.toml
+
+.PHONY: all views commit-views test pytest signoff pending review clean
+
+all: views
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+views: $(VENV)/installed
+	$(PY) -m hadpix.build --build build
+
+# refresh the committed SPICE and LEF that signoff's [[rebuilt]] compares
+commit-views: $(VENV)/installed
+	$(PY) -m hadpix.build --build build --views views
+
+pytest: views
+	$(PY) -m pytest -q
+
+# every configuration runs, then the pending list is printed; any failed run fails the target
+signoff: views
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "== signoff/pending: what is not met yet =="
+	@cat signoff/pending
+
+test: pytest signoff
+
+clean:
+	rm -rf build
+
+# design-review studies: one run folder per deck, the kit's path from PDK_ROOT
+PDK_ROOT ?= /opt/pdk
+REVIEW_DECKS := $(wildcard benches/review/*.sp)
+
+review:
+	@for deck in $(REVIEW_DECKS); do \
+	  name=$$(basename $$deck .sp); dir=build/review/$$name; mkdir -p $$dir; \
+	  sed "s|/opt/pdk|$(PDK_ROOT)|" $$deck > $$dir/deck.sp; \
+	  cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit $$dir/.spiceinit; \
+	  (cd $$dir && ngspice -b deck.sp > run.log 2>&1) || { echo "$$name: ngspice failed, see $$dir/run.log"; exit 1; }; \
+	  echo "== $$name"; grep -E '^[a-z_0-9]+ = ' $$dir/run.log || { echo "$$name: no figures in $$dir/run.log"; exit 1; }; \
+	done

@@ -1,0 +1,111 @@
+Design review findings
+======================
+
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, and D17 to D19 from the cases of the second review (issue 6). Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+
+Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The photodiode was benched with the kit's deep n-well diode, which leaks 23.8 pA for a 6 µm well at 0.6 V and 85 °C against 0.47 pA for the n-well junction, so the 10 pA rows at 85 °C looked out of reach.
+     - blocking
+     - Benches use ``sky130_fd_pr__model__parasitic__diode_pd2nw`` with the drawn area and perimeter of the well.
+     - Not yet. Step 4 adds a test that every pixel bench instantiates that model with the well's drawn area and perimeter, and one leakage point against a hand calculation from js and jsw.
+   * - D2
+     - nFET reset switches conduct 0.5 to 2 nS at the reset level of Vdiff, so a 110 mV excursion settles in 40 to 95 µs and a second OFF event follows at ss_hot.
+     - blocking
+     - Mr and Mgr are pFETs, driven low by the starved NAND and by the inverted GR.
+     - Not yet. Steps 4 and 5 add the steps and count benches at ss_hot and the reset-settling figure of the refractory bench.
+   * - D3
+     - The steps bench resets through GR before each step, so reset_open (Mr never conducts) cannot fail the steps rows.
+     - blocking
+     - The reset_open fault names spec:theta_agreement_on and spec:theta_agreement_off, which come from the count bench with no reset between events.
+     - Not yet. Step 6 adds the two [[fault]] entries; the fault is listed in signoff/pending.
+   * - D4
+     - Counting the total contrast over N events includes the unfinished last interval and every dead time, so the count θ is biased (ratio 1.27 at 1 nA with five events).
+     - blocking
+     - Count θ is the contrast between the first and the last event over N − 1, with N ≥ 10 and the temporal contrast times the dead time below 0.05 θ.
+     - Not yet. Step 4 adds a unit test of that arithmetic on a synthetic event list against a hand calculation, and the count bench at every corner.
+   * - D5
+     - Taking κ_sf equal to κ_fb ignores the follower gain of 0.745, so a θ_on sized for 0.13 comes out at 0.086.
+     - risk
+     - The sizing code takes the follower gain and κ_fb from simulated operating points.
+     - Not yet. Step 3 writes the sizing code, and step 4 compares its θ with the threshold bench at tt within 15 %.
+   * - D6
+     - I_DIFF = 2 nA alone needs 48 to 56 µs to reach 71 % of the swing, which sets a latency floor.
+     - blocking
+     - I_DIFF of about 10 nA from a per-stage latency budget.
+     - Not yet. Step 3 sizes it, and steps 4 and 5 add the latency bench at every corner, compared at tt with the sizing code's per-stage latency.
+   * - D7
+     - Reset injection (15 to 17 mV, ±0.03 of θ) and photoreceptor overshoot (28 to 53 %) are left out of equations (3) and (4).
+     - risk
+     - The θ windows apply to measured θ, the sizing code includes injection, overshoot is held under 20 %, and the refractory period covers photoreceptor and reset settling.
+     - Not yet. Steps 3 to 5 add the threshold and steps benches at every corner and an overshoot figure from the latency bench.
+   * - D8
+     - Switch leakage drifts Vdiff at up to 11 V/s at 85 °C, so a single-step gain bench reads about 18.6 for a true 20.0.
+     - risk
+     - The gain is the mean magnitude over equal up and down steps well below θ, with windows of at most 0.5 ms at 85 °C.
+     - Not yet. Step 4 adds the gain bench at ss_hot and ff_hot, and a comparison at tt with the extracted capacitance ratio and the simulated open-loop gain.
+   * - D9
+     - The smallest drawable Mpr (0.42/20.2) cuts I_PR only 14 times, so pr_shrunk adds about 3 µs at 1 nA and cannot break the 100 µs latency row.
+     - process
+     - None to the design. The fault is run once before its row is committed and stays a listed miss if it is not caught.
+     - Not yet. Step 6 adds the [[fault]] run; the fault is listed in signoff/pending.
+   * - D10
+     - A minimum-size MONp gives σθ of 3.4 to 4.0 %, close to the 4 % row, and a 40-sample σ scatters by about ±11 %.
+     - process
+     - None to the design. The patch is run through the 40-sample Monte Carlo on the schematic first and stays a listed miss if it passes.
+     - Not yet. Step 6 adds that run and the [[fault]] entry.
+   * - D11
+     - The rows and faults need about 160 bench runs, not 120, which puts the 45-minute CI at risk.
+     - process
+     - Each bench gets its seconds per run measured early and a ``minutes`` bound; the count and range benches are timed first.
+     - CI time is recorded in every closing note. The primitive configuration runs in under 10 s today; the pixel benches start in step 4.
+   * - D12
+     - The device record accepted L above 20.2 µm, where the g5v0d10v5 models end and ngspice stops.
+     - blocking
+     - The record rejects L above 20.2 µm and below 0.5 µm, W below 0.42 µm, off-grid sizes, unknown models and unknown kits.
+     - ``tests/test_device.py``: L 20.2 and 20.205, L 0.5 and 0.495, W 0.42 and 0.415, an off-grid 0.4225, an unknown model and the kit ``nokit``.
+   * - D13
+     - The cascoded differencing amplifier had no bias line for its cascodes.
+     - blocking
+     - The pixel gets the port DCAS.
+     - Not yet. The pixel's LVS in step 5.
+   * - D14
+     - Lines shared on the cell edges can push the area over 1600 µm², which signoff takes from the cell's box.
+     - blocking
+     - Shared lines are drawn at half width inside the 40 µm box.
+     - Not yet. The pixel_area row in step 5.
+   * - D15
+     - A refractory pull-up of 20 pA is below the off leakage of the NAND stack at ff and 85 °C, which holds the pixel in reset, so no event comes at ff_hot.
+     - blocking
+     - I_REFR is sized above the worst-corner leakage of the NAND stack with a margin (200 pA served in the reference runs).
+     - Not yet. Step 3 sizes I_REFR, and steps 4 and 5 add the refractory and steps benches at ff_hot.
+   * - D16
+     - One large C1 against a unit C2 loses 4 % of the ratio to the MIM model's edge term, so the gain was 18.82 to 18.89, below the row's 19.
+     - blocking
+     - C1 and C2 are whole numbers of identical units from the capacitor array, and the sizing code computes N with the edge term.
+     - Not yet. Step 2 builds the array with the unit-count test, step 3 computes N, and steps 4 and 5 add the gain bench at every corner.
+   * - D17
+     - Row and column request and acknowledge lines drawn half in each neighbour become one wire when the pixel is mirrored into quads, so an event in pixel (0,0) acknowledges and resets all four pixels of the quad and the address no longer names the pixel. A single pixel passes every check, so this shows only in the tile.
+     - blocking (tile)
+     - Only supplies and biases are shared at the cell edges. RR, RA, CRON, CROFF and CA lie wholly inside the cell box, so each row and each column keeps its own lines. The rule is in the pixel layout note (doc/pixel.md).
+     - Not built yet: the pixel layout (step 5) and the 4×4 tile are listed in signoff/pending. No simulation serves before the tile exists; the tile will need a bench with one event in a quad and a check that only that pixel is reset.
+   * - D18
+     - The ON comparator's pFET draws more as Vdiff falls towards the ON threshold, so a light level held just below θ_on raises the static power above the value at the reset level. In the study run (``benches/review/comparator_current.sp`` at tt, 27 °C, ``make review``), a 2/4 pFET set to 10 nA at the reset level draws 39.5 nA 76 mV lower and 58.8 nA 100 mV lower, against 35 nA from the hand estimate 10 nA · exp(κ · 76 mV / U_T) with the simulated κ of 0.43. With the plan's other biases (I_PR 8, I_SF 4, I_DIFF 10 and OFF 2 nA) and 100 nA of light the pixel then draws about 540 nW at 76 mV and 600 nW at 100 mV, over the 500 nW row, while a bench at the reset level reads about 440 nW.
+     - blocking
+     - The power budget counts the ON comparator at I_ON, its current at the threshold, and MONp's reset current is scaled down with it. The power bench reads static_nw with Vdiff just short of the ON threshold.
+     - Not built yet: the sizing code (step 3) and the power bench (step 4) are listed in signoff/pending with this rule.
+   * - D19
+     - The steps and threshold benches reset through GR, whose inverter releases Mgr on a fast edge, while after an event Mr is released by the slow refractory ramp. In the study run (``benches/review/reset_injection.sp`` at tt, 27 °C, ``make review``, with a behavioural amplifier of A_ol = 1000), the fast release moves Vdiff by −27.5 mV and the slow one by −6.7 mV, which is 0.034 and 0.008 of θ. θ_on after the pixel's own reset is thus about 0.026 higher than after GR, enough to lose the single ON event for a +20 % step at 10 pA and 85 °C (worth 0.159) while every row still passes. The hand estimate of the fast case, half the channel charge of a 0.42/0.5 switch at 1.5 V of overdrive onto C2, is about −19 mV, the same sign and size.
+     - blocking
+     - The steps and threshold benches release GR once at the start and then reset the pixel before each stimulus by pulsing RA and CA together and waiting out the refractory period.
+     - Not built yet: the steps and threshold benches (step 4) are listed in signoff/pending with this rule.

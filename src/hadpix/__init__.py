@@ -1,0 +1,1 @@
+"""Hadpix: analog primitives for SKY130 and the temporal-contrast pixel built from them."""

@@ -1,0 +1,83 @@
+"""Typed device records, checked against the kit's model limits when created."""
+
+from dataclasses import dataclass
+
+from . import tech
+from .units import GridError, to_nm
+
+
+class DeviceError(ValueError):
+    """A device record that the kit's models or rules do not allow."""
+
+
+def _check_kit(name: str, model: str, kit: str) -> None:
+    if kit not in tech.KITS:
+        raise DeviceError(f"{name} ({model}): kit '{kit}' is unknown (known: {', '.join(tech.KITS)})")
+
+
+def _exact_nm(name: str, model: str, what: str, value: float) -> int:
+    try:
+        return to_nm(value)
+    except GridError as error:
+        raise DeviceError(f"{name} ({model}): {what} = {value} um is off the 5 nm grid (x.1b)") from error
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A thick-oxide MOS: W and L per finger in um, fingers in one row, multiplier for copies."""
+
+    model: str
+    w: float
+    l: float
+    fingers: int = 1
+    multiplier: int = 1
+    name: str = "M"
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        _check_kit(self.name, self.model, self.kit)
+        if self.model not in tech.MODELS:
+            raise DeviceError(f"{self.name}: model '{self.model}' is unknown (known: {', '.join(tech.MODELS)})")
+        limits = tech.MODELS[self.model]
+        w_nm = _exact_nm(self.name, self.model, "W", self.w)
+        l_nm = _exact_nm(self.name, self.model, "L", self.l)
+        if w_nm < to_nm(limits.w_min) or w_nm > to_nm(limits.w_max):
+            raise DeviceError(
+                f"{self.name} ({self.model}): W = {self.w} um is outside the model's "
+                f"{limits.w_min} to {limits.w_max} um (model limit w_min/w_max)")
+        if l_nm < to_nm(limits.l_min) or l_nm > to_nm(limits.l_max):
+            raise DeviceError(
+                f"{self.name} ({self.model}): L = {self.l} um is outside the model's "
+                f"{limits.l_min} to {limits.l_max} um (model limit l_min/l_max, poly.13)")
+        for what, count in (("fingers", self.fingers), ("multiplier", self.multiplier)):
+            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+                raise DeviceError(f"{self.name} ({self.model}): {what} = {count!r} must be a whole number of at least 1")
+
+        # store the exact grid values, so 0.42000000001 becomes 0.42
+        object.__setattr__(self, "w", w_nm / 1000)
+        object.__setattr__(self, "l", l_nm / 1000)
+
+    @property
+    def polarity(self) -> str:
+        return tech.MODELS[self.model].polarity
+
+    @property
+    def spice_model(self) -> str:
+        return tech.MODELS[self.model].spice
+
+    @property
+    def w_nm(self) -> int:
+        return to_nm(self.w)
+
+    @property
+    def l_nm(self) -> int:
+        return to_nm(self.l)
+
+    @property
+    def count(self) -> int:
+        """Parallel gates that the layout draws and the netlist multiplies."""
+        return self.fingers * self.multiplier
+
+    def renamed(self, name: str, fingers: int | None = None) -> "Mos":
+        return Mos(self.model, self.w, self.l, self.fingers if fingers is None else fingers,
+                   self.multiplier, name, self.kit)

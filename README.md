@@ -1,0 +1,42 @@
+# Hadpix
+
+Hadpix is a Python library of analog primitives for the SKY130 process: current mirrors, differential pairs, MIM capacitor arrays and guard rings in the thick-oxide devices nfet_g5v0d10v5 and pfet_g5v0d10v5. Each cell is one dataclass, and that one object writes the cell's SPICE subcircuit, its GDS (through klayout.db) and its LEF abstract, so the layout and the schematic that LVS compares come from the same device records. The library is proven on a temporal-contrast event pixel after section II-A of the 128×128 temporal contrast vision sensor paper, at 3.3 V and nanoamp bias, followed by a bias block and a 4×4 tile.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | creates `.venv`, installs the package and writes every view under `build/` |
+| `make test` | runs the unit tests, runs `signoff run` on every configuration, then prints `signoff/pending` |
+
+`make commit-views` refreshes the committed SPICE and LEF under `views/` after a change to a generator.
+
+## Tools
+
+The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ngspice, Magic, netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and the machine's `signoff` command, which runs the kit's DRC, Magic extraction with netgen LVS, parasitic extraction, the LEF and committed-view checks and our benches on the extracted netlists. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is still unmet work.
+
+## Cells
+
+| Cell | Ports | Contents |
+|---|---|---|
+| `Mos` | D, G, S, B | nfet_g5v0d10v5 or pfet_g5v0d10v5, fingers on one diffusion, optional dummies tied to B, body tap |
+| `Mirror` (n) | IN, OUT, VSS | 1:N nMOS mirror, two-finger unit devices in a common-centroid row, one dummy at each end |
+| `Mirror` (p) | IN, OUT, VDD | 1:N pMOS mirror in its own n-well, same arrangement |
+| `nmos_mirror_tc` | IN1, OUT1, IN4, OUT4, VSS | a 1:1 (two units each side) and a 1:4 nMOS mirror, W/L = 2/2 per finger |
+| `pmos_mirror_tc` | IN1, OUT1, IN4, OUT4, VDD | the same in pMOS |
+
+Ports are labelled on met2 in the top cell. A cell's SPICE lists every gate that its layout draws, the dummies included.
+
+## Layout
+
+```
+src/hadpix/     units, tech (layers, rule values, model limits), device records, Cell, drawing helpers
+  primitives/   one cell per file
+  checks/       geometric checks on the drawn shapes
+  views/        LEF writer
+benches/        ngspice decks that signoff runs
+signoff/        sign-off configurations, the locked limits and the pending list
+views/          committed SPICE and LEF, compared with the rebuilt ones
+tests/          pytest; cases/ holds our own inputs
+doc/            design review table and notes
+```
