@@ -93,7 +93,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - One large C1 against a unit C2 loses 4 % of the ratio to the MIM model's edge term, so the gain was 18.82 to 18.89, below the row's 19.
      - blocking
      - C1 and C2 are whole numbers of identical units from the capacitor array, and the sizing code computes N with the edge term.
-     - Not yet. Step 2 builds the array with the unit-count test, step 3 computes N, and steps 4 and 5 add the gain bench at every corner.
+     - In part. ``CapArray`` draws every group from identical units, the row ``mim_array_ratio`` holds C1/C2 of the 20 + 1 test array within 19.8 to 20.2 at every corner after extraction, and ``tests/test_cap_array.py`` compares C1 and C2 from ngspice with the drawn capm areas at 2 fF/µm² and the 0.15 µm edge term. Step 3 computes N, and steps 4 and 5 add the gain bench at every corner.
    * - D17
      - Row and column request and acknowledge lines drawn half in each neighbour become one wire when the pixel is mirrored into quads, so an event in pixel (0,0) acknowledges and resets all four pixels of the quad and the address no longer names the pixel. A single pixel passes every check, so this shows only in the tile.
      - blocking (tile)

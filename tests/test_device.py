@@ -45,3 +45,17 @@ def test_nothing_is_written_on_an_error(tmp_path):
     with pytest.raises(DeviceError):
         MirrorTestCell("n", w=0.415).write(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+def test_mim_unit_limits():
+    from hadpix.device import MimCap
+    with pytest.raises(DeviceError, match=r"W = 0.995 um is below the capm width 1.0 um \(capm.1\)"):
+        MimCap("cap_mim_m3_1", 0.995, 2.0)
+    assert MimCap("cap_mim_m3_1", 1.0, 2.0).w == 1.0
+    with pytest.raises(DeviceError, match="off the 5 nm grid"):
+        MimCap("cap_mim_m3_1", 3.5025, 3.5)
+    with pytest.raises(DeviceError, match="kit 'nokit'"):
+        MimCap("cap_mim_m3_1", 3.5, 3.5, kit="nokit")
+    with pytest.raises(DeviceError, match="model 'cap_mim_m4_2' is unknown"):
+        MimCap("cap_mim_m4_2", 3.5, 3.5)
+    assert MimCap("cap_mim_m3_1", 3.5, 3.5).capacitance_ff() == pytest.approx(26.645)

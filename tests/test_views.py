@@ -46,20 +46,29 @@ def test_lef_matches_gds(cell, tmp_path):
             assert (pin - own).is_empty(), f"PIN {port} {rect} is not on the metal of {port}"
 
 
-STACK = ["li", "mcon", "met1", "via1", "met2"]
+CONDUCTORS = ["li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4"]
+LINKS = [("li", "mcon"), ("mcon", "met1"), ("met1", "via1"), ("via1", "met2"), ("met2", "via2"),
+         ("via2", "met3"), ("met3", "via3"), ("via3", "met4")]
 
 
 def connected(layout, top, start: str, point) -> dict[str, db.Region]:
-    """The metal of one net, grown from a labelled point through the contacts of the stack."""
-    regions = {name: db.Region(top.begin_shapes_rec(layout.layer(tech.LAYERS[name].gds, tech.LAYERS[name].datatype))).merged()
-               for name in STACK}
-    net = {name: db.Region() for name in STACK}
+    """The metal of one net, grown from a labelled point through the contacts of the stack.
+    A via3 over capm lands on the capacitor's top plate, not on the met3 below it."""
+    def read(name):
+        layer = tech.LAYERS[name]
+        return db.Region(top.begin_shapes_rec(layout.layer(layer.gds, layer.datatype))).merged()
+
+    regions = {name: read(name) for name in CONDUCTORS}
+    capm = read("capm")
+    net = {name: db.Region() for name in CONDUCTORS}
     net[start] = db.Region([p for p in regions[start].each() if p.inside(point)])
     while True:
         before = sum(r.count() for r in net.values())
-        for index, name in enumerate(STACK):
-            for neighbour in STACK[max(0, index - 1):index] + STACK[index + 1:index + 2]:
-                net[name] = (net[name] + regions[name].interacting(net[neighbour])).merged()
+        for lower, upper in LINKS:
+            lower_seen = net[lower] - capm if (lower, upper) == ("met3", "via3") else net[lower]
+            net[upper] = (net[upper] + regions[upper].interacting(lower_seen)).merged()
+            upper_seen = net[upper].interacting(regions[lower] - capm) if (lower, upper) == ("met3", "via3") else net[upper]
+            net[lower] = (net[lower] + regions[lower].interacting(upper_seen)).merged()
         if sum(r.count() for r in net.values()) == before:
             return net
 

@@ -5,9 +5,16 @@ import shutil
 import sys
 from pathlib import Path
 
+from .primitives.cap_array import CapArray
 from .primitives.mirror_tc import MirrorTestCell
+from .primitives.pair_tc import PairTestCell
+from .primitives.ring_tc import RingTestCell
 
-CELLS = [MirrorTestCell("n"), MirrorTestCell("p")]
+# C2 and C1 of the pixel's differencing amplifier, one unit against twenty
+MIM_ARRAY_TC = CapArray((("C2", 1), ("C1", 20)), unit=3.5, cell_name="mim_array_tc")
+
+CELLS = [MirrorTestCell("n"), MirrorTestCell("p"), PairTestCell("n"), PairTestCell("p"), MIM_ARRAY_TC,
+         RingTestCell("ptap"), RingTestCell("nwell")]
 
 
 def main(argv=None) -> int:

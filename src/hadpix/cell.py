@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
-from .device import Mos
+from .device import MimCap, Mos
 from .geometry import Drawing
 from .units import fmt_um
 
@@ -14,7 +14,7 @@ class Instance:
     """A device record or a child cell, with its terminals in order."""
 
     name: str
-    target: "Mos | Cell"
+    target: "Mos | MimCap | Cell"
     nets: tuple[str, ...]
 
 
@@ -58,7 +58,7 @@ class Cell:
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         for instance in self.netlist():
             target = instance.target
-            if isinstance(target, Mos):
+            if isinstance(target, (Mos, MimCap)):
                 lines.append(f"X{instance.name} {' '.join(instance.nets)} {target.spice_model} "
                              f"w={fmt_um(target.w_nm)} l={fmt_um(target.l_nm)} m={target.count}")
             else:

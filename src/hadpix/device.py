@@ -81,3 +81,49 @@ class Mos:
     def renamed(self, name: str, fingers: int | None = None) -> "Mos":
         return Mos(self.model, self.w, self.l, self.fingers if fingers is None else fingers,
                    self.multiplier, name, self.kit)
+
+
+@dataclass(frozen=True)
+class MimCap:
+    """A cap_mim_m3_1 unit: W and L of the capm rectangle in um, copies in parallel."""
+
+    model: str
+    w: float
+    l: float
+    multiplier: int = 1
+    name: str = "C"
+    kit: str = tech.KIT
+
+    def __post_init__(self):
+        _check_kit(self.name, self.model, self.kit)
+        if self.model not in tech.MIM_MODELS:
+            raise DeviceError(f"{self.name}: model '{self.model}' is unknown (known: {', '.join(tech.MIM_MODELS)})")
+        minimum = to_nm(tech.rule("capm.1"))
+        for what, value in (("W", self.w), ("L", self.l)):
+            if _exact_nm(self.name, self.model, what, value) < minimum:
+                raise DeviceError(f"{self.name} ({self.model}): {what} = {value} um is below the capm width "
+                                  f"{tech.rule('capm.1')} um (capm.1)")
+        if not isinstance(self.multiplier, int) or isinstance(self.multiplier, bool) or self.multiplier < 1:
+            raise DeviceError(f"{self.name} ({self.model}): multiplier = {self.multiplier!r} must be a whole number of at least 1")
+        object.__setattr__(self, "w", to_nm(self.w) / 1000)
+        object.__setattr__(self, "l", to_nm(self.l) / 1000)
+
+    @property
+    def spice_model(self) -> str:
+        return tech.MIM_MODELS[self.model]
+
+    @property
+    def w_nm(self) -> int:
+        return to_nm(self.w)
+
+    @property
+    def l_nm(self) -> int:
+        return to_nm(self.l)
+
+    @property
+    def count(self) -> int:
+        return self.multiplier
+
+    def capacitance_ff(self, edge_um: float = tech.MIM_EDGE_UM) -> float:
+        """Model value at tt: area capacitance over the capm sides, each grown by the model's edge term."""
+        return self.multiplier * tech.MIM_FF_PER_UM2 * (self.w + edge_um) * (self.l + edge_um)

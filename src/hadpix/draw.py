@@ -69,6 +69,7 @@ class Row:
     rail: str
     lower: list[str] = field(default_factory=list)
     upper: list[str] = field(default_factory=list)
+    span: tuple[int, int] | None = None   # track ends, where a cell joins rows at its sides
 
     def __post_init__(self):
         if len(self.regions) != len(self.gates) + 1:
@@ -99,6 +100,10 @@ class Row:
         self.jumper_x = [-500 - index * TRACK_PITCH for index in range(len(self.jumpers))]
         self.x_left = min([-100] + [x - WIRE // 2 - VIA_END for x in self.jumper_x])
         self.x_right = self.length + 100
+        if self.span is not None:
+            if self.span[0] > self.x_left or self.span[1] < self.x_right:
+                raise ValueError(f"track span {self.span} is shorter than the row ({self.x_left}, {self.x_right})")
+            self.x_left, self.x_right = self.span
 
     def region_x(self, index: int) -> int:
         return index * self.pitch
@@ -164,7 +169,7 @@ class Row:
         contacts = []
         for index, net in enumerate(self.gates):
             gx = self.gate_x(index)
-            drawing.rect("poly", gx, -rule_nm("poly.8"), gx + self.l, poly_top)
+            drawing.rect("poly", gx, -rule_nm("poly.8"), gx + self.l, poly_top, net)
             x = gx + half(self.l - LICON)
             contacts.append(x)
             drawing.rect("licon", x, y, x + LICON, y + LICON)

@@ -106,6 +106,30 @@ RULES = {
     "m2.4": 0.055,         # met2 enclosure of via1
     "m2.5": 0.085,         # met2 enclosure of via1, two adjacent edges
     "m2.6": 0.0676,        # met2 area (um2)
+    # metal 2 to metal 4
+    "via2.1a": 0.20,       # via2 size
+    "via2.2": 0.20,        # via2 spacing
+    "via2.4": 0.04,        # met2 enclosure of via2
+    "via2.5": 0.085,       # met2 enclosure of via2, two adjacent edges
+    "m3.1": 0.30,
+    "m3.2": 0.30,
+    "m3.4": 0.065,         # met3 enclosure of via2
+    "via3.1": 0.20,        # via3 size
+    "via3.2": 0.20,        # via3 spacing
+    "via3.4": 0.06,        # met3 enclosure of via3
+    "via3.5": 0.09,        # met3 enclosure of via3, two adjacent edges
+    "m4.1": 0.30,
+    "m4.2": 0.30,
+    "m4.3": 0.065,         # met4 enclosure of via3
+    # MIM capacitor (cap_mim_m3_1)
+    "capm.1": 1.0,         # capm width
+    "capm.2a": 0.84,       # capm spacing
+    "capm.2b": 1.2,        # bottom plate spacing
+    "capm.3": 0.14,        # met3 enclosure of capm
+    "capm.4": 0.14,        # capm enclosure of via3
+    "capm.5": 0.14,        # capm spacing to via3 outside it
+    "capm.8": 0.14,        # capm spacing to via2
+    "capm.11": 1.34,       # capm spacing to unrelated met3 (Magic deck)
     # wells and the thick-oxide marker
     "nwell.1": 0.84,
     "nwell.2a": 1.27,
@@ -133,6 +157,12 @@ class ModelLimits:
     l_min: float
     l_max: float
 
+
+MIM_MODELS = {
+    "cap_mim_m3_1": "sky130_fd_pr__cap_mim_m3_1",
+}
+MIM_FF_PER_UM2 = 2.0        # area capacitance at tt
+MIM_EDGE_UM = 0.15          # sw_cap_mim_dw at tt: the model adds it to each side length
 
 MODELS = {
     "nfet_g5v0d10v5": ModelLimits("sky130_fd_pr__nfet_g5v0d10v5", "n", 0.42, 1010.0, 0.5, 20.2),

@@ -2,16 +2,13 @@
 
 from dataclasses import dataclass
 
-from ..cell import Cell, Instance
-from ..geometry import Drawing
+from ..cell import Instance
 from .mirror import Mirror
-from .mos import label_ports
-
-GAP = 1000  # between the two mirrors' outlines
+from .testcell import SideBySide
 
 
 @dataclass(frozen=True)
-class MirrorTestCell(Cell):
+class MirrorTestCell(SideBySide):
     polarity: str
     w: float = 2.0
     l: float = 2.0
@@ -37,23 +34,3 @@ class MirrorTestCell(Cell):
         one, four = self.mirrors
         return [Instance("MIRROR1", one, ("IN1", "OUT1", self.rail)),
                 Instance("MIRROR4", four, ("IN4", "OUT4", self.rail))]
-
-    def draw(self) -> Drawing:
-        drawing = Drawing()
-        x = 0
-        rails = []
-        for instance in self.netlist():
-            child = instance.target.draw()
-            box = child.bbox()
-            dx = x - box.left
-            drawing.place(child, dx, 0, dict(zip(instance.target.ports, instance.nets)), instance.name)
-            rails.append([b.moved(dx, 0) for b in child.boxes("met2", instance.target.rail)][0])
-            x = box.right + dx + GAP
-
-        # join the rails and cover both rows with one well and one marker
-        left, right = rails
-        drawing.rect("met2", left.right - 5, left.bottom, right.left + 5, left.top, self.rail)
-        for layer in ("hvi", "nwell"):
-            drawing.merge_layer(layer)
-        label_ports(drawing, self.ports)
-        return drawing

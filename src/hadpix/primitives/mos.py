@@ -59,11 +59,12 @@ class Mos(Cell):
         return drawing
 
 
-def label_ports(drawing: Drawing, ports, layer: str = "met2") -> None:
+def label_ports(drawing: Drawing, ports, layer: str = "met2", layers: dict[str, str] | None = None) -> None:
     """Label each port on the first of its wires on a layer, in the top cell."""
     for port in ports:
-        boxes = drawing.boxes(layer, port)
+        layer_of_port = (layers or {}).get(port, layer)
+        boxes = drawing.boxes(layer_of_port, port)
         if not boxes:
-            raise ValueError(f"port {port} has no {layer} to carry its label")
+            raise ValueError(f"port {port} has no {layer_of_port} to carry its label")
         centre = boxes[0].center()
-        drawing.label(layer, port, centre.x, centre.y)
+        drawing.label(layer_of_port, port, centre.x, centre.y)

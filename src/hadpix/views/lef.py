@@ -3,7 +3,11 @@
 from .. import tech
 from ..units import fmt_um
 
-PIN_LAYER = "met2"
+def pin_layer(drawing, port: str) -> str:
+    layers = {label.layer for label in drawing.labels if label.text == port}
+    if len(layers) != 1:
+        raise ValueError(f"port {port} needs exactly one label layer, found {sorted(layers) or 'none'}")
+    return layers.pop()
 
 
 def write_lef(cell) -> str:
@@ -21,25 +25,26 @@ def write_lef(cell) -> str:
         f"  SIZE {fmt_um(box.width())} BY {fmt_um(box.height())} ;",
     ]
 
-    pinned = set()
+    pinned = {}
     for port in cell.ports:
-        boxes = drawing.region(PIN_LAYER, port)
+        layer = pin_layer(drawing, port)
+        boxes = drawing.region(layer, port)
         if boxes.is_empty():
-            raise ValueError(f"{cell.name}: port {port} has no {PIN_LAYER} for its pin")
+            raise ValueError(f"{cell.name}: port {port} has no {layer} for its pin")
         use = "GROUND" if port in ("VSS",) else "POWER" if port in ("VDD",) else "SIGNAL"
         lines += [f"  PIN {port}", "    DIRECTION INOUT ;", f"    USE {use} ;", "    PORT",
-                  f"      LAYER {tech.LAYERS[PIN_LAYER].lef} ;"]
+                  f"      LAYER {tech.LAYERS[layer].lef} ;"]
         for polygon in boxes.each():
             for rect in _rectangles(polygon):
                 lines.append(f"        RECT {_rect(rect)} ;")
         lines += ["    END", f"  END {port}"]
-        pinned.add(port)
+        pinned[port] = layer
 
     lines.append("  OBS")
     for layer in tech.METALS:
         obstruction = drawing.region(layer)
-        if layer == PIN_LAYER:
-            for port in pinned:
+        for port, pinned_layer in pinned.items():
+            if pinned_layer == layer:
                 obstruction -= drawing.region(layer, port)
         if obstruction.is_empty():
             continue

@@ -22,10 +22,18 @@ The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ng
 | `Mos` | D, G, S, B | nfet_g5v0d10v5 or pfet_g5v0d10v5, fingers on one diffusion, optional dummies tied to B, body tap |
 | `Mirror` (n) | IN, OUT, VSS | 1:N nMOS mirror, two-finger unit devices in a common-centroid row, one dummy at each end |
 | `Mirror` (p) | IN, OUT, VDD | 1:N pMOS mirror in its own n-well, same arrangement |
+| `Pair` | DA, DB, GA, GB, S, VSS or VDD | matched devices A and B with a common source, cross-coupled over two rows (A B above B A), dummies at every row end |
+| `CapArray` | TOP, one port per group, DUMMY | identical cap_mim_m3_1 units, common-centroid groups inside a ring of dummy units; top plates joined on met4, each group's bottom plates on its own met1 bus |
+| `GuardRing` | RING | closed p-tap ring, or closed n-tap ring in an n-well that covers it and all it encloses |
 | `nmos_mirror_tc` | IN1, OUT1, IN4, OUT4, VSS | a 1:1 (two units each side) and a 1:4 nMOS mirror, W/L = 2/2 per finger |
 | `pmos_mirror_tc` | IN1, OUT1, IN4, OUT4, VDD | the same in pMOS |
+| `nmos_pair_tc` | DA2, DB2, GA2, GB2, S2, DA4, DB4, GA4, GB4, S4, VSS | nMOS pairs of 2 and 4 fingers a side, W/L = 2/2 per finger |
+| `pmos_pair_tc` | the same with VDD | the same in pMOS |
+| `mim_array_tc` | TOP, C2, C1, DUMMY | 1 + 20 units of 3.5 µm (C2 and C1 of the pixel) in a 5 × 5 grid with a dummy ring, 7 × 7 in all |
+| `ptap_ring_tc` | D, G, S, VSS | a p-tap ring around a 2-finger nfet_g5v0d10v5 with dummies |
+| `nwell_ring_tc` | D, G, S, VDD | an n-well ring around a 2-finger pfet_g5v0d10v5 with dummies |
 
-Ports are labelled on met2 in the top cell. A cell's SPICE lists every gate that its layout draws, the dummies included.
+Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) and met1 (bottom plates) for the capacitor array. A cell's SPICE lists every gate that its layout draws, the dummies included.
 
 ## Layout
 
