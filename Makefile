@@ -16,10 +16,13 @@ $(VENV)/installed: pyproject.toml
 
 views: $(VENV)/installed
 	$(PY) -m hadpix.build --build build
+	$(PY) -m hadpix.pixel.sizing --build build/sizing
 
-# refresh the committed SPICE and LEF that signoff's [[rebuilt]] compares
-commit-views: $(VENV)/installed
+# refresh the committed views that signoff's [[rebuilt]] compares with the rebuilt ones
+commit-views: views
 	$(PY) -m hadpix.build --build build --views views
+	cp build/sizing/sizing.md doc/sizing.md
+	cp build/sizing/sizes.py src/hadpix/pixel/sizes.py
 
 pytest: views
 	$(PY) -m pytest -q

@@ -14,9 +14,37 @@ def test_length_limits():
     with pytest.raises(DeviceError, match="L = 0.495.*l_min"):
         Mos("pfet_g5v0d10v5", 1.0, 0.495)
     assert Mos("pfet_g5v0d10v5", 1.0, 0.5).l == 0.5
-    assert Mos("nfet_g5v0d10v5", 1.0, 20.2).l == 20.2
-    with pytest.raises(DeviceError, match="L = 20.205.*l_max"):
-        Mos("nfet_g5v0d10v5", 1.0, 20.205)
+    assert Mos("nfet_g5v0d10v5", 1.0, 20.195).l == 20.195
+    for model in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+        for length in (20.2, 20.205):
+            with pytest.raises(DeviceError, match=f"L = {length}.*l_max"):
+                Mos(model, 1.0, length)
+
+
+MODEL_DECK = """model bin at one length
+.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
+X1 d d 0 0 sky130_fd_pr__{model} w=2 l={length}
+V1 d 0 1
+.control
+op
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("length, found", [(20.195, True), (20.2, False)])
+def test_models_end_below_20_2(tmp_path, length, found):
+    """The reason for the record's last length: ngspice, in the kit's compatibility mode as signoff
+    runs it, finds no bin for L = 20.2 um."""
+    import os
+    import subprocess
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    for model in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
+        (tmp_path / "deck.sp").write_text(MODEL_DECK.format(pdk=pdk, model=model, length=length))
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        output = run.stdout + run.stderr
+        assert ("could not find a valid modelname" not in output) == found, output[-2000:]
 
 
 def test_off_grid():

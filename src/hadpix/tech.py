@@ -164,7 +164,9 @@ MIM_MODELS = {
 MIM_FF_PER_UM2 = 2.0        # area capacitance at tt
 MIM_EDGE_UM = 0.15          # sw_cap_mim_dw at tt: the model adds it to each side length
 
+# The longest bins end at lmax = 2.02e-5 m, but ngspice finds no bin for L = 20.2 um itself
+# (the scaled length lands just past the edge), so the last length on the grid is 20.195 um.
 MODELS = {
-    "nfet_g5v0d10v5": ModelLimits("sky130_fd_pr__nfet_g5v0d10v5", "n", 0.42, 1010.0, 0.5, 20.2),
-    "pfet_g5v0d10v5": ModelLimits("sky130_fd_pr__pfet_g5v0d10v5", "p", 0.42, 1010.0, 0.5, 20.2),
+    "nfet_g5v0d10v5": ModelLimits("sky130_fd_pr__nfet_g5v0d10v5", "n", 0.42, 1010.0, 0.5, 20.195),
+    "pfet_g5v0d10v5": ModelLimits("sky130_fd_pr__pfet_g5v0d10v5", "p", 0.42, 1010.0, 0.5, 20.195),
 }

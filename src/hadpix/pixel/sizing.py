@@ -1,0 +1,421 @@
+"""Sizes the pixel: currents, capacitor units, comparator ratios and photodiode, at every corner.
+
+The equations are those of section II-A of the 128x128 temporal contrast vision sensor paper, fed with
+operating points that ngspice simulates with the kit's models. Run as `python -m hadpix.pixel.sizing`."""
+
+import argparse
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..device import DeviceError
+from .corners import Corner, SizingError, load_corners, pdk_root
+from .design import NFET, PFET, Design, mos
+from .equations import (Loop, closed_loop_gain, comparator_time, first_order_time, photoreceptor,
+                        ratio_for_theta, theta_from_ratio, worst)
+from .operating import PD_SIDES, PHOTOCURRENTS, STEP, Figures, simulate
+
+# TARGETS AND BUDGETS
+THETA_ON = (0.10, 0.125, 0.15)      # window and target at tt, measured
+THETA_OFF = (0.12, 0.15, 0.18)
+GAIN = (19.5, 20.5)                 # closed-loop, with the amplifier's finite gain
+A_OL_MIN = 1000
+OVERSHOOT_MAX = 0.20                # photoreceptor, 1 nA to 100 nA
+LATENCY_MAX = {1e-9: 30e-6, 10e-9: 15e-6}
+POWER_MAX = 450e-9                  # at 100 nA, the ON comparator at I_ON
+SIGMA_THETA_MAX = 1.5               # % at tt
+HEADROOM_MIN = 0.15                 # V across Mb2 at 10 pA
+LEAKAGE_MARGIN = 10                 # I_REFR over the NAND stack's leakage at ff_hot
+REFRACTORY_MAX = 10e-6              # count bench: contrast rate times dead time below 0.05 theta
+STAGE_BUDGET = {"photoreceptor": 6e-6, "follower": 5e-6, "differencing": 13e-6, "comparator": 6e-6}  # at 1 nA
+I_DIFF_CHOICES = [5e-9, 10e-9, 15e-9, 20e-9]
+I_SF_CHOICES = [4e-9, 6e-9, 8e-9]
+I_REFR_CHOICES = [0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9]
+C1_UNIT_CHOICES = [18, 20, 22]      # even, so that C2's single unit takes the array's centre
+DARK_MARGIN = 0.005                 # contrast left over the threshold at 10 pA and 85 C
+FILL_FACTOR = 9.4                   # %, the stretch row, with the shield opening 0.5 um inside the well
+SHIELD_INSET_UM = 0.5
+STEP_ON, STEP_OFF = math.log(1.2), math.log(1 / 0.8)
+
+# PIXEL AREA for the capacitor array beside a corner photodiode
+PIXEL_UM = 40.0
+PD_CLEARANCE_UM = 1.5               # guard ring and well spacing on each side of the photodiode
+ARRAY_PITCH_EXTRA = (1.48, 1.745)   # CapArray's pitch over the unit side, in x and y
+
+
+def initial_design() -> Design:
+    return Design(
+        mfb=mos("MFB", NFET, 4, 2), mn=mos("MN", NFET, 2, 1), mcas=mos("MCAS", NFET, 2, 1), mpr=mos("MPR", PFET, 2, 8),
+        msf=mos("MSF", NFET, 4, 1), mb2=mos("MB2", NFET, 2, 4),
+        mdp=mos("MDP", PFET, 1, 4, 8), mdpc=mos("MDPC", PFET, 2, 2), mdnc=mos("MDNC", NFET, 2, 2), mdn=mos("MDN", NFET, 2, 4),
+        monp=mos("MONP", PFET, 1, 4), monn=mos("MONN", NFET, 2, 4), moffp=mos("MOFFP", PFET, 1, 4, 8),
+        moffn=mos("MOFFN", NFET, 2, 4),
+        mr=mos("MR", PFET, 0.42, 0.5), mgr=mos("MGR", PFET, 0.42, 0.5), mref=mos("MREF", PFET, 0.42, 4),
+        mra=mos("MRA", NFET, 0.42, 0.5), mca=mos("MCA", NFET, 0.42, 0.5),
+        i_pr=3e-9, i_sf=4e-9, i_diff=10e-9, i_on=18e-9, i_off=2.6e-9, i_refr=0.5e-9,
+        unit_um=2.9, units_c1=20, cf_um=5.3, pd_um=13.0,
+    )
+
+
+# CHECKS
+@dataclass(frozen=True)
+class Check:
+    name: str
+    value: float
+    limit: str
+    passed: bool
+    where: str = ""
+
+
+def window(name, value, low, high, where="") -> Check:
+    return Check(name, value, f"{low:g} to {high:g}", low <= value <= high, where)
+
+
+def at_most(name, value, high, where="") -> Check:
+    return Check(name, value, f"at most {high:g}", value <= high, where)
+
+
+def at_least(name, value, low, where="") -> Check:
+    return Check(name, value, f"at least {low:g}", value >= low, where)
+
+
+# KIT MISMATCH
+def pelgrom() -> dict[str, float]:
+    """A_VT in V um for each polarity, from the kit's global model parameters."""
+    text = (pdk_root() / "continuous" / "models_global.spice").read_text()
+    coefficients = {}
+    for model in (NFET, PFET):
+        match = re.search(rf"sw_mm_vth0_sky130_fd_pr__{model}\s*=\s*([-+0-9.eE]+)", text)
+        if not match:
+            raise SizingError(f"the kit's models_global.spice has no mismatch coefficient for {model}")
+        coefficients[model] = float(match.group(1))
+    return coefficients
+
+
+def setting(current: float) -> float:
+    """A bias current to three significant digits, as a bias generator would be set."""
+    return float(f"{current:.3g}")
+
+
+def capability(device, reference) -> float:
+    """Current of a comparator pFET over Mdp's at the same gate voltage: both are made of one unit finger."""
+    if (device.w, device.l) != (reference.w, reference.l):
+        raise SizingError(f"{device.name} and {reference.name} must share one finger size to keep their ratio")
+    return device.count / reference.count
+
+
+# QUANTITIES DERIVED AT ONE CORNER
+def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict[str, float]:
+    f, ut, vdd = figures, figures.ut, figures.corner.vdd
+    out: dict[str, float] = {"ut": ut, "vdd": vdd, "temp": figures.corner.temp}
+
+    # photoreceptor and follower at each photocurrent
+    for k, current in enumerate(PHOTOCURRENTS):
+        vp_step = f[f"vp_{k}b"] - f[f"vp_{k}a"]
+        vsf_step = f[f"vsf_{k}b"] - f[f"vsf_{k}a"]
+        out[f"kappa_fb_{k}"] = ut * STEP / vp_step
+        out[f"follower_{k}"] = vsf_step / vp_step
+        out[f"vsf_per_ln_{k}"] = vsf_step / STEP
+        out[f"vpd_{k}"], out[f"vp_{k}"], out[f"vsf_{k}"] = f[f"vpd_{k}a"], f[f"vp_{k}a"], f[f"vsf_{k}a"]
+        coupling = abs(f[f"fb_cgs_{k}"])
+        c_pd = f[f"cpd_{k}"] + f[f"n_cgg_{k}"] + f[f"fb_capbs_{k}"] + f[f"fb_css_{k}"] - coupling
+        c_p = (f[f"fb_cgg_{k}"] - coupling + f[f"sf_cgg_{k}"] * (1 - out[f"follower_{k}"])
+               + f[f"pr_cdd_{k}"] + f[f"pr_capbd_{k}"] + f[f"cas_cdd_{k}"] + f[f"cas_capbd_{k}"])
+        g_mn = f[f"n_gm_{k}"]
+        loop = dict(c_pd=c_pd, c_p=c_p, g_mfb=f[f"fb_gm_{k}"],
+                    g_sfb=f[f"fb_gm_{k}"] + f[f"fb_gmbs_{k}"] + f[f"fb_gds_{k}"], g_mn=g_mn, g_out=g_mn / f[f"apr_{k}"])
+        out[f"c_pd_{k}"], out[f"c_p_{k}"] = c_pd, c_p
+        # the two-node model of Fig. 9(a), with and without C_f
+        out[f"overshoot_fig9_bare_{k}"] = Loop(c_f=coupling, **loop).overshoot()
+        out[f"overshoot_fig9_{k}"] = Loop(c_f=coupling + f["c_f"], **loop).overshoot()
+        # the same loop with the cascode node, which adds a pole near the crossover at high photocurrent
+        c_x = f[f"n_cdd_{k}"] + f[f"n_capbd_{k}"] + f[f"cas_css_{k}"] + f[f"cas_capbs_{k}"]
+        cascode = dict(c_pd=c_pd, c_x=c_x, c_p=c_p, g_mfb=loop["g_mfb"], g_sfb=loop["g_sfb"], g_mn=g_mn,
+                       g_dsn=f[f"n_gds_{k}"], g_cas=f[f"cas_gm_{k}"] + f[f"cas_gmbs_{k}"] + f[f"cas_gds_{k}"],
+                       g_dscas=f[f"cas_gds_{k}"], g_dspr=f[f"pr_gds_{k}"])
+        out[f"overshoot_bare_{k}"] = photoreceptor(c_f=coupling, **cascode).overshoot()
+        with_feedback = photoreceptor(c_f=coupling + f["c_f"], **cascode)
+        out[f"overshoot_{k}"] = with_feedback.overshoot()
+        out[f"_loop_{k}"] = with_feedback  # kept for the latency below
+        out[f"a_pr_{k}"] = f[f"apr_{k}"]
+    out["headroom"] = f["vsf_0a"]
+
+    # differencing amplifier and the closed-loop gain
+    c_unit = f["c_unit"]
+    c_in = f["dp_cgg"] + f["r_capbd"] + abs(f["r_cgd"]) + f["gr_capbd"] + abs(f["gr_cgd"])
+    n = design.units_c1
+    out["a_ol"], out["c_in"], out["c_unit"], out["c_f"] = f["a_ol"], c_in, c_unit, f["c_f"]
+    out["gain"] = closed_loop_gain(n, f["a_ol"], c_in / c_unit)
+    out["v_reset"] = f["v_reset"]
+    beta = c_unit / ((n + 1) * c_unit + c_in)
+    c_load = (f["dpc_cdd"] + f["dpc_capbd"] + f["dnc_cdd"] + f["dnc_capbd"] + f["onp_cgg"] + f["offp_cgg"]
+              + c_unit * (n * c_unit + c_in) / ((n + 1) * c_unit + c_in))
+    out["tau_differencing"] = c_load / (beta * f["dp_gm"])
+
+    # thresholds: trip points less the injection of the slow release, and from equations (3) and (4)
+    reference = 2  # 1 nA
+    per_ln = out[f"vsf_per_ln_{reference}"] * out["gain"]
+    injection = f["injection_slow"]
+    out["injection_slow"], out["injection_fast"] = injection, f["injection_fast"]
+    out["theta_on"] = (-f["on_trip"] + injection) / per_ln
+    out["theta_off"] = (f["off_trip"] - injection) / per_ln
+    out["theta_on_gr"] = (-f["on_trip"] + f["injection_fast"]) / per_ln
+    # slopes of the comparator devices where they decide, saturated at the trip point
+    for side in ("onp", "onn", "offp", "offn"):
+        out[f"kappa_{side}"] = f[f"{side}_trip_gm"] * ut / f[f"{side}_trip_id"]
+    out["i_onp_reset"] = f["onp_id"]
+    kappa_fb, follower = out[f"kappa_fb_{reference}"], out[f"follower_{reference}"]
+    ratio_on = design.i_on / f["onp_id"]
+    ratio_off = design.i_diff * capability(design.moffp, design.mdp) / design.i_off
+    out["ratio_on"], out["ratio_off"] = ratio_on, ratio_off
+    out["theta_on_eq3"] = theta_from_ratio(kappa_fb, follower, out["kappa_onp"], out["gain"], ratio_on)
+    out["theta_off_eq4"] = theta_from_ratio(kappa_fb, follower, out["kappa_offp"], out["gain"], ratio_off)
+    out["theta_on_eq3_kfb"] = theta_from_ratio(kappa_fb, kappa_fb, out["kappa_onp"], out["gain"], ratio_on)
+
+    # reset and refractory period
+    out["refractory"], out["reset_settling"] = f["refractory"], f["reset_settling"]
+    out["nand_leak"], out["rst_slope"] = f["nand_leak"], f["rst_slope"]
+    out["c_rst"] = design.i_refr / f["rst_slope"]
+
+    # latency per stage at 1 nA and 10 nA, ON and OFF
+    c_sf = n * c_unit + f[f"sf_css_{reference}"] + f[f"sf_capbs_{reference}"]
+    # comparator outputs as they switch, with an inverter input of about 2 fF
+    c_on = f["onp_trip_cdd"] + f["onp_trip_capbd"] + f["onn_trip_cdd"] + f["onn_trip_capbd"] + 2e-15
+    c_off = f["offp_trip_cdd"] + f["offp_trip_capbd"] + f["offn_trip_cdd"] + f["offn_trip_capbd"] + 2e-15
+    for k, current in ((2, 1e-9), (3, 10e-9)):
+        loop = out[f"_loop_{k}"]
+        tau_sf = c_sf / (f[f"sf_gm_{k}"] + f[f"sf_gmbs_{k}"])
+        if k == 2:
+            out["tau_follower"] = tau_sf
+        for polarity, step, theta in (("on", STEP_ON, out["theta_on"]), ("off", STEP_OFF, out["theta_off"])):
+            fraction = min(0.99, theta / step)
+            overdrive = (step - theta) * per_ln
+            if polarity == "on":
+                comparator = comparator_time(c_on, vdd / 2, design.i_on,
+                                             math.exp(out["kappa_onp"] * overdrive / ut) - 1)
+            else:
+                comparator = comparator_time(c_off, vdd / 2, design.i_off,
+                                             1 - math.exp(-out["kappa_offp"] * overdrive / ut))
+            stages = {"photoreceptor": loop.time_to(fraction), "follower": first_order_time(tau_sf, fraction),
+                      "differencing": first_order_time(out["tau_differencing"], fraction), "comparator": comparator,
+                      "logic": 0.1e-6}
+            for stage, value in stages.items():
+                out[f"latency_{polarity}_{stage}_{k}"] = value
+            out[f"latency_{polarity}_{k}"] = sum(stages.values())
+        out[f"latency_{k}"] = max(out[f"latency_on_{k}"], out[f"latency_off_{k}"])
+    for k in range(len(PHOTOCURRENTS)):
+        del out[f"_loop_{k}"]
+
+    # static power with the ON comparator at its threshold current (review D18)
+    for k, current in enumerate(PHOTOCURRENTS):
+        supply = current + f[f"pr_id_{k}"] + f[f"sf_id_{k}"] + f["dp_id"] + design.i_on + f["offn_id"]
+        out[f"power_{k}"] = vdd * supply
+
+    # threshold mismatch from the kit's Pelgrom coefficients
+    def sigma_vt(device):
+        return mismatch[device.model] / math.sqrt(device.w * device.l * device.count)
+
+    ratio_np = out["kappa_onn"] / out["kappa_onp"]
+    sigma_on = math.sqrt(sigma_vt(design.mdp) ** 2 + sigma_vt(design.monp) ** 2
+                         + ratio_np ** 2 * (sigma_vt(design.mdn) ** 2 + sigma_vt(design.monn) ** 2))
+    ratio_np = out["kappa_offn"] / out["kappa_offp"]
+    sigma_off = math.sqrt(sigma_vt(design.mdp) ** 2 + sigma_vt(design.moffp) ** 2
+                          + ratio_np ** 2 * (sigma_vt(design.mdn) ** 2 + sigma_vt(design.moffn) ** 2))
+    out["sigma_theta_on"] = 100 * sigma_on / per_ln
+    out["sigma_theta_off"] = 100 * sigma_off / per_ln
+
+    # dark current of the photodiode candidates
+    for k, side in enumerate(PD_SIDES):
+        out[f"dark_{k}"] = f[f"dark_{k}"]
+    return out
+
+
+# EVALUATION OVER THE CORNERS
+def evaluate(design: Design, corners: list[Corner], folder: Path, mismatch) -> dict[str, dict[str, float]]:
+    workers = max(1, min(len(corners), os.cpu_count() or 1))
+    with ThreadPoolExecutor(workers) as pool:
+        figures = list(pool.map(lambda c: simulate(c, design, folder), corners))
+    return {f.corner.name: derive(f, design, mismatch) for f in figures}
+
+
+# CHOICES
+def unit_for_area(units_c1: int, pd_um: float) -> tuple[float, tuple[int, int]]:
+    """The largest unit side, on a 0.05 um step, whose array with its dummy ring fits beside the photodiode."""
+    from ..primitives.cap_array import grid_for
+    total = units_c1 + 1
+    height = PIXEL_UM - pd_um - 2 * PD_CLEARANCE_UM
+    best = None
+    for rows in range(1, total + 1):
+        cols = -(-total // rows)
+        for inner in ((rows, cols), (cols, rows)):
+            if inner[0] * inner[1] < total:
+                continue
+            if (inner[0] % 2 == 0 or inner[1] % 2 == 0) and total % 2:
+                continue  # an odd unit count needs a centre unit for C2
+            across, up = inner[1] + 2, inner[0] + 2
+            side = min(PIXEL_UM / across - ARRAY_PITCH_EXTRA[0], height / up - ARRAY_PITCH_EXTRA[1])
+            side = math.floor(side / 0.05) * 0.05
+            if best is None or side > best[0]:
+                best = (round(side, 2), inner)
+    if best is None or best[0] < 1.0:
+        raise SizingError(f"no capacitor array of {total} units fits beside a {pd_um} um photodiode")
+    return best
+
+
+def feedback_side(kappa: float, c_pd: float) -> float:
+    """Capm side for C_f = kappa C_pd / (1 - kappa), where the zero at g_mfb/C_f meets the pole at
+    g_sfb/(C_pd + C_f) at every photocurrent, at 2 fF/um2 with the model's 0.15 um edge."""
+    target = kappa * c_pd / (1 - kappa)
+    side = math.sqrt(target / 2e-15) - 0.15
+    return max(1.0, math.ceil(side / 0.05) * 0.05)
+
+
+def fill_factor(pd_um: float) -> float:
+    return 100 * (pd_um - 2 * SHIELD_INSET_UM) ** 2 / PIXEL_UM ** 2
+
+
+def pd_for_fill_factor() -> float:
+    """The smallest candidate well whose shield opening reaches the fill factor."""
+    for side in PD_SIDES:
+        if fill_factor(side) >= FILL_FACTOR:
+            return side
+    raise SizingError(f"no photodiode candidate reaches a fill factor of {FILL_FACTOR} %")
+
+
+def dark_margins(results: dict, corners: list[Corner]) -> dict[tuple[float, str], tuple[float, float]]:
+    """Contrast of the 20 % steps at 10 pA over each threshold, with each candidate's dark current at 85 C."""
+    margins = {}
+    for k, side in enumerate(PD_SIDES):
+        for corner in corners:
+            if corner.temp < 85:
+                continue
+            r = results[corner.name]
+            dark = r[f"dark_{k}"]
+            on = math.log((1.2 * 10e-12 + dark) / (10e-12 + dark)) - r["theta_on"]
+            off = math.log((10e-12 + dark) / (0.8 * 10e-12 + dark)) - r["theta_off"]
+            margins[(side, corner.name)] = (on, off)
+    return margins
+
+
+def largest_dark_pd(margins) -> float | None:
+    allowed = [side for side in PD_SIDES
+               if all(min(m) >= DARK_MARGIN for (s, _), m in margins.items() if s == side)]
+    return max(allowed) if allowed else None
+
+
+def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[Design, dict, list[Check], dict]:
+    corners = corners or load_corners()
+    tt = corners[0].name
+    mismatch = pelgrom()
+    notes: dict[str, object] = {}
+    design = initial_design().with_(pd_um=pd_for_fill_factor())
+
+    # pass 1: the initial design, for I_DIFF, C_f, the unit and the photodiode
+    log("sizing: pass 1, initial design")
+    results = evaluate(design, corners, folder / "pass1", mismatch)
+    # follower and differencing currents from their latency shares at the target thresholds, each
+    # stage's time constant scaling as 1/I
+    fraction = max(THETA_ON[1] / STEP_ON, THETA_OFF[1] / STEP_OFF)
+    chosen = {}
+    for stage, attribute, choices in (("follower", "i_sf", I_SF_CHOICES), ("differencing", "i_diff", I_DIFF_CHOICES)):
+        corner, tau = worst({c: r[f"tau_{stage}"] for c, r in results.items()})
+        present = getattr(design, attribute)
+        current = next((i for i in choices if first_order_time(tau * present / i, fraction) <= STAGE_BUDGET[stage]),
+                       choices[-1])
+        chosen[attribute] = current
+        notes[f"{attribute}_choice"] = (current, first_order_time(tau * present / current, fraction), corner)
+    kappa = results[tt]["kappa_fb_2"]
+    cf_um = feedback_side(kappa, results[tt]["c_pd_2"])
+    unit_um, shape = unit_for_area(design.units_c1, design.pd_um)
+    notes["array_shape"] = shape
+    design = design.with_(cf_um=cf_um, unit_um=unit_um, **chosen)
+
+    # pass 2 onwards: comparator currents from equations (3) and (4), refined on the measured thresholds
+    for attempt in range(1, 5):
+        log(f"sizing: pass {attempt + 1}")
+        results = evaluate(design, corners, folder / f"pass{attempt + 1}", mismatch)
+        r = results[tt]
+        per_ln = r["vsf_per_ln_2"] * r["gain"]
+        if attempt == 1:
+            injection = r["injection_slow"] / per_ln
+            ratio_on = ratio_for_theta(THETA_ON[1] - injection, r["kappa_fb_2"], r["follower_2"], r["kappa_onp"], r["gain"])
+            ratio_off = ratio_for_theta(THETA_OFF[1] + injection, r["kappa_fb_2"], r["follower_2"], r["kappa_offp"], r["gain"])
+            i_on = ratio_on * r["i_onp_reset"]
+            i_off = design.i_diff * capability(design.moffp, design.mdp) / ratio_off
+            units = min(C1_UNIT_CHOICES, key=lambda n: (not all(
+                GAIN[0] <= closed_loop_gain(n, x["a_ol"], x["c_in"] / x["c_unit"]) <= GAIN[1] for x in results.values()),
+                abs(closed_loop_gain(n, r["a_ol"], r["c_in"] / r["c_unit"]) - 20)))
+            # the slowest refractory ramp (least injection) that beats the leakage and fits the count bench
+            leak = max(x["nand_leak"] for x in results.values())
+            longest = max(x["refractory"] for x in results.values()) * design.i_refr
+            i_refr = next((i for i in I_REFR_CHOICES
+                           if i >= LEAKAGE_MARGIN * leak and longest / i <= REFRACTORY_MAX), I_REFR_CHOICES[-1])
+            notes["i_refr_choice"] = (i_refr, leak, longest / i_refr)
+            design = design.with_(i_on=setting(i_on), i_off=setting(i_off), units_c1=units, i_refr=i_refr)
+            continue
+        error_on = r["theta_on"] - THETA_ON[1]
+        error_off = r["theta_off"] - THETA_OFF[1]
+        if abs(error_on) < 0.002 and abs(error_off) < 0.002:
+            break
+        ut = r["ut"]
+        design = design.with_(
+            i_on=setting(design.i_on * math.exp(-error_on * per_ln * r["kappa_onp"] / ut)),
+            i_off=setting(design.i_off * math.exp(error_off * per_ln * r["kappa_offp"] / ut)))
+
+    # the photodiode against its dark current at 85 C, with the thresholds the pixel now has
+    margins = dark_margins(results, corners)
+    notes["pd_margins"] = margins
+    notes["pd_dark_limit"] = largest_dark_pd(margins)
+    found = checks(design, results, tt)
+    for (side, name), (on, off) in margins.items():
+        if side == design.pd_um:
+            found.append(at_least("dark_margin_on", on, DARK_MARGIN, name))
+            found.append(at_least("dark_margin_off", off, DARK_MARGIN, name))
+    return design, results, found, notes
+
+
+def checks(design: Design, results: dict, tt: str) -> list[Check]:
+    found: list[Check] = []
+    for name, r in results.items():
+        found.append(window("theta_on", r["theta_on"], THETA_ON[0], THETA_ON[2], name))
+        found.append(window("theta_off", r["theta_off"], THETA_OFF[0], THETA_OFF[2], name))
+        found.append(window("closed_loop_gain", r["gain"], *GAIN, name))
+        found.append(at_least("open_loop_gain", r["a_ol"], A_OL_MIN, name))
+        for k in (2, 3, 4):
+            found.append(at_most(f"overshoot_{PHOTOCURRENTS[k]:.0e}", r[f"overshoot_{k}"], OVERSHOOT_MAX, name))
+        for k, current in ((2, 1e-9), (3, 10e-9)):
+            found.append(at_most(f"latency_{current:.0e}_us", r[f"latency_{k}"] * 1e6, LATENCY_MAX[current] * 1e6, name))
+        found.append(at_most("power_100n_nw", r["power_4"] * 1e9, POWER_MAX * 1e9, name))
+        found.append(at_least("headroom_mb2_v", r["headroom"], HEADROOM_MIN, name))
+        found.append(at_least("refractory_over_settling", r["refractory"] / r["reset_settling"], 1.0, name))
+        found.append(at_most("refractory_us", r["refractory"] * 1e6, REFRACTORY_MAX * 1e6, name))
+        found.append(at_least("refr_over_leakage", design.i_refr / r["nand_leak"], LEAKAGE_MARGIN, name))
+    found.append(at_most("sigma_theta_on_pct", results[tt]["sigma_theta_on"], SIGMA_THETA_MAX, tt))
+    found.append(at_most("sigma_theta_off_pct", results[tt]["sigma_theta_off"], SIGMA_THETA_MAX, tt))
+    return found
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m hadpix.pixel.sizing")
+    parser.add_argument("--build", type=Path, default=Path("build/sizing"))
+    args = parser.parse_args(argv)
+    try:
+        design, results, found, notes = size(args.build / "runs")
+    except (SizingError, DeviceError, ValueError) as error:
+        print(f"sizing failed: {error}", file=sys.stderr)
+        return 1
+    from .report import write_outputs
+    paths = write_outputs(design, results, found, notes, args.build)
+    missed = [c for c in found if not c.passed]
+    for check in missed:
+        print(f"sizing: budget missed: {check.name} = {check.value:.4g} ({check.limit}) at {check.where}")
+    print(f"sizing: {len(found) - len(missed)} of {len(found)} budget checks met; wrote {', '.join(map(str, paths))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,10 +6,14 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, installs the package and writes every view under `build/` |
+| `make` | creates `.venv`, installs the package, writes every view under `build/` and reruns the pixel's sizing |
 | `make test` | runs the unit tests, runs `signoff run` on every configuration, then prints `signoff/pending` |
 
-`make commit-views` refreshes the committed SPICE and LEF under `views/` after a change to a generator.
+`make commit-views` refreshes the committed SPICE and LEF under `views/`, `doc/sizing.md` and `src/hadpix/pixel/sizes.py` after a change to a generator or to the sizing; signoff compares each with the one just rebuilt. `make review` reruns the design-review studies under `benches/review/`.
+
+## Pixel sizing
+
+`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizes.py`, which the pixel cell imports. A sizing run takes about 20 s on 8 cores.
 
 ## Tools
 
@@ -41,8 +45,9 @@ Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) 
 src/hadpix/     units, tech (layers, rule values, model limits), device records, Cell, drawing helpers
   primitives/   one cell per file
   checks/       geometric checks on the drawn shapes
+  pixel/        sizing: corners, ngspice runs, equations, the chosen sizes
   views/        LEF writer
-benches/        ngspice decks that signoff runs
+benches/        ngspice decks that signoff runs, and the design-review studies
 signoff/        sign-off configurations, the locked limits and the pending list
 views/          committed SPICE and LEF, compared with the rebuilt ones
 tests/          pytest; cases/ holds our own inputs
