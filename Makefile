@@ -14,8 +14,12 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-views: $(VENV)/installed
+views: $(VENV)/installed build/sizing/sizing.md
 	$(PY) -m hadpix.build --build build
+
+# the sizing reruns only when its code, the device records or the corners change
+build/sizing/sizing.md: $(VENV)/installed $(filter-out src/hadpix/pixel/sizes.py,$(wildcard src/hadpix/pixel/*.py)) \
+		src/hadpix/device.py src/hadpix/tech.py signoff/pixel.limits.toml
 	$(PY) -m hadpix.pixel.sizing --build build/sizing
 
 # refresh the committed views that signoff's [[rebuilt]] compares with the rebuilt ones
