@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 
@@ -62,9 +61,9 @@ def test_checks_refuse_an_empty_drawing():
 
 def simulated_capacitance(tmp_path, netlist: str) -> dict[str, float]:
     """C1 and C2 of the array tc from ngspice, each seen from TOP held at ground."""
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    from hadpix.pixel.corners import header, load_corners
     deck = f"""mim array capacitance
-.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
+{header(load_corners()[0])}
 .include array.spice
 VTOP TOP 0 0
 VC1 C1 0 dc 0 ac 1

@@ -22,7 +22,7 @@ def test_length_limits():
 
 
 MODEL_DECK = """model bin at one length
-.lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
+{header}
 X1 d d 0 0 sky130_fd_pr__{model} w=2 l={length}
 V1 d 0 1
 .control
@@ -36,12 +36,12 @@ op
 def test_models_end_below_20_2(tmp_path, length, found):
     """The reason for the record's last length: ngspice, in the kit's compatibility mode as signoff
     runs it, finds no bin for L = 20.2 um."""
-    import os
     import subprocess
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    from hadpix.pixel.corners import header, load_corners
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     for model in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
-        (tmp_path / "deck.sp").write_text(MODEL_DECK.format(pdk=pdk, model=model, length=length))
+        deck = MODEL_DECK.format(header=header(load_corners()[0]), model=model, length=length)
+        (tmp_path / "deck.sp").write_text(deck)
         run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
         output = run.stdout + run.stderr
         assert ("could not find a valid modelname" not in output) == found, output[-2000:]

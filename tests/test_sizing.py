@@ -158,3 +158,23 @@ def test_overshoot_model_against_transient(tmp_path, cf_um):
     model = derive(simulate(TT, design, tmp_path / "points"), design, pelgrom())["overshoot_3"]
     simulated = step_overshoot(design, tmp_path / "step")
     assert model == pytest.approx(simulated, abs=0.04)
+
+
+def test_sizing_fails_without_ngspice(tmp_path, monkeypatch, capsys):
+    from hadpix.pixel import sizing
+    monkeypatch.setenv("PATH", str(tmp_path))
+    assert sizing.main(["--build", str(tmp_path / "build")]) == 1
+    assert "ngspice is not on PATH" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "sizing.md").exists()
+
+
+def test_open_loop_gain_against_small_signal_hand_calculation(tmp_path):
+    # A_ol of a cascoded stage: gm of Mdp over the two cascoded output conductances, each gds times
+    # gds / gm of its cascode, from the same operating point
+    from hadpix.pixel.design import from_sizes
+    from hadpix.pixel.operating import simulate
+    f = simulate(TT, from_sizes(), tmp_path)
+    upper = f["dp_gds"] * f["dpc_gds"] / f["dpc_gm"]
+    lower = f["dn_gds"] * f["dnc_gds"] / f["dnc_gm"]
+    hand = f["dp_gm"] / (upper + lower)
+    assert f["a_ol"] == pytest.approx(hand, rel=0.35)

@@ -15,6 +15,11 @@ def _check_kit(name: str, model: str, kit: str) -> None:
         raise DeviceError(f"{name} ({model}): kit '{kit}' is unknown (known: {', '.join(tech.KITS)})")
 
 
+def _check_count(name: str, model: str, what: str, count) -> None:
+    if not isinstance(count, int) or isinstance(count, bool) or count < 1:
+        raise DeviceError(f"{name} ({model}): {what} = {count!r} must be a whole number of at least 1")
+
+
 def _exact_nm(name: str, model: str, what: str, value: float) -> int:
     try:
         return to_nm(value)
@@ -50,8 +55,7 @@ class Mos:
                 f"{self.name} ({self.model}): L = {self.l} um is outside the model's "
                 f"{limits.l_min} to {limits.l_max} um (model limit l_min/l_max, poly.13)")
         for what, count in (("fingers", self.fingers), ("multiplier", self.multiplier)):
-            if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-                raise DeviceError(f"{self.name} ({self.model}): {what} = {count!r} must be a whole number of at least 1")
+            _check_count(self.name, self.model, what, count)
 
         # store the exact grid values, so 0.42000000001 becomes 0.42
         object.__setattr__(self, "w", w_nm / 1000)
@@ -103,8 +107,7 @@ class MimCap:
             if _exact_nm(self.name, self.model, what, value) < minimum:
                 raise DeviceError(f"{self.name} ({self.model}): {what} = {value} um is below the capm width "
                                   f"{tech.rule('capm.1')} um (capm.1)")
-        if not isinstance(self.multiplier, int) or isinstance(self.multiplier, bool) or self.multiplier < 1:
-            raise DeviceError(f"{self.name} ({self.model}): multiplier = {self.multiplier!r} must be a whole number of at least 1")
+        _check_count(self.name, self.model, "multiplier", self.multiplier)
         object.__setattr__(self, "w", to_nm(self.w) / 1000)
         object.__setattr__(self, "l", to_nm(self.l) / 1000)
 
