@@ -27,8 +27,31 @@ def _exact_nm(name: str, model: str, what: str, value: float) -> int:
         raise DeviceError(f"{name} ({model}): {what} = {value} um is off the 5 nm grid (x.1b)") from error
 
 
+class _Sized:
+    """Kit and model checks, and W and L kept as exact grid values (0.42000000001 becomes 0.42)."""
+
+    models: dict = {}
+
+    def _check_model(self) -> None:
+        _check_kit(self.name, self.model, self.kit)
+        if self.model not in self.models:
+            raise DeviceError(f"{self.name}: model '{self.model}' is unknown (known: {', '.join(self.models)})")
+
+    def _snap(self) -> None:
+        object.__setattr__(self, "w", to_nm(self.w) / 1000)
+        object.__setattr__(self, "l", to_nm(self.l) / 1000)
+
+    @property
+    def w_nm(self) -> int:
+        return to_nm(self.w)
+
+    @property
+    def l_nm(self) -> int:
+        return to_nm(self.l)
+
+
 @dataclass(frozen=True)
-class Mos:
+class Mos(_Sized):
     """A thick-oxide MOS: W and L per finger in um, fingers in one row, multiplier for copies."""
 
     model: str
@@ -39,10 +62,10 @@ class Mos:
     name: str = "M"
     kit: str = tech.KIT
 
+    models = tech.MODELS
+
     def __post_init__(self):
-        _check_kit(self.name, self.model, self.kit)
-        if self.model not in tech.MODELS:
-            raise DeviceError(f"{self.name}: model '{self.model}' is unknown (known: {', '.join(tech.MODELS)})")
+        self._check_model()
         limits = tech.MODELS[self.model]
         w_nm = _exact_nm(self.name, self.model, "W", self.w)
         l_nm = _exact_nm(self.name, self.model, "L", self.l)
@@ -56,10 +79,7 @@ class Mos:
                 f"{limits.l_min} to {limits.l_max} um (model limit l_min/l_max, poly.13)")
         for what, count in (("fingers", self.fingers), ("multiplier", self.multiplier)):
             _check_count(self.name, self.model, what, count)
-
-        # store the exact grid values, so 0.42000000001 becomes 0.42
-        object.__setattr__(self, "w", w_nm / 1000)
-        object.__setattr__(self, "l", l_nm / 1000)
+        self._snap()
 
     @property
     def polarity(self) -> str:
@@ -68,14 +88,6 @@ class Mos:
     @property
     def spice_model(self) -> str:
         return tech.MODELS[self.model].spice
-
-    @property
-    def w_nm(self) -> int:
-        return to_nm(self.w)
-
-    @property
-    def l_nm(self) -> int:
-        return to_nm(self.l)
 
     @property
     def count(self) -> int:
@@ -88,7 +100,7 @@ class Mos:
 
 
 @dataclass(frozen=True)
-class MimCap:
+class MimCap(_Sized):
     """A cap_mim_m3_1 unit: W and L of the capm rectangle in um, copies in parallel."""
 
     model: str
@@ -98,30 +110,21 @@ class MimCap:
     name: str = "C"
     kit: str = tech.KIT
 
+    models = tech.MIM_MODELS
+
     def __post_init__(self):
-        _check_kit(self.name, self.model, self.kit)
-        if self.model not in tech.MIM_MODELS:
-            raise DeviceError(f"{self.name}: model '{self.model}' is unknown (known: {', '.join(tech.MIM_MODELS)})")
+        self._check_model()
         minimum = to_nm(tech.rule("capm.1"))
         for what, value in (("W", self.w), ("L", self.l)):
             if _exact_nm(self.name, self.model, what, value) < minimum:
                 raise DeviceError(f"{self.name} ({self.model}): {what} = {value} um is below the capm width "
                                   f"{tech.rule('capm.1')} um (capm.1)")
         _check_count(self.name, self.model, "multiplier", self.multiplier)
-        object.__setattr__(self, "w", to_nm(self.w) / 1000)
-        object.__setattr__(self, "l", to_nm(self.l) / 1000)
+        self._snap()
 
     @property
     def spice_model(self) -> str:
         return tech.MIM_MODELS[self.model]
-
-    @property
-    def w_nm(self) -> int:
-        return to_nm(self.w)
-
-    @property
-    def l_nm(self) -> int:
-        return to_nm(self.l)
 
     @property
     def count(self) -> int:
