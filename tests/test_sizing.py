@@ -1,6 +1,3 @@
-import math
-import os
-
 import pytest
 
 from hadpix.device import DeviceError
@@ -140,7 +137,7 @@ def step_overshoot(design, folder) -> float:
     deck.lines += ["XF pd vp vsf vdd 0 pr cas sf front",
                    f"XD 0 pd sky130_fd_pr__model__parasitic__diode_pd2nw area={design.pd_area_um2} "
                    f"perim={design.pd_perimeter_um}",
-                   f"IPH pd 0 pwl(0 10n 25u 10n 25.001u 12n)"]
+                   "IPH pd 0 pwl(0 10n 25u 10n 25.001u 12n)"]
     deck.control += [f"tran 20n {stop}", "meas tran before find v(vp) at=24u",
                      "meas tran peak max v(vp) from=25u to=100u", "meas tran after find v(vp) at=99.9u"]
     deck.figure("overshoot", "(peak - after) / (after - before)")

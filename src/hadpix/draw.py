@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .geometry import Drawing
 from .tech import rule_nm
-from .units import half, snap_up
+from .units import half
 
 # CONTACT AND WIRE SIZES
 LICON = rule_nm("licon.1")

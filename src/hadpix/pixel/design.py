@@ -3,7 +3,6 @@
 import math
 from dataclasses import dataclass, fields, replace
 
-from .. import tech
 from ..device import MimCap, Mos
 from ..units import fmt_um
 

@@ -153,8 +153,8 @@ def transient_deck(corner: Corner, design: Design) -> Deck:
         f"VCA ca 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 350u 0 350.01u {vdd} 350.5u {vdd} 350.51u 0)",
         f"VGRB grb 0 pwl(0 {vdd} 600u {vdd} 600.001u 0 640u 0 640.001u {vdd})",
         # one unit and the feedback capacitor on a voltage ramp, for their values at this corner
-        f"VCU cu 0 pwl(0 0 1u 0 11u 1)", f"XCU cu 0 {unit.spice_model} w={unit.w} l={unit.l} m=1",
-        f"VCF cf 0 pwl(0 0 1u 0 11u 1)", f"XCF cf 0 {unit.spice_model} w={design.cf_um} l={design.cf_um} m=1",
+        "VCU cu 0 pwl(0 0 1u 0 11u 1)", f"XCU cu 0 {unit.spice_model} w={unit.w} l={unit.l} m=1",
+        "VCF cf 0 pwl(0 0 1u 0 11u 1)", f"XCF cf 0 {unit.spice_model} w={design.cf_um} l={design.cf_um} m=1",
     ]
     deck.control += [
         "tran 20n 700u 0 100n",

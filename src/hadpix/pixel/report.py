@@ -123,14 +123,15 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         f"{THETA_ON[1]} and {THETA_OFF[1]}.",
         f"- C1 has {design.units_c1} units, the even count (so C2 sits at the array's centre) whose closed-loop gain "
         f"N/(1 + (N + 1 + C_in/C_unit)/A_ol) lies in 19.5 to 20.5 at every corner and is nearest 20 at tt.",
-        f"- The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the "
-        f"photodiode and its guard ring.",
+        "- The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the "
+        "photodiode and its guard ring.",
         f"- I_REFR is the smallest of {', '.join(current(i) for i in (0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9))} that is "
         f"ten times the NAND stack's worst leakage ({current(notes['i_refr_choice'][1])}) and keeps the refractory "
         f"period at most 10 µs, for the count bench.",
         f"- The photodiode is the smallest candidate well that reaches the {FILL_FACTOR} % fill factor. Its dark "
-        f"current at 85 °C must leave both 20 % steps at 10 pA at least {DARK_MARGIN} above the thresholds; the "
-        f"largest well that does is {notes['pd_dark_limit']:g} µm.",
+        f"current at 85 °C must leave both 20 % steps at 10 pA at least {DARK_MARGIN} above the thresholds; "
+        + (f"the largest well that does is {notes['pd_dark_limit']:g} µm." if notes["pd_dark_limit"] is not None
+           else "no candidate well does."),
         "",
         "## The paper's figures recomputed",
         "",

@@ -245,7 +245,6 @@ def evaluate(design: Design, corners: list[Corner], folder: Path, mismatch) -> d
 # CHOICES
 def unit_for_area(units_c1: int, pd_um: float) -> tuple[float, tuple[int, int]]:
     """The largest unit side, on a 0.05 um step, whose array with its dummy ring fits beside the photodiode."""
-    from ..primitives.cap_array import grid_for
     total = units_c1 + 1
     height = PIXEL_UM - pd_um - 2 * PD_CLEARANCE_UM
     best = None

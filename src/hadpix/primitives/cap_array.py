@@ -13,7 +13,7 @@ from ..cell import Cell, Instance
 from ..device import MimCap
 from ..geometry import Drawing
 from ..tech import rule_nm
-from ..units import half, snap_up, to_nm
+from ..units import half
 from .mos import label_ports
 
 DUMMY = "DUMMY"

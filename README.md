@@ -13,7 +13,7 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 
 ## Pixel sizing
 
-`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizes.py`, which the pixel cell imports. A sizing run takes about 20 s on 8 cores.
+`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizes.py`, which the pixel cell imports. A sizing run took about 20 s on this 8-core machine in the CI runs of 2026-12-19 (`make` on a clean clone).
 
 ## Tools
 
