@@ -16,17 +16,21 @@ $(VENV)/installed: pyproject.toml
 
 views: $(VENV)/installed build/sizing/sizing.md
 	$(PY) -m hadpix.build --build build
+	$(PY) -m hadpix.pixel.benchparts --build build/benches
 
 # the sizing reruns only when its code, the device records or the corners change
-build/sizing/sizing.md: $(VENV)/installed $(filter-out src/hadpix/pixel/sizes.py,$(wildcard src/hadpix/pixel/*.py)) \
-		src/hadpix/device.py src/hadpix/tech.py signoff/pixel.limits.toml
+build/sizing/sizing.md: $(VENV)/installed $(filter-out src/hadpix/pixel/sizes.py src/hadpix/pixel/events.py,$(wildcard src/hadpix/pixel/*.py)) \
+		src/hadpix/cell.py src/hadpix/device.py src/hadpix/tech.py signoff/pixel.limits.toml
 	$(PY) -m hadpix.pixel.sizing --build build/sizing
 
 # refresh the committed views that signoff's [[rebuilt]] compares with the rebuilt ones
-commit-views: views
-	$(PY) -m hadpix.build --build build --views views
+# the sizes go first, because the pixel and the bench parts are written from them
+commit-views: $(VENV)/installed build/sizing/sizing.md
 	cp build/sizing/sizing.md doc/sizing.md
 	cp build/sizing/sizes.py src/hadpix/pixel/sizes.py
+	$(PY) -m hadpix.build --build build --views views
+	$(PY) -m hadpix.pixel.benchparts --build build/benches
+	cp build/benches/pixel_parts.spice benches/pixel_parts.spice
 
 pytest: views
 	$(PY) -m pytest -q

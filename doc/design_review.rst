@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), and D20 to D25 from our own sizing runs, which changed the plan's circuit in places; those were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, and D34 to D36 from our own whole-pixel runs. D20 to D25 and D34 to D36 were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -23,7 +23,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - nFET reset switches conduct 0.5 to 2 nS at the reset level of Vdiff, so a 110 mV excursion settles in 40 to 95 µs and a second OFF event follows at ss_hot.
      - blocking
      - Mr and Mgr are pFETs, driven low by the starved NAND and by the inverted GR.
-     - Not yet. Steps 4 and 5 add the steps and count benches at ss_hot and the reset-settling figure of the refractory bench.
+     - In part. The steps bench (``signoff/pixel.toml``, row steps_off/schematic) gives exactly one OFF event and no wrong event at ss_hot for every photocurrent from 10 pA to 100 nA, with the pFET switch Mr. The count bench and the refractory bench of step 4 are still to come.
    * - D3
      - The steps bench resets through GR before each step, so reset_open (Mr never conducts) cannot fail the steps rows.
      - blocking
@@ -48,7 +48,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Reset injection (15 to 17 mV, ±0.03 of θ) and photoreceptor overshoot (28 to 53 %) are left out of equations (3) and (4).
      - risk
      - The θ windows apply to measured θ, the sizing code includes injection, overshoot is held under 20 %, and the refractory period covers photoreceptor and reset settling.
-     - In part. The sizing code measures the trip points and the injection (−23 to −34 mV over the corners) at every corner and sets I_ON and I_OFF on the sum; θ_on lies in 0.113 to 0.134 and θ_off in 0.141 to 0.170 (``doc/sizing.md``). The overshoot is at most 8.8 % (D21), and the refractory period (4.5 to 6.0 µs) exceeds the reset settling (2.2 to 3.2 µs) at every corner. Steps 4 and 5 add the threshold and steps benches and an overshoot figure from the latency bench.
+     - In part. The sizing code measures the trip points at every corner and the injection of the pixel's own reset in runs of the whole pixel (−8.5 to −13.9 mV once the reset settles, D31), and sets I_ON and I_OFF on the sum; θ_on lies in 0.119 to 0.131 and θ_off in 0.144 to 0.162 (``doc/sizing.md``). The overshoot is at most 8.8 % (D21). The steps bench gives one event of each sign at all 25 points. The threshold bench and an overshoot figure from the latency bench come later in step 4.
    * - D8
      - Switch leakage drifts Vdiff at up to 11 V/s at 85 °C, so a single-step gain bench reads about 18.6 for a true 20.0.
      - risk
@@ -68,7 +68,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The rows and faults need about 160 bench runs, not 120, which puts the 45-minute CI at risk.
      - process
      - Each bench gets its seconds per run measured early and a ``minutes`` bound; the count and range benches are timed first.
-     - CI time is recorded in every closing note. In the CI run of 2026-12-19 on a clean clone (8 cores) the whole of .ci/run took 63 s, the primitive sign-off's checks 18 s of it (drc 8 s, spec 5 s); the pixel benches start in step 4.
+     - CI time is recorded in every closing note. Seconds per run, measured in ``signoff sim --schematic`` on 8 cores on 2026-12-20: steps 12 s (25 runs, 300 s of CPU), power 7 s (15 runs, 105 s of CPU); each bench has ``minutes = 5``. The count and range benches of step 4 are not timed yet.
    * - D12
      - The device record accepted L above 20.2 µm, where the g5v0d10v5 models end and ngspice stops.
      - blocking
@@ -88,7 +88,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - A refractory pull-up of 20 pA is below the off leakage of the NAND stack at ff and 85 °C, which holds the pixel in reset, so no event comes at ff_hot.
      - blocking
      - I_REFR is sized above the worst-corner leakage of the NAND stack with a margin (200 pA served in the reference runs).
-     - In part. The sizing code takes I_REFR = 500 pA, the smallest choice at least ten times the stack's worst leakage (30 pA at ff_hot) that keeps the refractory period under 10 µs. Steps 4 and 5 add the refractory and steps benches at ff_hot.
+     - In part. The sizing code takes I_REFR = 500 pA, the smallest choice at least ten times the stack's worst leakage (30 pA at ff_hot). The steps bench gives one ON and one OFF event at ff_hot for every photocurrent from 10 pA to 100 nA (rows steps_on/schematic and steps_off/schematic). The refractory bench comes later in step 4.
    * - D16
      - One large C1 against a unit C2 loses 4 % of the ratio to the MIM model's edge term, so the gain was 18.82 to 18.89, below the row's 19.
      - blocking
@@ -103,12 +103,12 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The ON comparator's pFET draws more as Vdiff falls towards the ON threshold, so a light level held just below θ_on raises the static power above the value at the reset level. In the study run (``benches/review/comparator_current.sp`` at tt, 27 °C, ``make review``), a 2/4 pFET set to 10 nA at the reset level draws 39.5 nA 76 mV lower and 58.8 nA 100 mV lower, against 35 nA from the hand estimate 10 nA · exp(κ · 76 mV / U_T) with the simulated κ of 0.43. With the plan's other biases (I_PR 8, I_SF 4, I_DIFF 10 and OFF 2 nA) and 100 nA of light the pixel then draws about 540 nW at 76 mV and 600 nW at 100 mV, over the 500 nW row, while a bench at the reset level reads about 440 nW.
      - blocking
      - The power budget counts the ON comparator at I_ON, its current at the threshold, and MONp's reset current is scaled down with it. The power bench reads static_nw with Vdiff just short of the ON threshold.
-     - In part. The sizing code counts the ON comparator at I_ON (15.2 nA) and gives 449 nW at 100 nA at every corner, against the 450 nW budget. The power bench (step 4) is listed in signoff/pending with this rule.
+     - The sizing code counts the ON comparator at I_ON (11.2 nA) and gives 435 to 438 nW at 100 nA. The power bench reads the pixel's own supply at the reset level and with the light held just short of the ON threshold (D27), and row static_power/schematic takes the larger: 90 to 435 nW over the corners and photocurrents, with the near-threshold reading 17 to 46 nW above the reset-level one (``signoff sim signoff/pixel.toml power --schematic``, 2026-12-20).
    * - D19
      - The steps and threshold benches reset through GR, whose inverter releases Mgr on a fast edge, while after an event Mr is released by the slow refractory ramp. In the study run (``benches/review/reset_injection.sp`` at tt, 27 °C, ``make review``, with a behavioural amplifier of A_ol = 1000), the fast release moves Vdiff by −27.5 mV and the slow one by −6.7 mV, which is 0.034 and 0.008 of θ. θ_on after the pixel's own reset is thus about 0.026 higher than after GR, enough to lose the single ON event for a +20 % step at 10 pA and 85 °C (worth 0.159) while every row still passes. The hand estimate of the fast case, half the channel charge of a 0.42/0.5 switch at 1.5 V of overdrive onto C2, is about −19 mV, the same sign and size.
      - blocking
      - The steps and threshold benches release GR once at the start and then reset the pixel before each stimulus by pulsing RA and CA together and waiting out the refractory period.
-     - Not built yet: the steps and threshold benches (step 4) are listed in signoff/pending with this rule. In the sized pixel the two releases inject alike (−28.9 mV by Mr on the 5 µs refractory ramp and −29.8 mV by Mgr at tt, ``doc/sizing.md``), because the count bench keeps the ramp short; the rule still holds for the benches.
+     - The steps bench releases GR once at 20 µs and resets the pixel before each step by pulsing RA and CA together for 1 µs, then waits 299 µs, past the longest refractory period (60 µs at ss_hot). Since the refractory capacitor of D31 slowed the ramp, the two releases differ: −10.7 mV by Mr and −32.9 mV by Mgr at tt (``doc/sizing.md``), about 0.027 of θ. The threshold bench of step 4 must keep the same rule.
    * - D20
      - The g5v0d10v5 models' longest bins end at lmax = 2.02e-5 m, but ngspice, in the kit's compatibility mode that signoff uses, finds no bin for L = 20.2 µm itself and stops with "could not find a valid modelname". A bias master drawn at 20.2 µm voided the first sizing run.
      - blocking
@@ -139,3 +139,58 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - risk (stretch row)
      - None yet. The binding latency row (100 µs at 1 nA) has a budget of 30 µs, met with 23 to 26 µs.
      - Listed in signoff/pending under the stretch row; the latency bench of step 4 measures it.
+   * - D26
+     - The reviewer read the CAS master as one diode of 50 × 2/1, which gives V_CAS = 0.54 V, 1.5 nA in the differencing branch and A_ol of about 950. The sizing's master is two stacked diode-connected copies (Mcas over Mn), so V_CAS is about 1 V; the case does not hold for the sized design, but the drain voltages were never checked.
+     - risk
+     - The sizing code checks V_DS ≥ 4 U_T for Mn, Mcas, Mdp, Mdpc, Mdnc and Mdn at every corner. Mdp has the least, 4 to 5 U_T at ss_cold.
+     - The check ``vds_m*_ut`` in the sizing code, printed per corner in ``doc/sizing.md``. The gain bench of step 4 measures the closed-loop gain.
+   * - D27
+     - Raising 100 nA by just under θ_on gives 113 to 116 nA of light, so a power bench that rises from the reset level reads the pixel at the wrong photocurrent (492 to 497 nW), and a .op cannot hold Vdiff near the threshold.
+     - risk
+     - The power bench is a transient: it resets at iph·e^(−0.9·θ_on), raises the light to iph and reads the pixel's own VDD and VPH currents, with the masters and the pull-ups on their own supply. θ_on is the sizing's figure at each corner, from the generated bench include.
+     - Row static_power/schematic (power bench, ``benches/power.sp`` run by ``benches/power.sh``), 90 to 435 nW. ``tests/test_pixel_benches.py`` compares the reading at tt and 1 nA with VDD times the sum of the bias currents and the photocurrent (within 5 %).
+   * - D28
+     - A handshake line under the capacitor array couples about 2 fF into Vsf, and 1 fF from a 3.3 V edge moves Vdiff by about 43 mV towards ON. In a tile RA and CA toggle on every event of the row.
+     - risk (layout)
+     - The handshake lines stay outside the C1 and C2 plates and away from Vsf and Vdiff, or cross under a grounded plane, and the extracted coupling from each handshake net to vin, vsf and vdiff is held to 0.2 fF.
+     - Not built yet: the pixel layout (step 5) is listed in signoff/pending with this rule.
+   * - D29
+     - On a slow ramp each event also waits for the differencing stage and the comparator, so the count θ and the crossing θ both read high (θ_off 24 % high at ff_hot), although their ratio holds.
+     - risk
+     - The threshold bench also runs at twice the rate at tt and ff_hot and the θ windows apply to the zero-rate extrapolation.
+     - Not built yet: the threshold bench (step 4) is listed in signoff/pending with this rule.
+   * - D30
+     - The bias block did not list DCAS among its outputs.
+     - risk (interface)
+     - The bias block delivers DCAS within a tolerance that keeps Mdp's V_SD at 4 U_T or more.
+     - Not built yet: the bias block is listed in signoff/pending with this rule.
+   * - D31
+     - With Mr closed the reset loop settles in a few microseconds, but the reset's kick on Vsf (through C1) takes the follower longer to recover than the 5 µs that the handshake and the refractory ramp held Mr. Whatever is left on Vsf when Mr opens is amplified by C1/C2. In our first whole-pixel run at tt and 1 nA a 1 µs forced reset left Vdiff 28.5 mV above a 20 µs one.
+     - blocking
+     - A MIM capacitor C_refr on the NAND output slows the refractory ramp, so that Mr conducts until the front end has settled. The sizing code grows it in 0.25 µm steps until the stored levels after a 1 µs reset, a 20 µs reset and an OFF event answered by the periphery agree within 1 mV at every corner, in runs of the whole pixel, and re-solves I_ON and I_OFF on the settled injection. It chose one 2.0 µm unit (9.2 fF at tt), with a refractory period of 38 to 60 µs and spreads of at most 0.47 mV (``doc/sizing.md``).
+     - The sizing checks ``reset_spread_mv`` and ``event_spread_mv`` at every corner (``doc/sizing.md``). ``tests/test_pixel_benches.py`` runs the committed netlist at tt and ss_hot with the resets in the other order and holds both spreads within 2 mV (0.04 and −0.32 mV at tt, 0.05 and −0.38 mV at ss_hot). ``tests/test_sizing.py`` compares the refractory period with C·V/I_REFR.
+   * - D32
+     - After an OFF event the reset shares C2's charge onto Vin and kicks Vsf, and the follower pulls it back with 6 nA for longer than the refractory period, so a wrong ON event followed at tt and at −40 °C.
+     - blocking
+     - The same as D31: the refractory period now outlasts the front end's recovery at every corner.
+     - Row steps_wrong/schematic (steps bench): no wrong event at any of the 25 points, tt, ss_cold and ff_cold included.
+   * - D33
+     - The ON comparator's output rises slowly and drove the request pull-downs directly, so RR and CRON stopped at 1.60 to 1.68 V against 1 MΩ pull-ups.
+     - blocking
+     - Each comparator output is restored by inverters before the pull-downs (two for ON, so that both requests are active high, one for OFF). The benches count a request only when it falls below VDD/3 after having been above 2·VDD/3, and report a request that stops between the two.
+     - The steps bench prints partial_requests and request_low_v, bounded by two [[goal]] entries (0 and 0.33 V): no partial request and at most 0.067 V at any of the 25 points (2026-12-20). ``tests/test_events.py`` holds the two levels with cases just past each. The sizing's whole-pixel run checks RR and CROFF below VDD/10 at every corner (0.017 to 0.050 V).
+   * - D34
+     - Our first whole-pixel runs with the kit's models used ngspice's trapezoidal integration with steps of up to 200 ns. When the acknowledges fell at ss_cold the NAND output jumped by 2.1 V in one step, Mr opened at once and the stored level came out 58 mV lower than after a forced reset, which would read as a wrong ON event. Without line capacitance on the request lines the trapezoidal solution also rang and pumped an inner pull-down node to 4.3 V. Both vanish with 5 ns steps.
+     - process (benches)
+     - Every whole-pixel run (the sizing's and the benches', ``[spice] options`` in ``signoff/pixel.toml``) uses gear integration, and the bench periphery puts 100 fF on each request line.
+     - The sizing's ``event_spread_mv`` check at every corner (−0.22 to −0.47 mV with gear; −0.2 mV with trapezoidal integration and 5 ns steps at ss_cold in the trial run).
+   * - D35
+     - At 10 pA and 85 °C the well's dark current (1.6 pA) dilutes the power bench's dip, so the reading that should sit at 0.9·θ_on sat at about 0.64·θ_on and read low.
+     - process (bench)
+     - The power bench lowers the light to (iph + I_dark)·e^(−0.9·θ_on) − I_dark, with the sizing's dark current of the chosen well at each corner.
+     - Row static_power/schematic: the near-threshold reading at ss_hot and 10 pA rose from 86.1 to 90.3 nW.
+   * - D36
+     - C_refr makes the refractory period, and with it the settling of D31, depend on I_REFR, which comes from outside the pixel. The stored-level spread falls with a time constant of about 7 µs of refractory time (20, 3.3 and 0.3 mV after an OFF event for ramps of 18, 31 and 48 µs, in runs of the sizing's whole-pixel deck at tt with C_refr of 1.0, 1.5 and 2.0 µm on 2026-12-20), so at ff_cold, the shortest ramp (38 µs, 0.24 mV), an I_REFR about 1.7 times the nominal 500 pA would bring the spread to the 2 mV of the test.
+     - risk (interface)
+     - The bias block must hold I_REFR within +50 % of its nominal value, and at least ten times the NAND stack's leakage (D15).
+     - Not built yet: the bias block is listed in signoff/pending with this rule.

@@ -175,3 +175,15 @@ def test_open_loop_gain_against_small_signal_hand_calculation(tmp_path):
     lower = f["dn_gds"] * f["dnc_gds"] / f["dnc_gm"]
     hand = f["dp_gm"] / (upper + lower)
     assert f["a_ol"] == pytest.approx(hand, rel=0.35)
+
+
+def test_refractory_period_against_hand_calculation(tmp_path):
+    # Mr stops conducting once the NAND output has ramped past Vdiff: C_refr plus about 1 fF of switch and
+    # junction capacitance, charged by I_REFR from 0 V to the reset level
+    from hadpix.pixel.design import from_sizes
+    from hadpix.pixel.operating import simulate
+    design = from_sizes()
+    f = simulate(TT, design, tmp_path)
+    capacitance = (design.refractory.capacitance_ff() + 1.0) * 1e-15
+    hand = capacitance * f["v_reset"] / design.i_refr
+    assert f["refractory"] == pytest.approx(hand, rel=0.15)

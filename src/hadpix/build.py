@@ -5,6 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from .pixel.pixel import Pixel
 from .primitives.cap_array import CapArray
 from .primitives.mirror_tc import MirrorTestCell
 from .primitives.pair_tc import PairTestCell
@@ -16,6 +17,9 @@ MIM_ARRAY_TC = CapArray((("C2", 1), ("C1", 20)), unit=3.5, cell_name="mim_array_
 CELLS = [MirrorTestCell("n"), MirrorTestCell("p"), PairTestCell("n"), PairTestCell("p"), MIM_ARRAY_TC,
          RingTestCell("ptap"), RingTestCell("nwell")]
 
+# cells with a netlist and no layout yet
+SCHEMATICS = [Pixel()]
+
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hadpix.build")
@@ -23,11 +27,13 @@ def main(argv=None) -> int:
     parser.add_argument("--views", type=Path, help="copy SPICE and LEF into this folder too")
     args = parser.parse_args(argv)
 
-    for cell in CELLS:
+    for cell in CELLS + SCHEMATICS:
         paths = cell.write(args.build)
         print(f"{cell.name}: {', '.join(str(p) for p in paths.values())}")
         if args.views:
             for kind in ("spice", "lef"):
+                if kind not in paths:
+                    continue
                 target = args.views / kind / paths[kind].name
                 target.parent.mkdir(parents=True, exist_ok=True)
                 shutil.copyfile(paths[kind], target)

@@ -18,6 +18,10 @@ class Instance:
     nets: tuple[str, ...]
 
 
+class CellError(ValueError):
+    """A cell whose netlist does not hold together."""
+
+
 class Cell:
     """Subclasses are frozen dataclasses. They give name, ports, netlist() and draw()."""
 
@@ -54,13 +58,23 @@ class Cell:
         order.append(self)
         return order
 
+    def parameters(self, device: "Mos | MimCap") -> str:
+        """More instance parameters after w, l and m, such as junction areas for a schematic."""
+        return ""
+
     def subckt(self) -> str:
+        instances = self.netlist()
+        connected = {net for instance in instances for net in instance.nets}
+        unconnected = [port for port in self.ports if port not in connected]
+        if unconnected:
+            raise CellError(f"{self.name}: port {', '.join(unconnected)} reaches no device")
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
-        for instance in self.netlist():
+        for instance in instances:
             target = instance.target
             if isinstance(target, (Mos, MimCap)):
                 lines.append(f"X{instance.name} {' '.join(instance.nets)} {target.spice_model} "
-                             f"w={fmt_um(target.w_nm)} l={fmt_um(target.l_nm)} m={target.count}")
+                             f"w={fmt_um(target.w_nm)} l={fmt_um(target.l_nm)} m={target.count}"
+                             f"{self.parameters(target)}")
             else:
                 if len(instance.nets) != len(target.ports):
                     raise ValueError(f"{self.name}: {instance.name} has {len(instance.nets)} nets "

@@ -40,6 +40,10 @@ class Design:
     mref: Mos
     mra: Mos
     mca: Mos
+    # handshake: restoring and GR inverters, request pull-downs
+    minvp: Mos
+    minvn: Mos
+    mpull: Mos
     # bias currents (A)
     i_pr: float
     i_sf: float
@@ -48,10 +52,11 @@ class Design:
     i_off: float
     i_refr: float
     # capacitors: C2 is one unit and C1 units_c1 units of unit_um square; the photoreceptor's feedback
-    # capacitor is one square of cf_um
+    # capacitor and the refractory capacitor on the NAND output are one square each
     unit_um: float
     units_c1: int
     cf_um: float
+    crefr_um: float
     # photodiode n-well side (um)
     pd_um: float
 
@@ -65,9 +70,16 @@ class Design:
     def unit(self) -> MimCap:
         return MimCap("cap_mim_m3_1", self.unit_um, self.unit_um, 1, "CUNIT")
 
+    def unit_array(self, units: int) -> MimCap:
+        return MimCap("cap_mim_m3_1", self.unit_um, self.unit_um, units, "CUNIT")
+
     @property
     def feedback(self) -> MimCap:
         return MimCap("cap_mim_m3_1", self.cf_um, self.cf_um, 1, "CF")
+
+    @property
+    def refractory(self) -> MimCap:
+        return MimCap("cap_mim_m3_1", self.crefr_um, self.crefr_um, 1, "CREFR")
 
     @property
     def pd_area_um2(self) -> float:
@@ -84,7 +96,8 @@ def from_sizes() -> Design:
     d = {name.lower(): device for name, device in sizes.DEVICES.items()}
     c = sizes.CURRENTS
     return Design(**d, i_pr=c["PR"], i_sf=c["SF"], i_diff=c["DIFF"], i_on=c["ON"], i_off=c["OFF"], i_refr=c["REFR"],
-                  unit_um=sizes.UNIT_UM, units_c1=sizes.UNITS_C1, cf_um=sizes.CF_UM, pd_um=sizes.PD_UM)
+                  unit_um=sizes.UNIT_UM, units_c1=sizes.UNITS_C1, cf_um=sizes.CF_UM, crefr_um=sizes.CREFR_UM,
+                  pd_um=sizes.PD_UM)
 
 
 # MASTERS
@@ -117,11 +130,16 @@ def masters(design: Design) -> dict[str, Master]:
 
 
 # SPICE OF THE STAGES, with the junctions the row draws
-def line(name: str, nets: str, device: Mos) -> str:
+def junctions(device: Mos) -> str:
+    """Source and drain areas and perimeters of one finger, for junction capacitance and leakage."""
     area = SOURCE_DRAIN_UM * device.w
     perimeter = 2 * (SOURCE_DRAIN_UM + device.w)
+    return f" ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}"
+
+
+def line(name: str, nets: str, device: Mos) -> str:
     return (f"X{name} {nets} {device.spice_model} w={fmt_um(device.w_nm)} l={fmt_um(device.l_nm)} "
-            f"m={device.count} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+            f"m={device.count}{junctions(device)}")
 
 
 def mim(name: str, top: str, bottom: str, unit: MimCap, units: int) -> str:
@@ -194,7 +212,7 @@ def reset(design: Design) -> str:
     ])
 
 
-def bias(design: Design) -> str:
+def bias(design: Design, name: str = "bias") -> str:
     """Masters fed by the bias currents, as the benches' bias generator; each current is a parameter."""
     d, m = design, masters(design)
 
@@ -207,7 +225,7 @@ def bias(design: Design) -> str:
 
     cas_copies = m["CAS_TOP"].copies
     return "\n".join(
-        [f".subckt bias pr cas sf diff dcas on off refr vdd vss ipr={d.i_pr:.6g} isf={d.i_sf:.6g} "
+        [f".subckt {name} pr cas sf diff dcas on off refr vdd vss ipr={d.i_pr:.6g} isf={d.i_sf:.6g} "
          f"idiff={d.i_diff:.6g} ion={d.i_on:.6g} ioff={d.i_off:.6g} irefr={d.i_refr:.6g}"]
         + fed("PR", "pr pr vdd vdd", "ipr", "IPR pr vss")
         + fed("CAS_TOP", "cas cas c1 vss", "ipr", "ICAS vdd cas")
@@ -218,7 +236,7 @@ def bias(design: Design) -> str:
         + fed("ON", "on on vss vss", "ion", "ION vdd on")
         + fed("OFF", "off off vss vss", "ioff", "IOFF vdd off")
         + fed("REFR", "refr refr vdd vdd", "irefr", "IREFR refr vss")
-        + [".ends bias"])
+        + [f".ends {name}"])
 
 
 def subcircuits(design: Design) -> str:

@@ -4,10 +4,12 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .benchparts import periphery, photodiode
 from .corners import Corner, SizingError, header
 from .design import Design, line, subcircuits
 from .equations import thermal_voltage
 from .ngspice import run
+from .pixel import Pixel
 
 PHOTOCURRENTS = [10e-12, 100e-12, 1e-9, 10e-9, 100e-9]
 STEP = 0.05                                   # ln I between the two copies at each photocurrent
@@ -63,7 +65,7 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
         for copy, value in (("a", current), ("b", current * math.exp(STEP))):
             tag = f"{k}{copy}"
             deck.lines += [f"XF{tag} pd{tag} vp{tag} vsf{tag} vdd 0 pr cas sf front",
-                           f"XD{tag} 0 pd{tag} sky130_fd_pr__model__parasitic__diode_pd2nw area={pd_area:.4g} perim={pd_perimeter:.4g}",
+                           f"XD{tag} 0 pd{tag} sky130_fd_pr__model__parasitic__diode_pd2nw area={pd_area:.6g} perim={pd_perimeter:.6g}",
                            f"IPH{tag} pd{tag} 0 {value:.6g}"]
         # the amplifier alone, its input a little above and below the closed-loop PD voltage
         for sign, name in ((1, "p"), (-1, "m")):
@@ -92,7 +94,7 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
     # dark current of photodiode candidates at the 10 pA operating point's reverse bias
     for k, side in enumerate(PD_SIDES):
         deck.lines += [f"EPD{k} pdc{k} 0 pd0a 0 1", f"VPD{k} pdc{k} pdd{k} 0",
-                       f"XPDC{k} 0 pdd{k} sky130_fd_pr__model__parasitic__diode_pd2nw area={side * side:.4g} perim={4 * side:.4g}"]
+                       f"XPDC{k} 0 pdd{k} sky130_fd_pr__model__parasitic__diode_pd2nw area={side * side:.6g} perim={4 * side:.6g}"]
 
     deck.control.append("op")
     for k in range(len(PHOTOCURRENTS)):
@@ -103,7 +105,7 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
             deck.figure(f"vsf_{tag}", f"v(vsf{tag})")
         tag = f"{k}a"
         for device, op in (("xmfb", NFET_OP), ("xmn", NFET_OP), ("xmcas", NFET_OP), ("xmpr", PFET_OP), ("xmsf", NFET_OP)):
-            for parameter in ("gm", "gds", "gmbs", "id", "cgg", "cgs", "cdd", "css", "capbd", "capbs"):
+            for parameter in ("gm", "gds", "gmbs", "id", "cgg", "cgs", "cdd", "css", "capbd", "capbs", "vds"):
                 deck.figure(f"{device[2:]}_{parameter}_{k}", _op(f"xf{tag}.{device}", op, parameter))
         deck.figure(f"cpd_{k}", f"@d.xd{tag}.dsky130_fd_pr__model__parasitic__diode_pd2nw[cd]")
         deck.figure(f"apr_{k}", f"(v(vpo{k}m) - v(vpo{k}p)) / {2 * OPEN_LOOP:g}")
@@ -135,50 +137,71 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
     return deck
 
 
-def transient_deck(corner: Corner, design: Design) -> Deck:
-    """The handshake's reset released by the refractory ramp (Mr), a displacement reset again, then GR
-    held long enough to settle and released on a fast edge (Mgr)."""
-    deck = Deck(f"pixel reset and refractory period at {corner.name}", corner, design)
-    unit = design.unit
-    vdd = corner.vdd
+# WHOLE-PIXEL RUN at 1 nA: GR, a short and a long forced reset, then an OFF event answered by the periphery
+GR_RELEASE = 20e-6
+SHORT_RESET = (150e-6, 1e-6)
+LONG_RESET = (400e-6, 20e-6)
+OFF_STEP = 700e-6
+SETTLE = 200e-6          # from a release to the reading of the stored level
+STOP = 1.3e-3
+
+
+def pixel_deck(corner: Corner, design: Design) -> Deck:
+    """The whole pixel with its bench parts. Vdiff is read SETTLE after each release, so the leakage drift
+    at 85 C adds the same amount to every reading."""
+    deck = Deck(f"whole pixel resets and an OFF event at {corner.name}", corner, design)
+    vdd, unit = corner.vdd, design.unit
+    short_end = sum(SHORT_RESET)
+    long_end = sum(LONG_RESET)
+
+    def pulse(start, width):
+        return f"{start:g} 0 {start + 10e-9:g} {vdd:g} {start + width:g} {vdd:g} {start + width + 10e-9:g} 0"
+
+    # trapezoidal steps of 200 ns let the NAND output jump by 2 V when the acknowledges fall
     deck.lines += [
-        "XAMP vin vdiff vdd 0 diff dcas cas amp",
-        "XCMP vdiff on_out off_out vdd 0 on off comparators",
-        "XRST vin vdiff rst grb vdd 0 ra ca refr reset",
-        f"XC1 vin vsf {unit.spice_model} w={unit.w} l={unit.l} m={design.units_c1}",
-        f"XC2 vin vdiff {unit.spice_model} w={unit.w} l={unit.l} m=1",
-        # acknowledges high at the start and again at 350 us; Vsf rises 5 mV at 300 us; GR 600 to 640 us
-        "VSF vsf 0 pwl(0 1.2 300u 1.2 300.1u 1.205)",
-        f"VRA ra 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 350u 0 350.01u {vdd} 350.5u {vdd} 350.51u 0)",
-        f"VCA ca 0 pwl(0 {vdd} 2u {vdd} 2.01u 0 350u 0 350.01u {vdd} 350.5u {vdd} 350.51u 0)",
-        f"VGRB grb 0 pwl(0 {vdd} 600u {vdd} 600.001u 0 640u 0 640.001u {vdd})",
+        ".option method=gear",
+        Pixel(design).subckt(), photodiode(design), periphery(),
+        f"VPIX vpix 0 {vdd:g}", f"VPH vph 0 {vdd:g}",
+        "XDUT vpix 0 vph pd pr cas sf diff dcas on off refr rr cron croff ra ca gr pixel",
+        "XPD pd 0 pixel_photodiode",
+        f"IPH pd 0 pwl(0 1n {OFF_STEP:g} 1n {OFF_STEP + 1e-6:g} 0.8n)",
+        f"VGR gr 0 pwl(0 {vdd:g} {GR_RELEASE:g} {vdd:g} {GR_RELEASE + 1e-9:g} 0)",
+        f"VFORCE force 0 pwl(0 0 {pulse(*SHORT_RESET)} {pulse(*LONG_RESET)})",
+        "XPER rr cron croff ra ca force vdd pixel_periphery",
         # one unit and the feedback capacitor on a voltage ramp, for their values at this corner
         "VCU cu 0 pwl(0 0 1u 0 11u 1)", f"XCU cu 0 {unit.spice_model} w={unit.w} l={unit.l} m=1",
         "VCF cf 0 pwl(0 0 1u 0 11u 1)", f"XCF cf 0 {unit.spice_model} w={design.cf_um} l={design.cf_um} m=1",
     ]
     deck.control += [
-        "tran 20n 700u 0 100n",
-        "meas tran level find v(vdiff) at=1.9u",
-        "meas tran released when v(rst)=v(vdiff) rise=1 td=2.01u",
-        "let refractory = released - 2.01u",
-        "let later = released + 20u",
-        "meas tran after_slow find v(vdiff) at=$&later",
-        "let early = 2.01u + refractory / 4",
-        "let late = 2.01u + refractory / 2",
-        "meas tran rst_early find v(rst) at=$&early",
-        "meas tran rst_late find v(rst) at=$&late",
+        f"tran 20n {STOP:g} 0 200n",
+        f"meas tran gr_level find v(xdut.vdiff) at={GR_RELEASE - 0.1e-6:g}",
+        f"meas tran after_gr find v(xdut.vdiff) at={SHORT_RESET[0] - 1e-6:g}",
+        f"meas tran level_short find v(xdut.vdiff) at={short_end - 0.05e-6:g}",
+        f"meas tran after_short find v(xdut.vdiff) at={short_end + SETTLE:g}",
+        f"meas tran level_long find v(xdut.vdiff) at={long_end - 0.05e-6:g}",
+        f"meas tran after_long find v(xdut.vdiff) at={long_end + SETTLE:g}",
+        f"meas tran released when v(xdut.rst)=v(xdut.vdiff) rise=1 td={short_end:g}",
+        f"let refractory = released - {short_end:g}",
+        f"let early = {short_end:g} + refractory / 4",
+        f"let late = {short_end:g} + refractory / 2",
+        "meas tran rst_early find v(xdut.rst) at=$&early",
+        "meas tran rst_late find v(xdut.rst) at=$&late",
         "let slope = (rst_late - rst_early) / (late - early)",
-        "meas tran shifted find v(vdiff) at=349u",
-        "let target = level - 0.005",
-        "meas tran settled when v(vdiff)=$&target rise=1 td=350u",
-        "meas tran during_gr find v(vdiff) at=639.9u",
-        "meas tran after_fast find v(vdiff) at=660u",
+        f"meas tran supply_rest avg i(vpix) from={short_end + 150e-6:g} to={LONG_RESET[0] - 1e-6:g}",
+        f"meas tran photo_rest avg i(vph) from={short_end + 150e-6:g} to={LONG_RESET[0] - 1e-6:g}",
+        f"meas tran acknowledged when v(ra)={vdd / 2:g} fall=1 td={OFF_STEP:g}",
+        f"let stored_at = acknowledged + {SETTLE:g}",
+        "meas tran stored find v(xdut.vdiff) at=$&stored_at",
+        f"meas tran rr_low min v(rr) from={OFF_STEP:g} to={STOP:g}",
+        f"meas tran croff_low min v(croff) from={OFF_STEP:g} to={STOP:g}",
         "meas tran unit_current find i(vcu) at=6u",
         "meas tran cf_current find i(vcf) at=6u",
     ]
-    for name, expression in (("refractory", "refractory"), ("injection_slow", "after_slow - level"),
-                             ("injection_fast", "after_fast - during_gr"), ("rst_slope", "slope"),
-                             ("excursion", "level - shifted"), ("reset_settling", "settled - 350u"),
+    for name, expression in (("refractory", "refractory"), ("injection_slow", "after_long - level_long"),
+                             ("injection_fast", "after_gr - gr_level"), ("rst_slope", "slope"),
+                             ("reset_spread", "after_short - after_long"), ("event_spread", "stored - after_long"),
+                             ("event_time", f"acknowledged - {OFF_STEP:g}"), ("rr_low", "rr_low"),
+                             ("croff_low", "croff_low"), ("pixel_rest", "-supply_rest - photo_rest"),
                              ("c_unit", "-unit_current / 1e5"), ("c_f", "-cf_current / 1e5")):
         deck.figure(name, expression)
     return deck
@@ -186,6 +209,6 @@ def transient_deck(corner: Corner, design: Design) -> Deck:
 
 def simulate(corner: Corner, design: Design, folder: Path) -> Figures:
     figures = Figures(corner)
-    for kind, deck in (("operating", operating_deck(corner, design)), ("transient", transient_deck(corner, design))):
+    for kind, deck in (("operating", operating_deck(corner, design)), ("pixel", pixel_deck(corner, design))):
         figures.values.update(run(deck.text(), Path(folder) / corner.name / kind, deck.names))
     return figures

@@ -5,8 +5,9 @@ from pathlib import Path
 from .design import Design, masters
 from .equations import closed_loop_gain
 from .operating import PD_SIDES, PHOTOCURRENTS
-from .sizing import (DARK_MARGIN, FILL_FACTOR, LATENCY_MAX, OVERSHOOT_MAX, POWER_MAX, STAGE_BUDGET,
-                     THETA_OFF, THETA_ON, fill_factor)
+from .sizing import (C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT, FILL_FACTOR, LATENCY_MAX, OVERSHOOT_MAX,
+                     POWER_MAX, REFRACTORY_MAX, REQUEST_LOW, SPREAD_MAX, STAGE_BUDGET, THETA_OFF, THETA_ON,
+                     fill_factor)
 
 GENERATOR = "hadpix.pixel.sizing (python -m hadpix.pixel.sizing)"
 STAGES = ("photoreceptor", "follower", "differencing", "comparator", "logic")
@@ -56,8 +57,20 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
          ", ".join(f"{r[f'power_{k}'] * 1e9:.0f}" for k in (0, 2, 4)), f"at most {POWER_MAX * 1e9:g} at 100 nA"),
         ("σθ_on, σθ_off (%)", f"{r['sigma_theta_on']:.2f}, {r['sigma_theta_off']:.2f}", "at most 1.5 at tt"),
         ("V across Mb2 at 10 pA (V)", number(r["headroom"], 3), "at least 0.15"),
-        ("refractory period, reset settling (µs)",
-         f"{r['refractory'] * 1e6:.2f}, {r['reset_settling'] * 1e6:.2f}", "settling to 10"),
+        ("pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW)",
+         f"{r['pixel_rest'] * r['vdd'] * 1e9:.1f}, {r['rest_branches'] * r['vdd'] * 1e9:.1f}", ""),
+        ("V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T",
+         ", ".join(f"{r[f'vds_{side}'] / r['ut']:.0f}" for side in ("n", "cas", "dp", "dpc", "dnc", "dn")),
+         f"at least {DRAIN_MIN_UT}"),
+        ("refractory period after a 1 µs reset (µs)", f"{r['refractory'] * 1e6:.1f}",
+         f"at most {REFRACTORY_MAX * 1e6:g}"),
+        ("stored Vdiff, 1 µs reset less 20 µs reset (mV)", f"{r['reset_spread'] * 1e3:.2f}",
+         f"within {SPREAD_MAX * 1e3:g}"),
+        ("stored Vdiff, after an OFF event less after a 20 µs reset (mV)", f"{r['event_spread'] * 1e3:.2f}",
+         f"within {SPREAD_MAX * 1e3:g}"),
+        ("OFF event at 1 nA, step to the end of the handshake (µs)", f"{r['event_time'] * 1e6:.1f}", ""),
+        ("lowest RR, CROFF during the event (V)", f"{r['rr_low']:.3f}, {r['croff_low']:.3f}",
+         f"at most {REQUEST_LOW * r['vdd']:.2f}"),
         ("NAND stack leakage (pA)", number(r["nand_leak"] * 1e12, 3), f"I_REFR / 10 = {design.i_refr * 1e11:.3g}"),
     ]
     lines = [f"### {name}", "", "| Quantity | Value | Budget |", "|---|---|---|"]
@@ -83,7 +96,10 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         "beside them. The photoreceptor carries a feedback capacitor C_f from Vp to PD, sized as κ·C_pd/(1 − κ), "
         "whose zero cancels the input pole at every photocurrent, so the loop stays close to first order. The "
         "overshoot budget is judged on the loop of Fig. 9(a) with the amplifier's cascode node added, because that "
-        "node's pole lies near the loop's crossover at 10 nA, and the two-node model alone reads low there.",
+        "node's pole lies near the loop's crossover at 10 nA, and the two-node model alone reads low there. The "
+        "reset's injection, the refractory period, the stored level after a reset and the request levels come from "
+        "runs of the whole pixel with the benches' masters, photodiode junction and array periphery, because a stage "
+        "run with an ideal Vsf misses the follower's recovery from the reset's kick (review D31, D32).",
         "",
         "## Chosen design",
         "",
@@ -109,6 +125,8 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         f"| unit of C1 and C2 | {design.unit_um:g} µm square cap_mim_m3_1, {r['c_unit'] * 1e15:.1f} fF at tt |",
         f"| C1, C2 | {design.units_c1} units, 1 unit, in a {shape[0]} × {shape[1]} grid inside a ring of dummy units |",
         f"| C_f | one {design.cf_um:g} µm square cap_mim_m3_1, {r['c_f'] * 1e15:.1f} fF at tt |",
+        f"| C_refr | one {design.crefr_um:g} µm square cap_mim_m3_1 on the NAND output, "
+        f"{design.refractory.capacitance_ff():.1f} fF at tt |",
         f"| photodiode | {design.pd_um:g} µm square n-well, fill factor {fill_factor(design.pd_um):.1f} % "
         f"with the shield opening 0.5 µm inside |",
         "",
@@ -126,8 +144,12 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         "- The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the "
         "photodiode and its guard ring.",
         f"- I_REFR is the smallest of {', '.join(current(i) for i in (0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9))} that is "
-        f"ten times the NAND stack's worst leakage ({current(notes['i_refr_choice'][1])}) and keeps the refractory "
-        f"period at most 10 µs, for the count bench.",
+        f"ten times the NAND stack's worst leakage ({current(notes['i_refr_choice'][1])}), so that the ramp that "
+        f"releases Mr is as slow as the leakage allows.",
+        f"- C_refr is the smallest of {', '.join(f'{c:g}' for c in C_REFR_CHOICES)} µm whose refractory ramp keeps Mr "
+        f"conducting until the follower and the amplifier have settled after the reset's kick: the stored Vdiff after "
+        f"a 1 µs reset, after a 20 µs reset and after an OFF event answered by the periphery agree within "
+        f"{SPREAD_MAX * 1e3:g} mV at every corner, in runs of the whole pixel (review D31, D32).",
         f"- The photodiode is the smallest candidate well that reaches the {FILL_FACTOR} % fill factor. Its dark "
         f"current at 85 °C must leave both 20 % steps at 10 pA at least {DARK_MARGIN} above the thresholds; "
         + (f"the largest well that does is {notes['pd_dark_limit']:g} µm." if notes["pd_dark_limit"] is not None
@@ -168,7 +190,7 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
     return "\n".join(lines) + "\n"
 
 
-def sizes_module(design: Design, notes) -> str:
+def sizes_module(design: Design, results: dict, notes) -> str:
     lines = [f"# Generated by {GENERATOR}; do not edit.",
              '"""The pixel\'s device records, bias currents and capacitors, as the sizing code chose them."""',
              "", "from ..device import Mos", "", "DEVICES = {"]
@@ -180,7 +202,17 @@ def sizes_module(design: Design, notes) -> str:
                         ("DCAS", design.i_diff), ("ON", design.i_on), ("OFF", design.i_off), ("REFR", design.i_refr)):
         lines.append(f'    "{line}": {value!r},')
     lines += ["}", "", f"UNIT_UM = {design.unit_um!r}", f"UNITS_C1 = {design.units_c1}", f"CF_UM = {design.cf_um!r}",
-              f"PD_UM = {design.pd_um!r}", f"ARRAY_SHAPE = {tuple(notes['array_shape'])!r}", ""]
+              f"CREFR_UM = {design.crefr_um!r}", f"PD_UM = {design.pd_um!r}",
+              f"ARRAY_SHAPE = {tuple(notes['array_shape'])!r}", "", "# measured ON threshold at each corner",
+              "THETA_ON = {"]
+    lines += [f'    "{corner}": {round(values["theta_on"], 4)!r},' for corner, values in results.items()]
+    lines += ["}", "", "# dark current of the chosen well at the 10 pA operating point, at each corner (A); at 27 C and below",
+              "# it is mostly the 1e-15 S gmin across the junction", "DARK = {"]
+    well = PD_SIDES.index(design.pd_um)
+    for corner, values in results.items():
+        dark = float(f"{values[f'dark_{well}']:.3g}")
+        lines.append(f'    "{corner}": {dark!r},')
+    lines += ["}", ""]
     return "\n".join(lines)
 
 
@@ -190,5 +222,5 @@ def write_outputs(design: Design, results: dict, found, notes, build: Path) -> l
     document = build / "sizing.md"
     module = build / "sizes.py"
     document.write_text(sizing_markdown(design, results, found, notes))
-    module.write_text(sizes_module(design, notes))
+    module.write_text(sizes_module(design, results, notes))
     return [document, module]

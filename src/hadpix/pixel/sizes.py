@@ -23,6 +23,9 @@ DEVICES = {
     "MREF": Mos("pfet_g5v0d10v5", 0.42, 4.0, 1, 1, "MREF"),
     "MRA": Mos("nfet_g5v0d10v5", 0.42, 0.5, 1, 1, "MRA"),
     "MCA": Mos("nfet_g5v0d10v5", 0.42, 0.5, 1, 1, "MCA"),
+    "MINVP": Mos("pfet_g5v0d10v5", 0.42, 1.0, 1, 1, "MINVP"),
+    "MINVN": Mos("nfet_g5v0d10v5", 0.42, 1.0, 1, 1, "MINVN"),
+    "MPULL": Mos("nfet_g5v0d10v5", 0.42, 0.5, 1, 1, "MPULL"),
 }
 
 CURRENTS = {
@@ -31,13 +34,33 @@ CURRENTS = {
     "SF": 6e-09,
     "DIFF": 1e-08,
     "DCAS": 1e-08,
-    "ON": 1.52e-08,
-    "OFF": 1.7e-09,
+    "ON": 1.12e-08,
+    "OFF": 1.19e-09,
     "REFR": 5e-10,
 }
 
 UNIT_UM = 2.95
 UNITS_C1 = 20
 CF_UM = 4.3
+CREFR_UM = 2.0
 PD_UM = 13.5
 ARRAY_SHAPE = (3, 7)
+
+# measured ON threshold at each corner
+THETA_ON = {
+    "tt": 0.1263,
+    "ss_cold": 0.1278,
+    "ss_hot": 0.1312,
+    "ff_cold": 0.1195,
+    "ff_hot": 0.1274,
+}
+
+# dark current of the chosen well at the 10 pA operating point, at each corner (A); at 27 C and below
+# it is mostly the 1e-15 S gmin across the junction
+DARK = {
+    "tt": 1.19e-15,
+    "ss_cold": 7.28e-16,
+    "ss_hot": 1.62e-12,
+    "ff_cold": 6.53e-16,
+    "ff_hot": 1.62e-12,
+}

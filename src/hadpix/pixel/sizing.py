@@ -30,12 +30,17 @@ POWER_MAX = 450e-9                  # at 100 nA, the ON comparator at I_ON
 SIGMA_THETA_MAX = 1.5               # % at tt
 HEADROOM_MIN = 0.15                 # V across Mb2 at 10 pA
 LEAKAGE_MARGIN = 10                 # I_REFR over the NAND stack's leakage at ff_hot
-REFRACTORY_MAX = 10e-6              # count bench: contrast rate times dead time below 0.05 theta
+REFRACTORY_MAX = 80e-6              # count bench: 0.05 theta over the dead time stays above 5 /s
+SPREAD_MAX = 1e-3                   # V, stored level after short and long resets and after an event
+REQUEST_LOW = 0.1                   # request lines below VDD/10 against the 1 Mohm pull-ups
+DRAIN_MIN_UT = 4                    # V_DS of the amplifier devices in units of U_T
 STAGE_BUDGET = {"photoreceptor": 6e-6, "follower": 5e-6, "differencing": 13e-6, "comparator": 6e-6}  # at 1 nA
 I_DIFF_CHOICES = [5e-9, 10e-9, 15e-9, 20e-9]
 I_SF_CHOICES = [4e-9, 6e-9, 8e-9]
 I_REFR_CHOICES = [0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9]
 C1_UNIT_CHOICES = [18, 20, 22]      # even, so that C2's single unit takes the array's centre
+C_REFR_CHOICES = [1.5, 1.75, 2.0, 2.25, 2.5, 3.0]  # side of the NAND output's MIM square (um)
+PASSES = 8                          # the last pass is reported as it stands
 DARK_MARGIN = 0.005                 # contrast left over the threshold at 10 pA and 85 C
 FILL_FACTOR = 9.4                   # %, the stretch row, with the shield opening 0.5 um inside the well
 SHIELD_INSET_UM = 0.5
@@ -56,8 +61,9 @@ def initial_design() -> Design:
         moffn=mos("MOFFN", NFET, 2, 4),
         mr=mos("MR", PFET, 0.42, 0.5), mgr=mos("MGR", PFET, 0.42, 0.5), mref=mos("MREF", PFET, 0.42, 4),
         mra=mos("MRA", NFET, 0.42, 0.5), mca=mos("MCA", NFET, 0.42, 0.5),
+        minvp=mos("MINVP", PFET, 0.42, 1), minvn=mos("MINVN", NFET, 0.42, 1), mpull=mos("MPULL", NFET, 0.42, 0.5),
         i_pr=3e-9, i_sf=4e-9, i_diff=10e-9, i_on=18e-9, i_off=2.6e-9, i_refr=0.5e-9,
-        unit_um=2.9, units_c1=20, cf_um=5.3, pd_um=13.0,
+        unit_um=2.9, units_c1=20, cf_um=5.3, crefr_um=C_REFR_CHOICES[0], pd_um=13.0,
     )
 
 
@@ -176,10 +182,17 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
     out["theta_off_eq4"] = theta_from_ratio(kappa_fb, follower, out["kappa_offp"], out["gain"], ratio_off)
     out["theta_on_eq3_kfb"] = theta_from_ratio(kappa_fb, kappa_fb, out["kappa_onp"], out["gain"], ratio_on)
 
-    # reset and refractory period
-    out["refractory"], out["reset_settling"] = f["refractory"], f["reset_settling"]
-    out["nand_leak"], out["rst_slope"] = f["nand_leak"], f["rst_slope"]
+    # reset, refractory period and requests, from the whole pixel
+    for name in ("refractory", "reset_spread", "event_spread", "event_time", "rr_low", "croff_low", "nand_leak",
+                 "rst_slope", "pixel_rest"):
+        out[name] = f[name]
     out["c_rst"] = design.i_refr / f["rst_slope"]
+
+    # drain-source voltages that keep the cascoded devices saturated (review D26)
+    for side in ("dp", "dpc", "dnc", "dn"):
+        out[f"vds_{side}"] = abs(f[f"{side}_vds"])
+    for side in ("n", "cas"):
+        out[f"vds_{side}"] = min(abs(f[f"{side}_vds_{k}"]) for k in range(len(PHOTOCURRENTS)))
 
     # latency per stage at 1 nA and 10 nA, ON and OFF
     c_sf = n * c_unit + f[f"sf_css_{reference}"] + f[f"sf_capbs_{reference}"]
@@ -210,10 +223,15 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
     for k in range(len(PHOTOCURRENTS)):
         del out[f"_loop_{k}"]
 
-    # static power with the ON comparator at its threshold current (review D18)
-    for k, current in enumerate(PHOTOCURRENTS):
-        supply = current + f[f"pr_id_{k}"] + f[f"sf_id_{k}"] + f["dp_id"] + design.i_on + f["offn_id"]
-        out[f"power_{k}"] = vdd * supply
+    # static power with the ON comparator at its threshold current (review D18), and whatever the whole
+    # pixel draws at rest beyond the stages' own branches (the restoring inverters and the junctions)
+    def branches(k):
+        return PHOTOCURRENTS[k] + f[f"pr_id_{k}"] + f[f"sf_id_{k}"] + f["dp_id"] + f["offn_id"]
+
+    out["rest_branches"] = branches(reference) + f["onp_id"]
+    out["logic_rest"] = max(0.0, f["pixel_rest"] - out["rest_branches"])
+    for k in range(len(PHOTOCURRENTS)):
+        out[f"power_{k}"] = vdd * (branches(k) + design.i_on + out["logic_rest"])
 
     # threshold mismatch from the kit's Pelgrom coefficients
     def sigma_vt(device):
@@ -333,12 +351,17 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
     notes["array_shape"] = shape
     design = design.with_(cf_um=cf_um, unit_um=unit_um, **chosen)
 
-    # pass 2 onwards: comparator currents from equations (3) and (4), refined on the measured thresholds
-    for attempt in range(1, 5):
+    # pass 2 onwards: comparator currents from equations (3) and (4), refined on the measured thresholds,
+    # and the refractory capacitor grown until the stored level no longer depends on how the reset ended
+    for attempt in range(1, PASSES):
         log(f"sizing: pass {attempt + 1}")
         results = evaluate(design, corners, folder / f"pass{attempt + 1}", mismatch)
         r = results[tt]
         per_ln = r["vsf_per_ln_2"] * r["gain"]
+        changes = {}
+        spread = max(max(abs(x["reset_spread"]), abs(x["event_spread"])) for x in results.values())
+        if spread > SPREAD_MAX and design.crefr_um < C_REFR_CHOICES[-1]:
+            changes["crefr_um"] = next(side for side in C_REFR_CHOICES if side > design.crefr_um)
         if attempt == 1:
             injection = r["injection_slow"] / per_ln
             ratio_on = ratio_for_theta(THETA_ON[1] - injection, r["kappa_fb_2"], r["follower_2"], r["kappa_onp"], r["gain"])
@@ -348,22 +371,22 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
             units = min(C1_UNIT_CHOICES, key=lambda n: (not all(
                 GAIN[0] <= closed_loop_gain(n, x["a_ol"], x["c_in"] / x["c_unit"]) <= GAIN[1] for x in results.values()),
                 abs(closed_loop_gain(n, r["a_ol"], r["c_in"] / r["c_unit"]) - 20)))
-            # the slowest refractory ramp (least injection) that beats the leakage and fits the count bench
+            # the slowest refractory ramp (least injection) that beats the leakage; the capacitor sets its length
             leak = max(x["nand_leak"] for x in results.values())
-            longest = max(x["refractory"] for x in results.values()) * design.i_refr
-            i_refr = next((i for i in I_REFR_CHOICES
-                           if i >= LEAKAGE_MARGIN * leak and longest / i <= REFRACTORY_MAX), I_REFR_CHOICES[-1])
-            notes["i_refr_choice"] = (i_refr, leak, longest / i_refr)
-            design = design.with_(i_on=setting(i_on), i_off=setting(i_off), units_c1=units, i_refr=i_refr)
-            continue
-        error_on = r["theta_on"] - THETA_ON[1]
-        error_off = r["theta_off"] - THETA_OFF[1]
-        if abs(error_on) < 0.002 and abs(error_off) < 0.002:
+            i_refr = next((i for i in I_REFR_CHOICES if i >= LEAKAGE_MARGIN * leak), I_REFR_CHOICES[-1])
+            notes["i_refr_choice"] = (i_refr, leak)
+            changes.update(i_on=setting(i_on), i_off=setting(i_off), units_c1=units, i_refr=i_refr)
+        else:
+            error_on = r["theta_on"] - THETA_ON[1]
+            error_off = r["theta_off"] - THETA_OFF[1]
+            if abs(error_on) >= 0.002 or abs(error_off) >= 0.002:
+                ut = r["ut"]
+                changes.update(i_on=setting(design.i_on * math.exp(-error_on * per_ln * r["kappa_onp"] / ut)),
+                               i_off=setting(design.i_off * math.exp(error_off * per_ln * r["kappa_offp"] / ut)))
+        if not changes or attempt == PASSES - 1:
             break
-        ut = r["ut"]
-        design = design.with_(
-            i_on=setting(design.i_on * math.exp(-error_on * per_ln * r["kappa_onp"] / ut)),
-            i_off=setting(design.i_off * math.exp(error_off * per_ln * r["kappa_offp"] / ut)))
+        design = design.with_(**changes)
+    notes["passes"] = attempt + 1
 
     # the photodiode against its dark current at 85 C, with the thresholds the pixel now has
     margins = dark_margins(results, corners)
@@ -390,8 +413,12 @@ def checks(design: Design, results: dict, tt: str) -> list[Check]:
             found.append(at_most(f"latency_{current:.0e}_us", r[f"latency_{k}"] * 1e6, LATENCY_MAX[current] * 1e6, name))
         found.append(at_most("power_100n_nw", r["power_4"] * 1e9, POWER_MAX * 1e9, name))
         found.append(at_least("headroom_mb2_v", r["headroom"], HEADROOM_MIN, name))
-        found.append(at_least("refractory_over_settling", r["refractory"] / r["reset_settling"], 1.0, name))
+        found.append(at_most("reset_spread_mv", abs(r["reset_spread"]) * 1e3, SPREAD_MAX * 1e3, name))
+        found.append(at_most("event_spread_mv", abs(r["event_spread"]) * 1e3, SPREAD_MAX * 1e3, name))
         found.append(at_most("refractory_us", r["refractory"] * 1e6, REFRACTORY_MAX * 1e6, name))
+        found.append(at_most("request_low_v", max(r["rr_low"], r["croff_low"]), REQUEST_LOW * r["vdd"], name))
+        for side in ("n", "cas", "dp", "dpc", "dnc", "dn"):
+            found.append(at_least(f"vds_m{side}_ut", r[f"vds_{side}"] / r["ut"], DRAIN_MIN_UT, name))
         found.append(at_least("refr_over_leakage", design.i_refr / r["nand_leak"], LEAKAGE_MARGIN, name))
     found.append(at_most("sigma_theta_on_pct", results[tt]["sigma_theta_on"], SIGMA_THETA_MAX, tt))
     found.append(at_most("sigma_theta_off_pct", results[tt]["sigma_theta_off"], SIGMA_THETA_MAX, tt))

@@ -1,0 +1,258 @@
+"""Event counts and static power from the pixel's ngspice waveforms."""
+
+import os
+import re
+import sys
+from bisect import bisect_right
+from dataclasses import dataclass
+from pathlib import Path
+
+STEPS_SIGNALS = ("vdd", "rr", "cron", "croff", "marker")
+POWER_SIGNALS = ("vdd", "supply", "photo", "rr", "cron", "croff", "marker")
+REQUEST_LINES = ("rr", "cron", "croff")
+
+# float() also takes nan, inf and underscores, so every field is matched first
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Waveform:
+    path: Path
+    times: list[float]
+    signals: dict[str, list[float]]
+
+
+@dataclass
+class Request:
+    start: float
+    end: float
+
+
+# WAVEFORM FILE
+
+def read_waveform(path: str | Path, names: tuple[str, ...]) -> Waveform:
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: cannot read the file ({error.strerror})") from None
+    if not text.strip():
+        raise BenchError(f"{path}: the file is empty")
+
+    times = []
+    columns = [[] for _ in names]
+    for number, line in enumerate(text.splitlines(), start=1):
+        where = f"{path} line {number}"
+        fields = line.split()
+        if len(fields) != 2 * len(names):
+            raise BenchError(f"{where}: {len(fields)} fields, expected {2 * len(names)}")
+        for field in fields:
+            if not NUMBER.fullmatch(field):
+                raise BenchError(f"{where}: {field!r} is not a number")
+        values = [float(field) for field in fields]
+
+        time = values[0]
+        if any(value != time for value in values[0::2]):
+            raise BenchError(f"{where}: the time columns differ")
+        if times and time < times[-1]:
+            raise BenchError(f"{where}: time goes back from {times[-1]:g} to {time:g}")
+        times.append(time)
+        for column, value in zip(columns, values[1::2]):
+            column.append(value)
+
+    if len(times) < 2:
+        raise BenchError(f"{path}: {len(times)} point, at least 2 are needed")
+    return Waveform(path, times, dict(zip(names, columns)))
+
+
+def value_at(times: list[float], values: list[float], time: float) -> float:
+    index = bisect_right(times, time)
+    if index == 0:
+        return values[0]
+    if index == len(times):
+        return values[-1]
+    fraction = (time - times[index - 1]) / (times[index] - times[index - 1])
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+# REQUESTS
+
+def crossing(times: list[float], margins: list[float], index: int) -> float:
+    before, after = margins[index - 1], margins[index]
+    return times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+
+
+def find_requests(waveform: Waveform, name: str) -> tuple[list[Request], int]:
+    """Full-swing requests on an active-low line, and the number of partial swings."""
+    times = waveform.times
+    vdd = waveform.signals["vdd"]
+    line = waveform.signals[name]
+    above_high = [value - 2 * supply / 3 for value, supply in zip(line, vdd)]
+    above_low = [value - supply / 3 for value, supply in zip(line, vdd)]
+
+    requests = []
+    partials = 0
+    state = "unarmed"
+    start = 0.0
+    for index in range(len(times)):
+        if state == "unarmed":
+            if above_high[index] > 0:
+                state = "armed"
+        elif state == "asserted":
+            if above_high[index] > 0:
+                requests.append(Request(start, crossing(times, above_high, index)))
+                state = "armed"
+        elif above_low[index] < 0:
+            start = crossing(times, above_low, index)
+            state = "asserted"
+        elif above_high[index] > 0:
+            if state == "swing":
+                partials += 1
+            state = "armed"
+        else:
+            state = "swing"
+
+    if state == "swing":
+        partials += 1
+    if state == "asserted":
+        requests.append(Request(start, times[-1]))
+    return requests, partials
+
+
+def holds(request: Request, time: float) -> bool:
+    return request.start <= time <= request.end
+
+
+# STEPS BENCH
+
+def steps_figures(path: str | Path) -> dict[str, float]:
+    waveform = read_waveform(path, STEPS_SIGNALS)
+    marker = waveform.signals["marker"]
+    if not any(value > 0.5 for value in marker):
+        raise BenchError(f"{path}: no ON window (marker > 0.5)")
+    if not any(value < -0.5 for value in marker):
+        raise BenchError(f"{path}: no OFF window (marker < -0.5)")
+
+    found = {name: find_requests(waveform, name) for name in REQUEST_LINES}
+    rows = found["rr"][0]
+    columns = {"on": found["cron"][0], "off": found["croff"][0]}
+    partials = sum(count for _, count in found.values())
+
+    # EVENTS BY POLARITY AND WINDOW
+    counts = {"on": 0, "off": 0}
+    wrong = 0
+    for row in rows:
+        polarities = [polarity for polarity, requests in columns.items()
+                      if any(holds(row, column.start) for column in requests)]
+        level = value_at(waveform.times, marker, row.start)
+        window = "on" if level > 0.5 else "off" if level < -0.5 else None
+        if len(polarities) == 1 and polarities[0] == window:
+            counts[window] += 1
+        else:
+            wrong += 1
+    wrong += max(counts["on"] - 1, 0) + max(counts["off"] - 1, 0)
+
+    # COLUMN REQUESTS WITHOUT A ROW REQUEST
+    for requests in columns.values():
+        wrong += sum(1 for column in requests if not any(holds(row, column.start) for row in rows))
+
+    figures = {
+        "on_events": counts["on"],
+        "off_events": counts["off"],
+        "wrong_events": wrong,
+        "partial_requests": partials,
+    }
+
+    # HIGHEST LOW LEVEL, how well the pull-downs sink the pull-ups
+    lows = [lowest(waveform, name, request) for name in REQUEST_LINES for request in found[name][0]]
+    if lows:
+        figures["request_low_v"] = max(lows)
+    return figures
+
+
+def lowest(waveform: Waveform, name: str, request: Request) -> float:
+    values = [value for time, value in zip(waveform.times, waveform.signals[name])
+              if request.start <= time <= request.end]
+    if not values:
+        raise BenchError(f"{waveform.path}: the {name} request at {request.start:g} s holds no point")
+    return min(values)
+
+
+# POWER BENCH
+
+def window_average(waveform: Waveform, power: list[float], label: str, inside) -> float:
+    indices = [index for index, value in enumerate(waveform.signals["marker"]) if inside(value)]
+    if not indices:
+        raise BenchError(f"{waveform.path}: no window {label}")
+    if len(indices) < 2:
+        raise BenchError(f"{waveform.path}: window {label} has 1 point, at least 2 are needed")
+    first, last = indices[0], indices[-1]
+    if last - first + 1 != len(indices):
+        raise BenchError(f"{waveform.path}: window {label} is split in two or more parts")
+
+    times = waveform.times
+    if times[last] == times[first]:
+        raise BenchError(f"{waveform.path}: window {label} has no duration")
+    area = sum((times[index + 1] - times[index]) * (power[index] + power[index + 1]) / 2
+               for index in range(first, last))
+    return area / (times[last] - times[first])
+
+
+def power_figures(path: str | Path) -> dict[str, float]:
+    waveform = read_waveform(path, POWER_SIGNALS)
+
+    # the readings mean nothing if the pixel fired during the record
+    for name in REQUEST_LINES:
+        requests, partials = find_requests(waveform, name)
+        if requests or partials:
+            raise BenchError(f"{path}: {name} has {len(requests)} requests and {partials} partial "
+                             "requests, so the readings are not static")
+
+    # ngspice gives the current into the + terminal, so the delivered current is its negative
+    signals = waveform.signals
+    power = [vdd * (-supply - photo) * 1e9
+             for vdd, supply, photo in zip(signals["vdd"], signals["supply"], signals["photo"])]
+
+    reset = window_average(waveform, power, "A", lambda value: value > 0.5)
+    threshold = window_average(waveform, power, "B", lambda value: value < -0.5)
+    return {"reset_nw": reset, "threshold_nw": threshold, "static_nw": max(reset, threshold)}
+
+
+# COMMAND LINE
+
+BENCHES = {"steps": steps_figures, "power": power_figures}
+
+
+def waveform_path(arguments: list[str]) -> tuple[str, Path]:
+    usage = "usage: events.py steps|power [--file PATH]"
+    if len(arguments) not in (1, 3) or (len(arguments) == 3 and arguments[1] != "--file"):
+        raise BenchError(usage)
+    bench = arguments[0]
+    if bench not in BENCHES:
+        raise BenchError(f"unknown bench {bench!r}, {usage}")
+    if len(arguments) == 3:
+        return bench, Path(arguments[2])
+
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set")
+    return bench, Path(folder) / f"{bench}.txt"
+
+
+def main(argv: list[str] | None = None) -> int:
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    try:
+        bench, path = waveform_path(arguments)
+        figures = BENCHES[bench](path)
+    except BenchError as error:
+        print(f"events: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        text = f"{value:.6g}" if isinstance(value, float) else str(value)
+        print(f"{name} = {text}")
+    return 0

@@ -6,18 +6,22 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv`, installs the package, writes every view under `build/` and reruns the pixel's sizing |
+| `make` | creates `.venv`, installs the package, reruns the pixel's sizing when its inputs change, and writes every view and the pixel benches' include under `build/` |
 | `make test` | runs the unit tests, runs `signoff run` on every configuration, then prints `signoff/pending` |
 
-`make commit-views` refreshes the committed SPICE and LEF under `views/`, `doc/sizing.md` and `src/hadpix/pixel/sizes.py` after a change to a generator or to the sizing; signoff compares each with the one just rebuilt. `make review` reruns the design-review studies under `benches/review/`.
+`make commit-views` refreshes `doc/sizing.md`, `src/hadpix/pixel/sizes.py`, the committed SPICE and LEF under `views/` and `benches/pixel_parts.spice` after a change to a generator or to the sizing; signoff compares each with the one just rebuilt. `make review` reruns the design-review studies under `benches/review/`.
 
 ## Pixel sizing
 
-`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizes.py`, which the pixel cell imports. A sizing run took about 20 s on this 8-core machine in the CI runs of 2026-12-19 (`make` on a clean clone).
+`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. The reset's injection, the refractory period and the request levels come from runs of the whole pixel with its bench parts. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizes.py`, which the pixel cell imports. A sizing run of four passes took 25 s on this 8-core machine on 2026-12-20 (`python -m hadpix.pixel.sizing`).
+
+## Pixel
+
+`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as a netlist cell, with its handshake logic, from the sizing's device records; its layout is not drawn yet. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps` and `power` in `signoff/pixel.toml` hold it to the rows steps_on, steps_off, steps_wrong and static_power at every corner; `benches/events.py` turns their waveforms into figures.
 
 ## Tools
 
-The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ngspice, Magic, netgen and KLayout on PATH, the sky130A kit under `$PDK_ROOT`, and the machine's `signoff` command, which runs the kit's DRC, Magic extraction with netgen LVS, parasitic extraction, the LEF and committed-view checks and our benches on the extracted netlists. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is still unmet work.
+The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ngspice, Magic, netgen, KLayout and python3 on PATH, the sky130A kit under `$PDK_ROOT`, and the machine's `signoff` command, which runs the kit's DRC, Magic extraction with netgen LVS, parasitic extraction, the LEF and committed-view checks and our benches on the extracted netlists. The last line that `signoff run` prints is its verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is still unmet work.
 
 ## Cells
 
@@ -36,6 +40,7 @@ The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ng
 | `mim_array_tc` | TOP, C2, C1, DUMMY | 1 + 20 units of 3.5 µm (C2 and C1 of the pixel) in a 5 × 5 grid with a dummy ring, 7 × 7 in all |
 | `ptap_ring_tc` | D, G, S, VSS | a p-tap ring around a 2-finger nfet_g5v0d10v5 with dummies |
 | `nwell_ring_tc` | D, G, S, VDD | an n-well ring around a 2-finger pfet_g5v0d10v5 with dummies |
+| `pixel` | VDD, VSS, VPH, PD, PR, CAS, SF, DIFF, DCAS, ON, OFF, REFR, RR, CRON, CROFF, RA, CA, GR | the event pixel, netlist only (`doc/pixel.md`) |
 
 Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) and met1 (bottom plates) for the capacitor array. A cell's SPICE lists every gate that its layout draws, the dummies included.
 
@@ -45,9 +50,9 @@ Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) 
 src/hadpix/     units, tech (layers, rule values, model limits), device records, Cell, drawing helpers
   primitives/   one cell per file
   checks/       geometric checks on the drawn shapes
-  pixel/        sizing: corners, ngspice runs, equations, the chosen sizes
+  pixel/        sizing (corners, ngspice runs, equations, the chosen sizes), the pixel cell, bench parts and bench figures
   views/        LEF writer
-benches/        ngspice decks that signoff runs, and the design-review studies
+benches/        ngspice decks that signoff runs, the pixel benches' include and figure script, and the design-review studies
 signoff/        sign-off configurations, the locked limits and the pending list
 views/          committed SPICE and LEF, compared with the rebuilt ones
 tests/          pytest; cases/ holds our own inputs
