@@ -178,7 +178,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The ON comparator's output rises slowly and drove the request pull-downs directly, so RR and CRON stopped at 1.60 to 1.68 V against 1 MΩ pull-ups.
      - blocking
      - Each comparator output is restored by inverters before the pull-downs (two for ON, so that both requests are active high, one for OFF). The benches count a request only when it falls below VDD/3 after having been above 2·VDD/3, and report a request that stops between the two.
-     - The steps bench prints partial_requests and request_low_v, bounded by two [[goal]] entries (0 and 0.33 V): no partial request and at most 0.067 V at any of the 25 points (2026-12-20). ``tests/test_events.py`` holds the two levels with cases just past each. The sizing's whole-pixel run checks RR and CROFF below VDD/10 at every corner (0.017 to 0.050 V).
+     - The steps bench prints partial_requests and request_low_v, held by two rows of the project's own, partial_requests (0) and request_low (0.33 V): no partial request and at most 0.067 V at any of the 25 points (2026-12-20). ``tests/test_events.py`` holds the two levels with cases just past each. The sizing's whole-pixel run checks RR and CROFF below VDD/10 at every corner (0.017 to 0.050 V).
    * - D34
      - Our first whole-pixel runs with the kit's models used ngspice's trapezoidal integration with steps of up to 200 ns. When the acknowledges fell at ss_cold the NAND output jumped by 2.1 V in one step, Mr opened at once and the stored level came out 58 mV lower than after a forced reset, which would read as a wrong ON event. Without line capacitance on the request lines the trapezoidal solution also rang and pumped an inner pull-down node to 4.3 V. Both vanish with 5 ns steps.
      - process (benches)

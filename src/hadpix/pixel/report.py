@@ -172,7 +172,7 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         lines += [f"| {c.name} | {c.where} | {c.value:.4g} | {c.limit} |" for c in missed]
     else:
         lines.append("Every budget is met at every corner.")
-    lines += ["", f"{len(found) - len(missed)} of {len(found)} budget checks are met.", "",
+    lines += ["", f"{len(found) - len(missed)} of {len(found)} budget checks are met, after {notes['passes']} sizing passes.", "",
               "## Corners", ""]
     for name, values in results.items():
         lines += corner_table(name, values, design)

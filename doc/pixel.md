@@ -65,8 +65,9 @@ From `signoff sim signoff/pixel.toml steps --schematic` and `... power --schemat
 | steps_off/schematic | same | exactly one OFF event at all 25 points |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
 | static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 90 to 435 nW, highest at ff_hot and 100 nA |
+| request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.067 V, no partial request |
 
-The highest low level of any request was 0.067 V (tt, 10 pA), against the goal of 0.33 V (VDD/10). A steps run took about 12 s and a power run about 7 s on this machine.
+The highest low level of any request was 0.067 V (tt, 10 pA), against the project row request_low of 0.33 V (VDD/10). A steps run took about 12 s and a power run about 7 s on this machine.
 
 ## Rules for the parts still to be built
 

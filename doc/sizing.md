@@ -80,7 +80,7 @@ These budgets are missed:
 | latency_1e-08_us | ff_cold | 22.28 | at most 15 |
 | latency_1e-08_us | ff_hot | 24.57 | at most 15 |
 
-110 of 116 budget checks are met.
+110 of 116 budget checks are met, after 4 sizing passes.
 
 ## Corners
 
