@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, and D34 to D36 from our own whole-pixel runs. D20 to D25 and D34 to D36 were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, and D34 to D38 from our own whole-pixel runs. D20 to D25 and D34 to D38 were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -43,7 +43,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - I_DIFF = 2 nA alone needs 48 to 56 µs to reach 71 % of the swing, which sets a latency floor.
      - blocking
      - I_DIFF of about 10 nA from a per-stage latency budget.
-     - In part. The sizing code chooses I_DIFF = 10 nA as the smallest current whose differencing stage meets its 13 µs share of the 30 µs at 1 nA at every corner, and reports the latency per stage (``doc/sizing.md``). Steps 4 and 5 add the latency bench at every corner, compared at tt with that per-stage latency.
+     - The sizing code chooses I_DIFF = 10 nA as the smallest current whose differencing stage meets its 13 µs share of the 30 µs at 1 nA at every corner. Row latency/schematic (latency bench) reads 41.6 to 47.7 µs at 1 nA against 100 µs, the OFF event the later everywhere (``signoff sim signoff/pixel.toml latency --schematic``, 2026-12-20). ``tests/test_pixel_benches.py`` compares each stage with the sizing's figure at tt (D37).
    * - D7
      - Reset injection (15 to 17 mV, ±0.03 of θ) and photoreceptor overshoot (28 to 53 %) are left out of equations (3) and (4).
      - risk
@@ -53,7 +53,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Switch leakage drifts Vdiff at up to 11 V/s at 85 °C, so a single-step gain bench reads about 18.6 for a true 20.0.
      - risk
      - The gain is the mean magnitude over equal up and down steps well below θ, with windows of at most 0.5 ms at 85 °C.
-     - Not yet. Step 4 adds the gain bench at ss_hot and ff_hot, and a comparison at tt with the extracted capacitance ratio and the simulated open-loop gain.
+     - Row diff_gain/schematic (gain bench): +2 % and −2 % steps at 1 nA in windows of 150 µs, the mean of both magnitudes, 19.92 to 19.95 at every corner. At ss_hot the two steps read 20.02 and 19.88 and at ff_hot 20.03 and 19.84, which is the drift that the mean cancels (2026-12-20). ``tests/test_pixel_benches.py`` compares the gain at tt with the sizing's (from the simulated A_ol and the unit capacitors) within 1 %, and ``tests/test_events.py`` holds the arithmetic and the 0.5 ms window. The comparison with the extracted capacitance ratio waits for the layout (step 5).
    * - D9
      - The smallest drawable Mpr (0.42/20.2) cuts I_PR only 14 times, so pr_shrunk adds about 3 µs at 1 nA and cannot break the 100 µs latency row.
      - process
@@ -118,7 +118,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The photoreceptor of the plan rings. Its loop has the input pole at PD, the amplifier's output pole and the cascode node's pole; with I_PR = 3 nA a step at 1 nA or 10 nA overshoots 16 to 32 % over the corners in the three-node model, and a transient step at 10 nA and tt gives 24 % with only 2.6 fF from Vp to PD.
      - risk
      - A MIM capacitor C_f from Vp to PD of κ·C_pd/(1 − κ) (one 4.3 µm unit, 40 fF at tt) puts a zero on the input pole at every photocurrent; the overshoot is then at most 8.8 % from 1 nA to 100 nA at every corner. The sizing judges the three-node loop, because the two-node model of Fig. 9(a) reads low at 10 nA.
-     - ``tests/test_sizing.py``: the three-node model against a transient step at 10 nA, with C_f (7.6 % and 8.9 %) and without it (25.6 % and 24.2 %), within 0.04; the three-node model reduces to Fig. 9(a) when the cascode node vanishes. The latency bench's overshoot figure comes in step 4.
+     - ``tests/test_sizing.py``: the three-node model against a transient step at 10 nA, with C_f (7.6 % and 8.9 %) and without it (25.6 % and 24.2 %), within 0.04; the three-node model reduces to Fig. 9(a) when the cascode node vanishes. The latency bench prints the overshoot after the +20 % step: 1.1 to 1.9 % at 1 nA and 7.2 to 13.5 % at 10 nA over the corners, and ``tests/test_pixel_benches.py`` holds it within 0.04 of the three-node model at tt and 10 nA (10.4 % against 7.6 %).
    * - D22
      - Current ratios set by drawn width do not hold for thick-oxide pFETs: at the gate voltage where a 4/4 device carries 10 nA, a 1/4 device carries about 10 nA instead of 2.5 nA. MONp's reset current, and with it I_ON and the static power, came out four times the plan.
      - risk
@@ -137,8 +137,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D25
      - The 15 µs budget at 10 nA, which the stretch row latency_fast needs, is missed in sizing: 20 to 23 µs over the corners, the OFF comparator (pulled down by I_OFF = 1.7 nA) and the differencing stage at I_DIFF = 10 nA taking most. More current in either breaks the 450 nW budget, which counts I_ON since D18.
      - risk (stretch row)
-     - None yet. The binding latency row (100 µs at 1 nA) has a budget of 30 µs, met with 23 to 26 µs.
-     - Listed in signoff/pending under the stretch row; the latency bench of step 4 measures it.
+     - None. The latency bench reads 40.5 to 44.1 µs at 10 nA, the OFF comparator and the differencing stage taking most. Four variants (I_OFF and MOFFp four times, a 1/1 comparator finger, the same with MOFFp and I_OFF twice, all three currents twice) either stay above 15 µs or break the 450 nW budget, or did not converge; ``doc/sizing.md`` (Latency at 10 nA) records them, from ``benches/review/latency_study.py``.
+     - The stretch row latency_fast, printed at every corner by the latency bench and listed in signoff/pending with its best figure (40.5 µs at ff_cold).
    * - D26
      - The reviewer read the CAS master as one diode of 50 × 2/1, which gives V_CAS = 0.54 V, 1.5 nA in the differencing branch and A_ol of about 950. The sizing's master is two stacked diode-connected copies (Mcas over Mn), so V_CAS is about 1 V; the case does not hold for the sized design, but the drain voltages were never checked.
      - risk
@@ -194,3 +194,13 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - risk (interface)
      - The bias block must hold I_REFR within +50 % of its nominal value, and at least ten times the NAND stack's leakage (D15).
      - Not built yet: the bias block is listed in signoff/pending with this rule.
+   * - D37
+     - The sizing's latency added each stage's own time to reach the threshold fraction and gave the comparator Vdiff's full overdrive at once. It read 26.6 µs for the OFF event at tt and 1 nA, against 43.0 µs on the latency bench, and its comparator stages were 2.4 to 7 times short.
+     - risk (sizing)
+     - The follower, C1, C2 and the differencing amplifier are one three-node network driven by the photoreceptor's response, and each comparator's excess current is integrated against Vdiff(t) until it has charged its output to the restoring inverter's trip point. The model then reads 34.8 µs for the OFF event at tt.
+     - ``tests/test_pixel_benches.py`` compares each of the eight stages (photoreceptor, follower, differencing, comparator, ON and OFF) with the whole pixel at tt within 30 %; the follower after an ON step misses (1.7 against 1.2 µs) and is kept as a failing case, listed in signoff/pending. ``tests/test_sizing.py`` holds the network against a hand calculation.
+   * - D38
+     - The latency bench's first overshoot figure took Vp's peak over the whole window and read 16 to 30 % at 10 nA. The peak came from the reset's kick on Vsf, which reaches Vp through Msf's gate-source capacitance, about 20 µs after the step.
+     - process (bench)
+     - The overshoot is read from the step to the event. The kick itself settles within the refractory period, and the steps bench sees no wrong event at 10 pA, where Vp recovers slowest.
+     - The latency bench's overshoot figure, and ``tests/test_events.py`` (a larger peak after the event is not counted).

@@ -87,3 +87,16 @@ def test_mim_unit_limits():
     with pytest.raises(DeviceError, match="model 'cap_mim_m4_2' is unknown"):
         MimCap("cap_mim_m4_2", 3.5, 3.5)
     assert MimCap("cap_mim_m3_1", 3.5, 3.5).capacitance_ff() == pytest.approx(26.645)
+
+
+# BAD INPUT FOUND BY PROBING THE GENERATOR
+@pytest.mark.parametrize("width", ["2", float("nan"), float("inf"), None, True])
+def test_width_must_be_a_finite_number(width):
+    with pytest.raises(DeviceError, match=r"MX \(nfet_g5v0d10v5\): W = .* is not a finite number of micrometres"):
+        Mos("nfet_g5v0d10v5", width, 1.0, name="MX")
+
+
+def test_cell_with_a_garbled_width_writes_nothing(tmp_path):
+    with pytest.raises(DeviceError, match="MUNIT .* W = nan is not a finite number"):
+        MirrorTestCell("n", w=float("nan")).write(tmp_path)
+    assert list(tmp_path.iterdir()) == []

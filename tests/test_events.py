@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from hadpix.pixel.events import (BenchError, find_requests, main, power_figures, read_waveform,
-                                 steps_figures)
+from hadpix.pixel.events import (BenchError, find_requests, gain_figures, latency_figures, main, power_figures,
+                                 read_waveform, steps_figures)
 
 VDD = 3.3
 STEPS = range(100)  # time points, one per microsecond
@@ -228,3 +228,111 @@ def test_launcher_reads_signoff_dir(cases, tmp_path):
                             cwd=root, env={"SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
     assert result.returncode == 0
     assert "on_events = 1\n" in result.stdout
+
+
+# GAIN BENCH
+def gain_file(folder: Path, times_us, vsf, vdiff, marker) -> Path:
+    return write_waveform(folder / "gain.txt", [time * 1e-6 for time in times_us], [vsf, vdiff, marker])
+
+
+def two_steps(up_gain, down_gain, drift=0.0, length_us=150, down_length_us=None):
+    """vsf rises 1 mV over the up window and falls 1 mV over the down window, which starts 1 ns after the
+    up window ends; vdiff follows with the given gains and a drift of its own per window."""
+    down_length_us = length_us if down_length_us is None else down_length_us
+    turn = 10 + length_us
+    times = [0, 10, turn, turn + 0.001, turn + 0.001 + down_length_us, turn + 10 + down_length_us]
+    low = 2.5 - up_gain * 1e-3 + drift
+    back = low + down_gain * 1e-3 + drift
+    vsf = [0.5, 0.5, 0.501, 0.501, 0.5, 0.5]
+    vdiff = [2.5, 2.5, low, low, back, back]
+    marker = [0, 1, 1, -1, -1, 0]
+    return times, vsf, vdiff, marker
+
+
+@pytest.mark.parametrize("up, down", [(20.5, 19.5), (19.5, 20.5)])
+def test_gain_is_the_mean_of_both_steps(tmp_path, up, down):
+    figures = gain_figures(gain_file(tmp_path, *two_steps(up, down)))
+    assert (figures["gain_up"], figures["gain_down"]) == (pytest.approx(up), pytest.approx(down))
+    assert figures["closed_loop"] == pytest.approx(20.0)
+
+
+def test_drift_cancels_over_equal_windows(tmp_path):
+    # 2 mV of drift towards ON in each window reads 18 and 22, whose mean is the true 20
+    figures = gain_figures(gain_file(tmp_path, *two_steps(20, 20, drift=-2e-3)))
+    assert (figures["gain_up"], figures["gain_down"]) == (pytest.approx(22), pytest.approx(18))
+    assert figures["closed_loop"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("length_us, passes", [(500, True), (501, False)])
+def test_gain_window_limit(tmp_path, length_us, passes):
+    path = gain_file(tmp_path, *two_steps(20, 20, length_us=length_us))
+    if passes:
+        assert gain_figures(path)["closed_loop"] == pytest.approx(20)
+    else:
+        with pytest.raises(BenchError, match="more than 500 us"):
+            gain_figures(path)
+
+
+def test_unequal_gain_windows_fail(tmp_path):
+    with pytest.raises(BenchError, match="drift does not cancel"):
+        gain_figures(gain_file(tmp_path, *two_steps(20, 20, length_us=150, down_length_us=160)))
+
+
+def test_gain_without_a_step_fails(tmp_path):
+    times, _, vdiff, marker = two_steps(20, 20)
+    with pytest.raises(BenchError, match="gives no gain"):
+        gain_figures(gain_file(tmp_path, times, [0.5] * 6, vdiff, marker))
+
+
+def test_gain_garbled_file_fails(tmp_path, capsys):
+    path = tmp_path / "gain.txt"
+    path.write_text(" 0 0.5 0 2.5 0 0\n 1e-6 0.5 1e-6 2.5x 1e-6 1\n")
+    assert main(["gain", "--file", str(path)]) == 1
+    assert capsys.readouterr().out == ""
+
+
+# LATENCY BENCH
+def latency_file(folder: Path, rr, vp=None, marker=None) -> Path:
+    # ON step at 10 us, OFF step at 50 us, one point per microsecond
+    vp = vp or staircase([(0, 1.0), (11, 1.01)])
+    columns = [[VDD] * len(STEPS), rr, vp, marker or staircase(WINDOWS)]
+    return write_waveform(folder / "latency.txt", [step * 1e-6 for step in STEPS], columns)
+
+
+@pytest.mark.parametrize("on_us, off_us", [(5, 12), (12, 5)])
+def test_latency_is_the_later_of_both(tmp_path, on_us, off_us):
+    rr = staircase([(0, VDD), (10 + on_us, 0), (10 + on_us + 2, VDD), (50 + off_us, 0), (50 + off_us + 2, VDD)])
+    figures = latency_figures(latency_file(tmp_path, rr))
+    # the crossing of VDD/3 lies a third of the way into the sample where the line falls
+    assert figures["latency_on_us"] == pytest.approx(on_us - 1 + 2 / 3)
+    assert figures["latency_off_us"] == pytest.approx(off_us - 1 + 2 / 3)
+    assert figures["latency_us"] == pytest.approx(max(on_us, off_us) - 1 + 2 / 3)
+
+
+def test_latency_skips_a_dip_short_of_a_third(tmp_path):
+    rr = staircase([(0, VDD), (13, VDD / 3 + 1e-3), (15, VDD), (20, 0), (22, VDD), (55, 0), (57, VDD)])
+    assert latency_figures(latency_file(tmp_path, rr))["latency_on_us"] == pytest.approx(9 + 2 / 3)
+
+
+def test_latency_skips_a_request_before_the_step(tmp_path):
+    rr = staircase([(0, VDD), (5, 0), (8, VDD), (20, 0), (22, VDD), (55, 0), (57, VDD)])
+    assert latency_figures(latency_file(tmp_path, rr))["latency_on_us"] == pytest.approx(9 + 2 / 3)
+
+
+def test_latency_without_an_event_fails(tmp_path):
+    rr = staircase([(0, VDD), (20, 0), (22, VDD)])
+    with pytest.raises(BenchError, match="no full-swing request on rr in window off"):
+        latency_figures(latency_file(tmp_path, rr))
+
+
+def test_overshoot_is_read_before_the_event(tmp_path):
+    # vp rises 10 mV with a 1 mV peak before the event at 20 us, and a larger kick after it
+    vp = staircase([(0, 1.0), (11, 1.011), (14, 1.01), (21, 1.015), (24, 1.01)])
+    rr = staircase([(0, VDD), (20, 0), (22, VDD), (55, 0), (57, VDD)])
+    assert latency_figures(latency_file(tmp_path, rr, vp=vp))["overshoot_pct"] == pytest.approx(10)
+
+
+def test_overshoot_needs_a_rise(tmp_path):
+    rr = staircase([(0, VDD), (20, 0), (22, VDD), (55, 0), (57, VDD)])
+    with pytest.raises(BenchError, match="vp does not rise"):
+        latency_figures(latency_file(tmp_path, rr, vp=[1.0] * len(STEPS)))

@@ -50,3 +50,11 @@ def test_test_cells_hold_both_ratios():
     cell = MirrorTestCell("n")
     assert [m.ratio for m in cell.mirrors] == [1, 4]
     assert cell.ports == ("IN1", "OUT1", "IN4", "OUT4", "VSS")
+
+
+# BAD INPUT FOUND BY PROBING THE GENERATOR
+@pytest.mark.parametrize("ratio, units", [(2.5, 1), (0, 1), (4, 1.0), (4, True)])
+def test_fractional_ratio_stops_at_creation(tmp_path, ratio, units):
+    with pytest.raises(ValueError, match=r"nmos_mirror: (ratio|units) = .* must be a whole number of at least 1"):
+        Mirror("n", 2, 2, ratio=ratio, units=units).write(tmp_path)
+    assert list(tmp_path.iterdir()) == []

@@ -68,3 +68,89 @@ def test_static_power_against_bias_currents(tmp_path):
                             + 1e-9) * 1e9
     assert figures["static_nw"] == pytest.approx(hand_nw, rel=0.05)
     assert figures["reset_nw"] < figures["threshold_nw"]
+
+
+# THE SIZING AGAINST THE WHOLE PIXEL AT TT
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    from hadpix.pixel.design import from_sizes
+    from hadpix.pixel.operating import simulate
+    from hadpix.pixel.sizing import derive, pelgrom
+    design = from_sizes()
+    return derive(simulate(CORNERS["tt"], design, tmp_path_factory.mktemp("sizing")), design, pelgrom())
+
+
+def bench(name: str, folder: Path, iph: str, probes: str = "") -> Path:
+    """One of the committed bench decks at tt and iph, with more nets written to stages.txt if asked."""
+    body = [f".param iph={iph}" if line.startswith(".param iph=") else line
+            for line in (ROOT / f"benches/{name}.sp").read_text().splitlines()]
+    if probes:
+        body.insert(body.index(".endc"), f"wrdata stages.txt {probes}")
+    deck = [body[0]] + committed(CORNERS["tt"]) + body[1:]
+    run("\n".join(deck) + "\n", folder, [])
+    return folder / f"{name}.txt"
+
+
+def test_gain_against_sizing(tmp_path, sized):
+    from hadpix.pixel.events import gain_figures
+    assert gain_figures(bench("gain", tmp_path, "1n"))["closed_loop"] == pytest.approx(sized["gain"], rel=0.01)
+
+
+def test_overshoot_against_three_node_model(tmp_path, sized):
+    from hadpix.pixel.events import latency_figures
+    figures = latency_figures(bench("latency", tmp_path, "10n"))
+    assert figures["overshoot_pct"] / 100 == pytest.approx(sized["overshoot_3"], abs=0.04)
+
+
+STEPS = {"on": (400e-6, 1.2), "off": (1300e-6, 0.8)}  # step time and ratio in benches/latency.sp
+STAGES = ("photoreceptor", "follower", "differencing", "comparator")
+
+
+@pytest.fixture(scope="module")
+def stages(tmp_path_factory, sized):
+    """Each node's arrival at the sizing's fraction of its final change, after each step at 1 nA."""
+    import bisect
+    import math
+    folder = tmp_path_factory.mktemp("stages")
+    bench("latency", folder, "1n", "v(xdut.vp) v(xdut.vsf) v(xdut.vdiff) v(rr)")
+    rows = [[float(field) for field in line.split()] for line in (folder / "stages.txt").read_text().splitlines()]
+    times = [row[0] for row in rows]
+    nets = {net: [row[2 * index + 1] for row in rows] for index, net in enumerate(("vp", "vsf", "vdiff", "rr"))}
+
+    def value(net, time):
+        return nets[net][bisect.bisect_left(times, time)]
+
+    def arrival(net, level, start, rising):
+        for index in range(bisect.bisect_left(times, start), len(times)):
+            if (nets[net][index] >= level) if rising else (nets[net][index] <= level):
+                return times[index]
+        raise AssertionError(f"{net} never reaches {level:.4g} V")
+
+    measured = {}
+    for polarity, (step, ratio) in STEPS.items():
+        theta = sized[f"theta_{polarity}"]
+        fraction = min(0.99, theta / abs(math.log(ratio)))
+        rising = polarity == "on"
+        before, settled = step - 0.1e-6, step + 500e-6
+        vp = arrival("vp", value("vp", before) + fraction * (value("vp", settled) - value("vp", before)), step, rising)
+        vsf_step = value("vsf", settled) - value("vsf", before)
+        vsf = arrival("vsf", value("vsf", before) + fraction * vsf_step, step, rising)
+        vdiff = arrival("vdiff", value("vdiff", before) - fraction * sized["gain"] * vsf_step, step, not rising)
+        request = arrival("rr", CORNERS["tt"].vdd / 3, step, False)
+        for stage, start, end in (("photoreceptor", step, vp), ("follower", vp, vsf), ("differencing", vsf, vdiff),
+                                  ("comparator", vdiff, request)):
+            measured[(polarity, stage)] = end - start
+    return measured
+
+
+# the follower after an ON step is the one stage that the model places 46 % late (1.7 against 1.2 us at tt),
+# listed in signoff/pending as hadpix:sizing:follower_stage
+@pytest.mark.parametrize("polarity, stage", [
+    pytest.param("on", "follower", marks=pytest.mark.xfail(strict=True, reason="hadpix:sizing:follower_stage")),
+    *[(polarity, stage) for polarity in STEPS for stage in STAGES if (polarity, stage) != ("on", "follower")]])
+def test_latency_by_stage_against_sizing(sized, stages, polarity, stage):
+    # the bench's comparator stage runs to the request, so the model's logic stage joins it
+    model = sized[f"latency_{polarity}_{stage}_2"]
+    if stage == "comparator":
+        model += sized[f"latency_{polarity}_logic_2"]
+    assert model == pytest.approx(stages[(polarity, stage)], rel=0.30)

@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from hadpix.device import DeviceError
@@ -187,3 +189,17 @@ def test_refractory_period_against_hand_calculation(tmp_path):
     capacitance = (design.refractory.capacitance_ff() + 1.0) * 1e-15
     hand = capacitance * f["v_reset"] / design.i_refr
     assert f["refractory"] == pytest.approx(hand, rel=0.15)
+
+
+def test_cascade_against_hand_calculation():
+    # an ideal follower: vdiff answers a step of vsf in first order, with
+    # tau = ((C_L + C2) S - C2^2) / (C2 gm), S = C1 + C2 + C_in, after a jump the wrong way through C1 and C2 of
+    # d0 = C2 C1 / ((C_L + C2) S - C2^2) against the final C1/C2, so half the change takes tau ln(2 (1 + d0 C2/C1))
+    network = dict(c_sf=1e-15, c1=380e-15, c2=19e-15, c_in=37e-15, c_load=20e-15, g_sf=1e-3, gm=0.28e-6)
+    determinant = (20 + 19) * (380 + 19 + 37) - 19 ** 2        # fF^2
+    tau = determinant * 1e-30 / (19e-15 * 0.28e-6)               # 3.128 us
+    jump = 19 * 380 / determinant / 20                           # 0.0217 of the final change
+    stages = eq.cascade(lambda t: 1.0, network, 0.5, lambda x: 1e-9, 2e-15, span=1e-6)
+    assert stages["follower"] + stages["differencing"] == pytest.approx(tau * math.log(2 * (1 + jump)), rel=0.01)
+    # a constant 1 nA carries 2 fC in 2 us
+    assert stages["comparator"] == pytest.approx(2e-6, rel=0.01)

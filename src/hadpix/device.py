@@ -1,5 +1,6 @@
 """Typed device records, checked against the kit's model limits when created."""
 
+import math
 from dataclasses import dataclass
 
 from . import tech
@@ -21,6 +22,9 @@ def _check_count(name: str, model: str, what: str, count) -> None:
 
 
 def _exact_nm(name: str, model: str, what: str, value: float) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DeviceError(f"{name} ({model}): {what} = {value!r} is not a finite number of micrometres "
+                          f"(a record's sizes are numbers in um)")
     try:
         return to_nm(value)
     except GridError as error:

@@ -214,11 +214,54 @@ def first_order_time(tau: float, fraction: float) -> float:
     return -tau * math.log(1 - fraction)
 
 
-def comparator_time(c_out, swing, current, excess_factor) -> float:
-    """Time for a comparator output to cross half the supply, driven by the excess of one current over the other."""
-    if excess_factor <= 0:
-        raise ValueError("a comparator with no excess current never switches")
-    return c_out * swing / (current * excess_factor)
+def cascade(vp, follower: dict, fraction: float, excess, charge: float, span: float,
+            points: int = 4000) -> dict[str, float]:
+    """Latency by stage, with the follower, C1, C2 and the differencing amplifier as one network.
+
+    vp(t) is the photoreceptor's step response normalised to 1. The network has the nodes vsf, vin and vdiff:
+    the follower drives vsf through g_sf against c_sf, C1 joins vsf to the floating vin, which also has c_in,
+    C2 joins vin to vdiff, and the amplifier drives vdiff with gm from vin against c_load. excess(x) is the
+    current that charges the comparator's output once vdiff has moved x of its final change, C1/C2 times the
+    follower's. Each stage's figure is the time from the previous node's arrival at `fraction` to its own; the
+    comparator's is the time for excess() to carry `charge` after vdiff's arrival. Backward Euler steps keep
+    the floating node stable."""
+    f = follower
+    cap = [[f["c_sf"] + f["c1"], -f["c1"], 0.0],
+           [-f["c1"], f["c1"] + f["c2"] + f["c_in"], -f["c2"]],
+           [0.0, -f["c2"], f["c_load"] + f["c2"]]]
+    conductance = [[f["g_sf"], 0.0, 0.0], [0.0, 0.0, 0.0], [0.0, f["gm"], 0.0]]
+    slowest = (f["c_sf"] + f["c1"]) / f["g_sf"] + (f["c_load"] + f["c2"]) * (f["c1"] + f["c2"] + f["c_in"]) / (f["c2"] * f["gm"])
+    step = min(span, slowest) / points
+    limit = min(span + 50 * slowest, 200 * points * step)
+    system = [[cap[r][c] / step + conductance[r][c] for c in range(3)] for r in range(3)]
+    inverse = [_solve(system, [1.0 if r == c else 0.0 for r in range(3)]) for c in range(3)]
+    gain = f["c1"] / f["c2"]
+
+    t, carried = 0.0, 0.0
+    nodes = [0.0, 0.0, 0.0]
+    arrivals: dict[str, float] = {}
+    while t < limit:
+        t += step
+        photo = vp(t)
+        drive = [sum(cap[r][c] * nodes[c] for c in range(3)) / step for r in range(3)]
+        drive[0] += f["g_sf"] * photo
+        nodes = [sum(inverse[c][r] * drive[c] for c in range(3)) for r in range(3)]
+        moved = -nodes[2] / gain
+        for name, value in (("photoreceptor", photo), ("follower", nodes[0]), ("differencing", moved)):
+            if name not in arrivals and value >= fraction:
+                arrivals[name] = t
+        if "differencing" in arrivals:
+            carried += step * excess(moved)
+            if carried >= charge:
+                arrivals["comparator"] = t
+                break
+    if "comparator" not in arrivals:
+        raise ValueError(f"the comparator does not switch within {limit:.3g} s")
+    stages, previous = {}, 0.0
+    for name in ("photoreceptor", "follower", "differencing", "comparator"):
+        stages[name] = arrivals[name] - previous
+        previous = arrivals[name]
+    return stages
 
 
 def worst(values: dict, high_is_bad: bool = True):

@@ -9,6 +9,8 @@ from pathlib import Path
 
 STEPS_SIGNALS = ("vdd", "rr", "cron", "croff", "marker")
 POWER_SIGNALS = ("vdd", "supply", "photo", "rr", "cron", "croff", "marker")
+GAIN_SIGNALS = ("vsf", "vdiff", "marker")
+LATENCY_SIGNALS = ("vdd", "rr", "vp", "marker")
 REQUEST_LINES = ("rr", "cron", "croff")
 
 # float() also takes nan, inf and underscores, so every field is matched first
@@ -184,7 +186,8 @@ def lowest(waveform: Waveform, name: str, request: Request) -> float:
 
 # POWER BENCH
 
-def window_average(waveform: Waveform, power: list[float], label: str, inside) -> float:
+def window(waveform: Waveform, label: str, inside) -> tuple[int, int]:
+    """First and last point of the one stretch where the marker is inside the window."""
     indices = [index for index, value in enumerate(waveform.signals["marker"]) if inside(value)]
     if not indices:
         raise BenchError(f"{waveform.path}: no window {label}")
@@ -193,10 +196,14 @@ def window_average(waveform: Waveform, power: list[float], label: str, inside) -
     first, last = indices[0], indices[-1]
     if last - first + 1 != len(indices):
         raise BenchError(f"{waveform.path}: window {label} is split in two or more parts")
-
-    times = waveform.times
-    if times[last] == times[first]:
+    if waveform.times[last] == waveform.times[first]:
         raise BenchError(f"{waveform.path}: window {label} has no duration")
+    return first, last
+
+
+def window_average(waveform: Waveform, power: list[float], label: str, inside) -> float:
+    first, last = window(waveform, label, inside)
+    times = waveform.times
     area = sum((times[index + 1] - times[index]) * (power[index] + power[index + 1]) / 2
                for index in range(first, last))
     return area / (times[last] - times[first])
@@ -222,13 +229,70 @@ def power_figures(path: str | Path) -> dict[str, float]:
     return {"reset_nw": reset, "threshold_nw": threshold, "static_nw": max(reset, threshold)}
 
 
+# GAIN BENCH
+
+GAIN_WINDOW_MAX = 0.5e-3   # s, so that the leakage drift at 85 C stays small against the steps (review D8)
+
+
+def gain_figures(path: str | Path) -> dict[str, float]:
+    """Magnitude of the change of vdiff over the change of vsf across each window, and their mean, in
+    which a drift that adds the same to both windows cancels."""
+    waveform = read_waveform(path, GAIN_SIGNALS)
+    times, vsf, vdiff = waveform.times, waveform.signals["vsf"], waveform.signals["vdiff"]
+    gains, lengths = {}, {}
+    for label, inside in (("up", lambda value: value > 0.5), ("down", lambda value: value < -0.5)):
+        first, last = window(waveform, label, inside)
+        lengths[label] = times[last] - times[first]
+        if lengths[label] > GAIN_WINDOW_MAX:
+            raise BenchError(f"{path}: window {label} lasts {lengths[label] * 1e6:g} us, more than "
+                             f"{GAIN_WINDOW_MAX * 1e6:g} us")
+        step = vsf[last] - vsf[first]
+        if abs(step) < 1e-6:
+            raise BenchError(f"{path}: vsf moves by {step * 1e6:.3g} uV in window {label}, which gives no gain")
+        gains[label] = abs((vdiff[last] - vdiff[first]) / step)
+    if abs(lengths["up"] - lengths["down"]) > 0.01 * max(lengths.values()):
+        raise BenchError(f"{path}: windows of {lengths['up'] * 1e6:g} and {lengths['down'] * 1e6:g} us, "
+                         "so the drift does not cancel")
+    return {"gain_up": gains["up"], "gain_down": gains["down"], "closed_loop": (gains["up"] + gains["down"]) / 2}
+
+
+# LATENCY BENCH
+
+def latency_figures(path: str | Path) -> dict[str, float]:
+    """From each step, marked by its window's first point, to the first full-swing fall of RR inside the
+    window; and the photoreceptor's overshoot after the rise."""
+    waveform = read_waveform(path, LATENCY_SIGNALS)
+    times = waveform.times
+    requests, _ = find_requests(waveform, "rr")
+    figures = {}
+    for label, inside in (("on", lambda value: value > 0.5), ("off", lambda value: value < -0.5)):
+        first, last = window(waveform, label, inside)
+        step = times[first]
+        starts = [request.start for request in requests if step <= request.start <= times[last]]
+        if not starts:
+            raise BenchError(f"{path}: no full-swing request on rr in window {label}")
+        event = min(starts)
+        figures[f"latency_{label}_us"] = (event - step) * 1e6
+
+        # the peak is taken before the event, because the reset's kick on vsf reaches vp through Msf
+        if label == "on":
+            vp = waveform.signals["vp"]
+            rise = vp[last] - vp[first]
+            if rise <= 0:
+                raise BenchError(f"{path}: vp does not rise after the ON step ({rise * 1e3:.3g} mV)")
+            peak = max(value for time, value in zip(times[first:last + 1], vp[first:last + 1]) if time <= event)
+            figures["overshoot_pct"] = 100 * max(0.0, peak - vp[last]) / rise
+    figures["latency_us"] = max(figures["latency_on_us"], figures["latency_off_us"])
+    return figures
+
+
 # COMMAND LINE
 
-BENCHES = {"steps": steps_figures, "power": power_figures}
+BENCHES = {"steps": steps_figures, "power": power_figures, "gain": gain_figures, "latency": latency_figures}
 
 
 def waveform_path(arguments: list[str]) -> tuple[str, Path]:
-    usage = "usage: events.py steps|power [--file PATH]"
+    usage = "usage: events.py steps|power|gain|latency [--file PATH]"
     if len(arguments) not in (1, 3) or (len(arguments) == 3 and arguments[1] != "--file"):
         raise BenchError(usage)
     bench = arguments[0]

@@ -87,6 +87,9 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
                    "ETON onin vdiff son mid 1000", "XCMPON onin son son_off vdd 0 on off comparators",
                    "ETOFF offin vdiff soff mid 1000", "XCMPOFF offin soff_on soff vdd 0 on off comparators"]
 
+    # restoring inverter with its input on its output, at its trip point
+    deck.lines += [line("MTRIPP", "vtrip vtrip vdd vdd", design.minvp), line("MTRIPN", "vtrip vtrip 0 0", design.minvn)]
+
     # NAND stack off, output held high: its leakage is what the refractory pull-up must beat
     deck.lines += ["VNAND nand_out 0 {vdd}", line("MRAL", "nand_out 0 nand_mid 0", design.mra),
                    line("MCAL", "nand_mid 0 0 0", design.mca)]
@@ -123,6 +126,7 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
     deck.figure("v_b", "v(xamp.b)")
     deck.figure("a_ol", f"(v(outm) - v(outp)) / {2 * OPEN_LOOP:g}")
     deck.figure("v_cas", "v(cas)")
+    deck.figure("inv_trip", "v(vtrip)")
     deck.figure("v_dcas", "v(dcas)")
     deck.figure("nand_leak", "abs(i(vnand))")
     deck.figure("on_trip", "v(onin) - v(vdiff)")

@@ -13,6 +13,28 @@ GENERATOR = "hadpix.pixel.sizing (python -m hadpix.pixel.sizing)"
 STAGES = ("photoreceptor", "follower", "differencing", "comparator", "logic")
 
 
+# the study of the stretch row latency_fast, from `.venv/bin/python benches/review/latency_study.py` at tt and the
+# latency bench (`signoff sim signoff/pixel.toml latency --schematic`), both on 2026-12-20
+LATENCY_STUDY = """### Latency at 10 nA
+
+The stretch row asks for 15 µs at 10 nA. The latency bench reads 40.5 to 44.1 µs over the corners, and the OFF \
+event sets it everywhere. By the model at tt, the OFF comparator takes 19.1 µs, because I_OFF (1.19 nA) must carry \
+its output from VDD to the restoring inverter's trip point, and the differencing stage takes 11.0 µs. The comparator \
+alone is longer than the row. Four variants were evaluated with the sizing's model at tt:
+
+| Variant | OFF at 10 nA (µs) | Power at 100 nA (nW) | Outcome |
+|---|---|---|---|
+| sized design | 32.2 | 435 | the OFF comparator 19.1 µs, the differencing stage 11.0 µs |
+| I_OFF and MOFFp four times (θ_off kept) | 48.9 | 448 | the 32 fingers of MOFFp load Vdiff, and the differencing stage grows to 27.5 µs |
+| Mdp, MONp and MOFFp on a 1/1 finger | 25.0 | 436 | Vdiff's load falls and the differencing stage takes 4.8 µs, but the comparator still takes 16.7 µs and σθ_on rises to 1.67 % |
+| the same with MOFFp and I_OFF twice | not evaluated | | the operating-point run did not converge |
+| I_DIFF, I_ON and I_OFF twice | 19.5 | 510 | over the 500 nW row |
+
+None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so the design is not changed and the \
+stretch row stays printed with its best figure (40.5 µs at ff_cold). A faster OFF path needs another comparator \
+(for example a second gain stage on off_out), which is left for a later issue."""
+
+
 def number(value: float, digits: int = 4) -> str:
     return f"{value:.{digits}g}"
 
@@ -172,6 +194,7 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         lines += [f"| {c.name} | {c.where} | {c.value:.4g} | {c.limit} |" for c in missed]
     else:
         lines.append("Every budget is met at every corner.")
+    lines += ["", LATENCY_STUDY]
     lines += ["", f"{len(found) - len(missed)} of {len(found)} budget checks are met, after {notes['passes']} sizing passes.", "",
               "## Corners", ""]
     for name, values in results.items():

@@ -15,7 +15,7 @@ from pathlib import Path
 from ..device import DeviceError
 from .corners import Corner, SizingError, load_corners, pdk_root
 from .design import NFET, PFET, Design, mos
-from .equations import (Loop, closed_loop_gain, comparator_time, first_order_time, photoreceptor,
+from .equations import (Loop, cascade, closed_loop_gain, first_order_time, photoreceptor,
                         ratio_for_theta, theta_from_ratio, worst)
 from .operating import PD_SIDES, PHOTOCURRENTS, STEP, Figures, simulate
 
@@ -34,6 +34,7 @@ REFRACTORY_MAX = 80e-6              # count bench: 0.05 theta over the dead time
 SPREAD_MAX = 1e-3                   # V, stored level after short and long resets and after an event
 REQUEST_LOW = 0.1                   # request lines below VDD/10 against the 1 Mohm pull-ups
 DRAIN_MIN_UT = 4                    # V_DS of the amplifier devices in units of U_T
+INVERTER_INPUT = 2e-15              # F, the restoring inverter's gate on each comparator output
 STAGE_BUDGET = {"photoreceptor": 6e-6, "follower": 5e-6, "differencing": 13e-6, "comparator": 6e-6}  # at 1 nA
 I_DIFF_CHOICES = [5e-9, 10e-9, 15e-9, 20e-9]
 I_SF_CHOICES = [4e-9, 6e-9, 8e-9]
@@ -158,8 +159,8 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
     out["gain"] = closed_loop_gain(n, f["a_ol"], c_in / c_unit)
     out["v_reset"] = f["v_reset"]
     beta = c_unit / ((n + 1) * c_unit + c_in)
-    c_load = (f["dpc_cdd"] + f["dpc_capbd"] + f["dnc_cdd"] + f["dnc_capbd"] + f["onp_cgg"] + f["offp_cgg"]
-              + c_unit * (n * c_unit + c_in) / ((n + 1) * c_unit + c_in))
+    c_output = f["dpc_cdd"] + f["dpc_capbd"] + f["dnc_cdd"] + f["dnc_capbd"] + f["onp_cgg"] + f["offp_cgg"]
+    c_load = c_output + c_unit * (n * c_unit + c_in) / ((n + 1) * c_unit + c_in)
     out["tau_differencing"] = c_load / (beta * f["dp_gm"])
 
     # thresholds: trip points less the injection of the slow release, and from equations (3) and (4)
@@ -194,28 +195,35 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
     for side in ("n", "cas"):
         out[f"vds_{side}"] = min(abs(f[f"{side}_vds_{k}"]) for k in range(len(PHOTOCURRENTS)))
 
-    # latency per stage at 1 nA and 10 nA, ON and OFF
+    # latency per stage at 1 nA and 10 nA, ON and OFF: the follower, C1, C2 and the amplifier as one network
+    # driven by the photoreceptor, and each comparator output charged by its excess current from its rest
+    # level to the restoring inverter's trip point
     c_sf = n * c_unit + f[f"sf_css_{reference}"] + f[f"sf_capbs_{reference}"]
-    # comparator outputs as they switch, with an inverter input of about 2 fF
-    c_on = f["onp_trip_cdd"] + f["onp_trip_capbd"] + f["onn_trip_cdd"] + f["onn_trip_capbd"] + 2e-15
-    c_off = f["offp_trip_cdd"] + f["offp_trip_capbd"] + f["offn_trip_cdd"] + f["offn_trip_capbd"] + 2e-15
+    c_on = f["onp_trip_cdd"] + f["onp_trip_capbd"] + f["onn_trip_cdd"] + f["onn_trip_capbd"] + INVERTER_INPUT
+    c_off = f["offp_trip_cdd"] + f["offp_trip_capbd"] + f["offn_trip_cdd"] + f["offn_trip_capbd"] + INVERTER_INPUT
+    out["inverter_trip"] = f["inv_trip"]
+    swing = {"on": f["inv_trip"], "off": vdd - f["inv_trip"]}
     for k, current in ((2, 1e-9), (3, 10e-9)):
         loop = out[f"_loop_{k}"]
-        tau_sf = c_sf / (f[f"sf_gm_{k}"] + f[f"sf_gmbs_{k}"])
+        g_sf = f[f"sf_gm_{k}"] + f[f"sf_gmbs_{k}"]
         if k == 2:
-            out["tau_follower"] = tau_sf
+            out["tau_follower"] = c_sf / g_sf
+        network = dict(c_sf=f[f"sf_css_{k}"] + f[f"sf_capbs_{k}"], c1=n * c_unit, c2=c_unit, c_in=c_in,
+                       c_load=c_output, g_sf=g_sf, gm=f["dp_gm"])
+        final = loop.final()
         for polarity, step, theta in (("on", STEP_ON, out["theta_on"]), ("off", STEP_OFF, out["theta_off"])):
             fraction = min(0.99, theta / step)
-            overdrive = (step - theta) * per_ln
+            volts = step * per_ln
             if polarity == "on":
-                comparator = comparator_time(c_on, vdd / 2, design.i_on,
-                                             math.exp(out["kappa_onp"] * overdrive / ut) - 1)
+                def excess(x, kappa=out["kappa_onp"]):
+                    return design.i_on * (math.exp(kappa * (x - fraction) * volts / ut) - 1)
+                charge = c_on * swing["on"]
             else:
-                comparator = comparator_time(c_off, vdd / 2, design.i_off,
-                                             1 - math.exp(-out["kappa_offp"] * overdrive / ut))
-            stages = {"photoreceptor": loop.time_to(fraction), "follower": first_order_time(tau_sf, fraction),
-                      "differencing": first_order_time(out["tau_differencing"], fraction), "comparator": comparator,
-                      "logic": 0.1e-6}
+                def excess(x, kappa=out["kappa_offp"]):
+                    return design.i_off * (1 - math.exp(-kappa * (x - fraction) * volts / ut))
+                charge = c_off * swing["off"]
+            stages = cascade(lambda t: loop.value(t) / final, network, fraction, excess, charge, loop.span)
+            stages["logic"] = 0.1e-6
             for stage, value in stages.items():
                 out[f"latency_{polarity}_{stage}_{k}"] = value
             out[f"latency_{polarity}_{k}"] = sum(stages.values())

@@ -27,8 +27,10 @@ class Mirror(Cell):
     def __post_init__(self):
         if self.polarity not in MODELS:
             raise ValueError(f"mirror polarity '{self.polarity}' is not one of {sorted(MODELS)}")
-        if self.ratio < 1 or self.units < 1:
-            raise ValueError("mirror ratio and units must be at least 1")
+        for what, count in (("ratio", self.ratio), ("units", self.units)):
+            if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+                raise ValueError(f"{self.polarity}mos_mirror: {what} = {count!r} must be a whole number of at least 1, "
+                                 f"because the mirror is built from whole unit devices")
         object.__setattr__(self, "unit", Mos(MODELS[self.polarity], self.w, self.l, FINGERS_PER_UNIT, 1, "MUNIT"))
 
     @property

@@ -17,7 +17,7 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 
 ## Pixel
 
-`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as a netlist cell, with its handshake logic, from the sizing's device records; its layout is not drawn yet. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps` and `power` in `signoff/pixel.toml` hold it to the rows steps_on, steps_off, steps_wrong and static_power at every corner; `benches/events.py` turns their waveforms into figures.
+`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as a netlist cell, with its handshake logic, from the sizing's device records; its layout is not drawn yet. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain` and `latency` in `signoff/pixel.toml` hold it to the rows steps_on, steps_off, steps_wrong, static_power, diff_gain and latency at every corner; `benches/events.py` turns their waveforms into figures.
 
 ## Tools
 

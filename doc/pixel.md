@@ -51,13 +51,15 @@ The masters sit on their own supply, so the pixel's supply current is its own. E
 | Bench | Stimulus | Figures |
 |---|---|---|
 | steps (`benches/steps.sp`) | GR released at 20 µs, a reset by RA and CA at 100 µs, +20 % at 400 µs, a second reset at 2.4 ms, −20 % at 2.7 ms; windows of 2 ms | on_events, off_events, wrong_events, partial_requests, request_low_v |
+| gain (`benches/gain.sp`) | a reset by RA and CA at 100 µs, +2 % at 300 µs and back at 450 µs, at 1 nA; windows of 150 µs | gain_up, gain_down, closed_loop (their mean, in which the leakage drift cancels) |
+| latency (`benches/latency.sp`) | a reset, +20 % at 400 µs, a reset, −20 % at 1.3 ms, at iph; windows of 600 µs | latency_on_us, latency_off_us, latency_us (the later), overshoot_pct (Vp's peak before the event over its settled rise) |
 | power (`benches/power.sp`, run by `benches/power.sh`) | reading A at iph from 300 to 400 µs after a reset; a reset at (iph + I_dark)·e^(−0.9·θ_on) − I_dark, a rise back to iph at 1.6 ms and reading B from 2.5 to 2.6 ms | reset_nw, threshold_nw, static_nw (the larger) |
 
 `benches/events.py` turns the waveforms into figures (`hadpix.pixel.events`). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise follows the sizing's θ_on at each corner, and a deck cannot tell its corner.
 
 ## Results on the schematic
 
-From `signoff sim signoff/pixel.toml steps --schematic` and `... power --schematic` on 2026-12-20, and the `signoff run signoff/pixel.toml` of the same build:
+From `signoff sim signoff/pixel.toml BENCH --schematic` for each bench on 2026-12-20, and the `signoff run signoff/pixel.toml` of the same build:
 
 | Row | Corners and points | Result |
 |---|---|---|
@@ -65,9 +67,12 @@ From `signoff sim signoff/pixel.toml steps --schematic` and `... power --schemat
 | steps_off/schematic | same | exactly one OFF event at all 25 points |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
 | static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 90 to 435 nW, highest at ff_hot and 100 nA |
+| diff_gain/schematic | five corners | 19.92 to 19.95 |
+| latency/schematic | five corners, 1 nA | 41.6 to 47.7 µs, highest at ss_hot; ON 14.6 to 28.4 µs |
+| latency_fast (stretch) | five corners, 10 nA | 40.5 to 44.1 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
 | request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.067 V, no partial request |
 
-The highest low level of any request was 0.067 V (tt, 10 pA), against the project row request_low of 0.33 V (VDD/10). A steps run took about 12 s and a power run about 7 s on this machine.
+The highest low level of any request was 0.067 V (tt, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is 1.1 to 1.9 % at 1 nA and 7.2 to 13.5 % at 10 nA. A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine.
 
 ## Rules for the parts still to be built
 

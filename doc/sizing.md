@@ -73,14 +73,32 @@ These budgets are missed:
 
 | Check | Corner | Value | Budget |
 |---|---|---|---|
-| latency_1e-08_us | tt | 23.81 | at most 15 |
-| latency_1e-08_us | ss_cold | 23.9 | at most 15 |
-| latency_1e-09_us | ss_hot | 30.64 | at most 30 |
-| latency_1e-08_us | ss_hot | 27.07 | at most 15 |
-| latency_1e-08_us | ff_cold | 22.28 | at most 15 |
-| latency_1e-08_us | ff_hot | 24.57 | at most 15 |
+| latency_1e-09_us | tt | 34.77 | at most 30 |
+| latency_1e-08_us | tt | 32.21 | at most 15 |
+| latency_1e-09_us | ss_cold | 34.21 | at most 30 |
+| latency_1e-08_us | ss_cold | 31.83 | at most 15 |
+| latency_1e-09_us | ss_hot | 40.06 | at most 30 |
+| latency_1e-08_us | ss_hot | 36.73 | at most 15 |
+| latency_1e-09_us | ff_cold | 31.53 | at most 30 |
+| latency_1e-08_us | ff_cold | 29.67 | at most 15 |
+| latency_1e-09_us | ff_hot | 35.96 | at most 30 |
+| latency_1e-08_us | ff_hot | 33.44 | at most 15 |
 
-110 of 116 budget checks are met, after 4 sizing passes.
+### Latency at 10 nA
+
+The stretch row asks for 15 µs at 10 nA. The latency bench reads 40.5 to 44.1 µs over the corners, and the OFF event sets it everywhere. By the model at tt, the OFF comparator takes 19.1 µs, because I_OFF (1.19 nA) must carry its output from VDD to the restoring inverter's trip point, and the differencing stage takes 11.0 µs. The comparator alone is longer than the row. Four variants were evaluated with the sizing's model at tt:
+
+| Variant | OFF at 10 nA (µs) | Power at 100 nA (nW) | Outcome |
+|---|---|---|---|
+| sized design | 32.2 | 435 | the OFF comparator 19.1 µs, the differencing stage 11.0 µs |
+| I_OFF and MOFFp four times (θ_off kept) | 48.9 | 448 | the 32 fingers of MOFFp load Vdiff, and the differencing stage grows to 27.5 µs |
+| Mdp, MONp and MOFFp on a 1/1 finger | 25.0 | 436 | Vdiff's load falls and the differencing stage takes 4.8 µs, but the comparator still takes 16.7 µs and σθ_on rises to 1.67 % |
+| the same with MOFFp and I_OFF twice | not evaluated | | the operating-point run did not converge |
+| I_DIFF, I_ON and I_OFF twice | 19.5 | 510 | over the 500 nW row |
+
+None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so the design is not changed and the stretch row stays printed with its best figure (40.5 µs at ff_cold). A faster OFF path needs another comparator (for example a second gain stage on off_out), which is left for a later issue.
+
+106 of 116 budget checks are met, after 4 sizing passes.
 
 ## Corners
 
@@ -104,12 +122,12 @@ These budgets are missed:
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 7.6, 0.0 | at most 20 |
 | the same without C_f (%) | 24.6, 27.2, 0.2 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 5.7, 18.7 |  |
-| latency ON at 1 nA, by stage (µs) | 4.4, 3.1, 9.1, 0.4, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 4.3, 2.9, 8.5, 10.9, 0.1 |  |
-| latency at 1 nA (µs) | 26.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.5, 3.1, 9.1, 0.4, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.5, 2.9, 8.5, 10.9, 0.1 |  |
-| latency at 10 nA (µs) | 23.8 | at most 15 |
+| latency ON at 1 nA, by stage (µs) | 4.4, 1.7, 10.3, 3.1, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 4.3, 1.5, 9.8, 19.1, 0.1 |  |
+| latency at 1 nA (µs) | 34.8 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.5, 0.6, 11.8, 3.1, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.5, 0.6, 11.0, 19.1, 0.1 |  |
+| latency at 10 nA (µs) | 32.2 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 106, 109, 435 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 0.95, 0.56 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.336 | at least 0.15 |
@@ -142,12 +160,12 @@ These budgets are missed:
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 8.8, 0.0 | at most 20 |
 | the same without C_f (%) | 21.4, 31.9, 1.8 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 6.5, 21.1 |  |
-| latency ON at 1 nA, by stage (µs) | 4.0, 2.9, 7.6, 0.4, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 4.0, 2.9, 7.6, 12.0, 0.1 |  |
-| latency at 1 nA (µs) | 26.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.3, 2.9, 7.6, 0.4, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.3, 2.9, 7.6, 12.0, 0.1 |  |
-| latency at 10 nA (µs) | 23.9 | at most 15 |
+| latency ON at 1 nA, by stage (µs) | 4.0, 1.8, 8.6, 3.0, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 4.0, 1.7, 8.6, 19.8, 0.1 |  |
+| latency at 1 nA (µs) | 34.2 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.3, 0.5, 10.2, 3.0, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.3, 0.5, 10.2, 19.8, 0.1 |  |
+| latency at 10 nA (µs) | 31.8 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 106, 109, 435 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 1.24, 0.72 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.56 | at least 0.15 |
@@ -180,12 +198,12 @@ These budgets are missed:
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 7.4, 0.0 | at most 20 |
 | the same without C_f (%) | 32.3, 27.9, 0.2 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 5.8, 20.0 |  |
-| latency ON at 1 nA, by stage (µs) | 6.1, 4.7, 12.2, 0.4, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 5.5, 3.8, 10.0, 11.2, 0.1 |  |
-| latency at 1 nA (µs) | 30.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 2.0, 4.7, 12.2, 0.4, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.9, 3.8, 10.0, 11.2, 0.1 |  |
-| latency at 10 nA (µs) | 27.1 | at most 15 |
+| latency ON at 1 nA, by stage (µs) | 6.1, 2.7, 13.6, 3.7, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 5.5, 2.0, 11.9, 20.6, 0.1 |  |
+| latency at 1 nA (µs) | 40.1 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.0, 0.9, 16.1, 3.7, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.9, 0.7, 13.4, 20.6, 0.1 |  |
+| latency at 10 nA (µs) | 36.7 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 105, 108, 435 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 0.80, 0.49 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.217 | at least 0.15 |
@@ -218,12 +236,12 @@ These budgets are missed:
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 7.2, 0.0 | at most 20 |
 | the same without C_f (%) | 16.2, 25.8, 0.2 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 5.0, 16.6 |  |
-| latency ON at 1 nA, by stage (µs) | 2.9, 1.8, 6.2, 0.3, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 3.3, 2.2, 7.5, 11.4, 0.1 |  |
-| latency at 1 nA (µs) | 24.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.0, 1.8, 6.2, 0.3, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.0, 2.2, 7.5, 11.4, 0.1 |  |
-| latency at 10 nA (µs) | 22.3 | at most 15 |
+| latency ON at 1 nA, by stage (µs) | 2.9, 1.0, 7.1, 2.5, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 3.3, 1.2, 8.2, 18.7, 0.1 |  |
+| latency at 1 nA (µs) | 31.5 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.0, 0.4, 7.8, 2.4, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.0, 0.4, 9.4, 18.7, 0.1 |  |
+| latency at 10 nA (µs) | 29.7 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 108, 111, 438 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 1.23, 0.72 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.497 | at least 0.15 |
@@ -256,12 +274,12 @@ These budgets are missed:
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 6.0, 0.0 | at most 20 |
 | the same without C_f (%) | 27.6, 22.0, 0.0 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 4.5, 15.6 |  |
-| latency ON at 1 nA, by stage (µs) | 4.6, 3.1, 10.8, 0.3, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 4.4, 2.8, 9.7, 10.4, 0.1 |  |
-| latency at 1 nA (µs) | 27.4 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.6, 3.1, 10.8, 0.3, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.6, 2.8, 9.7, 10.4, 0.1 |  |
-| latency at 10 nA (µs) | 24.6 | at most 15 |
+| latency ON at 1 nA, by stage (µs) | 4.6, 1.5, 12.0, 3.2, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 4.4, 1.4, 11.1, 19.0, 0.1 |  |
+| latency at 1 nA (µs) | 36 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.6, 0.6, 13.4, 3.2, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.6, 0.6, 12.1, 19.0, 0.1 |  |
+| latency at 10 nA (µs) | 33.4 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 106, 110, 437 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 0.80, 0.49 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.154 | at least 0.15 |
