@@ -57,7 +57,7 @@ clean:
 PDK_ROOT ?= /opt/pdk
 REVIEW_DECKS := $(wildcard benches/review/*.sp)
 
-review:
+review: $(VENV)/installed
 	@for deck in $(REVIEW_DECKS); do \
 	  name=$$(basename $$deck .sp); dir=build/review/$$name; mkdir -p $$dir; \
 	  sed "s|/opt/pdk|$(PDK_ROOT)|" $$deck > $$dir/deck.sp; \
@@ -65,3 +65,4 @@ review:
 	  (cd $$dir && ngspice -b deck.sp > run.log 2>&1) || { echo "$$name: ngspice failed, see $$dir/run.log"; exit 1; }; \
 	  echo "== $$name"; grep -E '^[a-z_0-9]+ = ' $$dir/run.log || { echo "$$name: no figures in $$dir/run.log"; exit 1; }; \
 	done
+	@echo "== latency_study"; $(PY) benches/review/latency_study.py

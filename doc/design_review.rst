@@ -68,7 +68,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The rows and faults need about 160 bench runs, not 120, which puts the 45-minute CI at risk.
      - process
      - Each bench gets its seconds per run measured early and a ``minutes`` bound; the count and range benches are timed first.
-     - CI time is recorded in every closing note. Seconds per run, measured in ``signoff sim --schematic`` on 8 cores on 2026-12-20: steps 12 s (25 runs, 300 s of CPU), power 7 s (15 runs, 105 s of CPU); each bench has ``minutes = 5``. The count and range benches of step 4 are not timed yet.
+     - CI time is recorded in every closing note. Seconds per run, measured in ``signoff sim --schematic`` on 8 cores on 2026-12-20: steps 12 s (25 runs, 300 s of CPU), power 7 s (15 runs, 105 s of CPU), gain 4 s (5 runs), latency 9 s (10 runs); each bench has ``minutes = 5``. The whole .ci/run took 180 s on a clean clone (8 cores, 2026-12-20). The count and range benches of step 4 are not timed yet.
    * - D12
      - The device record accepted L above 20.2 µm, where the g5v0d10v5 models end and ngspice stops.
      - blocking

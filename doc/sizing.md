@@ -86,11 +86,11 @@ These budgets are missed:
 
 ### Latency against the whole pixel
 
-The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that each comparator's excess current must carry to the restoring inverter's trip point. At tt and 1 nA (`tests/test_pixel_benches.py`) seven of the eight stages lie within 30 % of the whole pixel. The follower after an ON step is the exception: the model places its arrival 1.7 µs after Vp's, the pixel 1.2 µs. The cause is not established. The stage is the shortest of the eight and the ON latency as a whole is within 10 %, so the case is kept as a failing test and listed in `signoff/pending`. The OFF comparator reads 28 % short, inside the 30 %.
+The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that each comparator's excess current must carry to the restoring inverter's trip point. At tt and 1 nA (`tests/test_pixel_benches.py`, run of 2026-12-20) seven of the eight stages lie within 30 % of the whole pixel. The follower after an ON step is the exception: the model places its arrival 1.7 µs after Vp's, the pixel 1.2 µs. The cause is not established. The stage is the shortest of the eight and the ON latency as a whole is within 10 %, so the case is kept as a failing test and listed in `signoff/pending`. The OFF comparator reads 28 % short, inside the 30 %.
 
 ### Latency at 10 nA
 
-The stretch row asks for 15 µs at 10 nA. The latency bench reads 40.5 to 44.1 µs over the corners, and the OFF event sets it everywhere. By the model at tt, the OFF comparator takes 19.1 µs, because I_OFF (1.19 nA) must carry its output from VDD to the restoring inverter's trip point, and the differencing stage takes 11.0 µs. The comparator alone is longer than the row. Four variants were evaluated with the sizing's model at tt:
+The stretch row asks for 15 µs at 10 nA. The latency bench reads 40.5 to 44.1 µs over the corners (`signoff sim signoff/pixel.toml latency --schematic`, 2026-12-20), and the OFF event sets it everywhere. By the model at tt, the OFF comparator takes 19.1 µs, because I_OFF (1.19 nA) must carry its output from VDD to the restoring inverter's trip point, and the differencing stage takes 11.0 µs. The comparator alone is longer than the row. Four variants were evaluated with the sizing's model at tt (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
 
 | Variant | OFF at 10 nA (µs) | Power at 100 nA (nW) | Outcome |
 |---|---|---|---|
