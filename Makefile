@@ -19,8 +19,10 @@ views: $(VENV)/installed build/sizing/sizing.md
 	$(PY) -m hadpix.pixel.benchparts --build build/benches
 
 # the sizing reruns only when its code, the device records or the corners change
-build/sizing/sizing.md: $(VENV)/installed $(filter-out src/hadpix/pixel/sizes.py src/hadpix/pixel/events.py,$(wildcard src/hadpix/pixel/*.py)) \
-		src/hadpix/cell.py src/hadpix/device.py src/hadpix/tech.py signoff/pixel.limits.toml
+SIZING := $(addprefix src/hadpix/pixel/,sizing.py operating.py report.py design.py equations.py corners.py ngspice.py \
+	pixel.py benchparts.py)
+build/sizing/sizing.md: $(VENV)/installed $(SIZING) src/hadpix/cell.py src/hadpix/device.py src/hadpix/tech.py \
+		src/hadpix/units.py signoff/pixel.limits.toml
 	$(PY) -m hadpix.pixel.sizing --build build/sizing
 
 # refresh the committed views that signoff's [[rebuilt]] compares with the rebuilt ones

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, and D34 to D38 from our own whole-pixel runs. D20 to D25 and D34 to D38 were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, and D39 to D43 from the threshold, count, range, bandwidth and refractory benches. D20 to D25 and D34 to D43 were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -23,7 +23,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - nFET reset switches conduct 0.5 to 2 nS at the reset level of Vdiff, so a 110 mV excursion settles in 40 to 95 µs and a second OFF event follows at ss_hot.
      - blocking
      - Mr and Mgr are pFETs, driven low by the starved NAND and by the inverted GR.
-     - In part. The steps bench (``signoff/pixel.toml``, row steps_off/schematic) gives exactly one OFF event and no wrong event at ss_hot for every photocurrent from 10 pA to 100 nA, with the pFET switch Mr. The count bench and the refractory bench of step 4 are still to come.
+     - The steps bench (``signoff/pixel.toml``, row steps_off/schematic) gives exactly one OFF event and no wrong event at ss_hot for every photocurrent from 10 pA to 100 nA, with the pFET switch Mr. The count bench (rows theta_agreement_on and theta_agreement_off) gives 12 to 15 events per ramp with no event of the wrong sign at every corner, and the refractory bench holds the reset loop's settling against Mr's opening (row refractory_margin, D41).
    * - D3
      - The steps bench resets through GR before each step, so reset_open (Mr never conducts) cannot fail the steps rows.
      - blocking
@@ -33,12 +33,12 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Counting the total contrast over N events includes the unfinished last interval and every dead time, so the count θ is biased (ratio 1.27 at 1 nA with five events).
      - blocking
      - Count θ is the contrast between the first and the last event over N − 1, with N ≥ 10 and the temporal contrast times the dead time below 0.05 θ.
-     - Not yet. Step 4 adds a unit test of that arithmetic on a synthetic event list against a hand calculation, and the count bench at every corner.
+     - The count bench (``benches/count.sp``, rows theta_agreement_on and theta_agreement_off) at every corner: ramps of 75 per second up and down from 1 nA, 12 to 15 events each, dead times of 38 to 61 µs, so the dead time takes at most 0.034 of θ; ratios 1.011 to 1.032 (``signoff sim signoff/pixel.toml count --schematic``, 2026-12-20). ``tests/test_events.py`` holds the arithmetic against hand figures on synthetic event lists: N − 1 intervals, nine events, a dead time just past 0.05 θ, events in both orders, an empty list and a garbled file.
    * - D5
      - Taking κ_sf equal to κ_fb ignores the follower gain of 0.745, so a θ_on sized for 0.13 comes out at 0.086.
      - risk
      - The sizing code takes the follower gain and κ_fb from simulated operating points.
-     - In part. ``doc/sizing.md`` prints θ_on from equation (3) both ways at tt (0.257 with κ_sf = κ_fb, 0.167 with the follower gain of 0.749) beside the measured 0.125. Step 4 compares the sizing's θ with the threshold bench at tt within 15 %.
+     - ``doc/sizing.md`` prints θ_on from equation (3) both ways at tt (0.257 with κ_sf = κ_fb, 0.167 with the follower gain of 0.749) beside the measured 0.126. ``tests/test_pixel_benches.py`` compares the sizing's θ_on and θ_off with the threshold bench's zero-rate figures at tt within 15 % (0.126 against 0.126, and 0.149 against 0.158).
    * - D6
      - I_DIFF = 2 nA alone needs 48 to 56 µs to reach 71 % of the swing, which sets a latency floor.
      - blocking
@@ -48,7 +48,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Reset injection (15 to 17 mV, ±0.03 of θ) and photoreceptor overshoot (28 to 53 %) are left out of equations (3) and (4).
      - risk
      - The θ windows apply to measured θ, the sizing code includes injection, overshoot is held under 20 %, and the refractory period covers photoreceptor and reset settling.
-     - In part. The sizing code measures the trip points at every corner and the injection of the pixel's own reset in runs of the whole pixel (−8.5 to −13.9 mV once the reset settles, D31), and sets I_ON and I_OFF on the sum; θ_on lies in 0.119 to 0.131 and θ_off in 0.144 to 0.162 (``doc/sizing.md``). The overshoot is at most 8.8 % (D21). The steps bench gives one event of each sign at all 25 points. The threshold bench and an overshoot figure from the latency bench come later in step 4.
+     - In part. The sizing code measures the trip points at every corner and the injection of the pixel's own reset in runs of the whole pixel (−8.5 to −13.9 mV once the reset settles, D31), and sets I_ON and I_OFF on the sum; θ_on lies in 0.119 to 0.131 and θ_off in 0.144 to 0.162 (``doc/sizing.md``). The overshoot is at most 8.8 % (D21). The steps bench gives one event of each sign at all 25 points. The threshold bench reads θ at every corner (project rows theta_on_window and theta_off_window on the zero-rate figures: θ_on 0.117 to 0.131 and θ_off 0.154 to 0.171), and the latency bench prints the overshoot (1.1 to 1.9 % at 1 nA, 7.2 to 13.5 % at 10 nA).
    * - D8
      - Switch leakage drifts Vdiff at up to 11 V/s at 85 °C, so a single-step gain bench reads about 18.6 for a true 20.0.
      - risk
@@ -63,12 +63,12 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - A minimum-size MONp gives σθ of 3.4 to 4.0 %, close to the 4 % row, and a 40-sample σ scatters by about ±11 %.
      - process
      - None to the design. The patch is run through the 40-sample Monte Carlo on the schematic first and stays a listed miss if it passes.
-     - Not yet. Step 6 adds that run and the [[fault]] entry.
+     - Not yet for the fault: step 6 adds its 40-sample run and the [[fault]] entry. The unfaulted pixel gives σθ_on 1.06 % and σθ_off 0.55 % over 40 samples at tt (rows sigma_theta_on/schematic and sigma_theta_off/schematic, threshold bench, each finger drawing its own mismatch, D39).
    * - D11
      - The rows and faults need about 160 bench runs, not 120, which puts the 45-minute CI at risk.
      - process
      - Each bench gets its seconds per run measured early and a ``minutes`` bound; the count and range benches are timed first.
-     - CI time is recorded in every closing note. Seconds per run, measured in ``signoff sim --schematic`` on 8 cores on 2026-12-20: steps 12 s (25 runs, 300 s of CPU), power 7 s (15 runs, 105 s of CPU), gain 4 s (5 runs), latency 9 s (10 runs); each bench has ``minutes = 5``. The whole .ci/run took 180 s on a clean clone (8 cores, 2026-12-20). The count and range benches of step 4 are not timed yet.
+     - CI time is recorded in every closing note. Seconds per run, measured in ``signoff sim --schematic`` on 8 cores on 2026-12-20: steps 12 s (25 runs, 300 s of CPU), power 7 s (15 runs, 105 s of CPU), gain 4 s (5 runs), latency 9 s (10 runs); each bench has ``minutes = 5``. The whole .ci/run took 180 s on a clean clone (8 cores, 2026-12-20). The benches of the second half of step 4, run alone on 8 cores: threshold 3.7 s per run (45 runs, 5 corners and 40 samples), count about 20 s per corner, range 33 to 45 s per corner (15 ngspice runs each), bandwidth 1 to 1.6 s, refractory about 8 s.
    * - D12
      - The device record accepted L above 20.2 µm, where the g5v0d10v5 models end and ngspice stops.
      - blocking
@@ -158,7 +158,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - On a slow ramp each event also waits for the differencing stage and the comparator, so the count θ and the crossing θ both read high (θ_off 24 % high at ff_hot), although their ratio holds.
      - risk
      - The threshold bench also runs at twice the rate at tt and ff_hot and the θ windows apply to the zero-rate extrapolation.
-     - Not built yet: the threshold bench (step 4) is listed in signoff/pending with this rule.
+     - The threshold bench ramps at 200 and 400 per second at every corner and prints the zero-rate extrapolation, to which the project rows theta_on_window (10 to 15 %) and theta_off_window (12 to 18 %) apply: at tt θ_on reads 13.1 % at 200 per second, 13.6 % at 400 and 12.6 % at zero rate, and θ_off 17.0, 18.2 and 15.8 %. The extrapolation is a straight line through two rates. ``tests/test_events.py`` holds it against a hand figure.
    * - D30
      - The bias block did not list DCAS among its outputs.
      - risk (interface)
@@ -204,3 +204,28 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - process (bench)
      - The overshoot is read from the step to the event. The kick itself settles within the refractory period, and the steps bench sees no wrong event at 10 pA, where Vp recovers slowest.
      - The latency bench's overshoot figure, and ``tests/test_events.py`` (a larger peak after the event is not counted).
+   * - D39
+     - The kit's mismatch term scales with 1/sqrt(w·l·mult) and is drawn once per instance, so the schematic that wrote Mdp's and MOFFp's eight fingers as m = 8 and C1's twenty units as m = 20 overstated their σ by √8 and √20 in a Monte Carlo run, while the extracted netlist has one device per finger.
+     - risk (sizing, benches)
+     - The pixel's netlist writes every finger and capacitor unit as its own instance (a hook of the cell class that the primitives leave off, because their LVS is signed off with m).
+     - ``tests/test_mismatch.py``: over 40 instances at tt, σ(Vgs) of eight fingers written one by one, times √8, over the one-finger σ is 1.015, and 2.82 when they are written as m = 8; the test also holds the pixel netlist free of m above 1. Rows sigma_theta_on/schematic and sigma_theta_off/schematic run on this netlist.
+   * - D40
+     - The bias masters in the bench include are kit devices, so a Monte Carlo sample also moved the masters and with them every bias current of the pixel, which is chip-to-chip variation and not the pixel-to-pixel mismatch that σθ measures (the 128×128 paper, Uniformity of Response).
+     - process (benches)
+     - The masters are written with ``mult=1e12``, which in the kit's models scales only the mismatch term.
+     - ``tests/test_mismatch.py`` holds every bias node of ``pixel_bias`` unchanged between two seeds with mismatch on (the same file without ``mult`` moved them by up to 16 mV).
+   * - D41
+     - The refractory bench's first settling figure took Vdiff's level at the release as its reference, so the margin between refractory period and settling could never be negative, and it mostly measured Vdiff's drift after Mr had stopped conducting. Under a held reset Vdiff itself settles within 1 µs, so a figure on Vdiff alone would not see the follower's recovery from the reset's kick, which is what C_refr was sized against (D31).
+     - process (bench)
+     - Mr's opening is read where vin and vdiff part by 1 mV, the settling on a reset held by latching the last event's acknowledge, and the settled quantity is the level Mr would store: Vdiff less C1/C2 times what Vsf has still to recover. The margin is the least opening less that settling.
+     - Row refractory_margin (project row, refractory bench): 18.8 to 40.5 µs at every corner (2026-12-20). ``tests/test_bandwidth_refractory.py`` recomputes opening, settling and margin from the same run's waveform, holds the refractory period against C·ΔV/I_REFR on rst (49.0 against 49.0 µs at tt), and holds the run void without C_refr and without the last event.
+   * - D42
+     - The project row that holds the refractory period at 10 µs, so that the count ramps stay fast, is missed at every corner (38.5 to 60.9 µs), because C_refr (D31) stretches the ramp until the front end has settled.
+     - risk
+     - None yet. The count bench ramps at 75 per second, which keeps the rate times the dead time below 0.034 of θ. Meeting 10 µs would need the follower to recover from the reset's kick in a few microseconds (the stored level settles in 5.5 to 11.2 µs now), with a faster follower or a smaller kick.
+     - Row refractory/schematic, listed in signoff/pending with its figures.
+   * - D43
+     - A column request pulled only after RA can still appear to start a fraction of a nanosecond before its row request, because each start is interpolated between time points. The event was then counted as two wrong events (seen at 1 pA with 20 µs steps in the range bench's trial runs).
+     - process (bench)
+     - ``hadpix.pixel.events`` matches a column request to a row request that starts up to 1 ns later.
+     - ``tests/test_events.py`` (a column request 0.1 ns before its row request is one ON event; the test fails without the slack).

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from hadpix.pixel.events import (BenchError, find_requests, gain_figures, latency_figures, main, power_figures,
-                                 read_waveform, steps_figures)
+from hadpix.pixel.events import (BenchError, count_figures, count_theta, dead_check, find_requests, gain_figures,
+                                 latency_figures, main, power_figures, read_waveform, steps_figures,
+                                 threshold_figures)
 
 VDD = 3.3
 STEPS = range(100)  # time points, one per microsecond
@@ -103,6 +104,17 @@ def test_line_starting_low_is_not_armed(tmp_path):
 def test_event_polarity(tmp_path, rr, cron, croff, expected):
     figures = steps_figures(steps_file(tmp_path, rr, cron, croff))
     assert (figures["on_events"], figures["off_events"], figures["wrong_events"]) == expected
+
+
+def test_column_just_before_its_row_is_the_same_event(tmp_path):
+    # a time axis of its own, so that the column's start falls about 0.1 ns before the row's
+    times = [0.0, 10e-6, 20e-6 - 0.2e-9, 20e-6 - 0.1e-9, 20e-6, 30e-6, 40e-6, 45e-6]
+    rr = [VDD, VDD, VDD, VDD, 0.0, 0.0, VDD, VDD]
+    cron = [VDD, VDD, VDD, 0.0, 0.0, 0.0, VDD, VDD]
+    marker = [0, 1, 1, 1, 1, 1, -1, 0]
+    columns = [[VDD] * len(times), rr, cron, [VDD] * len(times), marker]
+    figures = steps_figures(write_waveform(tmp_path / "steps.txt", times, columns))
+    assert (figures["on_events"], figures["wrong_events"]) == (1, 0)
 
 
 def test_steps_without_a_window_fail(tmp_path):
@@ -336,3 +348,177 @@ def test_overshoot_needs_a_rise(tmp_path):
     rr = staircase([(0, VDD), (20, 0), (22, VDD), (55, 0), (57, VDD)])
     with pytest.raises(BenchError, match="vp does not rise"):
         latency_figures(latency_file(tmp_path, rr, vp=[1.0] * len(STEPS)))
+
+
+# THRESHOLD BENCH
+RAMP_TIMES = range(0, 3000, 2)   # microseconds; a request starts up to 1.3 us before its step, 0.06 % at 400 /s
+SLOW_ON, SLOW_OFF = (100, 900, 200), (1000, 1900, -200)   # start, end (us), rate (1/s)
+FAST_ON, FAST_OFF = (2000, 2400, 400), (2500, 2990, -400)
+
+
+def events_lines(events: list[tuple[int, str]], times=RAMP_TIMES) -> list[list[float]]:
+    """rr, cron and croff, each event pulling rr and its column low for 10 us."""
+    spans = {"on": [], "off": []}
+    for start, polarity in events:
+        spans[polarity].append((start, start + 10))
+    rr = [(start, start + 10) for start, _ in events]
+    return [staircase_lines(spans_, times) for spans_ in (rr, spans["on"], spans["off"])]
+
+
+def staircase_lines(spans: list[tuple[int, int]], times) -> list[float]:
+    changes = [(0, VDD)]
+    for start, stop in sorted(spans):
+        changes += [(start, 0.0), (stop, VDD)]
+    return staircase(changes, times)
+
+
+def rate_marker(ramps: list[tuple[int, int, float]], times=RAMP_TIMES) -> list[float]:
+    changes = [(0, 0.0)]
+    for start, end, rate in sorted(ramps):
+        changes += [(start, rate), (end, 0.0)]
+    return staircase(changes, times)
+
+
+def threshold_file(folder: Path, ramps, events) -> Path:
+    columns = [[VDD] * len(RAMP_TIMES)] + events_lines(events) + [rate_marker(ramps)]
+    return write_waveform(folder / "threshold.txt", [time * 1e-6 for time in RAMP_TIMES], columns)
+
+
+FOUR_EVENTS = [(750, "on"), (1800, "off"), (2340, "on"), (2920, "off")]
+
+
+def test_threshold_against_hand_figures(tmp_path):
+    figures = threshold_figures(threshold_file(tmp_path, [SLOW_ON, SLOW_OFF, FAST_ON, FAST_OFF], FOUR_EVENTS))
+
+    # rate times the time from the ramp's start to its first event
+    assert figures["theta_on_pct"] == pytest.approx(100 * 200 * 650e-6, abs=0.06)
+    assert figures["theta_off_pct"] == pytest.approx(100 * 200 * 800e-6, abs=0.06)
+    assert figures["theta_on_fast_pct"] == pytest.approx(100 * 400 * 340e-6, abs=0.06)
+
+    # straight line through both rates, read at zero: 2 theta(r) - theta(2r)
+    assert figures["theta_on_zero_pct"] == pytest.approx(2 * 13.0 - 13.6, abs=0.06)
+    assert figures["theta_off_zero_pct"] == pytest.approx(2 * 16.0 - 100 * 400 * 420e-6, abs=0.06)
+
+
+def test_threshold_slow_ramp_read_whichever_comes_first(tmp_path):
+    # the fast ramps first in time, then the slow ones: the same thetas
+    fast_on, fast_off, slow_on, slow_off = (100, 500, 400), (600, 1090, -400), (1200, 2000, 200), (2100, 2990, -200)
+    events = [(440, "on"), (1020, "off"), (1850, "on"), (2900, "off")]
+    swapped = threshold_figures(threshold_file(tmp_path, [fast_on, fast_off, slow_on, slow_off], events))
+    forward = threshold_figures(threshold_file(tmp_path, [SLOW_ON, SLOW_OFF, FAST_ON, FAST_OFF], FOUR_EVENTS))
+    assert swapped == pytest.approx(forward, abs=0.06)
+
+
+def test_threshold_reads_the_first_event_of_a_ramp(tmp_path):
+    events = [(750, "on"), (850, "on"), (1800, "off"), (1850, "off")]
+    figures = threshold_figures(threshold_file(tmp_path, [SLOW_ON, SLOW_OFF], events))
+    assert figures["theta_on_pct"] == pytest.approx(13.0, abs=0.06)
+    assert figures["theta_off_pct"] == pytest.approx(16.0, abs=0.06)
+    assert "theta_on_zero_pct" not in figures
+
+
+@pytest.mark.parametrize("ramps, events, message", [
+    ([SLOW_ON, SLOW_OFF], [(700, "off"), (750, "on"), (1800, "off")], "first event of the ON ramp"),
+    ([SLOW_ON, SLOW_OFF], [(750, "on")], "no full-swing request on rr during the OFF ramp"),
+    ([SLOW_ON], [(750, "on")], "no OFF ramp"),
+    ([SLOW_ON, SLOW_OFF, (2000, 2400, 201), FAST_OFF], FOUR_EVENTS[:2] + [(2340, "on"), (2920, "off")], "too close"),
+], ids=["wrong_polarity_first", "no_event", "no_off_ramp", "rates_too_close"])
+def test_threshold_bad_runs_fail(tmp_path, ramps, events, message):
+    with pytest.raises(BenchError, match=message):
+        threshold_figures(threshold_file(tmp_path, ramps, events))
+
+
+def test_threshold_garbled_file_fails(tmp_path, capsys):
+    path = threshold_file(tmp_path, [SLOW_ON, SLOW_OFF], FOUR_EVENTS[:2])
+    path.write_text(path.read_text().replace("3.3", "3.3.", 1))
+    assert main(["threshold", "--file", str(path)]) == 1
+    assert "is not a number" in capsys.readouterr().err
+
+
+# COUNT ARITHMETIC (review D4)
+TEN = [1e-3 * k for k in range(10)]
+
+
+def test_count_theta_uses_n_minus_one_intervals():
+    # ten events 1 ms apart at 100 /s: nine intervals of 0.1, where ten would give 0.09
+    assert count_theta(TEN, 100) == pytest.approx(0.1)
+    assert count_theta(TEN, -100) == pytest.approx(0.1)
+
+
+def test_count_theta_in_either_order():
+    assert count_theta(list(reversed(TEN)), 100) == count_theta(TEN, 100)
+
+
+@pytest.mark.parametrize("times", [TEN[:9], []], ids=["nine_events", "empty"])
+def test_count_theta_needs_ten_events(times):
+    with pytest.raises(BenchError, match=f"{len(times)} events, at least 10"):
+        count_theta(times, 100)
+
+
+@pytest.mark.parametrize("dead_us, passes", [(49.9, True), (50.1, False)])
+def test_dead_time_limit(dead_us, passes):
+    # at 100 /s and theta 0.1 the limit is 0.05 * 0.1 / 100 = 50 us
+    if passes:
+        assert dead_check(100, dead_us * 1e-6, 0.1) == pytest.approx(dead_us / 1000)
+    else:
+        with pytest.raises(BenchError, match="not below 0.05"):
+            dead_check(100, dead_us * 1e-6, 0.1)
+
+
+COUNT_TIMES = range(0, 30000, 2)   # microseconds
+
+
+def count_file(folder: Path, on_events, off_events, dead_us=40.0, extra=()) -> Path:
+    """ON ramp at 100 /s from 1 ms to 14 ms, OFF ramp at -100 /s from 15 ms to 29 ms; rst is low for
+    dead_us after each request and vdiff sits at 1.5 V."""
+    events = [(time, "on") for time in on_events] + [(time, "off") for time in off_events] + list(extra)
+    spans = {"on": [], "off": []}
+    for start, polarity in events:
+        spans[polarity].append((start, start + 5))
+    rr = [(start, start + 5) for start, _ in events]
+    rst = staircase_lines([(start, start + dead_us) for start, _ in events], COUNT_TIMES)
+    marker = rate_marker([(1000, 14000, 100), (15000, 29000, -100)], COUNT_TIMES)
+    columns = [[VDD] * len(COUNT_TIMES), staircase_lines(rr, COUNT_TIMES), staircase_lines(spans["on"], COUNT_TIMES),
+               staircase_lines(spans["off"], COUNT_TIMES), marker, rst, [1.5] * len(COUNT_TIMES)]
+    return write_waveform(folder / "count.txt", [time * 1e-6 for time in COUNT_TIMES], columns)
+
+
+ON_EVENTS = [2300 + 1200 * k for k in range(10)]     # 1.3 ms after the start, then every 1.2 ms
+OFF_EVENTS = [16500 + 1100 * k for k in range(11)]
+
+
+def test_count_figures_against_hand_figures(tmp_path):
+    figures = count_figures(count_file(tmp_path, ON_EVENTS, OFF_EVENTS))
+    assert figures["events_on"] == 10
+    assert figures["count_theta_on_pct"] == pytest.approx(12.0, abs=0.06)
+    assert figures["crossing_theta_on_pct"] == pytest.approx(13.0, abs=0.06)
+    assert figures["ratio_on"] == pytest.approx(12 / 13, rel=1e-3)
+    assert figures["count_theta_off_pct"] == pytest.approx(11.0, abs=0.06)
+    assert figures["ratio_off"] == pytest.approx(11 / 15, rel=1e-3)
+    assert figures["dead_on_us"] == pytest.approx(40, abs=2)
+    assert figures["rate_on_hz"] == pytest.approx(1 / 1.2e-3, rel=1e-3)
+    assert figures["rate_eq5_on_hz"] == pytest.approx(100 / 0.13, rel=1e-3)
+
+
+def test_count_ignores_events_outside_the_ramps(tmp_path):
+    figures = count_figures(count_file(tmp_path, ON_EVENTS, OFF_EVENTS, extra=[(14500, "off"), (500, "on")]))
+    assert figures["events_on"] == 10
+    assert figures["events_off"] == 11
+
+
+@pytest.mark.parametrize("on_events, dead_us, extra, message", [
+    (ON_EVENTS[:9], 40.0, (), "ON ramp: 9 events, at least 10"),
+    (ON_EVENTS, 70.0, (), "not below 0.05"),
+    (ON_EVENTS, 40.0, [(5000, "off")], "events of another polarity during the ON ramp"),
+], ids=["nine_events", "dead_time", "wrong_polarity"])
+def test_count_bad_runs_fail(tmp_path, on_events, dead_us, extra, message):
+    with pytest.raises(BenchError, match=message):
+        count_figures(count_file(tmp_path, on_events, OFF_EVENTS, dead_us=dead_us, extra=extra))
+
+
+def test_count_garbled_file_fails(tmp_path, capsys):
+    path = count_file(tmp_path, ON_EVENTS, OFF_EVENTS)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + [lines[100].rsplit(" ", 1)[0]] + lines[101:]) + "\n")
+    assert main(["count", "--file", str(path)]) == 1
+    assert "fields, expected 14" in capsys.readouterr().err

@@ -1,10 +1,14 @@
+import os
+import re
+import statistics
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from hadpix.pixel import sizes
 from hadpix.pixel.corners import header, load_corners
-from hadpix.pixel.events import power_figures
+from hadpix.pixel.events import power_figures, threshold_figures
 from hadpix.pixel.ngspice import run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,7 +86,7 @@ def sized(tmp_path_factory):
 
 def bench(name: str, folder: Path, iph: str, probes: str = "") -> Path:
     """One of the committed bench decks at tt and iph, with more nets written to stages.txt if asked."""
-    body = [f".param iph={iph}" if line.startswith(".param iph=") else line
+    body = [re.sub(r"\biph=\S+", f"iph={iph}", line) if line.startswith(".param iph=") else line
             for line in (ROOT / f"benches/{name}.sp").read_text().splitlines()]
     if probes:
         body.insert(body.index(".endc"), f"wrdata stages.txt {probes}")
@@ -94,6 +98,14 @@ def bench(name: str, folder: Path, iph: str, probes: str = "") -> Path:
 def test_gain_against_sizing(tmp_path, sized):
     from hadpix.pixel.events import gain_figures
     assert gain_figures(bench("gain", tmp_path, "1n"))["closed_loop"] == pytest.approx(sized["gain"], rel=0.01)
+
+
+def test_event_time_against_latency_bench(tmp_path, sized):
+    # the sizing's whole-pixel run times its OFF event from a -20 % step at 1 nA to the fall of RA, and the
+    # latency bench from a -20 % step at 1.2 nA to the fall of RR, which the handshake keeps within a microsecond
+    from hadpix.pixel.events import latency_figures
+    figures = latency_figures(bench("latency", tmp_path, "1n"))
+    assert sized["event_time"] * 1e6 == pytest.approx(figures["latency_off_us"], rel=0.10)
 
 
 def test_overshoot_against_three_node_model(tmp_path, sized):
@@ -154,3 +166,33 @@ def test_latency_by_stage_against_sizing(sized, stages, polarity, stage):
     if stage == "comparator":
         model += sized[f"latency_{polarity}_logic_2"]
     assert model == pytest.approx(stages[(polarity, stage)], rel=0.30)
+
+
+# THRESHOLDS AGAINST THE SIZING (review D5)
+def test_threshold_against_sizing(tmp_path, sized):
+    figures = threshold_figures(bench("threshold", tmp_path, "1n"))
+    assert figures["theta_on_zero_pct"] / 100 == pytest.approx(sized["theta_on"], rel=0.15)
+    assert figures["theta_off_zero_pct"] / 100 == pytest.approx(sized["theta_off"], rel=0.15)
+
+
+# SIGMA THETA FROM THE KIT'S MISMATCH AGAINST THE SIZING'S ESTIMATE
+SAMPLES = 40
+
+
+def mismatch_sample(folder: Path, seed: int) -> dict[str, float]:
+    corner = CORNERS["tt"]
+    body = (ROOT / "benches/threshold.sp").read_text().splitlines()
+    deck = [body[0], header(corner, mismatch=True), f".option seed={seed} method=gear",
+            (ROOT / "views/spice/pixel.spice").read_text(), (ROOT / "benches/pixel_parts.spice").read_text()] + body[1:]
+    run("\n".join(deck) + "\n", folder, [])
+    return threshold_figures(folder / "threshold.txt")
+
+
+def test_sigma_theta_against_sizing(tmp_path, sized):
+    # the sizing's estimate comes from the kit's Pelgrom coefficients of the comparator pairs and Mdp, and
+    # a 40-sample sigma scatters about 11 % at one sigma, so the band is wide but rejects a factor of 2
+    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        samples = list(pool.map(lambda seed: mismatch_sample(tmp_path / f"seed{seed}", seed), range(1, SAMPLES + 1)))
+    for polarity in ("on", "off"):
+        sigma = statistics.stdev(sample[f"theta_{polarity}_pct"] for sample in samples)
+        assert 0.6 < sigma / sized[f"sigma_theta_{polarity}"] < 1.6, f"{polarity}: {sigma:.3f} %"

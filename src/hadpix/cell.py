@@ -62,6 +62,21 @@ class Cell:
         """More instance parameters after w, l and m, such as junction areas for a schematic."""
         return ""
 
+    @property
+    def split_fingers(self) -> bool:
+        """Every gate and every capacitor unit as an instance of its own (XMDP_1 to XMDP_8) instead of m.
+
+        The kit draws one mismatch value per instance, and m copies share it. A cell that runs a Monte Carlo
+        before it is extracted turns this on. The primitives keep m, because their LVS is signed off with it."""
+        return False
+
+    def device_lines(self, instance: Instance) -> list[str]:
+        device = instance.target
+        copies = device.count if self.split_fingers else 1
+        names = [f"X{instance.name}"] if copies == 1 else [f"X{instance.name}_{k}" for k in range(1, copies + 1)]
+        return [f"{name} {' '.join(instance.nets)} {device.spice_model} w={fmt_um(device.w_nm)} "
+                f"l={fmt_um(device.l_nm)} m={device.count // copies}{self.parameters(device)}" for name in names]
+
     def subckt(self) -> str:
         instances = self.netlist()
         connected = {net for instance in instances for net in instance.nets}
@@ -72,14 +87,16 @@ class Cell:
         for instance in instances:
             target = instance.target
             if isinstance(target, (Mos, MimCap)):
-                lines.append(f"X{instance.name} {' '.join(instance.nets)} {target.spice_model} "
-                             f"w={fmt_um(target.w_nm)} l={fmt_um(target.l_nm)} m={target.count}"
-                             f"{self.parameters(target)}")
+                lines += self.device_lines(instance)
             else:
                 if len(instance.nets) != len(target.ports):
                     raise ValueError(f"{self.name}: {instance.name} has {len(instance.nets)} nets "
                                      f"for the {len(target.ports)} ports of {target.name}")
                 lines.append(f"X{instance.name} {' '.join(instance.nets)} {target.name}")
+        names = [line.split()[0].lower() for line in lines[1:]]
+        repeated = sorted({name for name in names if names.count(name) > 1})
+        if repeated:
+            raise CellError(f"{self.name}: instance {', '.join(repeated)} is written more than once")
         lines.append(f".ends {self.name}")
         return "\n".join(lines)
 

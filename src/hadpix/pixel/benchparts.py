@@ -50,6 +50,8 @@ def include(design: Design, thresholds: dict[str, float], dark: dict[str, float]
         periphery(),
         "* the sizing's ON threshold and the well's dark current at each corner, for the power bench\n"
         f".param {theta}\n.param {leakage}",
+        "* C1 in units of C2, for the stored level in the refractory bench's control script\n"
+        f".csparam c1_units={design.units_c1}",
     ]) + "\n"
 
 

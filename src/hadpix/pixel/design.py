@@ -9,6 +9,7 @@ from ..units import fmt_um
 NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 SOURCE_DRAIN_UM = 0.3   # diffusion length the row draws beside each gate
 MASTER_AREA_UM2 = 100   # bias masters are shared by the array, so they are drawn large
+MASTER_MULT = "1e12"    # the kit's mult, which scales only the mismatch term
 
 
 def mos(name: str, model: str, w: float, l: float, fingers: int = 1) -> Mos:
@@ -216,9 +217,12 @@ def bias(design: Design, name: str = "bias") -> str:
     """Masters fed by the bias currents, as the benches' bias generator; each current is a parameter."""
     d, m = design, masters(design)
 
+    def master_line(device, nets, copies):
+        return f"{line(device.name, nets, replace(device, multiplier=copies))} mult={MASTER_MULT}"
+
     def fed(key, nets, current, source):
         copies = m[key].copies
-        lines = [line(m[key].device.name, nets, replace(m[key].device, multiplier=copies))]
+        lines = [master_line(m[key].device, nets, copies)]
         if source:
             lines.append(f"{source} {{{copies}*{current}}}")
         return lines
@@ -226,10 +230,12 @@ def bias(design: Design, name: str = "bias") -> str:
     cas_copies = m["CAS_TOP"].copies
     return "\n".join(
         [f".subckt {name} pr cas sf diff dcas on off refr vdd vss ipr={d.i_pr:.6g} isf={d.i_sf:.6g} "
-         f"idiff={d.i_diff:.6g} ion={d.i_on:.6g} ioff={d.i_off:.6g} irefr={d.i_refr:.6g}"]
+         f"idiff={d.i_diff:.6g} ion={d.i_on:.6g} ioff={d.i_off:.6g} irefr={d.i_refr:.6g}",
+         "* every pixel shares these masters, so their mismatch is common to the array and a large mult, which "
+         "scales only the kit's mismatch term, keeps it out of a pixel Monte Carlo"]
         + fed("PR", "pr pr vdd vdd", "ipr", "IPR pr vss")
         + fed("CAS_TOP", "cas cas c1 vss", "ipr", "ICAS vdd cas")
-        + [line("MCASM2", "c1 c1 vss vss", replace(m["CAS_BOTTOM"].device, multiplier=cas_copies))]
+        + [master_line(m["CAS_BOTTOM"].device, "c1 c1 vss vss", cas_copies)]
         + fed("SF", "sf sf vss vss", "isf", "ISF vdd sf")
         + fed("DIFF", "diff diff vss vss", "idiff", "IDIFF vdd diff")
         + fed("DCAS", "dcas dcas vdd vdd", "idiff", "IDCAS dcas vss")

@@ -11,6 +11,10 @@ STEPS_SIGNALS = ("vdd", "rr", "cron", "croff", "marker")
 POWER_SIGNALS = ("vdd", "supply", "photo", "rr", "cron", "croff", "marker")
 GAIN_SIGNALS = ("vsf", "vdiff", "marker")
 LATENCY_SIGNALS = ("vdd", "rr", "vp", "marker")
+THRESHOLD_SIGNALS = ("vdd", "rr", "cron", "croff", "marker")
+COUNT_SIGNALS = ("vdd", "rr", "cron", "croff", "marker", "rst", "vdiff")
+COUNT_EVENTS_MIN = 10
+DEAD_FRACTION_MAX = 0.05   # temporal contrast times dead time, as a share of the count theta (review D4)
 REQUEST_LINES = ("rr", "cron", "croff")
 
 # float() also takes nan, inf and underscores, so every field is matched first
@@ -125,8 +129,11 @@ def find_requests(waveform: Waveform, name: str) -> tuple[list[Request], int]:
     return requests, partials
 
 
+SLACK = 1e-9   # s; a column request follows RA, but interpolation can place its start just before the row's
+
+
 def holds(request: Request, time: float) -> bool:
-    return request.start <= time <= request.end
+    return request.start - SLACK <= time <= request.end
 
 
 # STEPS BENCH
@@ -286,13 +293,165 @@ def latency_figures(path: str | Path) -> dict[str, float]:
     return figures
 
 
+# THRESHOLD BENCH
+
+@dataclass
+class Ramp:
+    start: float
+    end: float
+    rate: float   # signed temporal contrast, 1/s
+
+
+def ramps(waveform: Waveform) -> list[Ramp]:
+    """Every stretch where the marker holds a signed ramp rate; the rate is read at the stretch's middle."""
+    times, marker = waveform.times, waveform.signals["marker"]
+    found = []
+    first = None
+    for index, value in enumerate(marker + [0.0]):
+        inside = abs(value) > 0.5
+        if inside and first is None:
+            first = index
+        elif not inside and first is not None:
+            last = index - 1
+            if times[last] == times[first]:
+                raise BenchError(f"{waveform.path}: the ramp at {times[first]:g} s has no duration")
+            middle = (times[first] + times[last]) / 2
+            found.append(Ramp(times[first], times[last], value_at(times, marker, middle)))
+            first = None
+    return found
+
+
+def polarity_of(row: Request, columns: dict[str, list[Request]]) -> str | None:
+    polarities = [polarity for polarity, requests in columns.items()
+                  if any(holds(row, column.start) for column in requests)]
+    return polarities[0] if len(polarities) == 1 else None
+
+
+def crossing_thetas(waveform: Waveform) -> dict[str, list[tuple[float, float]]]:
+    """(rate, theta) of each ramp: the log contrast from its start to its first event, which must have
+    the ramp's polarity."""
+    rows, _ = find_requests(waveform, "rr")
+    columns = {"on": find_requests(waveform, "cron")[0], "off": find_requests(waveform, "croff")[0]}
+    thetas = {"on": [], "off": []}
+    for ramp in ramps(waveform):
+        polarity = "on" if ramp.rate > 0 else "off"
+        events = [row for row in rows if ramp.start <= row.start <= ramp.end]
+        if not events:
+            raise BenchError(f"{waveform.path}: no full-swing request on rr during the {polarity.upper()} ramp "
+                             f"at {ramp.start:g} s")
+        first = min(events, key=lambda row: row.start)
+        found = polarity_of(first, columns)
+        if found != polarity:
+            raise BenchError(f"{waveform.path}: the first event of the {polarity.upper()} ramp at "
+                             f"{ramp.start:g} s is {found.upper() if found else 'of no single polarity'}")
+        thetas[polarity].append((abs(ramp.rate), abs(ramp.rate) * (first.start - ramp.start)))
+    return thetas
+
+
+def threshold_figures(path: str | Path) -> dict[str, float]:
+    """Crossing theta at the slowest rate of each polarity, and where a ramp of another rate exists, the
+    straight-line extrapolation of theta to zero rate (review D29), all in percent."""
+    waveform = read_waveform(path, THRESHOLD_SIGNALS)
+    figures = {}
+    for polarity, found in crossing_thetas(waveform).items():
+        if not found:
+            raise BenchError(f"{path}: no {polarity.upper()} ramp")
+        if len(found) > 2:
+            raise BenchError(f"{path}: {len(found)} {polarity.upper()} ramps, at most 2 are read")
+        found.sort()
+        slow_rate, slow = found[0]
+        figures[f"theta_{polarity}_pct"] = 100 * slow
+        if len(found) == 2:
+            fast_rate, fast = found[1]
+            if fast_rate <= 1.01 * slow_rate:
+                raise BenchError(f"{path}: the two {polarity.upper()} ramps have rates {slow_rate:g} and "
+                                 f"{fast_rate:g} /s, too close to extrapolate")
+            figures[f"theta_{polarity}_fast_pct"] = 100 * fast
+            figures[f"theta_{polarity}_zero_pct"] = 100 * (fast_rate * slow - slow_rate * fast) / (fast_rate - slow_rate)
+    return figures
+
+
+# COUNT BENCH
+
+def count_theta(times: list[float], rate: float) -> float:
+    """Log contrast between the first and the last event over the N - 1 intervals between them, so that
+    the unfinished interval after the last event is not counted (review D4)."""
+    if len(times) < COUNT_EVENTS_MIN:
+        raise BenchError(f"{len(times)} events, at least {COUNT_EVENTS_MIN} are needed for a count theta")
+    times = sorted(times)
+    return abs(rate) * (times[-1] - times[0]) / (len(times) - 1)
+
+
+def dead_check(rate: float, dead: float, theta: float) -> float:
+    """The share of the count theta lost to each event's dead time; past the limit the count is biased."""
+    fraction = abs(rate) * dead / theta
+    if fraction >= DEAD_FRACTION_MAX:
+        raise BenchError(f"a rate of {abs(rate):g} /s over a dead time of {dead * 1e6:.3g} us is "
+                         f"{fraction:.3f} of theta {theta:.4g}, not below {DEAD_FRACTION_MAX}")
+    return fraction
+
+
+def release_after(waveform: Waveform, time: float) -> float:
+    """The first rise of the reset node rst through vdiff after a request, where Mr opens."""
+    times, rst, vdiff = waveform.times, waveform.signals["rst"], waveform.signals["vdiff"]
+    margins = [reset - level for reset, level in zip(rst, vdiff)]
+    start = bisect_right(times, time)
+    for index in range(max(start, 1), len(times)):
+        if margins[index - 1] < 0 <= margins[index]:
+            return crossing(times, margins, index)
+    raise BenchError(f"{waveform.path}: Mr is not released after the request at {time:g} s")
+
+
+def count_figures(path: str | Path) -> dict[str, float]:
+    """On each ramp: the count theta, the crossing theta from the ramp's start to its first event, their
+    ratio, and the event rate against equation (5) of the 128x128 paper, rate over crossing theta."""
+    waveform = read_waveform(path, COUNT_SIGNALS)
+    rows, _ = find_requests(waveform, "rr")
+    columns = {"on": find_requests(waveform, "cron")[0], "off": find_requests(waveform, "croff")[0]}
+    figures = {}
+    seen = set()
+    for ramp in ramps(waveform):
+        polarity = "on" if ramp.rate > 0 else "off"
+        if polarity in seen:
+            raise BenchError(f"{path}: a second {polarity.upper()} ramp at {ramp.start:g} s")
+        seen.add(polarity)
+
+        events = sorted((row for row in rows if ramp.start <= row.start <= ramp.end), key=lambda row: row.start)
+        wrong = [row.start for row in events if polarity_of(row, columns) != polarity]
+        if wrong:
+            raise BenchError(f"{path}: {len(wrong)} events of another polarity during the {polarity.upper()} "
+                             f"ramp, the first at {wrong[0]:g} s")
+        times = [row.start for row in events]
+        try:
+            count = count_theta(times, ramp.rate)
+            dead = max(release_after(waveform, time) - time for time in times)
+            fraction = dead_check(ramp.rate, dead, count)
+        except BenchError as error:
+            raise BenchError(f"{path}: {polarity.upper()} ramp: {error}") from None
+        crossing_theta = abs(ramp.rate) * (times[0] - ramp.start)
+
+        figures[f"events_{polarity}"] = len(times)
+        figures[f"count_theta_{polarity}_pct"] = 100 * count
+        figures[f"crossing_theta_{polarity}_pct"] = 100 * crossing_theta
+        figures[f"ratio_{polarity}"] = count / crossing_theta
+        figures[f"dead_{polarity}_us"] = dead * 1e6
+        figures[f"dead_fraction_{polarity}"] = fraction
+        figures[f"rate_{polarity}_hz"] = (len(times) - 1) / (times[-1] - times[0])
+        figures[f"rate_eq5_{polarity}_hz"] = abs(ramp.rate) / crossing_theta
+    for polarity in ("on", "off"):
+        if polarity not in seen:
+            raise BenchError(f"{path}: no {polarity.upper()} ramp")
+    return figures
+
+
 # COMMAND LINE
 
-BENCHES = {"steps": steps_figures, "power": power_figures, "gain": gain_figures, "latency": latency_figures}
+BENCHES = {"steps": steps_figures, "power": power_figures, "gain": gain_figures, "latency": latency_figures,
+           "threshold": threshold_figures, "count": count_figures}
 
 
 def waveform_path(arguments: list[str]) -> tuple[str, Path]:
-    usage = "usage: events.py steps|power|gain|latency [--file PATH]"
+    usage = f"usage: events.py {'|'.join(BENCHES)} [--file PATH]"
     if len(arguments) not in (1, 3) or (len(arguments) == 3 and arguments[1] != "--file"):
         raise BenchError(usage)
     bench = arguments[0]

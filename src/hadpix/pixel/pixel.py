@@ -81,6 +81,10 @@ class Pixel(Cell):
         ]
         return instances
 
+    @property
+    def split_fingers(self) -> bool:
+        return True
+
     def parameters(self, device) -> str:
         return junctions(device) if isinstance(device, Mos) else ""
 

@@ -17,7 +17,7 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 
 ## Pixel
 
-`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as a netlist cell, with its handshake logic, from the sizing's device records; its layout is not drawn yet. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain` and `latency` in `signoff/pixel.toml` hold it to the rows steps_on, steps_off, steps_wrong, static_power, diff_gain and latency at every corner; `benches/events.py` turns their waveforms into figures.
+`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as a netlist cell, with its handshake logic, from the sizing's device records; its layout is not drawn yet. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain`, `latency`, `threshold`, `count`, `range`, `bandwidth` and `refractory` in `signoff/pixel.toml` hold it to every row of the specification but pixel_area and fill_factor, which wait for the layout, and to the project's own rows. The σθ rows take 40 Monte Carlo samples at tt, in which every finger and capacitor unit draws its own mismatch. `benches/events.py` turns the waveforms into figures, and `benches/span.py` the range bench's levels into its operating range.
 
 ## Tools
 

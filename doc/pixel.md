@@ -2,7 +2,7 @@
 
 The pixel is the temporal-contrast event pixel of section II-A of the 128×128 temporal contrast vision sensor paper, rebuilt in nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V. A logarithmic photoreceptor with cascode feedback holds the n-well photodiode at a virtual ground, a source follower buffers its output onto C1, and a cascoded differencing amplifier with C2 in feedback amplifies the change since the last reset by C1/C2 = 20. Two comparators watch Vdiff against the ON and OFF thresholds, and the address-event logic requests the row and column, then resets the pixel through the pFET switch Mr once both acknowledges arrive. The starved NAND that drives Mr, loaded by the refractory capacitor C_refr, sets the refractory period.
 
-The cell is `hadpix.pixel.pixel.Pixel`. Its netlist is written from the sizing code's device records (`src/hadpix/pixel/sizes.py`, generated with `doc/sizing.md`), so a new sizing changes the pixel and nothing in it is sized by hand. `make` writes `build/spice/pixel.spice`, and the committed copy in `views/spice/` is compared with it by signoff. The layout is step 5 of the build order.
+The cell is `hadpix.pixel.pixel.Pixel`. Its netlist is written from the sizing code's device records (`src/hadpix/pixel/sizes.py`, generated with `doc/sizing.md`), so a new sizing changes the pixel and nothing in it is sized by hand. `make` writes `build/spice/pixel.spice`, and the committed copy in `views/spice/` is compared with it by signoff. The netlist writes every finger and every capacitor unit as its own instance (MDP_1 to MDP_8, C1_1 to C1_20), because the kit's mismatch term draws once per instance and an instance multiplied by m would overstate the σ of Mdp, MOFFp and C1 by √m (design review D39). The layout is step 5 of the build order.
 
 ## Ports
 
@@ -26,7 +26,7 @@ The comparator outputs move slowly near their trip points, so each is restored b
 - Either request pulls RR low.
 - Once RA is high, the ON request pulls CRON low and the OFF request CROFF, each through two nFETs in series.
 - When RA and CA are both high, the NAND (MRA, MCA) pulls rst low and Mr shorts vin to vdiff. The comparators return to rest, the requests rise and the periphery lowers RA and CA.
-- Mref then charges rst and C_refr from REFR. Mr conducts until rst passes Vdiff, which is the refractory period.
+- Mref then charges rst and C_refr from REFR. Mr stops conducting while rst is still 0.4 to 0.9 V below Vdiff, and the refractory period is counted until rst reaches Vdiff, which errs on the long side for the count bench's dead time.
 - GR drives Mgr through an inverter.
 
 The restoring inverters and the GR inverter share one size, and the six pull-downs another. The sizing code holds RR and CROFF below VDD/10 against the 1 MΩ pull-ups at every corner in its whole-pixel run.
@@ -46,7 +46,7 @@ Every pixel bench adds the same parts around the cell, from the generated includ
 | pixel_periphery | 1 MΩ pull-ups and 100 fF on RR, CRON and CROFF; RA rises 25 ns (time constant) after RR falls below VDD/3 and falls once RR is back above 2·VDD/3, CA likewise on the column requests; an input that holds RA and CA high together for the benches' resets |
 | parameters | the sizing's ON threshold and the well's dark current at each corner, for the power bench |
 
-The masters sit on their own supply, so the pixel's supply current is its own. Every run uses gear integration, because trapezoidal steps made the NAND output jump when the acknowledges fell (design review D34).
+The masters sit on their own supply, so the pixel's supply current is its own. They are shared by every pixel of an array, so their mismatch moves all thresholds together and is not pixel-to-pixel mismatch. They are written with `mult=1e12`, which in the kit's models scales only the mismatch term, to keep them out of the Monte Carlo samples (design review D40). Every run uses gear integration, because trapezoidal steps made the NAND output jump when the acknowledges fell (design review D34).
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -54,8 +54,23 @@ The masters sit on their own supply, so the pixel's supply current is its own. E
 | gain (`benches/gain.sp`) | a reset by RA and CA at 100 µs, +2 % at 300 µs and back at 450 µs, at 1 nA; windows of 150 µs | gain_up, gain_down, closed_loop (their mean, in which the leakage drift cancels) |
 | latency (`benches/latency.sp`) | a reset, +20 % at 400 µs, a reset, −20 % at 1.3 ms, at iph; windows of 600 µs | latency_on_us, latency_off_us, latency_us (the later), overshoot_pct (Vp's peak before the event over its settled rise) |
 | power (`benches/power.sp`, run by `benches/power.sh`) | reading A at iph from 300 to 400 µs after a reset; a reset at (iph + I_dark)·e^(−0.9·θ_on) − I_dark, a rise back to iph at 1.6 ms and reading B from 2.5 to 2.6 ms | reset_nw, threshold_nw, static_nw (the larger) |
+| threshold (`benches/threshold.sp`) | at 1 nA, a reset by RA and CA 150 µs before each of four exponential ramps: up and down at 200 per second, up and down at 400 per second, each for a log contrast of 0.3 | theta_on_pct, theta_off_pct (200 per second), theta_on_fast_pct, theta_off_fast_pct, theta_on_zero_pct, theta_off_zero_pct |
+| count (`benches/count.sp`) | at 1 nA, a reset, then a ramp up at 75 per second for a log contrast of 1.8 with no reset between events; a reset and a ramp down at 75 per second for 2.1 | events_on, count_theta_on_pct, crossing_theta_on_pct, ratio_on, dead_on_us, dead_fraction_on, rate_on_hz, rate_eq5_on_hz, and the same for OFF |
+| range (`benches/range.sp`, run by `benches/range.sh`) | the steps bench's sequence at 15 photocurrents from 1 pA to 10 µA in half decades, one ngspice run per level; windows of 20 fC/iph, at least 0.5 ms, and at most 2 ms above 27 °C | range_db, range_low_pa, range_high_na |
+| bandwidth (`benches/bandwidth.sp`) | GR held high; an AC photocurrent on 10 pA, 100 pA, 1 nA, 10 nA and 100 nA | f3db_khz_10p to f3db_khz_100n, Vp's −3 dB frequency against its value at 1 Hz |
+| refractory (`benches/refractory.sp`) | at 1 nA, +50 % at 100, 600 and 1100 µs and −33 % at 350 and 850 µs, each event answered by the periphery; the acknowledge of the last event is latched on the force input and held to 1.3 ms | refractory_us (longest, rst reaching Vdiff), opening_us (least, vin and vdiff parting by 1 mV), settling_us (the stored level within 5 mV under the held reset), margin_us (opening less settling) |
 
 `benches/events.py` turns the waveforms into figures (`hadpix.pixel.events`). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise follows the sizing's θ_on at each corner, and a deck cannot tell its corner.
+
+The crossing θ is the ramp's rate times the time from its start to the first full-swing request, which must have the ramp's sign. The light is constant from the release of the reset to the ramp's start, so this is the log contrast that the pixel saw since its reset. Each event also waits for the differencing stage and the comparator, so θ reads high on a ramp in proportion to the rate (design review D29). The threshold bench therefore ramps at two rates and extrapolates θ to zero rate along a straight line, and the sizing's θ windows (θ_on 0.10 to 0.15, θ_off 0.12 to 0.18) apply to that figure as two project rows. The 40 Monte Carlo samples of the σθ rows read the figure at 200 per second, since a common lag moves every sample alike.
+
+The count bench follows equations (5) and (8) of the paper. Its θ is the log contrast between the first and the last event over N − 1, and the bench fails unless N ≥ 10 and the rate times the longest dead time (from the request to Mr's release) stays below 0.05 θ (design review D4). The crossing θ of its first event, at the same rate, gives ratio_on and ratio_off, and the event rate (N − 1 over the time from the first to the last event) is printed beside the rate of equation (5), the ramp's rate over the crossing θ.
+
+The range bench repeats the steps bench at each level as its own ngspice run. The photoreceptor slows as 1/iph, so each window lasts 20 fC/iph with a floor of 0.5 ms (20 ms at 1 pA, 2 ms at 10 pA). Above room temperature the windows are held to 2 ms, because the reset switches' leakage drifts Vdiff towards the ON threshold (D8). The longest time step is 1 µs, or a 4000th of the window below about 5 pA, because 20 µs steps moved the events at 1 pA by 10 % and gave wrong events. `hadpix.pixel.span` takes the widest run of adjacent levels at which each step gives exactly one event of the right sign, no wrong event and no partial request, and range_db is 20·log10 of its highest over its lowest level. A missing level, a garbled line or a failed run fails the bench.
+
+The bandwidth bench steps the DC photocurrent with alterparam inside one deck. Two project rows hold the least bandwidth that the latency rows allow for a first-order photoreceptor: an event needs Vp at θ over the step's log, up to 73 % of the −20 % step, which takes 1.30 τ, so f3db must be at least 1.30/(2π·100 µs) = 2.1 kHz at 1 nA for the latency row and 13.8 kHz at 10 nA for the stretch row latency_fast. The small-signal figure overstates the step response, because C_f places a zero near the closed-loop poles (Vp takes 4.4 µs to reach 71 % of a +20 % step at tt and 1 nA, where a first-order stage of the same bandwidth would take 2.3 µs), so these bounds are necessary, not sufficient.
+
+The refractory bench gives the pixel four events, 250 µs apart, and lets the periphery answer each one. A reset starts when rst falls through VDD/2. The refractory period ends when rst rises to Vdiff, the sizing's definition, which the count bench's dead time also uses. Mr is taken as open earlier, when vin and vdiff, having come within 1 mV of each other, part by more than 1 mV; the search starts 1 µs into the reset, because the two nodes ring back to 0.9 mV apart just after Mr closes. The fifth event's reset is held: its row acknowledge is latched on the force input, so that RA and CA stay high and the reset runs on from the handshake for as long as it needs. The settling time is read on that held reset, from its start until the stored level stays within 5 mV of its value at the end. The stored level is Vdiff less C1/C2 times what Vsf has still to recover, because the follower goes on recovering from the reset's kick after Mr opens and C1/C2 carries the rest onto Vdiff (design review D31, D41). The margin is the least opening less the settling, and a project row holds it at 0 or more. The run is void if a window holds other than one reset, if no event comes before the held reset, or if the held reset lets Mr open.
 
 ## Results on the schematic
 
@@ -71,8 +86,37 @@ From `signoff sim signoff/pixel.toml BENCH --schematic` for each bench on 2026-1
 | latency/schematic | five corners, 1 nA | 41.6 to 47.7 µs, highest at ss_hot; ON 14.6 to 28.4 µs |
 | latency_fast (stretch) | five corners, 10 nA | 40.5 to 44.1 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
 | request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.067 V, no partial request |
+| sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 1.06 % and 0.55 %, also under the stretch rows' 2.1 % |
+| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.7 to 13.1 %, lowest at ff_cold; θ_off 15.4 to 17.1 %, highest at ff_cold |
+| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.011 to 1.014 and 1.012 to 1.032 |
+| operating_range (stretch) | five corners | 140 dB (1 pA to 10 µA, the whole grid) at tt, ss_cold and ff_cold; 120 dB (10 pA to 10 µA) at ss_hot and ff_hot |
+| bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 61.7 to 125 kHz at 1 nA and 508 to 1027 kHz at 10 nA, lowest at ss_hot |
+| refractory_margin/schematic (project row) | five corners | 18.8 to 40.5 µs, least at ff_cold |
+| refractory/schematic (project row) | five corners | 38.5 to 60.9 µs against 10 µs, missed (design review D42) |
 
 The highest low level of any request was 0.067 V (tt, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is 1.1 to 1.9 % at 1 nA and 7.2 to 13.5 % at 10 nA. A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine.
+
+The threshold and count benches give these figures at 1 nA (`signoff sim signoff/pixel.toml threshold --schematic` and `count --schematic`, 2026-12-20):
+
+| Corner | θ_on at 200/s, 400/s, 0 (%) | θ_off at 200/s, 400/s, 0 (%) | Count θ_on, θ_off (%) | Events ON, OFF | Dead time (µs) | Event rate ON against equation (5) (Hz) |
+|---|---|---|---|---|---|---|
+| tt | 13.09, 13.56, 12.62 | 17.00, 18.22, 15.79 | 12.92, 16.29 | 13, 12 | 48.7 | 580 against 589 |
+| ss_cold | 13.18, 13.61, 12.76 | 17.64, 18.81, 16.47 | 13.05, 16.93 | 13, 12 | 53.1 | 575 against 583 |
+| ss_hot | 13.67, 14.23, 13.10 | 16.68, 17.96, 15.40 | 13.42, 16.18 | 13, 12 | 60.5 | 559 against 567 |
+| ff_cold | 12.05, 12.40, 11.69 | 18.19, 19.32, 17.06 | 11.94, 17.47 | 15, 12 | 38.4 | 628 against 636 |
+| ff_hot | 13.01, 13.49, 12.52 | 16.97, 18.19, 15.74 | 12.77, 16.51 | 14, 12 | 45.5 | 587 against 594 |
+
+The bandwidth bench reads 0.70 to 1.0 kHz at 10 pA, 5.3 to 9.7 kHz at 100 pA, 62 to 125 kHz at 1 nA, 0.51 to 1.03 MHz at 10 nA and 4.2 to 7.8 MHz at 100 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (`signoff sim signoff/pixel.toml refractory --schematic`, 2026-12-20) gives:
+
+| Corner | refractory_us | opening_us | settling_us | margin_us |
+|---|---|---|---|---|
+| tt | 49.0 | 35.8 | 8.6 | 27.1 |
+| ss_cold | 53.3 | 31.1 | 5.5 | 25.6 |
+| ss_hot | 60.9 | 47.5 | 6.9 | 40.5 |
+| ff_cold | 38.5 | 25.7 | 6.8 | 18.8 |
+| ff_hot | 45.9 | 38.5 | 11.2 | 27.2 |
+
+A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine. The whole `signoff run signoff/pixel.toml` took 236 s of which spec took 235 s, and 22 minutes of CPU, on 8 cores with the unit tests running beside it.
 
 ## Rules for the parts still to be built
 
@@ -80,5 +124,4 @@ The highest low level of any request was 0.067 V (tt, 10 pA), against the projec
 |---|---|---|
 | Pixel layout and tile | RR, RA, CRON, CROFF and CA lie wholly inside the 40 µm cell box. Only supplies and bias lines may sit on the cell edges at half width, to be shared by abutment. When the pixel is mirrored into quads, every row and every column keeps its own request and acknowledge lines. | D17 |
 | Pixel layout | The handshake lines stay outside the C1 and C2 plates and away from vsf and vdiff, or cross under a grounded plane. The extracted coupling from each handshake net to vin, vsf and vdiff is at most 0.2 fF. | D28 |
-| Threshold bench | GR is released once at the start, and the pixel is reset before each ramp by RA and CA. The θ windows apply to the zero-rate extrapolation at tt and ff_hot. The 8 fingers of Mdp and MOFFp are written as m = 8 in the schematic, so a schematic Monte Carlo overstates their mismatch by √8. | D19, D29 |
-| Count bench | The temporal contrast times the dead time (handshake and the 38 to 60 µs refractory period) stays below 0.05 θ. | D4, D31 |
+| Extracted benches | Every finger and capacitor unit draws its own mismatch, as the schematic now writes them, so the σθ rows on the extracted netlist compare with the schematic's. | D39 |
