@@ -26,8 +26,12 @@ def echo(name: str, expression: str) -> list[str]:
     return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
 
 
+PARTS = {"mfb": "front", "mn": "front", "mcas": "front", "mpr": "front", "msf": "front",
+         "mr": "logic", "mref": "logic", "mra": "logic"}
+
+
 def parameter(device: str, model: str, name: str) -> str:
-    return f"@m.xdut.x{device}.{model}[{name}]"
+    return f"@m.xdut.x{PARTS[device]}.x{device}.{model}[{name}]"
 
 
 # BANDWIDTH AGAINST THE TWO-NODE MODEL AT 1 nA

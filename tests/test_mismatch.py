@@ -95,7 +95,7 @@ def test_m_shares_one_draw(sigmas):
 
 # THE PIXEL
 def test_pixel_writes_every_finger_and_unit():
-    lines = [line for line in Pixel().subckt().splitlines() if "sky130_fd_pr__" in line]
+    lines = [line for line in Pixel().spice().splitlines() if "sky130_fd_pr__" in line]
     assert all(re.search(r" m=1(\s|$)", line) for line in lines)
     names = [line.split()[0] for line in lines]
     assert [name for name in names if name.startswith("XMDP_")] == [f"XMDP_{k}" for k in range(1, 9)]

@@ -58,6 +58,11 @@ class Cell:
         order.append(self)
         return order
 
+    @property
+    def bare_ports(self) -> tuple[str, ...]:
+        """Ports that reach no device of the netlist, only the drawing (a well, a ring)."""
+        return ()
+
     def parameters(self, device: "Mos | MimCap") -> str:
         """More instance parameters after w, l and m, such as junction areas for a schematic."""
         return ""
@@ -79,7 +84,7 @@ class Cell:
 
     def subckt(self) -> str:
         instances = self.netlist()
-        connected = {net for instance in instances for net in instance.nets}
+        connected = {net for instance in instances for net in instance.nets} | set(self.bare_ports)
         unconnected = [port for port in self.ports if port not in connected]
         if unconnected:
             raise CellError(f"{self.name}: port {', '.join(unconnected)} reaches no device")

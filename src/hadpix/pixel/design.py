@@ -151,7 +151,7 @@ def front(design: Design) -> str:
     """Photoreceptor with cascoded amplifier, its feedback capacitor, and the source follower."""
     d = design
     return "\n".join([
-        ".subckt front pd vp vsf vdd vss pr cas sf",
+        ".subckt receptor pd vp vsf vdd vss pr cas sf",
         line("MFB", "vdd vp pd vss", d.mfb),
         line("MN", "x pd vss vss", d.mn),
         line("MCAS", "vp cas x vss", d.mcas),
@@ -159,7 +159,7 @@ def front(design: Design) -> str:
         mim("CF", "pd", "vp", d.feedback, 1),
         line("MSF", "vdd vp vsf vss", d.msf),
         line("MB2", "vsf sf vss vss", d.mb2),
-        ".ends front",
+        ".ends receptor",
     ])
 
 

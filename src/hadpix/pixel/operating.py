@@ -64,7 +64,7 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
     for k, current in enumerate(PHOTOCURRENTS):
         for copy, value in (("a", current), ("b", current * math.exp(STEP))):
             tag = f"{k}{copy}"
-            deck.lines += [f"XF{tag} pd{tag} vp{tag} vsf{tag} vdd 0 pr cas sf front",
+            deck.lines += [f"XF{tag} pd{tag} vp{tag} vsf{tag} vdd 0 pr cas sf receptor",
                            f"XD{tag} 0 pd{tag} sky130_fd_pr__model__parasitic__diode_pd2nw area={pd_area:.6g} perim={pd_perimeter:.6g}",
                            f"IPH{tag} pd{tag} 0 {value:.6g}"]
         # the amplifier alone, its input a little above and below the closed-loop PD voltage
@@ -164,7 +164,7 @@ def pixel_deck(corner: Corner, design: Design) -> Deck:
     # trapezoidal steps of 200 ns let the NAND output jump by 2 V when the acknowledges fall
     deck.lines += [
         ".option method=gear",
-        Pixel(design).subckt(), photodiode(design), periphery(),
+        Pixel(design).spice(), photodiode(design), periphery(),
         f"VPIX vpix 0 {vdd:g}", f"VPH vph 0 {vdd:g}",
         "XDUT vpix 0 vph pd pr cas sf diff dcas on off refr rr cron croff ra ca gr pixel",
         "XPD pd 0 pixel_photodiode",
