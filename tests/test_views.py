@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from hadpix import tech
-from hadpix.build import CELLS
+from hadpix.build import CELLS, PARTS
 from hadpix.checks.enclosure import CheckError, enclosure_faults
 from hadpix.primitives.mirror_tc import MirrorTestCell
 from hadpix.tech import rule_nm
@@ -23,7 +23,7 @@ def parse_lef(text: str) -> dict:
     return {"size": (float(size[1]), float(size[2])), "origin": (float(origin[1]), float(origin[2])), "pins": pins}
 
 
-@pytest.mark.parametrize("cell", CELLS, ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", CELLS + PARTS, ids=lambda c: c.name)
 def test_lef_matches_gds(cell, tmp_path):
     paths = cell.write(tmp_path)
     lef = parse_lef(paths["lef"].read_text())

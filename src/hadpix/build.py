@@ -5,6 +5,7 @@ import shutil
 import sys
 from pathlib import Path
 
+from .pixel.parts.capacitors import Capacitors
 from .pixel.pixel import Pixel
 from .primitives.cap_array import CapArray
 from .primitives.mirror_tc import MirrorTestCell
@@ -17,6 +18,9 @@ MIM_ARRAY_TC = CapArray((("C2", 1), ("C1", 20)), unit=3.5, cell_name="mim_array_
 CELLS = [MirrorTestCell("n"), MirrorTestCell("p"), PairTestCell("n"), PairTestCell("p"), MIM_ARRAY_TC,
          RingTestCell("ptap"), RingTestCell("nwell")]
 
+# the pixel's parts, each drawn and signed off on its own
+PARTS = [Capacitors()]
+
 # cells with a netlist and no layout yet
 SCHEMATICS = [Pixel()]
 
@@ -27,7 +31,7 @@ def main(argv=None) -> int:
     parser.add_argument("--views", type=Path, help="copy SPICE and LEF into this folder too")
     args = parser.parse_args(argv)
 
-    for cell in CELLS + SCHEMATICS:
+    for cell in CELLS + PARTS + SCHEMATICS:
         paths = cell.write(args.build)
         print(f"{cell.name}: {', '.join(str(p) for p in paths.values())}")
         if args.views:

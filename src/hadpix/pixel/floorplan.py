@@ -37,12 +37,15 @@ REGIONS = (
     Region("logic", DEVICE_LAYERS, (27.5, 0.5, 39.5, 16.5), "Mr, Mgr, the starved NAND, inverters and pull-downs"),
     Region("logic_capacitor", CAPACITOR_LAYERS, (27.5, 0.5, 39.5, 15.7), "C_refr"),
     Region("amplifier", DEVICE_LAYERS, (0.5, 17.0, 39.5, 39.5), "Mdp, MONp, MOFFp, Mdpc, Mdnc, Mdn, MONn, MOFFn"),
-    Region("capacitors", CAPACITOR_LAYERS, (0.66, 17.06, 39.34, 39.34), "C1, C2 and the dummy ring, 5 x 9 units"),
+    Region("capacitors", CAPACITOR_LAYERS, (0.66, 17.04, 39.34, 39.34), "C1, C2 and the dummy ring, 5 x 9 units"),
 )
 
-# the capacitor array's bottom-plate contact of C2 on met2, which the amplifier leaves free
+# the capacitor array's landings on met2 (a via2 in a unit's tab), which the amplifier leaves free: VIN under
+# the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2 in the middle
 KEEPOUTS = (
-    Region("vdiff_landing", ("met2",), (17.0, 25.5, 23.0, 28.0), "C2's via2 to met2 in its tab"),
+    Region("vin_landing", ("met2",), (19.5, 16.9, 20.5, 17.6), "VIN's via2 to met2"),
+    Region("vsf_landing", ("met2",), (19.5, 21.5, 20.5, 22.3), "VSF's via2 to met2"),
+    Region("vdiff_landing", ("met2",), (19.5, 26.2, 20.5, 27.0), "VDIFF's via2 to met2"),
 )
 
 # which regions a part must lie in, layer group by layer group

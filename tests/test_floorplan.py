@@ -1,0 +1,69 @@
+import pytest
+
+from hadpix.geometry import Drawing
+from hadpix.pixel import floorplan
+from hadpix.pixel.floorplan import EDGE_UM, KEEPOUTS, PARTS, PIXEL_UM, REGIONS, FloorplanError, origin, outside, region
+from hadpix.units import to_nm
+
+
+def filled(part: str, grow_nm: int = 0, layer: str | None = None) -> Drawing:
+    """A drawing that fills the part's first region, its lower left corner at the origin, grown to the
+    right and top by grow_nm."""
+    planned = region(PARTS[part][0])
+    drawing = Drawing()
+    box = planned.box
+    drawing.rect(layer or planned.layers[0], 0, 0, box.width() + grow_nm, box.height() + grow_nm)
+    return drawing
+
+
+# REGIONS
+def test_regions_lie_inside_the_pixel_and_its_edge_lines():
+    inner = to_nm(EDGE_UM), to_nm(PIXEL_UM - EDGE_UM)
+    for planned in REGIONS + KEEPOUTS:
+        box = planned.box
+        assert box.left >= inner[0] - to_nm(0.1) and box.right <= inner[1], planned.name
+        assert box.bottom >= inner[0] - to_nm(0.1) and box.top <= inner[1], planned.name
+
+
+def test_no_two_regions_share_area_on_a_layer():
+    assert floorplan.overlaps() == []
+
+
+def test_an_overlap_is_found(monkeypatch):
+    moved = floorplan.Region("logic", floorplan.DEVICE_LAYERS, (27.0, 0.5, 39.5, 16.5), "")
+    monkeypatch.setattr(floorplan, "REGIONS", tuple(moved if r.name == "logic" else r for r in REGIONS))
+    assert floorplan.overlaps() == [("front", "logic")]
+
+
+def test_keepouts_lie_in_the_amplifier_region():
+    amplifier = region("amplifier").box
+    for keepout in KEEPOUTS:
+        assert (keepout.box & amplifier).area() > 0
+
+
+# PARTS AGAINST THEIR REGIONS
+@pytest.mark.parametrize("part", sorted(PARTS))
+def test_a_part_that_fills_its_region_fits(part):
+    assert outside(part, filled(part)) == []
+
+
+@pytest.mark.parametrize("part", sorted(PARTS))
+def test_a_part_grown_by_5_nm_does_not_fit(part):
+    problems = outside(part, filled(part, grow_nm=5))
+    assert len(problems) == 1 and f"outside {PARTS[part][0]}" in problems[0]
+
+
+def test_a_part_in_a_keepout_is_refused():
+    drawing = filled("amplifier", layer="li")
+    keepout = region("vdiff_landing").box
+    x, y = origin("amplifier")
+    dx, dy = keepout.left - to_nm(x), keepout.bottom - to_nm(y)
+    drawing.rect("met2", dx, dy, dx + 200, dy + 200)
+    assert any("keep-out vdiff_landing" in problem for problem in outside("amplifier", drawing))
+
+
+def test_unknown_part_or_region_fails():
+    with pytest.raises(FloorplanError, match="no region is planned for part 'shield'"):
+        outside("shield", Drawing())
+    with pytest.raises(FloorplanError, match="no region named 'shield'"):
+        region("shield")
