@@ -17,6 +17,7 @@ $(VENV)/installed: pyproject.toml
 views: $(VENV)/installed build/sizing/sizing.md
 	$(PY) -m hadpix.build --build build
 	$(PY) -m hadpix.pixel.benchparts --build build/benches
+	$(PY) -m hadpix.pixel.floorplan --output build/doc/floorplan.md
 
 # the sizing reruns only when its code, the device records or the corners change
 SIZING := $(addprefix src/hadpix/pixel/,sizing.py operating.py report.py design.py equations.py corners.py ngspice.py \
@@ -33,6 +34,8 @@ commit-views: $(VENV)/installed build/sizing/sizing.md
 	$(PY) -m hadpix.build --build build --views views
 	$(PY) -m hadpix.pixel.benchparts --build build/benches
 	cp build/benches/pixel_parts.spice benches/pixel_parts.spice
+	$(PY) -m hadpix.pixel.floorplan --output build/doc/floorplan.md
+	cp build/doc/floorplan.md doc/floorplan.md
 
 pytest: views
 	$(PY) -m pytest -q

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, and D39 to D43 from the threshold, count, range, bandwidth and refractory benches. D20 to D25 and D34 to D43 were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, and D44 onwards from the review of the floorplan and the parts (step 5). D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -68,7 +68,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The rows and faults need about 160 bench runs, not 120, which puts the 45-minute CI at risk.
      - process
      - Each bench gets its seconds per run measured early and a ``minutes`` bound; the count and range benches are timed first.
-     - CI time is recorded in every closing note. Seconds per run, measured in ``signoff sim --schematic`` on 8 cores on 2026-12-20: steps 12 s (25 runs, 300 s of CPU), power 7 s (15 runs, 105 s of CPU), gain 4 s (5 runs), latency 9 s (10 runs); each bench has ``minutes = 5``. The whole .ci/run took 180 s on a clean clone (8 cores, 2026-12-20). The benches of the second half of step 4, run alone on 8 cores: threshold 3.7 s per run (45 runs, 5 corners and 40 samples), count about 20 s per corner, range 33 to 45 s per corner (15 ngspice runs each), bandwidth 1 to 1.6 s, refractory about 8 s.
+     - CI time is recorded in every closing note. Seconds per run, measured in ``signoff sim --schematic`` on 8 cores on 2026-12-20: steps 12 s (25 runs, 300 s of CPU), power 7 s (15 runs, 105 s of CPU), gain 4 s (5 runs), latency 9 s (10 runs); each bench has ``minutes = 5``. The whole .ci/run took 180 s on a clean clone (8 cores, 2026-12-20). The benches of the second half of step 4, run alone on 8 cores: threshold 3.7 s per run (45 runs, 5 corners and 40 samples), count about 20 s per corner, range 33 to 45 s per corner (15 ngspice runs each), bandwidth 1 to 1.6 s, refractory about 8 s. The .ci/run of that commit took 377 s on 8 cores, and 936 s when held to two of them with taskset (signoff still sees eight processors then, so it starts more runs than a two-core machine would).
    * - D12
      - The device record accepted L above 20.2 µm, where the g5v0d10v5 models end and ngspice stops.
      - blocking
@@ -153,7 +153,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - A handshake line under the capacitor array couples about 2 fF into Vsf, and 1 fF from a 3.3 V edge moves Vdiff by about 43 mV towards ON. In a tile RA and CA toggle on every event of the row.
      - risk (layout)
      - The handshake lines stay outside the C1 and C2 plates and away from Vsf and Vdiff, or cross under a grounded plane, and the extracted coupling from each handshake net to vin, vsf and vdiff is held to 0.2 fF.
-     - Not built yet: the pixel layout (step 5) is listed in signoff/pending with this rule.
+     - In part. ``benches/coupling.py`` (``hadpix.pixel.coupling``) reads an extracted netlist and sums the coupling from each handshake net to each victim; on the extracted logic part (project row logic_coupling) no pair reaches Magic's threshold. ``tests/test_coupling.py`` holds it on a hand-written netlist (a coupling just over and just under 0.2 fF, both orders, pieces of nets, missing and garbled input) and against a hand calculation for a met2 and met3 crossing. The whole pixel waits for its layout (hadpix:pixel:layout).
    * - D29
      - On a slow ramp each event also waits for the differencing stage and the comparator, so the count θ and the crossing θ both read high (θ_off 24 % high at ff_hot), although their ratio holds.
      - risk
@@ -229,3 +229,48 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - process (bench)
      - ``hadpix.pixel.events`` matches a column request to a row request that starts up to 1 ns later.
      - ``tests/test_events.py`` (a column request 0.1 ns before its row request is one ON event; the test fails without the slack).
+   * - D44
+     - The capacitor array joins its bottom plates through met2 lines under every column and met1 buses below the array. Under the pixel's array these lines would leave no met1 or met2 for the transistors, which must lie under the array because nothing else fits beside the photodiode, and with its buses and top exit the array is 26.8 µm tall, so with the 15.5 µm photodiode corner it does not fit in 40 µm.
+     - blocking (layout)
+     - The capacitors part keeps to met3 and met4: neighbouring bottom plates of one net are joined by met3 straps near their lower left corners (clear of the met4 straps between top plates, and 0.45 µm in from the corner so that met3.3c holds), and each of VIN, VSF and VDIFF reaches met2 once, through a via2 in a unit's tab. The array is then 38.67 µm by 22.3 µm, and the three landings are keep-outs on met2 for the amplifier below.
+     - ``signoff run signoff/pixel.toml`` (drc, lvs, pex and lef of the part capacitors), ``tests/test_part_capacitors.py`` (region, landings inside their keep-outs, 45 units, the centroids of C1 and C2, the dummy ring) and ``tests/test_floorplan.py``.
+   * - D45
+     - The floating input VIN must reach the amplifier's gates below the array, but its top plates are on met4, and a met3 island for a via3 cannot sit in the 1.2 µm gap between bottom plates, because capm.11 keeps it 1.34 µm from every capm.
+     - risk (layout)
+     - The middle dummy of the bottom row carries VIN down: its top plate joins the other top plates on met4, its own via3 ties its bottom plate to its top plate, and a via2 in its tab reaches met2. Both of its plates are on VIN, so it adds no capacitance, and the other 23 dummies stay on VSS.
+     - The ratio bench on the extracted part (project row capacitor_ratio, 19.9 to 20.1): 20.031 to 20.043 at the five corners, against 20.000 on the schematic (2026-12-20). The extraction adds 23.8 fF from VIN to VSF and 1.15 fF from VIN to VDIFF at tt, 6.2 % and 6.0 % of C1 and C2, so the ratio moves by 0.2 %. ``tests/test_part_capacitors.py`` holds the bench against 2 fF/µm² over the unit side with the model's 0.15 µm edge, on the schematic.
+   * - D46
+     - The sized devices do not fit the 40 µm cell as drawn. The front's three bands of rows are 27.87 µm wide against the 11 µm of its region, Mpr's row at L = 8 µm with its two dummies being 25.7 µm alone, and the amplifier fills the whole region under the array (38.24 µm by 22.39 µm of 39 µm by 22.5 µm). Without the dummies of Mpr and Mb2 the front would still be 4.6 µm too wide beside the logic.
+     - blocking (layout)
+     - Not yet. The sizing code must hold the drawn area of the devices within the floorplan, for example with shorter Mpr and Mb2 (and their masters), comparator units of a smaller area, or another split of the regions, and then every bench must run again. No device is resized by hand.
+     - ``doc/floorplan.md`` (generated by ``python -m hadpix.pixel.floorplan``, compared by signoff) shows the overrun, and ``tests/test_part_front.py`` keeps the front's fit as a strict xfail. Listed in signoff/pending as hadpix:pixel:floorplan_fit.
+   * - D47
+     - The photodiode part holds no device, because the benches add the junction and Magic extracts an n-well on the substrate as a net with its capacitance, not as a device. signoff's lvs refuses such a cell.
+     - process (tool)
+     - None to the design. The lvs item is listed with a 'tool:' reason, and the part's own test holds its ports and the closed ring around the well; the pixel's LVS of the next step compares PD and VSS.
+     - ``tests/test_part_photodiode.py`` (the ring check passes on the drawing and fails with one side removed). Listed in signoff/pending as pixel:lvs:photodiode.
+   * - D48
+     - One row of Mdp's 8, MONp's 1 and MOFFp's 8 fingers of L = 4 µm with dummies is about 83 µm long, twice the cell.
+     - risk (layout, matching)
+     - Three rows of 8, 7 and 8 gates, point-symmetric about MONp, each with dummies at both ends, so that the gate centroids of MONp and MOFFp lie on Mdp's. MONp, a single finger, sits on a diffusion of its own between two breaks, and neither it nor the others can be balanced for source and drain orientation (4 and 4 for Mdp and MOFFp). Stress from the isolated diffusion is not in the models.
+     - ``tests/test_part_amplifier.py``: the centroids agree to 0 nm, and a row shifted by one finger fails. The σθ rows on the extracted pixel will see the rest.
+   * - D49
+     - Wiring in the parts adds capacitance from VIN to VDIFF (0.47 fF in the amplifier, 0.2 fF in the logic) in parallel with C2's 19.2 fF, so the closed-loop gain falls. On the extracted amplifier with the schematic's C1 and C2 it is 19.47 at tt, against 19.94 on the schematic.
+     - risk (diff_gain after extraction)
+     - VDD shield tracks between the VIN and VDIFF tracks brought the amplifier's share down from 15.8 fF in its first draft. Not yet for the rest: the pixel's routing adds its own, and the sizing's gain budget does not count wiring.
+     - A strict xfail in ``tests/test_part_amplifier.py``, listed in signoff/pending as hadpix:pixel:extracted_gain. Row diff_gain on the extracted pixel (next step).
+   * - D50
+     - The comparator outputs and VDIFF carry wiring capacitance that the sizing's latency model leaves out (OFF_OUT 12.5 fF against 6 fF of gates, ON_OUT 5.5 fF against 3 fF, VDIFF 34 fF). On the extracted amplifier a step of 1.3 thresholds takes 91.5 µs for OFF and 59.3 µs for ON at tt, against 44.9 and 29.0 µs on the schematic.
+     - risk (latency after extraction)
+     - Not yet. The sizing's model must take the wiring from the extracted parts, and I_OFF may have to rise within the power budget.
+     - Strict xfails in ``tests/test_part_amplifier.py``, listed in signoff/pending as hadpix:pixel:extracted_latency. Row latency on the extracted pixel (next step).
+   * - D51
+     - signoff extracts with the kit's nominal capacitances only. For a met2 and met3 crossing the kit's maximum table gives about 45 % more, so a coupling of 0.2 fF at nominal could be about 0.29 fF at the high-capacitance corners.
+     - risk (check)
+     - None yet; the limit is read at nominal capacitance and the gap is listed.
+     - ``tests/test_coupling.py`` holds the check against a hand calculation from the kit's nominal met2 to met3 coefficients (within 5 % on three crossings). Listed in signoff/pending as hadpix:pixel:coupling_corners.
+   * - D52
+     - The schematic gives every finger 0.3 µm of unshared diffusion on each side for its junctions, but the rows draw 0.28 µm and share the inner diffusions, so the extracted areas are a half to 0.93 of the schematic's. The schematic therefore doubles the junction leakage of Mr's and Mgr's VIN side.
+     - risk (leakage)
+     - None yet; the extracted netlist carries the drawn areas, so the extracted benches of the next step see the drawn leakage.
+     - Not covered yet; the benches on the extracted pixel (next step).

@@ -21,9 +21,13 @@ def test_devices_are_the_sizing_records():
     pixel = Pixel()
     records = {device.name: device for device in sizes.DEVICES.values()}
     used = set()
-    for _, instance in pixel.devices():
+    for part, instance in pixel.devices():
         target = instance.target
-        if isinstance(target, Mos):
+        if isinstance(target, Mos) and target.name == "MDUMMY":
+            # a drawn dummy: one finger of a record of its own part, every terminal on the rail
+            assert len(set(instance.nets)) == 1 and instance.nets[0] in ("VDD", "VSS"), instance.name
+            assert any((r.model, r.w, r.l) == (target.model, target.w, target.l) for r in records.values()), instance.name
+        elif isinstance(target, Mos):
             assert target == records[target.name], instance.name
             used.add(target.name)
     assert used == set(records)

@@ -136,7 +136,7 @@ def step_overshoot(design, folder) -> float:
     from hadpix.pixel.operating import Deck
     deck = Deck("photoreceptor step at 10 nA", TT, design)
     stop = 100e-6
-    deck.lines += ["XF pd vp vsf vdd 0 pr cas sf front",
+    deck.lines += ["XF pd vp vsf vdd 0 pr cas sf receptor",
                    f"XD 0 pd sky130_fd_pr__model__parasitic__diode_pd2nw area={design.pd_area_um2} "
                    f"perim={design.pd_perimeter_um}",
                    "IPH pd 0 pwl(0 10n 25u 10n 25.001u 12n)"]

@@ -5,7 +5,11 @@ import shutil
 import sys
 from pathlib import Path
 
+from .pixel.parts.amplifier import Amplifier
 from .pixel.parts.capacitors import Capacitors
+from .pixel.parts.front import Front
+from .pixel.parts.logic import Logic
+from .pixel.parts.photodiode import Photodiode
 from .pixel.pixel import Pixel
 from .primitives.cap_array import CapArray
 from .primitives.mirror_tc import MirrorTestCell
@@ -19,7 +23,7 @@ CELLS = [MirrorTestCell("n"), MirrorTestCell("p"), PairTestCell("n"), PairTestCe
          RingTestCell("ptap"), RingTestCell("nwell")]
 
 # the pixel's parts, each drawn and signed off on its own
-PARTS = [Capacitors()]
+PARTS = [Photodiode(), Front(), Amplifier(), Logic(), Capacitors()]
 
 # cells with a netlist and no layout yet
 SCHEMATICS = [Pixel()]

@@ -147,7 +147,7 @@ def mim(name: str, top: str, bottom: str, unit: MimCap, units: int) -> str:
     return f"X{name} {top} {bottom} {unit.spice_model} w={fmt_um(unit.w_nm)} l={fmt_um(unit.l_nm)} m={units}"
 
 
-def front(design: Design) -> str:
+def receptor(design: Design) -> str:
     """Photoreceptor with cascoded amplifier, its feedback capacitor, and the source follower."""
     d = design
     return "\n".join([
@@ -246,5 +246,5 @@ def bias(design: Design, name: str = "bias") -> str:
 
 
 def subcircuits(design: Design) -> str:
-    return "\n\n".join([front(design), pr_amp(design), amp(design), comparators(design), reset(design),
+    return "\n\n".join([receptor(design), pr_amp(design), amp(design), comparators(design), reset(design),
                          bias(design)]) + "\n"

@@ -32,6 +32,21 @@ EXIT = 400                                             # met4 from TOP out of th
 BUS_PITCH = 400
 
 
+def top_plate(drawing: Drawing, x: int, y: int, side: int, net: str) -> int:
+    """A square capm's via3 array, centred, under a met4 pad on net; gives the pad's inset from the capm."""
+    margin = rule_nm("capm.4")
+    pitch = VIA3 + rule_nm("via3.2")
+    count = (side - 2 * margin - VIA3) // pitch + 1
+    start = half(side - (count - 1) * pitch - VIA3)
+    for i in range(count):
+        for j in range(count):
+            vx, vy = x + start + i * pitch, y + start + j * pitch
+            drawing.rect("via3", vx, vy, vx + VIA3, vy + VIA3)
+    inset = margin - rule_nm("m4.3")
+    drawing.rect("met4", x + inset, y + inset, x + side - inset, y + side - inset, net)
+    return inset
+
+
 def grid_for(total: int, centre: bool) -> tuple[int, int]:
     """Smallest near-square grid that holds a number of units, odd by odd where a group needs a centre."""
     best = None
@@ -189,18 +204,7 @@ class CapArray(Cell):
         drawing.rect("met3", x0, y0, x0 + u + 2 * ENCLOSURE, cy + u + ENCLOSURE, net)
         drawing.rect("capm", cx, cy, cx + u, cy + u)
 
-        # top plate contacts and pad
-        margin = rule_nm("capm.4")
-        pitch = VIA3 + rule_nm("via3.2")
-        count = (u - 2 * margin - VIA3) // pitch + 1
-        start = half(u - (count - 1) * pitch - VIA3)
-        for i in range(count):
-            for j in range(count):
-                x, y = cx + start + i * pitch, cy + start + j * pitch
-                drawing.rect("via3", x, y, x + VIA3, y + VIA3)
-        inset = margin - rule_nm("m4.3")
-        top = "TOP" if net != DUMMY else DUMMY
-        drawing.rect("met4", cx + inset, cy + inset, cx + u - inset, cy + u - inset, top)
+        inset = top_plate(drawing, cx, cy, u, "TOP" if net != DUMMY else DUMMY)
 
         # tab: via2 down to the column's line, and for a dummy a via3 up to its own top plate
         vy = y0 + rule_nm("m3.4")

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from ...cell import Instance
 from ...device import MimCap
 from ...geometry import Drawing
-from ...primitives.cap_array import DUMMY, ENCLOSURE, STRAP, TAB, VIA2, VIA3, CapArray
+from ...primitives.cap_array import DUMMY, ENCLOSURE, STRAP, TAB, VIA2, VIA3, CapArray, top_plate
 from ...primitives.mos import label_ports
 from ...tech import rule_nm
 from ...units import half
@@ -93,18 +93,7 @@ class Capacitors(Part):
         drawing.rect("met3", x0, y0, x0 + u + 2 * ENCLOSURE, cy + u + ENCLOSURE, net)
         drawing.rect("capm", cx, cy, cx + u, cy + u)
 
-        # top plate contacts and pad
-        margin = rule_nm("capm.4")
-        pitch = VIA3 + rule_nm("via3.2")
-        count = (u - 2 * margin - VIA3) // pitch + 1
-        start = half(u - (count - 1) * pitch - VIA3)
-        for i in range(count):
-            for j in range(count):
-                x, y = cx + start + i * pitch, cy + start + j * pitch
-                drawing.rect("via3", x, y, x + VIA3, y + VIA3)
-        inset = margin - rule_nm("m4.3")
-        top = net if tied else "VIN"
-        drawing.rect("met4", cx + inset, cy + inset, cx + u - inset, cy + u - inset, top)
+        inset = top_plate(drawing, cx, cy, u, net if tied else "VIN")
 
         # a dummy's top plate tied to its own bottom plate by a via3 in the tab
         vy = y0 + rule_nm("m3.4")

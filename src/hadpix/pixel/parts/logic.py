@@ -2,8 +2,68 @@
 
 from dataclasses import dataclass
 
+import klayout.db as db
+
 from ...cell import Instance
+from ...draw import VIA, VIA_END, WIRE, Row
+from ...geometry import Drawing
+from ...primitives.cap_array import TAB, VIA2, VIA3, top_plate
+from ...tech import rule_nm
+from ...units import half, to_nm
+from ..floorplan import origin, region
 from .part import Part
+
+SPACING = rule_nm("m2.2")           # met1 and met2 alike
+END = VIA // 2 + VIA_END            # a wire's end beyond the centre of its via
+CHANNEL_PITCH = 400                 # met1 verticals between the two columns
+RAIL_PITCH = 400                    # rails of facing tiers, whose taps would otherwise overlap
+ISLAND = 900                        # met3 landing of C_refr's top plate, via2 and via3 side by side
+ISLAND_HEIGHT = 400
+
+
+def local_box(name: str) -> db.Box:
+    """A floorplan region in the part's own coordinates, whose origin is the part's lower left corner."""
+    x, y = (to_nm(value) for value in origin("logic"))
+    return region(name).box.moved(-x, -y)
+
+
+@dataclass
+class Placed:
+    """A row at an offset, upright or mirrored about its diffusion's lower edge."""
+
+    row: Row
+    x: int
+    y: int
+    mirrored: bool = False
+
+    def at(self, local_y: int) -> int:
+        return self.y - local_y if self.mirrored else self.y + local_y
+
+    def track(self, net: str) -> int:
+        row = self.row
+        if net == row.rail:
+            return self.at(row.rail_y)
+        if net in row.track_y:
+            return self.at(row.track_y[net])
+        return self.at(row.upper_y[row.upper.index(net)])
+
+    @property
+    def left(self) -> int:
+        return self.x + self.row.x_left
+
+    @property
+    def right(self) -> int:
+        return self.x + self.row.x_right
+
+    @property
+    def end(self) -> int:
+        return self.x + self.row.length
+
+    def draw(self, drawing: Drawing) -> None:
+        child = Drawing()
+        self.row.draw(child)
+        flip = db.Trans.M0 if self.mirrored else None
+        drawing.place(child, self.x, self.y, {net: net for net in child.nets()}, "", flip=flip)
 
 
 @dataclass(frozen=True)
@@ -46,3 +106,227 @@ class Logic(Part):
             Instance("MCROFF", pull, ("croff_x", "off_req", "VSS", "VSS")),
         ]
         return instances
+
+    # ROWS
+    def rows(self) -> dict[str, Row]:
+        d = self.design
+        for first, second in ((d.mr, d.mgr), (d.mra, d.mca)):
+            if (first.w_nm, first.l_nm) != (second.w_nm, second.l_nm):
+                raise ValueError(f"{self.name}: {first.name} and {second.name} share a row, so they need one W and L")
+        if d.minvp.l_nm != d.minvn.l_nm:
+            raise ValueError(f"{self.name}: the inverters' pFETs and nFETs share their gate tracks, so they need one L")
+
+        def row(device, regions, gates, lower, upper):
+            rail = "VDD" if device.polarity == "p" else "VSS"
+            return Row(device.polarity, device.w_nm, device.l_nm, regions, gates, rail, lower=lower, upper=upper)
+
+        # VDD's own track between VIN and VDIFF screens the two from each other
+        return {
+            "switches": row(d.mr, ["VDIFF", "VIN", "VDIFF"], ["RST", "grb"], ["VIN", "VDD", "VDIFF"], ["RST", "grb"]),
+            "starve": row(d.mref, ["VDD", "RST"], ["REFR"], ["RST"], ["REFR"]),
+            "first_p": row(d.minvp, ["grb", "VDD", "on_n"], ["GR", "ON_OUT"], ["on_n", "grb"], ["ON_OUT", "GR"]),
+            "first_n": row(d.minvn, ["grb", "VSS", "on_n"], ["GR", "ON_OUT"], ["on_n", "grb"], ["GR", "ON_OUT"]),
+            "second_p": row(d.minvp, ["on_req", "VDD", "off_req"], ["on_n", "OFF_OUT"], ["off_req", "on_req"],
+                            ["OFF_OUT", "on_n"]),
+            "second_n": row(d.minvn, ["on_req", "VSS", "off_req"], ["on_n", "OFF_OUT"], ["off_req", "on_req"],
+                            ["on_n", "OFF_OUT"]),
+            "nand": row(d.mra, ["RST", "nand_x", "VSS"], ["RA", "CA"], ["RST", "nand_x"], ["RA", "CA"]),
+            "pulls": row(d.mpull, ["CRON", "cron_x", "VSS", "RR", "VSS", "croff_x", "CROFF"],
+                         ["RA", "on_req", "on_req", "off_req", "off_req", "RA"],
+                         ["CRON", "cron_x", "RR", "croff_x", "CROFF"], ["RA", "on_req", "off_req"]),
+        }
+
+    def placement(self) -> tuple[dict[str, Placed], dict[str, int]]:
+        """Rows in four tiers, in a left and a right column either side of a channel of met1 verticals.
+
+        The switches and the starving pFET stand on the VDD rail. The inverters' pFETs hang below them,
+        mirrored, and share their gate tracks with the nFETs under them. The NAND and the pull-downs hang
+        below the nFETs' VSS rail, mirrored, so that the handshake is at the bottom and VIN at the top."""
+        rows = self.rows()
+
+        # TIERS
+        y = {"switches": -rows["switches"].rail_y, "starve": -rows["starve"].rail_y}
+        y["first_p"] = y["second_p"] = rows["first_p"].rail_y - RAIL_PITCH
+        p, n = rows["first_p"], rows["first_n"]
+        y["first_n"] = y["second_n"] = y["first_p"] - p.upper_y[0] - n.upper_y[-1]
+        handshake_rail = y["first_n"] + n.rail_y - RAIL_PITCH
+        y["nand"] = handshake_rail + rows["nand"].rail_y
+        y["pulls"] = handshake_rail + rows["pulls"].rail_y
+
+        # COLUMNS AND CHANNEL
+        left_rows = ("switches", "first_p", "nand")
+        left = max(rows[name].length for name in left_rows)
+        x = {"switches": left - rows["switches"].length, "nand": left - rows["nand"].length,
+             "first_p": 0, "first_n": 0}
+        tracks_end = max(x[name] + rows[name].x_right for name in left_rows)
+        first = max(left + SPACING + WIRE // 2, tracks_end + SPACING + END)
+        channel = {net: first + index * CHANNEL_PITCH
+                   for index, net in enumerate(("RST", "grb", "on_n", "on_req", "off_req"))}
+        channel["RA"] = channel["on_n"]
+        right = channel["off_req"] + WIRE // 2 + SPACING
+        x.update({"starve": right, "second_p": right, "second_n": right, "pulls": right})
+
+        mirrored = {"first_p", "second_p", "nand", "pulls"}
+        placed = {name: Placed(row, x[name], y[name], name in mirrored) for name, row in rows.items()}
+        return placed, channel
+
+    # DRAWING
+    def draw(self) -> Drawing:
+        placed, channel = self.placement()
+        drawing = Drawing()
+        for row in placed.values():
+            row.draw(drawing)
+        self._channel(drawing, placed, channel)
+
+        # each supply's two rails joined into one bar across the part
+        left = min(row.left for row in placed.values())
+        right = max(row.right for row in placed.values())
+        for net, names in (("VDD", ("switches", "first_p")), ("VSS", ("first_n", "pulls"))):
+            ys = [placed[name].track(net) for name in names]
+            drawing.rect("met2", left, min(ys) - WIRE // 2, right, max(ys) + WIRE // 2, net)
+        self._screen(drawing, placed["switches"])
+
+        self._outputs(drawing, placed["switches"])
+        self._capacitor(drawing, placed)
+        for layer in ("hvi", "nwell"):
+            drawing.merge_layer(layer)
+        self._edges(drawing, placed)
+        self._labels(drawing)
+        return drawing
+
+    def _channel(self, drawing: Drawing, placed: dict[str, Placed], channel: dict[str, int]) -> None:
+        """Verticals between the columns, each reached by its rows' tracks from the left or the right."""
+        links = {
+            "RST": ("switches", "starve", "nand"),
+            "grb": ("switches", "first_p", "first_n"),
+            "on_n": ("first_p", "first_n", "second_p"),
+            "RA": ("nand", "pulls"),
+            "on_req": ("second_p", "second_n", "pulls"),
+            "off_req": ("second_p", "second_n", "pulls"),
+        }
+        for net, names in links.items():
+            x = channel[net]
+            ys = [placed[name].track(net) for name in names]
+            drawing.rect("met1", x - WIRE // 2, min(ys) - END, x + WIRE // 2, max(ys) + END, net)
+            for name, y in zip(names, ys):
+                row = placed[name]
+                if row.right < x:
+                    drawing.rect("met2", row.right - 5, y - WIRE // 2, x + END, y + WIRE // 2, net)
+                else:
+                    drawing.rect("met2", x - END, y - WIRE // 2, row.left + 5, y + WIRE // 2, net)
+                self._via(drawing, x, y)
+
+    def _screen(self, drawing: Drawing, switches: Placed) -> None:
+        """The VDD track between VIN and VDIFF drops on met1 to the rail, under the first gate, where the
+        diffusion strips leave room for one wire."""
+        row = switches.row
+        x = switches.x + row.gate_x(0) + half(row.l)
+        y = switches.at(row.track_y[row.rail])
+        rail = switches.at(row.rail_y)
+        drawing.rect("met1", x - WIRE // 2, rail, x + WIRE // 2, y + END, "VDD")
+        self._via(drawing, x, y)
+
+    def _outputs(self, drawing: Drawing, switches: Placed) -> None:
+        """VIN and VDIFF leave on met1 verticals left of the switches, up to the top edge of the region,
+        each with a VDD vertical on its right as a screen. The VDD verticals stand on the switches' VDD
+        track, drawn out between the two nets' tracks."""
+        top = drawing.bbox().bottom + local_box("logic").top
+        screen = switches.at(switches.row.track_y["VDD"])
+        first = switches.left - SPACING - WIRE // 2
+        screens = [first, first - 2 * CHANNEL_PITCH]
+        exits = {"VIN": first - CHANNEL_PITCH, "VDIFF": first - 3 * CHANNEL_PITCH}
+
+        drawing.rect("met2", screens[-1] - END, screen - WIRE // 2, switches.left + 5, screen + WIRE // 2, "VDD")
+        for x in screens:
+            drawing.rect("met1", x - WIRE // 2, screen - END, x + WIRE // 2, top, "VDD")
+            self._via(drawing, x, screen)
+        for net, x in exits.items():
+            y = switches.track(net)
+            drawing.rect("met2", x - END, y - WIRE // 2, switches.left + 5, y + WIRE // 2, net)
+            drawing.rect("met1", x - WIRE // 2, y - END, x + WIRE // 2, top, net)
+            self._via(drawing, x, y)
+
+    # REFRACTORY CAPACITOR
+    def _capacitor(self, drawing: Drawing, placed: dict[str, Placed]) -> None:
+        """Bottom plate on VSS, so that the plate's own parasitic lands on ground and it screens RST from
+        the wiring below. The plate's tab takes a via2 onto the pull-downs' VSS rail, and the top plate's
+        met4 runs up to a met3 landing on the starving pFET's RST track, past capm.11 from the capm.
+        The plate keeps capm.11 inside the capacitor region's right edge, which is found from the
+        drawing's left edge, so the capacitor is drawn after everything that reaches further left."""
+        record = self.design.refractory
+        w, l = record.w_nm, record.l_nm
+        pulls, starve = placed["pulls"], placed["starve"]
+        enclosure = rule_nm("capm.3")
+        limit = drawing.bbox().left + local_box("logic_capacitor").right - rule_nm("capm.11")
+        x = min(starve.end, limit) - w - enclosure          # capm's left edge
+        rail = pulls.track("VSS")
+        via2_bottom = rail - VIA2 // 2
+        plate_bottom = via2_bottom - rule_nm("m3.4")
+        y = plate_bottom + TAB
+        drawing.rect("met3", x - enclosure, plate_bottom, x + w + enclosure, y + l + enclosure, "VSS")
+        drawing.rect("capm", x, y, x + w, y + l)
+
+        # bottom plate down to the VSS rail
+        via_x = x + half(w) - VIA2 // 2
+        drawing.rect("via2", via_x, via2_bottom, via_x + VIA2, via2_bottom + VIA2)
+        self._via2_pad(drawing, via_x, via2_bottom, "VSS")
+
+        # top plate contacts and pad
+        if w != l:
+            raise ValueError(f"{self.name}: C_refr is drawn square, not {w} by {l} nm")
+        inset = top_plate(drawing, x, y, w, "RST")
+
+        # landing on the RST track: via2 and via3 side by side in a met3 island
+        track = starve.track("RST")
+        island = x + half(w) - ISLAND // 2
+        if track - ISLAND_HEIGHT // 2 - (y + l) < rule_nm("capm.11"):
+            raise ValueError(f"{self.name}: the RST landing is closer than capm.11 to C_refr")
+        drawing.rect("met3", island, track - ISLAND_HEIGHT // 2, island + ISLAND, track + ISLAND_HEIGHT // 2, "RST")
+        via2_x = island + rule_nm("m3.4")
+        drawing.rect("via2", via2_x, track - VIA2 // 2, via2_x + VIA2, track + VIA2 // 2)
+        self._via2_pad(drawing, via2_x, track - VIA2 // 2, "RST")
+        via3_x = island + ISLAND - rule_nm("via3.5") - VIA3
+        drawing.rect("via3", via3_x, track - VIA3 // 2, via3_x + VIA3, track + VIA3 // 2)
+        m4 = rule_nm("m4.3")
+        drawing.rect("met4", via3_x - m4, y + l - inset - 5, via3_x + VIA3 + m4, track + VIA3 // 2 + m4, "RST")
+
+    @staticmethod
+    def _via2_pad(drawing: Drawing, x: int, y: int, net: str) -> None:
+        wide, narrow = rule_nm("via2.5"), rule_nm("via2.4")
+        drawing.rect("met2", x - wide, y - narrow, x + VIA2 + wide, y + VIA2 + narrow, net)
+
+    @staticmethod
+    def _via(drawing: Drawing, x: int, y: int) -> None:
+        drawing.rect("via1", x - VIA // 2, y - VIA // 2, x + VIA - VIA // 2, y + VIA - VIA // 2)
+
+    # PORTS
+    def _edges(self, drawing: Drawing, placed: dict[str, Placed]) -> None:
+        """Port tracks and the supply bars run out to the nearer side of the part, for the pixel's wiring."""
+        box = drawing.bbox()
+        ends = {
+            "GR": ("first_n", box.left), "ON_OUT": ("first_n", box.left), "CA": ("nand", box.left),
+            "OFF_OUT": ("second_n", box.right), "REFR": ("starve", box.right), "RA": ("pulls", box.right),
+            "RR": ("pulls", box.right), "CRON": ("pulls", box.right), "CROFF": ("pulls", box.right),
+        }
+        for net, (name, edge) in ends.items():
+            row, y = placed[name], placed[name].track(net)
+            if edge < row.left:
+                drawing.rect("met2", edge, y - WIRE // 2, row.left + 5, y + WIRE // 2, net)
+            elif edge > row.right:
+                drawing.rect("met2", row.right - 5, y - WIRE // 2, edge, y + WIRE // 2, net)
+        for net in ("VDD", "VSS"):
+            bar = max(drawing.boxes("met2", net), key=lambda b: b.width())
+            drawing.rect("met2", box.left, bar.bottom, box.right, bar.top, net)
+
+    def _labels(self, drawing: Drawing) -> None:
+        """VIN and VDIFF at the top of their verticals on met1, every other port on its widest met2."""
+        for port in self.ports:
+            if port in ("VIN", "VDIFF"):
+                box = max(drawing.boxes("met1", port), key=lambda b: b.top)
+                drawing.label("met1", port, box.center().x, box.top - WIRE // 2)
+                continue
+            boxes = drawing.boxes("met2", port)
+            if not boxes:
+                raise ValueError(f"{self.name}: port {port} has no met2 to carry its label")
+            box = max(boxes, key=lambda b: b.width())
+            drawing.label("met2", port, box.center().x, box.center().y)

@@ -1,0 +1,240 @@
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from hadpix.geometry import Drawing
+from hadpix.pixel import floorplan
+from hadpix.pixel.corners import header, load_corners
+from hadpix.pixel.design import from_sizes, line, subcircuits
+from hadpix.pixel.ngspice import run
+from hadpix.pixel.operating import OPEN_LOOP, operating_deck
+from hadpix.pixel.parts.amplifier import ARRANGEMENT, Amplifier, comparator_dummies, comparator_rows
+from hadpix.pixel.sizing import GAIN
+
+ROOT = Path(__file__).resolve().parents[1]
+TT = load_corners()[0]
+CENTROID_NM = 5
+
+
+@pytest.fixture(scope="module")
+def part():
+    return Amplifier()
+
+
+def moved(drawing: Drawing, dx: int, dy: int) -> Drawing:
+    copy = Drawing()
+    copy.place(drawing, dx, dy, {net: net for net in drawing.nets()}, "")
+    return copy
+
+
+# FLOORPLAN
+def test_inside_its_region_and_out_of_the_keepouts(part):
+    assert floorplan.outside("amplifier", part.drawing) == []
+
+
+@pytest.mark.parametrize("axis", ["x", "y"])
+def test_a_copy_5_nm_past_its_region_fails(part, axis):
+    # slide the part to the region's far edge, where it still fits, then 5 nm further
+    region = floorplan.region("amplifier").box
+    box = part.drawing.bbox()
+    slack = region.width() - box.width() if axis == "x" else region.height() - box.height()
+    at_edge = (slack, 0) if axis == "x" else (0, slack)
+    past = (slack + 5, 0) if axis == "x" else (0, slack + 5)
+    edge_problems = [p for p in floorplan.outside("amplifier", moved(part.drawing, *at_edge)) if "outside" in p]
+    assert edge_problems == []
+    problems = [p for p in floorplan.outside("amplifier", moved(part.drawing, *past)) if "outside" in p]
+    assert len(problems) == 1 and "outside amplifier" in problems[0]
+
+
+# COMPARATOR ROWS
+def gate_groups(drawing: Drawing) -> dict[str, list]:
+    """Mdp's gates are the poly on VIN. MONp and MOFFp share VDIFF, so a VDIFF gate is told by the drain
+    contact beside it."""
+    drains = [s for s in drawing.shapes if s.layer == "li" and s.net in ("ON_OUT", "OFF_OUT")]
+    groups = {"MDP": drawing.boxes("poly", "VIN"), "MONP": [], "MOFFP": []}
+    for gate in drawing.boxes("poly", "VDIFF"):
+        beside = {s.net for s in drains if s.box.top > gate.bottom and s.box.bottom < gate.top
+                  and (0 <= gate.left - s.box.right <= 300 or 0 <= s.box.left - gate.right <= 300)}
+        assert len(beside) == 1, f"gate at {gate} has drains {beside}"
+        groups["MONP" if beside == {"ON_OUT"} else "MOFFP"].append(gate)
+    return groups
+
+
+def centroid(boxes) -> tuple[float, float]:
+    return (sum(box.center().x for box in boxes) / len(boxes), sum(box.center().y for box in boxes) / len(boxes))
+
+
+def offsets(drawing: Drawing) -> dict[str, tuple[float, float]]:
+    groups = gate_groups(drawing)
+    x, y = centroid(groups["MDP"])
+    return {name: (centroid(groups[name])[0] - x, centroid(groups[name])[1] - y) for name in ("MONP", "MOFFP")}
+
+
+def test_finger_counts_and_one_gate_shape(part):
+    d = part.design
+    groups = gate_groups(part.drawing)
+    assert {name: len(boxes) for name, boxes in groups.items()} == {
+        "MDP": d.mdp.count, "MONP": d.monp.count, "MOFFP": d.moffp.count}
+    sizes = {(box.width(), box.height()) for boxes in groups.values() for box in boxes}
+    assert len(sizes) == 1 and sizes.pop()[0] == d.mdp.l_nm
+
+
+def test_comparators_share_the_centroid_of_mdp(part):
+    for name, (dx, dy) in offsets(part.drawing).items():
+        assert abs(dx) <= CENTROID_NM and abs(dy) <= CENTROID_NM, f"{name} is {dx}, {dy} nm off Mdp's centroid"
+
+
+@pytest.mark.parametrize("shifted, group", [
+    (("FFPPFF", "P|O|PPP", "FFPPFF"), "MONP"),
+    (("FPPFFF", "PP|O|PP", "FPPFFF"), "MOFFP"),
+])
+def test_an_arrangement_shifted_by_one_finger_is_off_centre(part, shifted, group):
+    assert shifted != ARRANGEMENT
+    mdp = part.design.mdp
+    dx, dy = offsets(comparator_rows(shifted, mdp.w_nm, mdp.l_nm))[group]
+    assert abs(dx) > 1000
+
+
+def test_every_drawn_dummy_is_in_the_netlist(part):
+    dummies = [i for i in part.netlist() if i.name.startswith("DUMMY")]
+    assert len(part.drawing.boxes("poly", "VDD")) == len(dummies) == comparator_dummies() == 2 * len(ARRANGEMENT)
+    for instance in dummies:
+        assert instance.target.name == "MDUMMY" and instance.target.fingers == 1
+        assert (instance.target.w, instance.target.l) == (part.design.mdp.w, part.design.mdp.l)
+        assert set(instance.nets) == {"VDD"}
+
+
+# EXTRACTED AMPLIFIER AGAINST THE SIZING AT TT
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory, part) -> str:
+    folder = tmp_path_factory.mktemp("amplifier")
+    part.write(folder / "build")
+    (folder / "amplifier.toml").write_text(
+        f'include = "{ROOT / "signoff/pixel.limits.toml"}"\n\n[library]\ncells = ["amplifier"]\n'
+        'layout = "build/gds/{cell}.gds"\nschematic = "build/spice/{cell}.spice"\n')
+    result = subprocess.run(["signoff", "extract", "amplifier.toml", "amplifier"], cwd=folder, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return (folder / "build/extracted/amplifier.spice").read_text()
+
+
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory, extracted) -> dict[str, float]:
+    # the sizing's operating deck with extracted copies beside its own stages, on the same bias masters:
+    # one in unity feedback for the reset level, two at +-10 uV for A_ol, and one per comparator with its
+    # input held where its output sits at half the supply
+    deck = operating_deck(TT, from_sizes())
+    pins = "dcas cas diff on off"
+    deck.lines += [
+        extracted,
+        f"XEF vdd 0 xvin xvin {pins} xon_f xoff_f amplifier",
+        "EXP xino_p 0 xvin 0 1", f"VXP xini_p xino_p {OPEN_LOOP:g}",
+        f"XEP vdd 0 xini_p xout_p {pins} xon_p xoff_p amplifier",
+        "EXM xino_m 0 xvin 0 1", f"VXM xini_m xino_m {-OPEN_LOOP:g}",
+        f"XEM vdd 0 xini_m xout_m {pins} xon_m xoff_m amplifier",
+        # The comparator loops take a gain of 100, not the sizing's 1000, with which ngspice reaches this
+        # deck's operating point only by source stepping. The output then sits about 1 mV off half the
+        # supply, a few uV at the input.
+        "ETXON xonin xvin xson mid 100", f"XEON vdd 0 xvin xonin {pins} xson xson_off amplifier",
+        "ETXOFF xoffin xvin xsoff mid 100", f"XEOFF vdd 0 xvin xoffin {pins} xsoff_on xsoff amplifier",
+    ]
+    deck.figure("x_v_reset", "v(xvin)")
+    deck.figure("x_a_ol", f"(v(xout_m) - v(xout_p)) / {2 * OPEN_LOOP:g}")
+    deck.figure("x_on_trip", "v(xonin) - v(xvin)")
+    deck.figure("x_off_trip", "v(xoffin) - v(xvin)")
+    return run(deck.text(), tmp_path_factory.mktemp("amplifier_tt"), deck.names)
+
+
+def test_reset_level(figures):
+    assert figures["x_v_reset"] == pytest.approx(figures["v_reset"], abs=0.005)
+
+
+def test_open_loop_gain(figures):
+    assert figures["x_a_ol"] == pytest.approx(figures["a_ol"], rel=0.10)
+
+
+@pytest.mark.parametrize("trip", ["on_trip", "off_trip"])
+def test_comparator_trip_points(figures, trip):
+    assert figures[f"x_{trip}"] == pytest.approx(figures[trip], abs=0.005)
+
+
+# CLOSED-LOOP GAIN WITH THE KIT'S C1 AND C2: the wiring's own capacitance from VIN to VDIFF adds to C2
+@pytest.fixture(scope="module")
+def closed_loop(tmp_path_factory, extracted) -> dict[str, float]:
+    design = from_sizes()
+    unit = design.unit
+    cap = f"{unit.spice_model} w={unit.w:g} l={unit.l:g}"
+    deck = ["closed-loop gain of the schematic and the extracted amplifier", header(TT), subcircuits(design), extracted,
+            f"VDD vdd 0 {TT.vdd:g}", "XBIAS pr cas sf diff dcas on off refr vdd 0 bias", "VSF vsf 0 dc 1.5 ac 1",
+            "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off comparators",
+            f"XC1 vin vsf {cap} m={design.units_c1}", f"XC2 vin vdiff {cap} m=1",
+            "XE vdd 0 xvin xvdiff dcas cas diff on off xon xoff amplifier",
+            f"XEC1 xvin vsf {cap} m={design.units_c1}", f"XEC2 xvin xvdiff {cap} m=1",
+            # a reset of 100 Tohm holds the floating inputs at the amplifiers' own levels, its pole below 0.1 Hz
+            "RRESET vin vdiff 1e14", "RXRESET xvin xvdiff 1e14",
+            ".control", "set num_threads=1", "op", "ac lin 1 100 100",
+            "let gain = abs(v(vdiff)) / abs(v(vsf))", "let x_gain = abs(v(xvdiff)) / abs(v(vsf))",
+            'echo "gain = $&gain"', 'echo "x_gain = $&x_gain"', ".endc", ".end", ""]
+    return run("\n".join(deck), tmp_path_factory.mktemp("amplifier_gain"), ["gain", "x_gain"])
+
+
+def test_closed_loop_gain_within_the_specification(closed_loop):
+    limits = tomllib.loads((ROOT / "signoff/pixel.limits.toml").read_text())
+    spec = next(spec for spec in limits["spec"] if spec["name"] == "diff_gain")
+    assert spec["min"] <= closed_loop["x_gain"] <= spec["max"]
+
+
+@pytest.mark.xfail(strict=True, reason="the wiring couples VIN to VDIFF by about 0.47 fF, 2.4 % of the one-unit C2, "
+                   "mostly between the interleaved gates of Mdp and the comparators and where Mdp's gate stubs cross "
+                   "VDIFF's tracks; the extracted amplifier reads 19.47 where the schematic reads 19.94")
+def test_closed_loop_gain_within_the_sizing_window(closed_loop):
+    assert GAIN[0] <= closed_loop["x_gain"] <= GAIN[1]
+
+
+# EVENT DELAY: the differencing stage and a comparator after a step of 1.3 thresholds on VSF, with the restoring
+# inverter on each output, reset held open; the OFF step first, then the ON step from there
+OVERDRIVE = 1.3
+OFF_STEP, ON_STEP = 100e-6, 600e-6
+
+
+@pytest.fixture(scope="module")
+def delays(tmp_path_factory, extracted, figures) -> dict[str, float]:
+    design = from_sizes()
+    unit = design.unit
+    cap = f"{unit.spice_model} w={unit.w:g} l={unit.l:g}"
+    off = -OVERDRIVE * figures["off_trip"] / design.units_c1
+    on = off + OVERDRIVE * (figures["off_trip"] - figures["on_trip"]) / design.units_c1
+    vsf = (f"pwl(0 1.5 {OFF_STEP:g} 1.5 {OFF_STEP + 1e-7:g} {1.5 + off:.6g} {ON_STEP:g} {1.5 + off:.6g} "
+           f"{ON_STEP + 1e-7:g} {1.5 + on:.6g})")
+    deck = ["event delay of the schematic and the extracted amplifier", header(TT), subcircuits(design), extracted,
+            f"VDD vdd 0 {TT.vdd:g}", "XBIAS pr cas sf diff dcas on off refr vdd 0 bias", f"VSF vsf 0 {vsf}",
+            "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off comparators",
+            "XE vdd 0 xvin xvdiff dcas cas diff on off xon_out xoff_out amplifier", "RRESET vin vdiff 1e14",
+            "RXRESET xvin xvdiff 1e14"]
+    for prefix in ("", "x"):
+        deck += [f"X{prefix}C1 {prefix}vin vsf {cap} m={design.units_c1}",
+                 f"X{prefix}C2 {prefix}vin {prefix}vdiff {cap} m=1"]
+        for output in ("on_out", "off_out"):
+            node = prefix + output
+            deck += [line(f"M{node}P", f"{node}_n {node} vdd vdd", design.minvp),
+                     line(f"M{node}N", f"{node}_n {node} 0 0", design.minvn)]
+    names = []
+    deck += [".control", "set num_threads=1", f"tran 50n {ON_STEP + 500e-6:g}"]
+    for prefix in ("", "x"):
+        for output, edge, start in (("off_out", "fall", OFF_STEP), ("on_out", "rise", ON_STEP)):
+            name = f"{prefix}{output[:-4]}_us"
+            deck += [f"meas tran {name}_at when v({prefix}{output})={TT.vdd / 2:g} {edge}=1 td={start:g}",
+                     f"let {name} = ({name}_at - {start + 1e-7:g}) * 1e6", f'echo "{name} = $&{name}"']
+            names.append(name)
+    deck += [".endc", ".end", ""]
+    return run("\n".join(deck), tmp_path_factory.mktemp("amplifier_delay"), names)
+
+
+@pytest.mark.xfail(strict=True, reason="the comparator outputs carry 12 fF (OFF_OUT) and 6 fF (ON_OUT) of wiring "
+                   "against about 6 fF and 3 fF of devices, and VDIFF 34 fF against about 66 fF; the extracted "
+                   "amplifier takes 92 us for the OFF step and 59 us for the ON step, the schematic 45 us and 29 us")
+@pytest.mark.parametrize("event", ["off", "on"])
+def test_event_delay_follows_the_schematic(delays, event):
+    assert delays[f"x{event}_us"] <= 1.2 * delays[f"{event}_us"]

@@ -35,6 +35,22 @@ The restoring inverters and the GR inverter share one size, and the six pull-dow
 
 A reset kicks Vsf through C1, and the follower takes several microseconds to pull it back. Whatever is left when Mr opens is amplified by C1/C2. With the refractory ramp of the first sizing (about 5 µs), the stored level depended on how long the reset had been held, and a wrong ON event followed OFF events at tt and −40 °C (design review D31, D32). C_refr slows the ramp so that Mr conducts until the front end has settled. The sizing code grows it until the stored Vdiff after a 1 µs reset, a 20 µs reset and an OFF event answered by the periphery agree within 1 mV at every corner. It chose one 2.0 µm cap_mim_m3_1 unit, and the refractory period is then 38 to 60 µs over the corners (`doc/sizing.md`).
 
+## Floorplan
+
+The pixel is drawn as five parts, each a cell of its own that is signed off on its own, and the next step places and routes them in the 40 µm cell. The photodiode takes the lower left corner with nothing above it. The capacitor array lies on met3 and met4 over the upper 22.3 µm, and the amplifier's transistors lie under it on li to met2. The front end and the logic share the band beside the photodiode, each with its single capacitor (C_f, C_refr) on met3 and met4 above its devices. A band of 0.5 µm is kept free on every side for the supply and bias lines, which the next step draws at half width on the cell edges. `src/hadpix/pixel/floorplan.py` holds the regions, and `tests/test_floorplan.py` and each part's test hold the parts to them.
+
+| Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm) |
+|---|---|---|---|
+| photodiode | the 13.5 µm n-well with its n-tap on PD, a closed p-tap ring on VSS | 0.5, 0.5 to 16.0, 16.0, every layer | 15.43 × 15.43 |
+| front | Mfb, Mn, Mcas, Mpr, Msf, Mb2 in three bands of rows with dummies, C_f above | 16.5, 0.5 to 27.5, 16.5 | 27.87 × 15.42, does not fit |
+| amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn | 0.5, 17.0 to 39.5, 39.5, li to met2 | 38.24 × 22.39 |
+| logic | Mr and Mgr, the starved NAND, four inverters, six pull-downs, C_refr above | 27.5, 0.5 to 39.5, 16.5 | 11.18 × 16.00 |
+| capacitors | C1 (20 units) and C2 (1 unit) in a 3 × 7 grid inside a ring of 24 dummy units of 2.95 µm, on met3 and met4 only | 0.66, 17.04 to 39.34, 39.34, met3 and met4 | 38.67 × 22.30 |
+
+The capacitor array reaches met2 at three landings (VIN under the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2), which the amplifier keeps free on met2 (design review D44, D45). The table of regions against the drawn parts, with the free area left in each region for routing, is generated as `doc/floorplan.md` by `python -m hadpix.pixel.floorplan` (run by `make views`, compared by signoff). From the build of 2026-12-20 it gives 21 µm² free in the amplifier's region, 13 µm² in the logic's, 8 µm² in the photodiode's corner and 1 µm² over the array, with 127 µm² and 167 µm² free on met3 and met4 above the front and the logic.
+
+The sized design does not fit yet. The front's rows are 27.87 µm wide against 11 µm, so they overrun the logic's region by 16.87 µm. Mpr's row at L = 8 µm with its two dummies is 25.7 µm long alone. Without the dummies of Mpr and Mb2 the front would be 16.43 µm wide, which still leaves it 4.6 µm too wide beside the logic, because the amplifier fills the whole region under the array. The fix must come from the sizing code, which has to hold the drawn area of the devices within the floorplan (design review D46).
+
 ## Benches
 
 Every pixel bench adds the same parts around the cell, from the generated include `benches/pixel_parts.spice` (written by `hadpix.pixel.benchparts` from the sizing's records and compared with the rebuilt one by signoff):
@@ -118,10 +134,26 @@ The bandwidth bench reads 0.70 to 1.0 kHz at 10 pA, 5.3 to 9.7 kHz at 100 pA, 62
 
 A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine. The whole `signoff run signoff/pixel.toml` took 236 s of which spec took 235 s, and 22 minutes of CPU, on 8 cores with the unit tests running beside it.
 
+## Parts after extraction
+
+Each part passes drc, lvs, pex and lef in `signoff run signoff/pixel.toml`, except the photodiode's lvs, which signoff refuses because the part's netlist holds no device (listed with a 'tool:' reason; Magic extracts the well as PD with 25 fF to VSS and no device, and `tests/test_part_photodiode.py` holds the ports and the closed ring). On the extracted parts at tt (2026-12-20):
+
+| Figure | Extracted | Schematic or sizing | Run |
+|---|---|---|---|
+| C1 over C2, seen from vin (project row capacitor_ratio, 19.9 to 20.1) | 20.031 to 20.043 at the five corners | 20.000 | capacitors bench |
+| Amplifier's open-loop gain | 10,839 | 10,847 | `tests/test_part_amplifier.py` |
+| ON and OFF comparator trip points | −111.141 and 107.519 mV | −111.144 and 107.522 mV | same |
+| Amplifier's closed-loop gain | 19.47 | 19.94 | same, a listed miss |
+| Event delay for a step of 1.3 thresholds, OFF and ON | 91.5 and 59.3 µs | 44.9 and 29.0 µs | same, a listed miss |
+| Largest coupling from RR, RA, CRON, CROFF or CA to VIN or VDIFF in the logic part (project row logic_coupling, at most 0.2 fF) | below Magic's threshold, read as 0 | | coupling bench |
+
+The extraction is of capacitance only, so the DC figures agree. Wiring adds 0.47 fF from VIN to VDIFF in the amplifier and 0.2 fF in the logic, in parallel with the 19.2 fF of C2, which lowers the closed-loop gain (design review D49). Wiring on OFF_OUT (12.5 fF against 6 fF of gates), ON_OUT and VDIFF about doubles the comparators' delay, which the sizing's latency model leaves out (D50).
+
 ## Rules for the parts still to be built
 
 | Part | Rule | Finding |
 |---|---|---|
 | Pixel layout and tile | RR, RA, CRON, CROFF and CA lie wholly inside the 40 µm cell box. Only supplies and bias lines may sit on the cell edges at half width, to be shared by abutment. When the pixel is mirrored into quads, every row and every column keeps its own request and acknowledge lines. | D17 |
-| Pixel layout | The handshake lines stay outside the C1 and C2 plates and away from vsf and vdiff, or cross under a grounded plane. The extracted coupling from each handshake net to vin, vsf and vdiff is at most 0.2 fF. | D28 |
+| Pixel layout | The handshake lines stay outside the C1 and C2 plates and away from vsf and vdiff, or cross under a grounded plane. The extracted coupling from each handshake net to vin, vsf and vdiff is at most 0.2 fF, read by `benches/coupling.py` on the extracted pixel as it is on the extracted logic part now. | D28, D51 |
+| Pixel layout | vin, vsf and vdiff are labelled in the pixel's top cell, so that the coupling check finds them by name. The parts' hvi layers are joined across the gaps between regions (hvi.2a), and n-wells in the band beside the photodiode stay below 16.45 µm, 2 µm from the amplifier's wells. | D44 |
 | Extracted benches | Every finger and capacitor unit draws its own mismatch, as the schematic now writes them, so the σθ rows on the extracted netlist compare with the schematic's. | D39 |

@@ -215,7 +215,7 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 14, 10, 5, 19, 71, 12 | at least 4 |
 | refractory period after a 1 µs reset (µs) | 60.4 | at most 80 |
 | stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.08 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.38 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.39 | within 1 |
 | OFF event at 1 nA, step to the end of the handshake (µs) | 49.5 |  |
 | lowest RR, CROFF during the event (V) | 0.027, 0.050 | at most 0.33 |
 | NAND stack leakage (pA) | 3.74 | I_REFR / 10 = 50 |
