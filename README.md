@@ -9,7 +9,7 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 | `make` | creates `.venv`, installs the package, reruns the pixel's sizing when its inputs change, and writes every view and the pixel benches' include under `build/` |
 | `make test` | runs the unit tests, runs `signoff run` on every configuration, then prints `signoff/pending` |
 
-`make commit-views` refreshes `doc/sizing.md`, `src/hadpix/pixel/sizes.py`, the committed SPICE and LEF under `views/` and `benches/pixel_parts.spice` after a change to a generator or to the sizing; signoff compares each with the one just rebuilt. `make review` reruns the design-review studies under `benches/review/`.
+`make commit-views` refreshes `doc/sizing.md`, `src/hadpix/pixel/sizes.py`, the committed SPICE and LEF under `views/`, `benches/pixel_parts.spice` and `doc/floorplan.md` after a change to a generator or to the sizing; signoff compares each with the one just rebuilt. `make review` reruns the design-review studies under `benches/review/`.
 
 ## Pixel sizing
 
@@ -17,7 +17,7 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 
 ## Pixel
 
-`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as a netlist cell, with its handshake logic, from the sizing's device records; its layout is not drawn yet. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain`, `latency`, `threshold`, `count`, `range`, `bandwidth` and `refractory` in `signoff/pixel.toml` hold it to every row of the specification but pixel_area and fill_factor, which wait for the layout, and to the project's own rows. The σθ rows take 40 Monte Carlo samples at tt, in which every finger and capacitor unit draws its own mismatch. `benches/events.py` turns the waveforms into figures, and `benches/span.py` the range bench's levels into its operating range.
+`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as the composition of five parts (`src/hadpix/pixel/parts/`), each a cell with its own netlist from the sizing's device records, its own layout and its own sign-off. The parts are drawn, and the pixel itself is not placed and routed yet; `doc/pixel.md` gives the floorplan and `doc/floorplan.md` the regions against the drawn parts. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain`, `latency`, `threshold`, `count`, `range`, `bandwidth` and `refractory` in `signoff/pixel.toml` hold it to every row of the specification but pixel_area and fill_factor, which wait for the layout, and to the project's own rows. The σθ rows take 40 Monte Carlo samples at tt, in which every finger and capacitor unit draws its own mismatch. `benches/events.py` turns the waveforms into figures, and `benches/span.py` the range bench's levels into its operating range.
 
 ## Tools
 
@@ -40,9 +40,14 @@ The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ng
 | `mim_array_tc` | TOP, C2, C1, DUMMY | 1 + 20 units of 3.5 µm (C2 and C1 of the pixel) in a 5 × 5 grid with a dummy ring, 7 × 7 in all |
 | `ptap_ring_tc` | D, G, S, VSS | a p-tap ring around a 2-finger nfet_g5v0d10v5 with dummies |
 | `nwell_ring_tc` | D, G, S, VDD | an n-well ring around a 2-finger pfet_g5v0d10v5 with dummies |
-| `pixel` | VDD, VSS, VPH, PD, PR, CAS, SF, DIFF, DCAS, ON, OFF, REFR, RR, CRON, CROFF, RA, CA, GR | the event pixel, netlist only (`doc/pixel.md`) |
+| `photodiode` | PD, VSS | the pixel's 13.5 µm n-well with its n-tap, inside a closed p-tap ring; no device in the netlist |
+| `front` | VDD, VSS, VPH, PD, PR, CAS, SF, VP, VSF | the pixel's photoreceptor and source follower, C_f on met3 and met4 above |
+| `amplifier` | VDD, VSS, VIN, VDIFF, DCAS, CAS, DIFF, ON, OFF, ON_OUT, OFF_OUT | the cascoded differencing amplifier and the comparators, Mdp, MONp and MOFFp interleaved in three rows |
+| `logic` | VDD, VSS, VIN, VDIFF, REFR, RR, CRON, CROFF, RA, CA, GR, ON_OUT, OFF_OUT, RST | the reset switches, the starved NAND with C_refr, inverters and pull-downs |
+| `capacitors` | VIN, VSF, VDIFF, VSS | C1 and C2 of the pixel in a 5 × 9 array of 2.95 µm units on met3 and met4 only, with landings on met2 |
+| `pixel` | VDD, VSS, VPH, PD, PR, CAS, SF, DIFF, DCAS, ON, OFF, REFR, RR, CRON, CROFF, RA, CA, GR | the event pixel, the composition of the five parts, netlist only (`doc/pixel.md`) |
 
-Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) and met1 (bottom plates) for the capacitor array. A cell's SPICE lists every gate that its layout draws, the dummies included.
+Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) and met1 (bottom plates) for the capacitor array. The pixel's parts label each port on a metal that it reaches, as their LEF shows (the capacitors part on met2 at its landings and met3 for VSS). A cell's SPICE lists every gate that its layout draws, the dummies included.
 
 ## Layout
 
@@ -50,7 +55,9 @@ Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) 
 src/hadpix/     units, tech (layers, rule values, model limits), device records, Cell, drawing helpers
   primitives/   one cell per file
   checks/       geometric checks on the drawn shapes
-  pixel/        sizing (corners, ngspice runs, equations, the chosen sizes), the pixel cell, bench parts and bench figures
+  pixel/        sizing (corners, ngspice runs, equations, the chosen sizes), the pixel cell, its floorplan, bench parts,
+                bench figures and the coupling check
+    parts/      the pixel's parts, one cell per file
   views/        LEF writer
 benches/        ngspice decks that signoff runs, the pixel benches' include and figure script, and the design-review studies
 signoff/        sign-off configurations, the locked limits and the pending list
