@@ -7,12 +7,18 @@ from hadpix.units import to_nm
 
 
 def filled(part: str, grow_nm: int = 0, layer: str | None = None) -> Drawing:
-    """A drawing that fills the part's first region, its lower left corner at the origin, grown to the
-    right and top by grow_nm."""
-    planned = region(PARTS[part][0])
+    """A drawing that fills the part's first region (on layer, if given) and each of its other regions, its
+    lower left corner at the origin; the first region's rectangle is grown to the right and top by grow_nm."""
+    names = PARTS[part]
+    if layer is not None:
+        names = names[:1]
+    first = region(names[0]).box
     drawing = Drawing()
-    box = planned.box
-    drawing.rect(layer or planned.layers[0], 0, 0, box.width() + grow_nm, box.height() + grow_nm)
+    for index, name in enumerate(names):
+        planned = region(name)
+        box = planned.box.moved(-first.left, -first.bottom)
+        grow = grow_nm if index == 0 else 0
+        drawing.rect(layer or planned.layers[0], box.left, box.bottom, box.right + grow, box.top + grow)
     return drawing
 
 
@@ -67,3 +73,9 @@ def test_unknown_part_or_region_fails():
         outside("shield", Drawing())
     with pytest.raises(FloorplanError, match="no region named 'shield'"):
         region("shield")
+
+
+def test_a_part_missing_its_capacitor_is_refused():
+    # the front fills its device region but draws no C_f on met3 and met4
+    problems = outside("front", filled("front", layer="li"))
+    assert problems == ["front draws nothing on met3, capm, met4, which front_capacitor is planned for"]

@@ -96,6 +96,7 @@ def outside(part: str, drawing: Drawing) -> list[str]:
         planned = region(name)
         box = drawing.bbox(planned.layers)
         if box.empty():
+            problems.append(f"{part} draws nothing on {', '.join(planned.layers)}, which {name} is planned for")
             continue
         placed = box.moved(dx, dy)
         if not planned.box.contains(placed.p1) or not planned.box.contains(placed.p2):
@@ -126,6 +127,8 @@ def report(parts: dict) -> str:
         for name in names:
             planned = region(name)
             box = drawing.bbox(planned.layers)
+            if box.empty():
+                raise FloorplanError(f"{part} draws nothing on {', '.join(planned.layers)}, which {name} is planned for")
             placed = box.moved(dx, dy)
             inside = planned.box.contains(placed.p1) and planned.box.contains(placed.p2)
             free = f"{(planned.box.area() - placed.area()) / 1e6:.0f}" if inside else "none"
