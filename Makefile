@@ -19,9 +19,11 @@ views: $(VENV)/installed build/sizing/sizing.md
 	$(PY) -m hadpix.pixel.benchparts --build build/benches
 	$(PY) -m hadpix.pixel.floorplan --output build/doc/floorplan.md
 
-# the sizing reruns only when its code, the device records or the corners change
+# the sizing reruns only when its code, the device records, the corners or the drawing of the parts change;
+# the parts' fit to the floorplan chooses the front's drawn sizes
 SIZING := $(addprefix src/hadpix/pixel/,sizing.py operating.py report.py design.py equations.py corners.py ngspice.py \
-	pixel.py benchparts.py)
+	pixel.py benchparts.py floorplan.py) $(wildcard src/hadpix/pixel/parts/*.py src/hadpix/primitives/*.py) \
+	src/hadpix/draw.py src/hadpix/geometry.py
 build/sizing/sizing.md: $(VENV)/installed $(SIZING) src/hadpix/cell.py src/hadpix/device.py src/hadpix/tech.py \
 		src/hadpix/units.py signoff/pixel.limits.toml
 	$(PY) -m hadpix.pixel.sizing --build build/sizing

@@ -12,11 +12,15 @@ XDUT vdd 0 vdd pd pr cas sf diff dcas on off refr rr cron croff ra ca gr pixel
 VGR gr 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
 IPH pd 0 pwl(0 1n 100u 1n 100.01u 1.5n 350u 1.5n 350.01u 1n 600u 1n 600.01u 1.5n 850u 1.5n 850.01u 1n 1100u 1n 1100.01u 1.5n)
 
-* After the 1100 us step the force latches on the event's own row acknowledge and holds RA and CA high to the end,
-* so that the reset runs on from the handshake without a kick from a late edge on rst.
-BHOLD hold 0 V = (time > 1100u && (v(ra) > v(vdd)/2 || v(latch) > v(vdd)/2)) ? v(vdd) : 0
-RHOLD hold latch 25k
+* After the 1100 us step the force latches on the event's own row request and holds RA and CA high to the end,
+* so that the reset runs on from the handshake without a kick from a late edge on rst. The latch is a capacitor
+* that a bounded current charges while RR is low (to VDD/2 in about 23 ns) and that nothing discharges, so it
+* has one solution at every time step: a latch that follows its own output, or the acknowledge that it drives,
+* has a second one, which the solver found at ss_cold and ss_hot under the kit's hsa behaviour, forcing a reset
+* with no event.
+BHOLD 0 latch I = (time > 1100u && v(rr) < v(vdd)/3) ? 100u * (v(vdd) - v(latch)) / v(vdd) : 0
 CHOLD latch 0 1p
+RLATCH latch 0 100g
 BFORCE force 0 V = v(latch)
 
 .control

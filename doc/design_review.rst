@@ -43,7 +43,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - I_DIFF = 2 nA alone needs 48 to 56 µs to reach 71 % of the swing, which sets a latency floor.
      - blocking
      - I_DIFF of about 10 nA from a per-stage latency budget.
-     - The sizing code chooses I_DIFF = 10 nA as the smallest current whose differencing stage meets its 13 µs share of the 30 µs at 1 nA at every corner. Row latency/schematic (latency bench) reads 41.6 to 47.7 µs at 1 nA against 100 µs, the OFF event the later everywhere (``signoff sim signoff/pixel.toml latency --schematic``, 2026-12-20). ``tests/test_pixel_benches.py`` compares each stage with the sizing's figure at tt (D37).
+     - The sizing code chooses I_DIFF = 10 nA as the smallest current whose differencing stage meets its 13 µs share of the 30 µs at 1 nA at every corner. Row latency/schematic (latency bench) reads 44.3 to 53.1 µs at 1 nA against 100 µs, the OFF event the later everywhere (``signoff sim signoff/pixel.toml latency --schematic``, 2026-12-20, after the fit of D46). ``tests/test_pixel_benches.py`` compares each stage with the sizing's figure at tt (D37).
    * - D7
      - Reset injection (15 to 17 mV, ±0.03 of θ) and photoreceptor overshoot (28 to 53 %) are left out of equations (3) and (4).
      - risk
@@ -63,7 +63,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - A minimum-size MONp gives σθ of 3.4 to 4.0 %, close to the 4 % row, and a 40-sample σ scatters by about ±11 %.
      - process
      - None to the design. The patch is run through the 40-sample Monte Carlo on the schematic first and stays a listed miss if it passes.
-     - Not yet for the fault: step 6 adds its 40-sample run and the [[fault]] entry. The unfaulted pixel gives σθ_on 1.06 % and σθ_off 0.55 % over 40 samples at tt (rows sigma_theta_on/schematic and sigma_theta_off/schematic, threshold bench, each finger drawing its own mismatch, D39).
+     - Not yet for the fault: step 6 adds its 40-sample run and the [[fault]] entry. The unfaulted pixel gives σθ_on 0.82 % and σθ_off 0.56 % over 40 samples at tt (after the fit of D46) (rows sigma_theta_on/schematic and sigma_theta_off/schematic, threshold bench, each finger drawing its own mismatch, D39).
    * - D11
      - The rows and faults need about 160 bench runs, not 120, which puts the 45-minute CI at risk.
      - process
@@ -117,7 +117,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D21
      - The photoreceptor of the plan rings. Its loop has the input pole at PD, the amplifier's output pole and the cascode node's pole; with I_PR = 3 nA a step at 1 nA or 10 nA overshoots 16 to 32 % over the corners in the three-node model, and a transient step at 10 nA and tt gives 24 % with only 2.6 fF from Vp to PD.
      - risk
-     - A MIM capacitor C_f from Vp to PD of κ·C_pd/(1 − κ) (one 4.3 µm unit, 40 fF at tt) puts a zero on the input pole at every photocurrent; the overshoot is then at most 8.8 % from 1 nA to 100 nA at every corner. The sizing judges the three-node loop, because the two-node model of Fig. 9(a) reads low at 10 nA.
+     - A MIM capacitor C_f from Vp to PD of at least κ·C_pd/(1 − κ) puts a zero on the input pole at every photocurrent. It was one 4.3 µm unit (40 fF at tt) until the fit of D46 halved Mfb; the sizing now also grows it until the model's overshoot is at most 10 % at every corner, which gives 5.35 µm (60.5 fF), and the model's overshoot is at most 9.9 % from 1 nA to 100 nA at every corner (doc/sizing.md, sizing run of 2026-12-20). The sizing judges the three-node loop, because the two-node model of Fig. 9(a) reads low at 10 nA.
      - ``tests/test_sizing.py``: the three-node model against a transient step at 10 nA, with C_f (7.6 % and 8.9 %) and without it (25.6 % and 24.2 %), within 0.04; the three-node model reduces to Fig. 9(a) when the cascode node vanishes. The latency bench prints the overshoot after the +20 % step: 1.1 to 1.9 % at 1 nA and 7.2 to 13.5 % at 10 nA over the corners, and ``tests/test_pixel_benches.py`` holds it within 0.04 of the three-node model at tt and 10 nA (10.4 % against 7.6 %).
    * - D22
      - Current ratios set by drawn width do not hold for thick-oxide pFETs: at the gate voltage where a 4/4 device carries 10 nA, a 1/4 device carries about 10 nA instead of 2.5 nA. MONp's reset current, and with it I_ON and the static power, came out four times the plan.
@@ -220,7 +220,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Mr's opening is read where vin and vdiff part by 1 mV, the settling on a reset held by latching the last event's acknowledge, and the settled quantity is the level Mr would store: Vdiff less C1/C2 times what Vsf has still to recover. The margin is the least opening less that settling.
      - Row refractory_margin (project row, refractory bench): 18.8 to 40.5 µs at every corner (2026-12-20). ``tests/test_bandwidth_refractory.py`` recomputes opening, settling and margin from the same run's waveform, holds the refractory period against C·ΔV/I_REFR on rst (49.0 against 49.0 µs at tt), and holds the run void without C_refr and without the last event.
    * - D42
-     - The project row that holds the refractory period at 10 µs, so that the count ramps stay fast, is missed at every corner (38.5 to 60.9 µs), because C_refr (D31) stretches the ramp until the front end has settled.
+     - The project row that holds the refractory period at 10 µs, so that the count ramps stay fast, is missed at every corner (38.6 to 61.0 µs after the fit of D46), because C_refr (D31) stretches the ramp until the front end has settled.
      - risk
      - None yet. The count bench ramps at 75 per second, which keeps the rate times the dead time below 0.034 of θ. Meeting 10 µs would need the follower to recover from the reset's kick in a few microseconds (the stored level settles in 5.5 to 11.2 µs now), with a faster follower or a smaller kick.
      - Row refractory/schematic, listed in signoff/pending with its figures.
@@ -240,10 +240,10 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The middle dummy of the bottom row carries VIN down: its top plate joins the other top plates on met4, its own via3 ties its bottom plate to its top plate, and a via2 in its tab reaches met2. Both of its plates are on VIN, so it adds no capacitance, and the other 23 dummies stay on VSS.
      - The ratio bench on the extracted part (project row capacitor_ratio, 19.9 to 20.1): 20.031 to 20.043 at the five corners, against 20.000 on the schematic (2026-12-20). The extraction adds 23.8 fF from VIN to VSF and 1.15 fF from VIN to VDIFF at tt, 6.2 % and 6.0 % of C1 and C2, so the ratio moves by 0.2 %. ``tests/test_part_capacitors.py`` holds the bench against 2 fF/µm² over the unit side with the model's 0.15 µm edge, on the schematic.
    * - D46
-     - The sized devices do not fit the 40 µm cell as drawn. The front's three bands of rows are 27.87 µm wide against the 11 µm of its region, Mpr's row at L = 8 µm with its two dummies being 25.7 µm alone, and the amplifier fills the whole region under the array (38.24 µm by 22.39 µm of 39 µm by 22.5 µm). Without the dummies of Mpr and Mb2 the front would still be 4.6 µm too wide beside the logic.
+     - The sized devices did not fit the 40 µm cell as drawn. The front's three bands of rows were 27.87 µm wide against the 11 µm of its region, Mpr's row at L = 8 µm with its two dummies being 25.7 µm alone, and the amplifier fills the whole region under the array (38.24 µm by 22.39 µm of 39 µm by 22.5 µm).
      - blocking (layout)
-     - Not yet. The sizing code must hold the drawn area of the devices within the floorplan, and then every bench must run again. No device is resized by hand. Shorter devices alone do not do it: drawn with Mpr at 1/4 µm and Mb2 at 1/2 µm (the same W/L, with their masters to match), the front is still 16.55 µm by 14.42 µm, which with the logic's 11.18 µm overruns the 23 µm beside the photodiode by 4.7 µm (a trial drawing of 2026-12-20, not committed). The region under the array must also give room, so the comparator units (1/4 µm, 17 fingers and 6 dummies) are part of the fix.
-     - ``doc/floorplan.md`` (generated by ``python -m hadpix.pixel.floorplan``, compared by signoff) shows the overrun, and ``tests/test_part_front.py`` keeps the front's fit as a strict xfail. Listed in signoff/pending as hadpix:pixel:floorplan_fit.
+     - The sizing code now draws the front for each of its candidate scales before any operating point is simulated, and keeps the largest whose devices fit their region: Mpr at a quarter of its W and L (0.5/2 µm) and Mb2, Mfb and Msf at half (1/2, 2/1 and 2/0.5 µm), W/L kept, in four bands (Mpr, the cascode row, Mb2, then Mfb beside Msf), 12.05 µm by 14.83 µm. The front's region starts at 16.05 µm, where Mpr's well keeps nwell.8 from the photodiode's well, and the logic takes 28.2 to 39.5 µm. Mfb at half size loses most of its natural feedback capacitance, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt and 21.9 % at ff_cold with C_f from κ·C_pd/(1 − κ); C_f is now also grown until the model's overshoot is at most 10 % at every corner, which gives 5.35 µm (60.5 fF at tt). The amplifier and the comparator units are unchanged. Every part's fit is a budget check of the sizing.
+     - ``tests/test_sizing_area.py`` (the first scale that fits, both orders of two that fit, a region 5 nm too narrow fails, a front that cannot be drawn, C_f against a scan of the model); ``tests/test_part_front.py`` (the devices inside their region, a drawing grown 5 nm past it fails); ``doc/floorplan.md`` and doc/sizing.md (generated, compared by signoff).
    * - D47
      - The photodiode part holds no device, because the benches add the junction and Magic extracts an n-well on the substrate as a net with its capacitance, not as a device. signoff's lvs refuses such a cell.
      - process (tool)
@@ -274,3 +274,18 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - risk (leakage)
      - None yet; the extracted netlist carries the drawn areas, so the extracted benches of the next step see the drawn leakage.
      - Not covered yet; the benches on the extracted pixel (next step).
+   * - D53
+     - Found in the review of the fit (D46). With the front at 12.05 µm in a 12.15 µm region and the logic at 11.18 µm in 11.3 µm, the band beside the photodiode keeps only 16 µm² and 2 µm² free for routing outside the parts, and PD, VP, VSF, VIN and VDIFF must still join the parts across it. The spacings between the parts as planned hold (nwell.8 and hvi.2a between every pair), but the next step has little room.
+     - risk (layout)
+     - Not yet. The next step routes over the parts on met2 to met4 and through the gaps between them; if it cannot, the sizing takes the next of its scales, which the floorplan then has to leave room for.
+     - ``tests/test_floorplan.py`` (every pair of parts placed at their origins keeps nwell.8 and hvi.2a, and a well 5 nm inside the spacing is found); the pixel's DRC and LVS in the next step.
+   * - D54
+     - Found by the sign-off run of the refitted design. The refractory bench latched its force input on RA through a resistor onto a capacitor that drove the force. That latch, and the acknowledge that the force drives, make a loop with a second solution at every time step, and at ss_cold and ss_hot under the kit's hsa behaviour the solver took it: RA rose with no request, so the bench found no event for its held reset and gave no figure. The project's own ngspice runs, without hsa, did not show it.
+     - blocking (bench)
+     - The latch is a capacitor that a bounded current charges only while RR is low, with nothing to discharge it, so each time step has one solution.
+     - The refractory bench in ``signoff run signoff/pixel.toml`` at every corner; the latch is set within 30 ns of the request at each of them (requested and force_on in the run logs).
+   * - D55
+     - Found by the second methods after the fit (D46). With Mfb at 2/1 µm and Msf at 2/0.5 µm, the sizing's three-node model reads the photoreceptor's overshoot low. At 10 nA and tt the latency bench's overshoot of Vp after a +20 % step is 13.4 % against the model's 8.6 %, and with C_f shrunk to 1 µm the stage's own transient rings by 75 % against the model's 66 %; both tests allow 4 points, and both agreed within them before the fit. With the sized C_f the stage's transient still agrees with the model. C_f is sized on the model, so the pixel rings more than the sizing reads.
+     - risk (sizing model)
+     - Not yet. The bench's 13.4 % is inside the sizing's own 20 % budget, and no row of the specification reads the overshoot. The model leaves out some capacitance at Vp or PD that the smaller devices now make matter, and it has not been found.
+     - Strict xfails in ``tests/test_pixel_benches.py`` (test_overshoot_against_three_node_model) and ``tests/test_sizing.py`` (test_overshoot_model_against_transient at a 1 µm C_f), listed in signoff/pending as hadpix:sizing:overshoot_model.

@@ -79,3 +79,33 @@ def test_a_part_missing_its_capacitor_is_refused():
     # the front fills its device region but draws no C_f on met3 and met4
     problems = outside("front", filled("front", layer="li"))
     assert problems == ["front draws nothing on met3, capm, met4, which front_capacitor is planned for"]
+
+
+# PARTS SIDE BY SIDE: the wells and thick-oxide markers of neighbouring parts, each placed at its origin,
+# keep their spacings, so that the placement of the next step starts clean
+def placed(cells: dict, part: str, layer: str):
+    x, y = (to_nm(value) for value in origin(part))
+    return cells[part].drawing.region(layer).moved(x, y)
+
+
+@pytest.fixture(scope="module")
+def cells():
+    from hadpix.pixel.pixel import Pixel
+    return {cell.name: cell for cell in Pixel().parts().values()}
+
+
+@pytest.mark.parametrize("layer, rule", [("nwell", "nwell.8"), ("hvi", "hvi.2a")])
+@pytest.mark.parametrize("first, second", [(a, b) for a in sorted(PARTS) for b in sorted(PARTS) if a < b])
+def test_neighbouring_parts_keep_their_spacing(cells, first, second, layer, rule):
+    from hadpix.tech import rule_nm
+    near = placed(cells, first, layer).separation_check(placed(cells, second, layer), rule_nm(rule))
+    assert near.is_empty(), f"{first} and {second} come within {rule} on {layer}"
+
+
+@pytest.mark.parametrize("shift, near", [(0, False), (-5, True)])
+def test_a_well_just_inside_the_spacing_is_found(cells, shift, near):
+    from hadpix.tech import rule_nm
+    # the front's wells beside a copy of themselves, nwell.8 apart and then 5 nm closer
+    wells = placed(cells, "front", "nwell")
+    copy = wells.moved(wells.bbox().width() + rule_nm("nwell.8") + shift, 0)
+    assert (not wells.separation_check(copy, rule_nm("nwell.8")).is_empty()) == near

@@ -37,17 +37,21 @@ def test_capacitor_inside_its_region(part):
     assert not [problem for problem in floorplan.outside("front", part.drawing) if "front_capacitor" in problem]
 
 
-@pytest.mark.xfail(strict=True, reason="Mpr's row with its two L = 8 um dummies is 25.7 um long, and the devices "
-                                       "need 27.87 um by 15.42 um against the 11 um by 16 um of the front region")
 def test_devices_inside_their_region(part):
     assert floorplan.outside("front", part.drawing) == []
 
 
-def test_devices_overrun_only_to_the_right(part):
-    devices = part.drawing.bbox(floorplan.DEVICE_LAYERS)
+@pytest.mark.parametrize("side", ["right", "top"])
+def test_devices_grown_past_their_region_fail(part, side):
     region = planned("front")
-    assert devices.left >= region.left and devices.bottom >= region.bottom and devices.top <= region.top
-    assert devices.right > region.right
+    devices = part.drawing.bbox(floorplan.DEVICE_LAYERS)
+    grown = copy(part.drawing)
+    if side == "right":
+        grown.rect("met1", devices.right - 200, devices.bottom, region.right + 5, devices.bottom + 200)
+    else:
+        grown.rect("met1", devices.left, devices.top - 200, devices.left + 200, region.top + 5)
+    problems = floorplan.outside("front", grown)
+    assert len(problems) == 1 and "outside front " in problems[0]
 
 
 @pytest.mark.parametrize("side", ["right", "top"])

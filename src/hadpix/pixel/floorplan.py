@@ -29,13 +29,15 @@ class Region:
 
 # The photodiode's corner holds nothing above it, the transistors share the rest on li to met2, and the
 # capacitor array and the two single capacitors lie on met3 and met4 over them. Two areas of devices
-# or of capacitors never overlap, and nothing overlaps the photodiode.
+# or of capacitors never overlap, and nothing overlaps the photodiode. The front starts 0.05 um past the
+# photodiode's region, where Mpr's n-well, 0.96 um inside the front's left edge, keeps nwell.8's 2.0 um
+# from the photodiode's well; the logic takes the rest of the band beside the photodiode.
 REGIONS = (
     Region("photodiode", EVERY_LAYER, (0.5, 0.5, 16.0, 16.0), "13.5 um n-well, its n-tap and the p-tap ring"),
-    Region("front", DEVICE_LAYERS, (16.5, 0.5, 27.5, 16.5), "Mfb, Mn, Mcas, Mpr, Msf, Mb2"),
-    Region("front_capacitor", CAPACITOR_LAYERS, (16.5, 0.5, 27.5, 15.7), "C_f"),
-    Region("logic", DEVICE_LAYERS, (27.5, 0.5, 39.5, 16.5), "Mr, Mgr, the starved NAND, inverters and pull-downs"),
-    Region("logic_capacitor", CAPACITOR_LAYERS, (27.5, 0.5, 39.5, 15.7), "C_refr"),
+    Region("front", DEVICE_LAYERS, (16.05, 0.5, 28.2, 16.5), "Mfb, Mn, Mcas, Mpr, Msf, Mb2"),
+    Region("front_capacitor", CAPACITOR_LAYERS, (16.05, 0.5, 28.2, 15.7), "C_f"),
+    Region("logic", DEVICE_LAYERS, (28.2, 0.5, 39.5, 16.5), "Mr, Mgr, the starved NAND, inverters and pull-downs"),
+    Region("logic_capacitor", CAPACITOR_LAYERS, (28.2, 0.5, 39.5, 15.7), "C_refr"),
     Region("amplifier", DEVICE_LAYERS, (0.5, 17.0, 39.5, 39.5), "Mdp, MONp, MOFFp, Mdpc, Mdnc, Mdn, MONn, MOFFn"),
     Region("capacitors", CAPACITOR_LAYERS, (0.66, 17.04, 39.34, 39.34), "C1, C2 and the dummy ring, 5 x 9 units"),
 )
@@ -87,12 +89,15 @@ def origin(part: str) -> tuple[float, float]:
     return box[0], box[1]
 
 
-def outside(part: str, drawing: Drawing) -> list[str]:
+def outside(part: str, drawing: Drawing, names: tuple[str, ...] | None = None) -> list[str]:
     """Every layer group of a part, placed at its origin, that leaves its region, and every keep-out that
-    it enters. The drawing's lower left corner is its origin, as a cell's drawing is."""
+    it enters; names, if given, limits the regions to those. The drawing's lower left corner is its origin,
+    as a cell's drawing is."""
     dx, dy = (to_nm(value) for value in origin(part))
     problems = []
-    for name in PARTS[part]:
+    for name in names or PARTS[part]:
+        if name not in PARTS[part]:
+            raise FloorplanError(f"{name} is not one of {part}'s regions")
         planned = region(name)
         box = drawing.bbox(planned.layers)
         if box.empty():

@@ -5,9 +5,9 @@ from pathlib import Path
 from .design import Design, masters
 from .equations import closed_loop_gain
 from .operating import PD_SIDES, PHOTOCURRENTS
-from .sizing import (C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT, FILL_FACTOR, LATENCY_MAX, OVERSHOOT_MAX,
-                     POWER_MAX, REFRACTORY_MAX, REQUEST_LOW, SPREAD_MAX, STAGE_BUDGET, THETA_OFF, THETA_ON,
-                     fill_factor)
+from .sizing import (C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT, FILL_FACTOR, FRONT_SCALES, LATENCY_MAX,
+                     LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET, POWER_MAX, REFRACTORY_MAX, REQUEST_LOW, SPREAD_MAX,
+                     STAGE_BUDGET, THETA_OFF, THETA_ON, fill_factor)
 
 GENERATOR = "hadpix.pixel.sizing (python -m hadpix.pixel.sizing)"
 STAGES = ("photoreceptor", "follower", "differencing", "comparator", "logic")
@@ -111,6 +111,12 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
     return lines + [""]
 
 
+def front_region() -> str:
+    from .floorplan import region
+    left, bottom, right, top = region("front").box_um
+    return f"{right - left:.2f} by {top - bottom:.2f} µm"
+
+
 def sizing_markdown(design: Design, results: dict, found, notes) -> str:
     tt = next(iter(results))
     r = results[tt]
@@ -126,8 +132,9 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         "equations of section II-A of the 128×128 temporal contrast vision sensor paper to operating points that "
         "ngspice simulates with the kit's models at each corner of the specification. Thresholds are measured from "
         "the comparators' trip points with the injection of the reset switch added, and the equations are printed "
-        "beside them. The photoreceptor carries a feedback capacitor C_f from Vp to PD, sized as κ·C_pd/(1 − κ), "
-        "whose zero cancels the input pole at every photocurrent, so the loop stays close to first order. The "
+        "beside them. The photoreceptor carries a feedback capacitor C_f from Vp to PD, at least κ·C_pd/(1 − κ), "
+        "whose zero cancels the input pole at every photocurrent, so the loop stays close to first order, and larger "
+        "where the model's overshoot asks for it. The "
         "overshoot budget is judged on the loop of Fig. 9(a) with the amplifier's cascode node added, because that "
         "node's pole lies near the loop's crossover at 10 nA, and the two-node model alone reads low there. The "
         "reset's injection, the refractory period, the stored level after a reset and the request levels come from "
@@ -176,6 +183,16 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         f"N/(1 + (N + 1 + C_in/C_unit)/A_ol) lies in 19.5 to 20.5 at every corner and is nearest 20 at tt.",
         "- The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the "
         "photodiode and its guard ring.",
+        f"- C_f is the larger of two sides: {notes['cf_choice'][0]:g} µm from κ·C_pd/(1 − κ) at 1 nA and tt, and "
+        f"{notes['cf_choice'][1]:g} µm, the smallest on a 0.05 µm step whose modelled overshoot is at most "
+        f"{OVERSHOOT_TARGET * 100:g} % at every corner and photocurrent of the first pass.",
+        f"- Mpr is drawn at {notes['front_scales'][0]:g} and Mb2, Mfb and Msf at {notes['front_scales'][1]:g} of "
+        f"their starting W and L, with W/L kept and L at least {LENGTH_MIN_UM:g} µm: the largest of "
+        f"{', '.join(f'({a:g}, {b:g})' for a, b in FRONT_SCALES)} whose front fits its region of the floorplan "
+        f"(doc/floorplan.md). Their mismatch does not reach the thresholds: the differencing stage removes the "
+        f"offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The front's devices, drawn at each scale "
+        f"tried, against the region's {front_region()}: "
+        + "; ".join(f"({a:g}, {b:g}) {text}" for (a, b), text in notes["front_tried"].items()) + ".",
         f"- I_REFR is the smallest of {', '.join(current(i) for i in (0.1e-9, 0.2e-9, 0.5e-9, 1e-9, 2e-9))} that is "
         f"ten times the NAND stack's worst leakage ({current(notes['i_refr_choice'][1])}), so that the ramp that "
         f"releases Mr is as slow as the leakage allows.",

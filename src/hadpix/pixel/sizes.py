@@ -4,12 +4,12 @@
 from ..device import Mos
 
 DEVICES = {
-    "MFB": Mos("nfet_g5v0d10v5", 4.0, 2.0, 1, 1, "MFB"),
+    "MFB": Mos("nfet_g5v0d10v5", 2.0, 1.0, 1, 1, "MFB"),
     "MN": Mos("nfet_g5v0d10v5", 2.0, 1.0, 1, 1, "MN"),
     "MCAS": Mos("nfet_g5v0d10v5", 2.0, 1.0, 1, 1, "MCAS"),
-    "MPR": Mos("pfet_g5v0d10v5", 2.0, 8.0, 1, 1, "MPR"),
-    "MSF": Mos("nfet_g5v0d10v5", 4.0, 1.0, 1, 1, "MSF"),
-    "MB2": Mos("nfet_g5v0d10v5", 2.0, 4.0, 1, 1, "MB2"),
+    "MPR": Mos("pfet_g5v0d10v5", 0.5, 2.0, 1, 1, "MPR"),
+    "MSF": Mos("nfet_g5v0d10v5", 2.0, 0.5, 1, 1, "MSF"),
+    "MB2": Mos("nfet_g5v0d10v5", 1.0, 2.0, 1, 1, "MB2"),
     "MDP": Mos("pfet_g5v0d10v5", 1.0, 4.0, 8, 1, "MDP"),
     "MDPC": Mos("pfet_g5v0d10v5", 2.0, 2.0, 1, 1, "MDPC"),
     "MDNC": Mos("nfet_g5v0d10v5", 2.0, 2.0, 1, 1, "MDNC"),
@@ -34,25 +34,25 @@ CURRENTS = {
     "SF": 6e-09,
     "DIFF": 1e-08,
     "DCAS": 1e-08,
-    "ON": 1.12e-08,
-    "OFF": 1.19e-09,
+    "ON": 1.28e-08,
+    "OFF": 9.82e-10,
     "REFR": 5e-10,
 }
 
 UNIT_UM = 2.95
 UNITS_C1 = 20
-CF_UM = 4.3
+CF_UM = 5.35
 CREFR_UM = 2.0
 PD_UM = 13.5
 ARRAY_SHAPE = (3, 7)
 
 # measured ON threshold at each corner
 THETA_ON = {
-    "tt": 0.1263,
-    "ss_cold": 0.1278,
-    "ss_hot": 0.1312,
-    "ff_cold": 0.1195,
-    "ff_hot": 0.1274,
+    "tt": 0.126,
+    "ss_cold": 0.1289,
+    "ss_hot": 0.1308,
+    "ff_cold": 0.1196,
+    "ff_hot": 0.1257,
 }
 
 # dark current of the chosen well at the 10 pA operating point, at each corner (A); at 27 C and below

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..device import DeviceError
+from ..device import DeviceError, Mos
 from .corners import Corner, SizingError, load_corners, pdk_root
 from .design import NFET, PFET, Design, mos
 from .equations import (Loop, cascade, closed_loop_gain, first_order_time, photoreceptor,
@@ -25,6 +25,7 @@ THETA_OFF = (0.12, 0.15, 0.18)
 GAIN = (19.5, 20.5)                 # closed-loop, with the amplifier's finite gain
 A_OL_MIN = 1000
 OVERSHOOT_MAX = 0.20                # photoreceptor, 1 nA to 100 nA
+OVERSHOOT_TARGET = 0.10             # what C_f is sized for by the model, half the budget, for the corners' margin
 LATENCY_MAX = {1e-9: 30e-6, 10e-9: 15e-6}
 POWER_MAX = 450e-9                  # at 100 nA, the ON comparator at I_ON
 SIGMA_THETA_MAX = 1.5               # % at tt
@@ -47,6 +48,14 @@ FILL_FACTOR = 9.4                   # %, the stretch row, with the shield openin
 SHIELD_INSET_UM = 0.5
 STEP_ON, STEP_OFF = math.log(1.2), math.log(1 / 0.8)
 
+# DRAWN AREA: the mismatch of Mpr, Mb2, Mfb and Msf does not reach the thresholds (the differencing stage
+# removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents), so they are drawn smaller at the
+# same W/L until the front fits its region; each pair scales Mpr's W and L, then Mb2's, Mfb's and Msf's,
+# largest first
+FRONT_SCALES = ((1, 1), (0.5, 1), (0.5, 0.5), (0.25, 0.5), (0.25, 0.25))
+LENGTH_MIN_UM = 0.5                 # the thick-oxide devices' shortest gate
+WIDTH_MIN_UM = 0.42
+
 # PIXEL AREA for the capacitor array beside a corner photodiode
 PIXEL_UM = 40.0
 PD_CLEARANCE_UM = 1.5               # guard ring and well spacing on each side of the photodiode
@@ -66,6 +75,58 @@ def initial_design() -> Design:
         i_pr=3e-9, i_sf=4e-9, i_diff=10e-9, i_on=18e-9, i_off=2.6e-9, i_refr=0.5e-9,
         unit_um=2.9, units_c1=20, cf_um=5.3, crefr_um=C_REFR_CHOICES[0], pd_um=13.0,
     )
+
+
+# DRAWN AREA
+def scaled(device: Mos, factor: float) -> Mos:
+    """The device with W and L times factor, W/L kept, and L no shorter than the kit allows."""
+    length = max(LENGTH_MIN_UM, round(device.l * factor, 3))
+    width = round(device.w * length / device.l, 3)
+    if width < WIDTH_MIN_UM:
+        raise SizingError(f"{device.name} at {factor:g} of its size would be {width:g} um wide")
+    return mos(device.name, device.model, width, length, device.count)
+
+
+def front_scaled(design: Design, scales: tuple[float, float]) -> Design:
+    load, rest = scales
+    return design.with_(mpr=scaled(design.mpr, load), mb2=scaled(design.mb2, rest), mfb=scaled(design.mfb, rest),
+                        msf=scaled(design.msf, rest))
+
+
+def misfits(design: Design) -> dict[str, list[str]]:
+    """Each part drawn from the design, against its regions of the floorplan; a part that cannot be drawn
+    does not fit."""
+    from . import floorplan
+    from .pixel import Pixel
+    found = {}
+    for part in Pixel(design).parts().values():
+        try:
+            found[part.name] = floorplan.outside(part.name, part.drawing)
+        except ValueError as error:
+            found[part.name] = [f"{part.name} cannot be drawn: {error}"]
+    return found
+
+
+def fit_front(design: Design) -> tuple[Design, tuple[float, float], dict[tuple[float, float], str]]:
+    """The largest of FRONT_SCALES whose front's devices fit their region, and the size of each one tried.
+    C_f is sized after this, so its region is judged with the other parts at the end."""
+    from . import floorplan
+    from .parts.front import Front
+    layers = floorplan.region("front").layers
+    tried = {}
+    for scales in FRONT_SCALES:
+        candidate = front_scaled(design, scales)
+        try:
+            drawing = Front(candidate).drawing
+        except ValueError as error:
+            tried[scales] = f"cannot be drawn ({error})"
+            continue
+        box = drawing.bbox(layers)
+        tried[scales] = f"{box.width() / 1000:.2f} by {box.height() / 1000:.2f} µm"
+        if not floorplan.outside("front", drawing, ("front",)):
+            return candidate, scales, tried
+    raise SizingError("no scale of Mpr, Mb2, Mfb and Msf fits the front's region: "
+                      + "; ".join(f"{scales}: {text}" for scales, text in tried.items()))
 
 
 # CHECKS
@@ -147,6 +208,7 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
         out[f"overshoot_bare_{k}"] = photoreceptor(c_f=coupling, **cascode).overshoot()
         with_feedback = photoreceptor(c_f=coupling + f["c_f"], **cascode)
         out[f"overshoot_{k}"] = with_feedback.overshoot()
+        out[f"cf_side_{k}"] = feedback_for_overshoot(cascode, coupling, f["c_f"], design.cf_um)
         out[f"_loop_{k}"] = with_feedback  # kept for the latency below
         out[f"a_pr_{k}"] = f[f"apr_{k}"]
     out["headroom"] = f["vsf_0a"]
@@ -291,6 +353,28 @@ def unit_for_area(units_c1: int, pd_um: float) -> tuple[float, tuple[int, int]]:
     return best
 
 
+def feedback_for_overshoot(cascode: dict, coupling: float, c_f: float, side: float) -> float:
+    """The smallest C_f side on a 0.05 um step whose modelled overshoot is at most OVERSHOOT_TARGET, by
+    bisection from 1 to 10 um, with C_f scaled from the simulated one as the square of the side plus the
+    model's 0.15 um edge; infinite where even 10 um does not do it."""
+    def overshoot(candidate):
+        scale = ((candidate + 0.15) / (side + 0.15)) ** 2
+        return photoreceptor(c_f=coupling + c_f * scale, **cascode).overshoot()
+
+    low, high = 20, 200   # in steps of 0.05 um
+    if overshoot(high * 0.05) > OVERSHOOT_TARGET:
+        return math.inf
+    if overshoot(low * 0.05) <= OVERSHOOT_TARGET:
+        return low * 0.05
+    while high - low > 1:
+        middle = (low + high) // 2
+        if overshoot(middle * 0.05) <= OVERSHOOT_TARGET:
+            high = middle
+        else:
+            low = middle
+    return round(high * 0.05, 2)
+
+
 def feedback_side(kappa: float, c_pd: float) -> float:
     """Capm side for C_f = kappa C_pd / (1 - kappa), where the zero at g_mfb/C_f meets the pole at
     g_sfb/(C_pd + C_f) at every photocurrent, at 2 fF/um2 with the model's 0.15 um edge."""
@@ -339,6 +423,10 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
     notes: dict[str, object] = {}
     design = initial_design().with_(pd_um=pd_for_fill_factor())
 
+    # the drawn area first, since every operating point depends on the devices' sizes
+    design, notes["front_scales"], notes["front_tried"] = fit_front(design)
+    log(f"sizing: front drawn at {notes['front_scales']} of Mpr's and the others' sizes")
+
     # pass 1: the initial design, for I_DIFF, C_f, the unit and the photodiode
     log("sizing: pass 1, initial design")
     results = evaluate(design, corners, folder / "pass1", mismatch)
@@ -354,7 +442,12 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
         chosen[attribute] = current
         notes[f"{attribute}_choice"] = (current, first_order_time(tau * present / current, fraction), corner)
     kappa = results[tt]["kappa_fb_2"]
-    cf_um = feedback_side(kappa, results[tt]["c_pd_2"])
+    cf_pole = feedback_side(kappa, results[tt]["c_pd_2"])
+    cf_overshoot = max(r[f"cf_side_{k}"] for r in results.values() for k in range(len(PHOTOCURRENTS)))
+    if math.isinf(cf_overshoot):
+        raise SizingError(f"no C_f up to 10 um brings the modelled overshoot to {OVERSHOOT_TARGET:g}")
+    cf_um = max(cf_pole, cf_overshoot)
+    notes["cf_choice"] = (cf_pole, cf_overshoot)
     unit_um, shape = unit_for_area(design.units_c1, design.pd_um)
     notes["array_shape"] = shape
     design = design.with_(cf_um=cf_um, unit_um=unit_um, **chosen)
@@ -401,6 +494,8 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
     notes["pd_margins"] = margins
     notes["pd_dark_limit"] = largest_dark_pd(margins)
     found = checks(design, results, tt)
+    for part, problems in misfits(design).items():
+        found.append(Check(f"floorplan_{part}", len(problems), "no overrun", not problems, "layout"))
     for (side, name), (on, off) in margins.items():
         if side == design.pd_um:
             found.append(at_least("dark_margin_on", on, DARK_MARGIN, name))

@@ -29,16 +29,16 @@ STRAP4 = 600                                           # met4 from the top plate
 
 
 # ARRANGEMENT
-BANDS = (("mpr",), ("cascode", "mb2"), ("mfb", "msf"))   # bottom to top, left to right
+BANDS = (("mpr",), ("cascode",), ("mb2",), ("mfb", "msf"))   # bottom to top, left to right
 
 # link lines at the sides: net, and the groups whose track of that net it joins
 LINKS = {
-    "left": {"PD": ("cascode", "mfb"), "VP": ("cascode", "mfb", "mpr"), "VSS": ("cascode", "mfb")},
+    "left": {"PD": ("cascode", "mfb"), "VP": ("cascode", "mfb", "mpr"), "VSS": ("mb2", "cascode", "mfb")},
     "right": {"VSF": ("mb2", "msf"), "VDD": ("msf", "mpr")},
 }
 
 # tracks joined across the gap between neighbours in a band
-BRIDGES = (("cascode", "mb2", "VSS"), ("mfb", "msf", "VSS"), ("mfb", "msf", "VP"))
+BRIDGES = (("mfb", "msf", "VSS"), ("mfb", "msf", "VP"))
 
 # spacing of a lower band's layer (first) to an upper band's layer (second)
 STACKING = {
@@ -156,13 +156,13 @@ class Group:
 
 @dataclass(frozen=True)
 class Front(Part):
-    """Three bands of rows, bottom to top: Mpr in its own n-well, the cascode row (Mn and Mcas) beside Mb2,
-    and Mfb beside Msf. The bands' tracks join on met1 link lines at both sides, PD, VP and VSS on the
-    left, VSF and VDD on the right. C_f lies over the cascode and feedback rows, on the left, and its
-    bottom plate carries PD.
+    """Four bands of rows, bottom to top: Mpr in its own n-well, the cascode row (Mn and Mcas), Mb2, and
+    Mfb beside Msf. The bands' tracks join on met1 link lines at both sides, PD, VP and VSS on the left,
+    VSF and VDD on the right. C_f lies over the cascode, Mb2 and feedback rows, on the left, and its bottom
+    plate carries PD.
 
-    Mpr's row, with two dummies as long as Mpr, is longer than the front region is wide, so the devices
-    overrun their region to the right."""
+    The sizing code chooses the drawn size of Mpr, Mb2, Mfb and Msf so that these rows fit the front's
+    region (hadpix.pixel.sizing, FRONT_SCALES)."""
 
     @property
     def name(self) -> str:

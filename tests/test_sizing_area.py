@@ -1,0 +1,119 @@
+import math
+
+import pytest
+
+from hadpix.pixel import equations as eq
+from hadpix.pixel import floorplan, sizing
+from hadpix.pixel.corners import SizingError
+from hadpix.pixel.design import NFET, PFET, from_sizes, mos
+from hadpix.pixel.parts.front import Front
+
+
+# SCALED DEVICES
+def test_scaled_keeps_width_over_length():
+    device = sizing.scaled(mos("MPR", PFET, 2, 8), 0.25)
+    assert (device.w, device.l, device.name, device.model) == (0.5, 2, "MPR", PFET)
+
+
+def test_scaled_stops_at_the_shortest_gate():
+    # 4/1 at a quarter would be 1/0.25; L stops at 0.5 um and W follows to keep W/L = 4
+    device = sizing.scaled(mos("MSF", NFET, 4, 1), 0.25)
+    assert (device.w, device.l) == (2, 0.5)
+
+
+def test_scaled_too_narrow_fails():
+    with pytest.raises(SizingError, match="MR"):
+        sizing.scaled(mos("MR", NFET, 0.42, 1), 0.5)
+
+
+# THE FRONT'S FIT
+def widened(monkeypatch, right_um: float) -> None:
+    """The front's region with its right edge moved, the other regions as they are."""
+    regions = tuple(floorplan.Region(r.name, r.layers, (r.box_um[0], r.box_um[1], right_um, r.box_um[3]), r.holds)
+                    if r.name == "front" else r for r in floorplan.REGIONS)
+    monkeypatch.setattr(floorplan, "REGIONS", regions)
+
+
+def front_width_um(design) -> float:
+    return Front(design).drawing.bbox(floorplan.region("front").layers).width() / 1000
+
+
+def test_fit_front_takes_the_first_scale_that_fits():
+    design, scales, tried = sizing.fit_front(sizing.initial_design())
+    assert scales == (0.25, 0.5)
+    assert list(tried) == list(sizing.FRONT_SCALES[:4])
+    assert floorplan.outside("front", Front(design).drawing, ("front",)) == []
+    assert (design.mpr.w, design.mpr.l, design.mfb.w, design.mfb.l) == (0.5, 2, 2, 1)
+
+
+@pytest.mark.parametrize("order", [((0.5, 0.5), (0.25, 0.5)), ((0.25, 0.5), (0.5, 0.5))])
+def test_fit_front_order_decides_between_two_that_fit(monkeypatch, order):
+    widened(monkeypatch, 33.0)   # 16.95 um, room for both
+    monkeypatch.setattr(sizing, "FRONT_SCALES", order)
+    _, scales, _ = sizing.fit_front(sizing.initial_design())
+    assert scales == order[0]
+
+
+def test_fit_front_just_past_the_region_fails(monkeypatch):
+    initial = sizing.initial_design()
+    width = front_width_um(sizing.front_scaled(initial, (0.25, 0.5)))
+    left = floorplan.region("front").box_um[0]
+    widened(monkeypatch, round(left + width, 3))
+    assert sizing.fit_front(initial)[1] == (0.25, 0.5)
+    widened(monkeypatch, round(left + width - 0.005, 3))
+    with pytest.raises(SizingError, match="no scale"):
+        sizing.fit_front(initial)
+
+
+def test_fit_front_skips_a_front_that_cannot_be_drawn(monkeypatch):
+    monkeypatch.setattr(sizing, "FRONT_SCALES", ((0.25, 0.25),))
+    with pytest.raises(SizingError, match="cannot be drawn"):
+        sizing.fit_front(sizing.initial_design())
+
+
+def test_every_part_of_the_sized_design_fits():
+    assert sizing.misfits(from_sizes()) == {name: [] for name in
+                                            ("photodiode", "front", "amplifier", "logic", "capacitors")}
+
+
+def test_a_part_that_cannot_be_drawn_does_not_fit(monkeypatch):
+    def broken(self):
+        raise ValueError("planted")
+    monkeypatch.setattr(Front, "draw", broken)
+    found = sizing.misfits(from_sizes())
+    assert found["front"] == ["front cannot be drawn: planted"]
+    assert found["logic"] == []
+
+
+# C_F FOR THE OVERSHOOT
+# a photoreceptor near 10 nA with a light Vp node, which rings by 26 % at a 1 um C_f and settles at 3 um
+LOOP = dict(c_pd=40e-15, c_x=5e-15, c_p=4e-15, g_mfb=1.9e-7, g_sfb=3.9e-7, g_mn=8e-8, g_dsn=1e-10, g_cas=9.6e-8,
+            g_dscas=1e-10, g_dspr=3.3e-10)
+SIDE = 4.3
+COUPLING, C_F = 1e-15, 2e-15 * (SIDE + 0.15) ** 2
+
+
+def model_overshoot(side: float) -> float:
+    scale = ((side + 0.15) / (SIDE + 0.15)) ** 2
+    return eq.photoreceptor(c_f=COUPLING + C_F * scale, **LOOP).overshoot()
+
+
+def test_feedback_side_is_the_smallest_that_meets_the_target():
+    side = sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE)
+    assert 1.0 < side < 10.0
+    assert model_overshoot(side) <= sizing.OVERSHOOT_TARGET < model_overshoot(side - 0.05)
+
+
+def test_feedback_side_against_a_scan():
+    scan = next(round(0.05 * step, 2) for step in range(20, 201) if model_overshoot(0.05 * step) <= sizing.OVERSHOOT_TARGET)
+    assert sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE) == scan
+
+
+def test_feedback_side_that_no_capacitor_reaches_is_infinite(monkeypatch):
+    monkeypatch.setattr(sizing, "OVERSHOOT_TARGET", -1.0)
+    assert math.isinf(sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE))
+
+
+def test_feedback_side_at_the_floor(monkeypatch):
+    monkeypatch.setattr(sizing, "OVERSHOOT_TARGET", 10.0)
+    assert sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE) == 1.0

@@ -42,14 +42,39 @@ The pixel is drawn as five parts, each a cell of its own that is signed off on i
 | Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm) |
 |---|---|---|---|
 | photodiode | the 13.5 µm n-well with its n-tap on PD, a closed p-tap ring on VSS | 0.5, 0.5 to 16.0, 16.0, every layer | 15.43 × 15.43 |
-| front | Mfb, Mn, Mcas, Mpr, Msf, Mb2 in three bands of rows with dummies, C_f above | 16.5, 0.5 to 27.5, 16.5 | 27.87 × 15.42, does not fit |
+| front | Mpr, the cascode row (Mn, Mcas), Mb2, then Mfb beside Msf, in four bands of rows with dummies, C_f above | 16.05, 0.5 to 28.2, 16.5 | 12.05 × 14.83 |
 | amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn | 0.5, 17.0 to 39.5, 39.5, li to met2 | 38.24 × 22.39 |
-| logic | Mr and Mgr, the starved NAND, four inverters, six pull-downs, C_refr above | 27.5, 0.5 to 39.5, 16.5 | 11.18 × 16.00 |
+| logic | Mr and Mgr, the starved NAND, four inverters, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 11.18 × 16.00 |
 | capacitors | C1 (20 units) and C2 (1 unit) in a 3 × 7 grid inside a ring of 24 dummy units of 2.95 µm, on met3 and met4 only | 0.66, 17.04 to 39.34, 39.34, met3 and met4 | 38.67 × 22.30 |
 
-The capacitor array reaches met2 at three landings (VIN under the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2), which the amplifier keeps free on met2 (design review D44, D45). The table of regions against the drawn parts, with the free area left in each region for routing, is generated as `doc/floorplan.md` by `python -m hadpix.pixel.floorplan` (run by `make views`, compared by signoff). From the build of 2026-12-20 it gives 21 µm² free in the amplifier's region, 13 µm² in the logic's, 8 µm² in the photodiode's corner and 1 µm² over the array, with 127 µm² and 167 µm² free on met3 and met4 above the front and the logic.
+The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.96 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair.
 
-The sized design does not fit yet. The front's rows are 27.87 µm wide against 11 µm, so they overrun the logic's region by 16.87 µm. Mpr's row at L = 8 µm with its two dummies is 25.7 µm long alone. Without the dummies of Mpr and Mb2 the front would be 16.43 µm wide, which still leaves it 4.6 µm too wide beside the logic, because the amplifier fills the whole region under the array. The fix must come from the sizing code, which has to hold the drawn area of the devices within the floorplan (design review D46).
+The capacitor array reaches met2 at three landings (VIN under the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2), which the amplifier keeps free on met2 (design review D44, D45). The table of regions against the drawn parts, with the free area left in each region for routing, is generated as `doc/floorplan.md` by `python -m hadpix.pixel.floorplan` (run by `make views`, compared by signoff).
+
+| Region | Free for routing (µm², build of 2026-12-20) |
+|---|---|
+| photodiode's corner | 8 |
+| front, li to met2 | 16 |
+| front, met3 and met4 above | 130 |
+| amplifier, li to met2 | 21 |
+| logic, li to met2 | 2 |
+| logic, met3 and met4 above | 157 |
+| over the array | 1 |
+
+The free area is each region's less its part's bounding box, so it counts only what lies outside the parts. Between the parts there is little: the next step must route mostly over them on met2 to met4, and through the 0.5 µm gaps between the photodiode, the front, the logic and the amplifier (design review D53).
+
+### How the sized design was made to fit
+
+The sizing code chooses the drawn size of the front's devices (design review D46). Before any operating point is simulated it draws the front at each of its candidate scales and keeps the largest whose devices fit their region. Mpr is drawn at a quarter of its W and L, and Mb2, Mfb and Msf at half, with W/L kept and L at least 0.5 µm. The thresholds do not see their mismatch: the differencing stage removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The amplifier, whose unit fingers set θ through their ratios, keeps its 1/4 µm units.
+
+| Scale of Mpr, of Mb2, Mfb and Msf | Front's devices (µm), sizing run of 2026-12-20 | Fits 12.15 × 16.0 |
+|---|---|---|
+| 1, 1 | 27.87 × 19.30 | no |
+| 0.5, 1 | 16.43 × 18.30 | no |
+| 0.5, 0.5 | 15.87 × 15.30 | no |
+| 0.25, 0.5 | 12.05 × 14.83 | yes, chosen |
+
+Mfb at half size brings less of its own capacitance from Vp to PD, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt (21.9 % at ff_cold) with C_f sized from κ·C_pd/(1 − κ) alone. The sizing now also grows C_f until the model's overshoot is at most 10 % at every corner, which gives a 5.35 µm square (60.5 fF at tt) instead of 4.3 µm (doc/sizing.md).
 
 ## Benches
 
@@ -74,7 +99,7 @@ The masters sit on their own supply, so the pixel's supply current is its own. T
 | count (`benches/count.sp`) | at 1 nA, a reset, then a ramp up at 75 per second for a log contrast of 1.8 with no reset between events; a reset and a ramp down at 75 per second for 2.1 | events_on, count_theta_on_pct, crossing_theta_on_pct, ratio_on, dead_on_us, dead_fraction_on, rate_on_hz, rate_eq5_on_hz, and the same for OFF |
 | range (`benches/range.sp`, run by `benches/range.sh`) | the steps bench's sequence at 15 photocurrents from 1 pA to 10 µA in half decades, one ngspice run per level; windows of 20 fC/iph, at least 0.5 ms, and at most 2 ms above 27 °C | range_db, range_low_pa, range_high_na |
 | bandwidth (`benches/bandwidth.sp`) | GR held high; an AC photocurrent on 10 pA, 100 pA, 1 nA, 10 nA and 100 nA | f3db_khz_10p to f3db_khz_100n, Vp's −3 dB frequency against its value at 1 Hz |
-| refractory (`benches/refractory.sp`) | at 1 nA, +50 % at 100, 600 and 1100 µs and −33 % at 350 and 850 µs, each event answered by the periphery; the acknowledge of the last event is latched on the force input and held to 1.3 ms | refractory_us (longest, rst reaching Vdiff), opening_us (least, vin and vdiff parting by 1 mV), settling_us (the stored level within 5 mV under the held reset), margin_us (opening less settling) |
+| refractory (`benches/refractory.sp`) | at 1 nA, +50 % at 100, 600 and 1100 µs and −33 % at 350 and 850 µs, each event answered by the periphery; the last event's row request sets a latch on the force input, which holds RA and CA high to 1.3 ms (a capacitor charged only while RR is low, so that the solver cannot set it alone, design review D54) | refractory_us (longest, rst reaching Vdiff), opening_us (least, vin and vdiff parting by 1 mV), settling_us (the stored level within 5 mV under the held reset), margin_us (opening less settling) |
 
 `benches/events.py` turns the waveforms into figures (`hadpix.pixel.events`). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise follows the sizing's θ_on at each corner, and a deck cannot tell its corner.
 
@@ -86,53 +111,53 @@ The range bench repeats the steps bench at each level as its own ngspice run. Th
 
 The bandwidth bench steps the DC photocurrent with alterparam inside one deck. Two project rows hold the least bandwidth that the latency rows allow for a first-order photoreceptor: an event needs Vp at θ over the step's log, up to 73 % of the −20 % step, which takes 1.30 τ, so f3db must be at least 1.30/(2π·100 µs) = 2.1 kHz at 1 nA for the latency row and 13.8 kHz at 10 nA for the stretch row latency_fast. The small-signal figure overstates the step response, because C_f places a zero near the closed-loop poles (Vp takes 4.4 µs to reach 71 % of a +20 % step at tt and 1 nA, where a first-order stage of the same bandwidth would take 2.3 µs), so these bounds are necessary, not sufficient.
 
-The refractory bench gives the pixel four events, 250 µs apart, and lets the periphery answer each one. A reset starts when rst falls through VDD/2. The refractory period ends when rst rises to Vdiff, the sizing's definition, which the count bench's dead time also uses. Mr is taken as open earlier, when vin and vdiff, having come within 1 mV of each other, part by more than 1 mV; the search starts 1 µs into the reset, because the two nodes ring back to 0.9 mV apart just after Mr closes. The fifth event's reset is held: its row acknowledge is latched on the force input, so that RA and CA stay high and the reset runs on from the handshake for as long as it needs. The settling time is read on that held reset, from its start until the stored level stays within 5 mV of its value at the end. The stored level is Vdiff less C1/C2 times what Vsf has still to recover, because the follower goes on recovering from the reset's kick after Mr opens and C1/C2 carries the rest onto Vdiff (design review D31, D41). The margin is the least opening less the settling, and a project row holds it at 0 or more. The run is void if a window holds other than one reset, if no event comes before the held reset, or if the held reset lets Mr open.
+The refractory bench gives the pixel four events, 250 µs apart, and lets the periphery answer each one. A reset starts when rst falls through VDD/2. The refractory period ends when rst rises to Vdiff, the sizing's definition, which the count bench's dead time also uses. Mr is taken as open earlier, when vin and vdiff, having come within 1 mV of each other, part by more than 1 mV; the search starts 1 µs into the reset, because the two nodes ring back to 0.9 mV apart just after Mr closes. The fifth event's reset is held: its row request sets a latch on the force input, so that RA and CA stay high and the reset runs on from the handshake for as long as it needs. The settling time is read on that held reset, from its start until the stored level stays within 5 mV of its value at the end. The stored level is Vdiff less C1/C2 times what Vsf has still to recover, because the follower goes on recovering from the reset's kick after Mr opens and C1/C2 carries the rest onto Vdiff (design review D31, D41). The margin is the least opening less the settling, and a project row holds it at 0 or more. The run is void if a window holds other than one reset, if no event comes before the held reset, or if the held reset lets Mr open.
 
 ## Results on the schematic
 
-From `signoff sim signoff/pixel.toml BENCH --schematic` for each bench on 2026-12-20, and the `signoff run signoff/pixel.toml` of the same build:
+From `signoff sim signoff/pixel.toml BENCH --schematic` for each bench on 2026-12-20, on the design refitted to the floorplan (design review D46), and the `signoff run signoff/pixel.toml` of the same build:
 
 | Row | Corners and points | Result |
 |---|---|---|
 | steps_on/schematic | five corners, 10 pA to 100 nA | exactly one ON event at all 25 points |
 | steps_off/schematic | same | exactly one OFF event at all 25 points |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
-| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 90 to 435 nW, highest at ff_hot and 100 nA |
+| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 92 to 440 nW, highest at ff_hot and 100 nA |
 | diff_gain/schematic | five corners | 19.92 to 19.95 |
-| latency/schematic | five corners, 1 nA | 41.6 to 47.7 µs, highest at ss_hot; ON 14.6 to 28.4 µs |
-| latency_fast (stretch) | five corners, 10 nA | 40.5 to 44.1 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
-| request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.067 V, no partial request |
-| sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 1.06 % and 0.55 %, also under the stretch rows' 2.1 % |
-| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.7 to 13.1 %, lowest at ff_cold; θ_off 15.4 to 17.1 %, highest at ff_cold |
-| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.011 to 1.014 and 1.012 to 1.032 |
+| latency/schematic | five corners, 1 nA | 44.3 to 53.1 µs, highest at ss_hot; ON 15.1 to 30.0 µs |
+| latency_fast (stretch) | five corners, 10 nA | 42.1 to 47.7 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
+| request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.060 V, no partial request |
+| sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 0.82 % and 0.56 %, also under the stretch rows' 2.1 % |
+| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.7 to 13.1 %, lowest at ff_cold; θ_off 15.5 to 17.0 %, highest at ff_cold |
+| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.011 to 1.015 and 1.012 to 1.027 |
 | operating_range (stretch) | five corners | 140 dB (1 pA to 10 µA, the whole grid) at tt, ss_cold and ff_cold; 120 dB (10 pA to 10 µA) at ss_hot and ff_hot |
-| bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 61.7 to 125 kHz at 1 nA and 508 to 1027 kHz at 10 nA, lowest at ss_hot |
-| refractory_margin/schematic (project row) | five corners | 18.8 to 40.5 µs, least at ff_cold |
-| refractory/schematic (project row) | five corners | 38.5 to 60.9 µs against 10 µs, missed (design review D42) |
+| bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 43.7 to 96.1 kHz at 1 nA and 675 to 1473 kHz at 10 nA, lowest at ss_hot |
+| refractory_margin/schematic (project row) | five corners | 18.4 to 46.1 µs, least at ff_cold |
+| refractory/schematic (project row) | five corners | 38.6 to 61.0 µs against 10 µs, missed (design review D42) |
 
-The highest low level of any request was 0.067 V (tt, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is 1.1 to 1.9 % at 1 nA and 7.2 to 13.5 % at 10 nA. A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine.
+The highest low level of any request was 0.060 V (ss_hot, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is at most 0.002 % at 1 nA and 9.5 to 19.3 % at 10 nA, most at ff_cold; the sizing's model reads at most 9.9 % there (design review D55). A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine.
 
 The threshold and count benches give these figures at 1 nA (`signoff sim signoff/pixel.toml threshold --schematic` and `count --schematic`, 2026-12-20):
 
 | Corner | θ_on at 200/s, 400/s, 0 (%) | θ_off at 200/s, 400/s, 0 (%) | Count θ_on, θ_off (%) | Events ON, OFF | Dead time (µs) | Event rate ON against equation (5) (Hz) |
 |---|---|---|---|---|---|---|
-| tt | 13.09, 13.56, 12.62 | 17.00, 18.22, 15.79 | 12.92, 16.29 | 13, 12 | 48.7 | 580 against 589 |
-| ss_cold | 13.18, 13.61, 12.76 | 17.64, 18.81, 16.47 | 13.05, 16.93 | 13, 12 | 53.1 | 575 against 583 |
-| ss_hot | 13.67, 14.23, 13.10 | 16.68, 17.96, 15.40 | 13.42, 16.18 | 13, 12 | 60.5 | 559 against 567 |
-| ff_cold | 12.05, 12.40, 11.69 | 18.19, 19.32, 17.06 | 11.94, 17.47 | 15, 12 | 38.4 | 628 against 636 |
-| ff_hot | 13.01, 13.49, 12.52 | 16.97, 18.19, 15.74 | 12.77, 16.51 | 14, 12 | 45.5 | 587 against 594 |
+| tt | 13.08, 13.56, 12.61 | 17.15, 18.43, 15.86 | 12.91, 16.37 | 13, 12 | 48.3 | 581 against 589 |
+| ss_cold | 13.31, 13.74, 12.87 | 17.83, 19.08, 16.59 | 13.16, 17.07 | 13, 12 | 52.8 | 570 against 577 |
+| ss_hot | 13.65, 14.24, 13.07 | 16.92, 18.29, 15.55 | 13.41, 16.26 | 13, 12 | 60.1 | 559 against 568 |
+| ff_cold | 12.09, 12.44, 11.73 | 18.14, 19.33, 16.95 | 11.97, 17.37 | 15, 12 | 38.2 | 627 against 634 |
+| ff_hot | 12.88, 13.37, 12.38 | 16.97, 18.27, 15.68 | 12.65, 16.35 | 14, 12 | 45.1 | 593 against 600 |
 
-The bandwidth bench reads 0.70 to 1.0 kHz at 10 pA, 5.3 to 9.7 kHz at 100 pA, 62 to 125 kHz at 1 nA, 0.51 to 1.03 MHz at 10 nA and 4.2 to 7.8 MHz at 100 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (`signoff sim signoff/pixel.toml refractory --schematic`, 2026-12-20) gives:
+The bandwidth bench reads 0.41 to 0.72 kHz at 10 pA, 3.6 to 7.2 kHz at 100 pA, 44 to 96 kHz at 1 nA, 0.67 to 1.47 MHz at 10 nA and 5.9 to 11.8 MHz at 100 nA; the larger C_f of the fit (D46) lowered it by about a third at 1 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (`signoff sim signoff/pixel.toml refractory --schematic`, 2026-12-20) gives:
 
 | Corner | refractory_us | opening_us | settling_us | margin_us |
 |---|---|---|---|---|
-| tt | 49.0 | 35.8 | 8.6 | 27.1 |
-| ss_cold | 53.3 | 31.1 | 5.5 | 25.6 |
-| ss_hot | 60.9 | 47.5 | 6.9 | 40.5 |
-| ff_cold | 38.5 | 25.7 | 6.8 | 18.8 |
-| ff_hot | 45.9 | 38.5 | 11.2 | 27.2 |
+| tt | 49.1 | 35.7 | 8.4 | 27.3 |
+| ss_cold | 53.3 | 30.8 | 5.4 | 25.3 |
+| ss_hot | 61.0 | 47.4 | 1.3 | 46.1 |
+| ff_cold | 38.6 | 25.6 | 7.1 | 18.4 |
+| ff_hot | 46.1 | 38.4 | 11.3 | 27.1 |
 
-A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine. The whole `signoff run signoff/pixel.toml` took 236 s of which spec took 235 s, and 22 minutes of CPU, on 8 cores with the unit tests running beside it.
+A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine. The whole `signoff run signoff/pixel.toml` of the refitted design spent 195 s in spec on 8 cores, with nothing else running.
 
 ## Parts after extraction
 
