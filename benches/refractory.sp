@@ -16,8 +16,7 @@ IPH pd 0 pwl(0 1n 100u 1n 100.01u 1.5n 350u 1.5n 350.01u 1n 600u 1n 600.01u 1.5n
 * so that the reset runs on from the handshake without a kick from a late edge on rst. The latch is a capacitor
 * that a bounded current charges while RR is low (to VDD/2 in about 23 ns) and that nothing discharges, so it
 * has one solution at every time step: a latch that follows its own output, or the acknowledge that it drives,
-* has a second one, which the solver found at ss_cold and ss_hot under the kit's hsa behaviour, forcing a reset
-* with no event.
+* has a second one, which the solver found at ss_cold and ss_hot, forcing a reset with no event (review D54).
 BHOLD 0 latch I = (time > 1100u && v(rr) < v(vdd)/3) ? 100u * (v(vdd) - v(latch)) / v(vdd) : 0
 CHOLD latch 0 1p
 RLATCH latch 0 100g

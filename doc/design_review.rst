@@ -43,7 +43,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - I_DIFF = 2 nA alone needs 48 to 56 µs to reach 71 % of the swing, which sets a latency floor.
      - blocking
      - I_DIFF of about 10 nA from a per-stage latency budget.
-     - The sizing code chooses I_DIFF = 10 nA as the smallest current whose differencing stage meets its 13 µs share of the 30 µs at 1 nA at every corner. Row latency/schematic (latency bench) reads 44.3 to 53.1 µs at 1 nA against 100 µs, the OFF event the later everywhere (``signoff sim signoff/pixel.toml latency --schematic``, 2026-12-20, after the fit of D46). ``tests/test_pixel_benches.py`` compares each stage with the sizing's figure at tt (D37).
+     - The sizing code chooses I_DIFF = 10 nA as the smallest current whose differencing stage meets its 13 µs share of the 30 µs at 1 nA at every corner. Row latency/schematic (latency bench) reads 45.2 to 54.8 µs at 1 nA against 100 µs, the OFF event the later everywhere (``signoff sim signoff/pixel.toml latency --schematic``, 2026-12-20, after the fit of D46). ``tests/test_pixel_benches.py`` compares each stage with the sizing's figure at tt (D37).
    * - D7
      - Reset injection (15 to 17 mV, ±0.03 of θ) and photoreceptor overshoot (28 to 53 %) are left out of equations (3) and (4).
      - risk
@@ -117,8 +117,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D21
      - The photoreceptor of the plan rings. Its loop has the input pole at PD, the amplifier's output pole and the cascode node's pole; with I_PR = 3 nA a step at 1 nA or 10 nA overshoots 16 to 32 % over the corners in the three-node model, and a transient step at 10 nA and tt gives 24 % with only 2.6 fF from Vp to PD.
      - risk
-     - A MIM capacitor C_f from Vp to PD of at least κ·C_pd/(1 − κ) puts a zero on the input pole at every photocurrent. It was one 4.3 µm unit (40 fF at tt) until the fit of D46 halved Mfb; the sizing now also grows it until the model's overshoot is at most 10 % at every corner, which gives 5.35 µm (60.5 fF), and the model's overshoot is at most 9.9 % from 1 nA to 100 nA at every corner (doc/sizing.md, sizing run of 2026-12-20). The sizing judges the three-node loop, because the two-node model of Fig. 9(a) reads low at 10 nA.
-     - ``tests/test_sizing.py``: the three-node model against a transient step at 10 nA, with C_f (7.6 % and 8.9 %) and without it (25.6 % and 24.2 %), within 0.04; the three-node model reduces to Fig. 9(a) when the cascode node vanishes. The latency bench prints the overshoot after the +20 % step: 1.1 to 1.9 % at 1 nA and 7.2 to 13.5 % at 10 nA over the corners, and ``tests/test_pixel_benches.py`` holds it within 0.04 of the three-node model at tt and 10 nA (10.4 % against 7.6 %).
+     - A MIM capacitor C_f from Vp to PD of at least κ·C_pd/(1 − κ) puts a zero on the input pole at every photocurrent. It was one 4.3 µm unit (40 fF at tt) until the fit of D46 halved Mfb; the sizing now grows it until the stage's transient, stepped by +20 % at 10 nA, overshoots by at most 10 % at every corner, which gives 5.9 µm (73.2 fF at tt) and 4.6 to 9.8 % in that transient, while the model reads at most 5.4 % from 1 nA to 100 nA (doc/sizing.md, sizing run of 2026-12-20; the model reads low, D55). The sizing judges the three-node loop, because the two-node model of Fig. 9(a) reads low at 10 nA.
+     - ``tests/test_sizing.py``: the three-node model against a transient step at 10 nA at tt, with the sized C_f (4.5 % against 6.9 %) within 0.04, and with a 1 µm C_f (66 % against 75 %), a strict xfail since the fit (D55); the three-node model reduces to Fig. 9(a) when the cascode node vanishes. The latency bench prints the overshoot after the +20 % step: 0 at 1 nA and 5.0 to 12.2 % at 10 nA over the corners, and ``tests/test_pixel_benches.py`` holds it within 0.04 of the three-node model at tt and 10 nA (7.8 % against 4.5 %).
    * - D22
      - Current ratios set by drawn width do not hold for thick-oxide pFETs: at the gate voltage where a 4/4 device carries 10 nA, a 1/4 device carries about 10 nA instead of 2.5 nA. MONp's reset current, and with it I_ON and the static power, came out four times the plan.
      - risk
@@ -198,7 +198,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The sizing's latency added each stage's own time to reach the threshold fraction and gave the comparator Vdiff's full overdrive at once. It read 26.6 µs for the OFF event at tt and 1 nA, against 43.0 µs on the latency bench, and its comparator stages were 2.4 to 7 times short.
      - risk (sizing)
      - The follower, C1, C2 and the differencing amplifier are one three-node network driven by the photoreceptor's response, and each comparator's excess current is integrated against Vdiff(t) until it has charged its output to the restoring inverter's trip point. The model then reads 34.8 µs for the OFF event at tt.
-     - ``tests/test_pixel_benches.py`` compares each of the eight stages (photoreceptor, follower, differencing, comparator, ON and OFF) with the whole pixel at tt within 30 %; the follower after an ON step misses (1.7 against 1.2 µs) and is kept as a failing case, listed in signoff/pending. ``tests/test_sizing.py`` holds the network against a hand calculation.
+     - ``tests/test_pixel_benches.py`` compares each of the eight stages (photoreceptor, follower, differencing, comparator, ON and OFF) with the whole pixel at tt within 30 %; the follower after an ON step missed (1.7 against 1.2 µs) and was kept as a failing case until the fit of D46, after which all eight agree (the follower 2.50 against 2.00 µs, the OFF comparator 21.6 against 29.4 µs, the two furthest apart). ``tests/test_sizing.py`` holds the network against a hand calculation.
    * - D38
      - The latency bench's first overshoot figure took Vp's peak over the whole window and read 16 to 30 % at 10 nA. The peak came from the reset's kick on Vsf, which reaches Vp through Msf's gate-source capacitance, about 20 µs after the step.
      - process (bench)
@@ -242,8 +242,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D46
      - The sized devices did not fit the 40 µm cell as drawn. The front's three bands of rows were 27.87 µm wide against the 11 µm of its region, Mpr's row at L = 8 µm with its two dummies being 25.7 µm alone, and the amplifier fills the whole region under the array (38.24 µm by 22.39 µm of 39 µm by 22.5 µm).
      - blocking (layout)
-     - The sizing code now draws the front for each of its candidate scales before any operating point is simulated, and keeps the largest whose devices fit their region: Mpr at a quarter of its W and L (0.5/2 µm) and Mb2, Mfb and Msf at half (1/2, 2/1 and 2/0.5 µm), W/L kept, in four bands (Mpr, the cascode row, Mb2, then Mfb beside Msf), 12.05 µm by 14.83 µm. The front's region starts at 16.05 µm, where Mpr's well keeps nwell.8 from the photodiode's well, and the logic takes 28.2 to 39.5 µm. Mfb at half size loses most of its natural feedback capacitance, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt and 21.9 % at ff_cold with C_f from κ·C_pd/(1 − κ); C_f is now also grown until the model's overshoot is at most 10 % at every corner, which gives 5.35 µm (60.5 fF at tt). The amplifier and the comparator units are unchanged. Every part's fit is a budget check of the sizing.
-     - ``tests/test_sizing_area.py`` (the first scale that fits, both orders of two that fit, a region 5 nm too narrow fails, a front that cannot be drawn, C_f against a scan of the model); ``tests/test_part_front.py`` (the devices inside their region, a drawing grown 5 nm past it fails); ``doc/floorplan.md`` and doc/sizing.md (generated, compared by signoff).
+     - The sizing code now draws the front for each of its candidate scales before any operating point is simulated, and keeps the largest whose devices fit their region: Mpr at a quarter of its W and L (0.5/2 µm) and Mb2, Mfb and Msf at half (1/2, 2/1 and 2/0.5 µm), W/L kept, in four bands (Mpr, the cascode row, Mb2, then Mfb beside Msf), 12.05 µm by 14.83 µm. The front's region starts at 16.05 µm, where Mpr's well keeps nwell.8 from the photodiode's well, and the logic takes 28.2 to 39.5 µm. Mfb at half size loses most of its natural feedback capacitance, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt and 21.9 % at ff_cold with C_f from κ·C_pd/(1 − κ); C_f is now grown until a transient of the stage, stepped by +20 % at 10 nA, overshoots by at most 10 % at every corner, which gives 5.9 µm (73.2 fF at tt), because the model reads the overshoot low since the fit (D55). The amplifier and the comparator units are unchanged. Every part's fit is a budget check of the sizing.
+     - ``tests/test_sizing_area.py`` (the first scale that fits, both orders of two that fit, a region 5 nm too narrow fails, a front that cannot be drawn, C_f against a scan of the model, C_f from the transient against runs one step either side, and its worst corner in both orders); ``tests/test_part_front.py`` (the devices inside their region, a drawing grown 5 nm past it fails); ``doc/floorplan.md`` and doc/sizing.md (generated, compared by signoff).
    * - D47
      - The photodiode part holds no device, because the benches add the junction and Magic extracts an n-well on the substrate as a net with its capacitance, not as a device. signoff's lvs refuses such a cell.
      - process (tool)
@@ -280,12 +280,12 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Not yet. The next step routes over the parts on met2 to met4 and through the gaps between them; if it cannot, the sizing takes the next of its scales, which the floorplan then has to leave room for.
      - ``tests/test_floorplan.py`` (every pair of parts placed at their origins keeps nwell.8 and hvi.2a, and a well 5 nm inside the spacing is found); the pixel's DRC and LVS in the next step.
    * - D54
-     - Found by the sign-off run of the refitted design. The refractory bench latched its force input on RA through a resistor onto a capacitor that drove the force. That latch, and the acknowledge that the force drives, make a loop with a second solution at every time step, and at ss_cold and ss_hot under the kit's hsa behaviour the solver took it: RA rose with no request, so the bench found no event for its held reset and gave no figure. The project's own ngspice runs, without hsa, did not show it.
+     - Found by the sign-off run of the refitted design. The refractory bench latched its force input on RA through a resistor onto a capacitor that drove the force. That latch, and the acknowledge that the force drives, make a loop with a second solution at every time step, and at ss_cold and ss_hot, with the refitted design, the solver took it: RA rose with no request, so the bench found no event for its held reset and gave no figure. The project's own test of the bench runs at tt only, where the latch held. Without the kit's hsa behaviour the same deck does not show it at ss_cold either, so it hangs on the solver's steps, not on the circuit.
      - blocking (bench)
      - The latch is a capacitor that a bounded current charges only while RR is low, with nothing to discharge it, so each time step has one solution.
      - The refractory bench in ``signoff run signoff/pixel.toml`` at every corner; the latch is set within 30 ns of the request at each of them (requested and force_on in the run logs).
    * - D55
-     - Found by the second methods after the fit (D46). With Mfb at 2/1 µm and Msf at 2/0.5 µm, the sizing's three-node model reads the photoreceptor's overshoot low. At 10 nA and tt the latency bench's overshoot of Vp after a +20 % step is 13.4 % against the model's 8.6 %, and with C_f shrunk to 1 µm the stage's own transient rings by 75 % against the model's 66 %; both tests allow 4 points, and both agreed within them before the fit. With the sized C_f the stage's transient still agrees with the model. C_f is sized on the model, so the pixel rings more than the sizing reads.
+     - Found by the second methods after the fit (D46). With Mfb at 2/1 µm and Msf at 2/0.5 µm, the sizing's three-node model reads the photoreceptor's overshoot low. With C_f sized on the model (5.35 µm), the latency bench read 13.4 % at 10 nA and tt against the model's 8.6 %, and 9.5 to 19.3 % over the corners against the model's 7.1 to 9.9 %. With C_f shrunk to 1 µm the stage's own transient rings by 75 % against the model's 66 %. Both tests allow 4 points, and both agreed within them before the fit.
      - risk (sizing model)
-     - Not yet. The bench's 13.4 % is inside the sizing's own 20 % budget, and no row of the specification reads the overshoot. The model leaves out some capacitance at Vp or PD that the smaller devices now make matter, and it has not been found.
-     - Strict xfails in ``tests/test_pixel_benches.py`` (test_overshoot_against_three_node_model) and ``tests/test_sizing.py`` (test_overshoot_model_against_transient at a 1 µm C_f), listed in signoff/pending as hadpix:sizing:overshoot_model.
+     - C_f is now sized on a transient of the stage, stepped by +20 % at 10 nA at every corner, to at most 10 %: 5.9 µm, with 4.6 to 9.8 % in that transient and 5.0 to 12.2 % on the latency bench, where the model reads 3.4 to 5.4 % (sizing run and ``signoff sim signoff/pixel.toml latency --schematic`` of 2026-12-20). The model's missing capacitance or coupling is not found, so its ringing case stays a listed miss.
+     - ``tests/test_sizing_area.py`` (the transient side is the smallest that meets the target, one step less does not, and the worst corner decides in both orders); ``tests/test_pixel_benches.py`` (the bench within 4 points of the model at tt and 10 nA: 7.8 % against 4.5 %); a strict xfail in ``tests/test_sizing.py`` (the model against the transient with a 1 µm C_f, 66 % against 75 %), listed in signoff/pending as hadpix:sizing:overshoot_model.

@@ -108,8 +108,6 @@ def test_event_time_against_latency_bench(tmp_path, sized):
     assert sized["event_time"] * 1e6 == pytest.approx(figures["latency_off_us"], rel=0.10)
 
 
-@pytest.mark.xfail(strict=True, reason="hadpix:sizing:overshoot_model: since the fit halved Mfb and Msf, the latency "
-                                       "bench reads 13.4 % at 10 nA and tt against the model's 8.6 %")
 def test_overshoot_against_three_node_model(tmp_path, sized):
     from hadpix.pixel.events import latency_figures
     figures = latency_figures(bench("latency", tmp_path, "10n"))
@@ -157,11 +155,9 @@ def stages(tmp_path_factory, sized):
     return measured
 
 
-# the follower after an ON step is the one stage that the model places late, 30.4 % (2.22 against 1.70 us at tt),
-# listed in signoff/pending as hadpix:sizing:follower_stage
-@pytest.mark.parametrize("polarity, stage", [
-    pytest.param("on", "follower", marks=pytest.mark.xfail(strict=True, reason="hadpix:sizing:follower_stage")),
-    *[(polarity, stage) for polarity in STEPS for stage in STAGES if (polarity, stage) != ("on", "follower")]])
+# the follower after an ON step was 46 % late in the model before the fit of review D46; it is 25 % late now
+# (2.50 against 2.00 us at tt), and the OFF comparator 27 % early (21.6 against 29.4 us)
+@pytest.mark.parametrize("polarity, stage", [(polarity, stage) for polarity in STEPS for stage in STAGES])
 def test_latency_by_stage_against_sizing(sized, stages, polarity, stage):
     # the bench's comparator stage runs to the request, so the model's logic stage joins it
     model = sized[f"latency_{polarity}_{stage}_2"]

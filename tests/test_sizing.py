@@ -132,32 +132,18 @@ echo "slope = $&slope"
 
 
 # THE PHOTORECEPTOR MODEL AGAINST A TRANSIENT STEP AT 10 nA
-def step_overshoot(design, folder) -> float:
-    from hadpix.pixel.operating import Deck
-    deck = Deck("photoreceptor step at 10 nA", TT, design)
-    stop = 100e-6
-    deck.lines += ["XF pd vp vsf vdd 0 pr cas sf receptor",
-                   f"XD 0 pd sky130_fd_pr__model__parasitic__diode_pd2nw area={design.pd_area_um2} "
-                   f"perim={design.pd_perimeter_um}",
-                   "IPH pd 0 pwl(0 10n 25u 10n 25.001u 12n)"]
-    deck.control += [f"tran 20n {stop}", "meas tran before find v(vp) at=24u",
-                     "meas tran peak max v(vp) from=25u to=100u", "meas tran after find v(vp) at=99.9u"]
-    deck.figure("overshoot", "(peak - after) / (after - before)")
-    return run(deck.text(), folder, ["overshoot"])["overshoot"]
-
-
 @pytest.mark.parametrize("cf_um", [None, pytest.param(1.0, marks=pytest.mark.xfail(
     strict=True, reason="hadpix:sizing:overshoot_model: since the fit halved Mfb and Msf, the model reads 66 % "
                         "where the stage's transient rings by 75 %"))])
 def test_overshoot_model_against_transient(tmp_path, cf_um):
     from hadpix.pixel.design import from_sizes
-    from hadpix.pixel.operating import simulate
+    from hadpix.pixel.operating import simulate, step_overshoot
     from hadpix.pixel.sizing import derive, pelgrom
     design = from_sizes()
     if cf_um is not None:
         design = design.with_(cf_um=cf_um)  # nearly no feedback capacitor: the loop rings
     model = derive(simulate(TT, design, tmp_path / "points"), design, pelgrom())["overshoot_3"]
-    simulated = step_overshoot(design, tmp_path / "step")
+    simulated = step_overshoot(TT, design, tmp_path / "step")
     assert model == pytest.approx(simulated, abs=0.04)
 
 

@@ -117,3 +117,43 @@ def test_feedback_side_that_no_capacitor_reaches_is_infinite(monkeypatch):
 def test_feedback_side_at_the_floor(monkeypatch):
     monkeypatch.setattr(sizing, "OVERSHOOT_TARGET", 10.0)
     assert sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE) == 1.0
+
+
+# C_F FROM THE TRANSIENT STEP, at tt alone to keep the runs few
+def test_feedback_step_side_is_the_smallest_that_meets_the_target(tmp_path):
+    from hadpix.pixel.corners import load_corners
+    from hadpix.pixel.operating import step_overshoot
+    tt = load_corners()[0]
+    design = from_sizes()
+    side, found = sizing.feedback_for_step(design, [tt], tmp_path / "search", 1.0)
+    assert 1.0 < side < 10.0
+    assert found["tt"] <= sizing.OVERSHOOT_TARGET
+    assert found["tt"] == pytest.approx(step_overshoot(tt, design.with_(cf_um=side), tmp_path / "at"), abs=1e-9)
+    below = step_overshoot(tt, design.with_(cf_um=round(side - 0.05, 2)), tmp_path / "below")
+    assert below > sizing.OVERSHOOT_TARGET
+
+
+def test_feedback_step_side_at_its_start(tmp_path, monkeypatch):
+    from hadpix.pixel.corners import load_corners
+    monkeypatch.setattr(sizing, "OVERSHOOT_TARGET", 10.0)
+    side, _ = sizing.feedback_for_step(from_sizes(), load_corners()[:1], tmp_path, 3.0)
+    assert side == 3.0
+
+
+def test_feedback_step_side_out_of_reach_fails(tmp_path, monkeypatch):
+    from hadpix.pixel.corners import load_corners
+    monkeypatch.setattr(sizing, "OVERSHOOT_TARGET", -1.0)
+    with pytest.raises(SizingError, match="still overshoots"):
+        sizing.feedback_for_step(from_sizes(), load_corners()[:1], tmp_path, 3.0)
+
+
+@pytest.mark.parametrize("order", [("ringing", "quiet"), ("quiet", "ringing")])
+def test_feedback_step_side_follows_the_worst_corner_in_both_orders(tmp_path, monkeypatch, order):
+    from types import SimpleNamespace
+    # a made-up overshoot of a / side: the ringing corner needs 5.0 um for 0.1, the quiet one 3.0 um
+    scale = {"ringing": 0.5, "quiet": 0.3}
+    monkeypatch.setattr(sizing, "step_overshoot", lambda corner, design, folder: scale[corner.name] / design.cf_um)
+    corners = [SimpleNamespace(name=name) for name in order]
+    side, found = sizing.feedback_for_step(from_sizes(), corners, tmp_path, 1.0)
+    assert side == 5.0
+    assert found == {"ringing": pytest.approx(0.1), "quiet": pytest.approx(0.06)}

@@ -211,6 +211,23 @@ def pixel_deck(corner: Corner, design: Design) -> Deck:
     return deck
 
 
+def step_deck(corner: Corner, design: Design, current: float = 10e-9) -> Deck:
+    """The photoreceptor and follower with the well's junction, stepped by +20 % from current; the overshoot of
+    Vp over its rise, read 75 us after the step."""
+    deck = Deck(f"photoreceptor step at {current:g} A at {corner.name}", corner, design)
+    deck.lines += [photodiode(design), "XF pd vp vsf vdd 0 pr cas sf receptor", "XPD pd 0 pixel_photodiode",
+                   f"IPH pd 0 pwl(0 {current:g} 25u {current:g} 25.001u {1.2 * current:g})"]
+    deck.control += ["tran 20n 100u", "meas tran before find v(vp) at=24u",
+                     "meas tran peak max v(vp) from=25u to=100u", "meas tran after find v(vp) at=99.9u"]
+    deck.figure("overshoot", "(peak - after) / (after - before)")
+    return deck
+
+
+def step_overshoot(corner: Corner, design: Design, folder: Path, current: float = 10e-9) -> float:
+    deck = step_deck(corner, design, current)
+    return run(deck.text(), Path(folder) / corner.name, deck.names)["overshoot"]
+
+
 def simulate(corner: Corner, design: Design, folder: Path) -> Figures:
     figures = Figures(corner)
     for kind, deck in (("operating", operating_deck(corner, design)), ("pixel", pixel_deck(corner, design))):

@@ -183,9 +183,13 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         f"N/(1 + (N + 1 + C_in/C_unit)/A_ol) lies in 19.5 to 20.5 at every corner and is nearest 20 at tt.",
         "- The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the "
         "photodiode and its guard ring.",
-        f"- C_f is the larger of two sides: {notes['cf_choice'][0]:g} µm from κ·C_pd/(1 − κ) at 1 nA and tt, and "
-        f"{notes['cf_choice'][1]:g} µm, the smallest on a 0.05 µm step whose modelled overshoot is at most "
-        f"{OVERSHOOT_TARGET * 100:g} % at every corner and photocurrent of the first pass.",
+        f"- C_f is {notes['cf_choice'][2]:g} µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by "
+        f"+20 % at 10 nA in a transient of the stage, overshoots by at most {OVERSHOOT_TARGET * 100:g} % at every "
+        f"corner ({min(notes['cf_step'].values()) * 100:.1f} to {max(notes['cf_step'].values()) * 100:.1f} %). "
+        f"The search starts from the larger of {notes['cf_choice'][0]:g} µm, from κ·C_pd/(1 − κ) at 1 nA and tt, "
+        f"and {notes['cf_choice'][1]:g} µm, the smallest whose modelled overshoot is at most "
+        f"{OVERSHOOT_TARGET * 100:g} % at every corner and photocurrent of the first pass; the model reads the "
+        f"overshoot low since the fit (review D55).",
         f"- Mpr is drawn at {notes['front_scales'][0]:g} and Mb2, Mfb and Msf at {notes['front_scales'][1]:g} of "
         f"their starting W and L, with W/L kept and L at least {LENGTH_MIN_UM:g} µm: the largest of "
         f"{', '.join(f'({a:g}, {b:g})' for a, b in FRONT_SCALES)} whose front fits its region of the floorplan "

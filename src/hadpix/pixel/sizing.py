@@ -17,7 +17,7 @@ from .corners import Corner, SizingError, load_corners, pdk_root
 from .design import NFET, PFET, Design, mos
 from .equations import (Loop, cascade, closed_loop_gain, first_order_time, photoreceptor,
                         ratio_for_theta, theta_from_ratio, worst)
-from .operating import PD_SIDES, PHOTOCURRENTS, STEP, Figures, simulate
+from .operating import PD_SIDES, PHOTOCURRENTS, STEP, Figures, simulate, step_overshoot
 
 # TARGETS AND BUDGETS
 THETA_ON = (0.10, 0.125, 0.15)      # window and target at tt, measured
@@ -25,7 +25,7 @@ THETA_OFF = (0.12, 0.15, 0.18)
 GAIN = (19.5, 20.5)                 # closed-loop, with the amplifier's finite gain
 A_OL_MIN = 1000
 OVERSHOOT_MAX = 0.20                # photoreceptor, 1 nA to 100 nA
-OVERSHOOT_TARGET = 0.10             # what C_f is sized for by the model, half the budget, for the corners' margin
+OVERSHOOT_TARGET = 0.10             # what C_f is sized for, half the budget, for the whole pixel's margin (D55)
 LATENCY_MAX = {1e-9: 30e-6, 10e-9: 15e-6}
 POWER_MAX = 450e-9                  # at 100 nA, the ON comparator at I_ON
 SIGMA_THETA_MAX = 1.5               # % at tt
@@ -375,6 +375,35 @@ def feedback_for_overshoot(cascode: dict, coupling: float, c_f: float, side: flo
     return round(high * 0.05, 2)
 
 
+def feedback_for_step(design: Design, corners: list[Corner], folder: Path, low: float,
+                      high: float = 10.0) -> tuple[float, dict[str, float]]:
+    """The smallest C_f side on a 0.05 um step from low to high whose photoreceptor, stepped by +20 % at 10 nA
+    in a transient, overshoots by at most OVERSHOOT_TARGET at every corner, by bisection; and the overshoot at
+    each corner with that side. The model reads the overshoot low since the fit (review D55), so the side is
+    taken from the transient."""
+    def worst(side):
+        candidate = design.with_(cf_um=round(side, 2))
+        with ThreadPoolExecutor(max(1, min(len(corners), os.cpu_count() or 1))) as pool:
+            values = list(pool.map(lambda c: step_overshoot(c, candidate, folder / f"cf_{side:.2f}"), corners))
+        return {c.name: v for c, v in zip(corners, values)}
+
+    lowest, highest = round(low / 0.05), round(high / 0.05)
+    found = worst(highest * 0.05)
+    if max(found.values()) > OVERSHOOT_TARGET:
+        raise SizingError(f"a C_f of {high:g} um still overshoots by {max(found.values()):.3f}")
+    at_low = worst(lowest * 0.05)
+    if max(at_low.values()) <= OVERSHOOT_TARGET:
+        return round(lowest * 0.05, 2), at_low
+    while highest - lowest > 1:
+        middle = (lowest + highest) // 2
+        trial = worst(middle * 0.05)
+        if max(trial.values()) <= OVERSHOOT_TARGET:
+            highest, found = middle, trial
+        else:
+            lowest = middle
+    return round(highest * 0.05, 2), found
+
+
 def feedback_side(kappa: float, c_pd: float) -> float:
     """Capm side for C_f = kappa C_pd / (1 - kappa), where the zero at g_mfb/C_f meets the pole at
     g_sfb/(C_pd + C_f) at every photocurrent, at 2 fF/um2 with the model's 0.15 um edge."""
@@ -446,8 +475,8 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
     cf_overshoot = max(r[f"cf_side_{k}"] for r in results.values() for k in range(len(PHOTOCURRENTS)))
     if math.isinf(cf_overshoot):
         raise SizingError(f"no C_f up to 10 um brings the modelled overshoot to {OVERSHOOT_TARGET:g}")
-    cf_um = max(cf_pole, cf_overshoot)
-    notes["cf_choice"] = (cf_pole, cf_overshoot)
+    cf_um, notes["cf_step"] = feedback_for_step(design, corners, folder / "cf_steps", max(cf_pole, cf_overshoot))
+    notes["cf_choice"] = (cf_pole, cf_overshoot, cf_um)
     unit_um, shape = unit_for_area(design.units_c1, design.pd_um)
     notes["array_shape"] = shape
     design = design.with_(cf_um=cf_um, unit_um=unit_um, **chosen)
@@ -494,6 +523,8 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
     notes["pd_margins"] = margins
     notes["pd_dark_limit"] = largest_dark_pd(margins)
     found = checks(design, results, tt)
+    for name, value in notes["cf_step"].items():
+        found.append(at_most("overshoot_step_1e-08", value, OVERSHOOT_MAX, name))
     for part, problems in misfits(design).items():
         found.append(Check(f"floorplan_{part}", len(problems), "no overrun", not problems, "layout"))
     for (side, name), (on, off) in margins.items():

@@ -55,7 +55,7 @@ The capacitor array reaches met2 at three landings (VIN under the middle dummy o
 |---|---|
 | photodiode's corner | 8 |
 | front, li to met2 | 16 |
-| front, met3 and met4 above | 130 |
+| front, met3 and met4 above | 121 |
 | amplifier, li to met2 | 21 |
 | logic, li to met2 | 2 |
 | logic, met3 and met4 above | 157 |
@@ -74,7 +74,7 @@ The sizing code chooses the drawn size of the front's devices (design review D46
 | 0.5, 0.5 | 15.87 × 15.30 | no |
 | 0.25, 0.5 | 12.05 × 14.83 | yes, chosen |
 
-Mfb at half size brings less of its own capacitance from Vp to PD, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt (21.9 % at ff_cold) with C_f sized from κ·C_pd/(1 − κ) alone. The sizing now also grows C_f until the model's overshoot is at most 10 % at every corner, which gives a 5.35 µm square (60.5 fF at tt) instead of 4.3 µm (doc/sizing.md).
+Mfb at half size brings less of its own capacitance from Vp to PD, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt (21.9 % at ff_cold) with C_f sized from κ·C_pd/(1 − κ) alone. The model also reads low at these sizes (design review D55), so the sizing now grows C_f until a transient of the stage, stepped by +20 % at 10 nA, overshoots by at most 10 % at every corner. That gives a 5.9 µm square (73.2 fF at tt) instead of 4.3 µm, with 4.6 to 9.8 % in the transient (doc/sizing.md, sizing run of 2026-12-20).
 
 ## Benches
 
@@ -122,42 +122,42 @@ From `signoff sim signoff/pixel.toml BENCH --schematic` for each bench on 2026-1
 | steps_on/schematic | five corners, 10 pA to 100 nA | exactly one ON event at all 25 points |
 | steps_off/schematic | same | exactly one OFF event at all 25 points |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
-| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 92 to 440 nW, highest at ff_hot and 100 nA |
+| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 89 to 440 nW, highest at ff_hot and 100 nA |
 | diff_gain/schematic | five corners | 19.92 to 19.95 |
-| latency/schematic | five corners, 1 nA | 44.3 to 53.1 µs, highest at ss_hot; ON 15.1 to 30.0 µs |
-| latency_fast (stretch) | five corners, 10 nA | 42.1 to 47.7 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
+| latency/schematic | five corners, 1 nA | 45.2 to 54.8 µs, highest at ss_hot; ON 15.8 to 31.4 µs |
+| latency_fast (stretch) | five corners, 10 nA | 42.3 to 48.1 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
 | request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.060 V, no partial request |
 | sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 0.82 % and 0.56 %, also under the stretch rows' 2.1 % |
-| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.7 to 13.1 %, lowest at ff_cold; θ_off 15.5 to 17.0 %, highest at ff_cold |
-| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.011 to 1.015 and 1.012 to 1.027 |
+| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.7 to 13.1 %, lowest at ff_cold; θ_off 15.5 to 16.9 %, highest at ff_cold |
+| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.011 to 1.014 and 1.012 to 1.026 |
 | operating_range (stretch) | five corners | 140 dB (1 pA to 10 µA, the whole grid) at tt, ss_cold and ff_cold; 120 dB (10 pA to 10 µA) at ss_hot and ff_hot |
-| bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 43.7 to 96.1 kHz at 1 nA and 675 to 1473 kHz at 10 nA, lowest at ss_hot |
-| refractory_margin/schematic (project row) | five corners | 18.4 to 46.1 µs, least at ff_cold |
+| bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 34.9 to 75.9 kHz at 1 nA and 665 to 1459 kHz at 10 nA, lowest at ss_hot |
+| refractory_margin/schematic (project row) | five corners | 18.5 to 45.9 µs, least at ff_cold |
 | refractory/schematic (project row) | five corners | 38.6 to 61.0 µs against 10 µs, missed (design review D42) |
 
-The highest low level of any request was 0.060 V (ss_hot, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is at most 0.002 % at 1 nA and 9.5 to 19.3 % at 10 nA, most at ff_cold; the sizing's model reads at most 9.9 % there (design review D55). A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine.
+The highest low level of any request was 0.060 V (ss_hot, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is 0 at 1 nA and 5.0 to 12.2 % at 10 nA, most at ff_cold; the stage's transient, on which the sizing sets C_f, reads 4.6 to 9.8 % there and the sizing's model 3.4 to 5.4 % (design review D55). A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine.
 
 The threshold and count benches give these figures at 1 nA (`signoff sim signoff/pixel.toml threshold --schematic` and `count --schematic`, 2026-12-20):
 
 | Corner | θ_on at 200/s, 400/s, 0 (%) | θ_off at 200/s, 400/s, 0 (%) | Count θ_on, θ_off (%) | Events ON, OFF | Dead time (µs) | Event rate ON against equation (5) (Hz) |
 |---|---|---|---|---|---|---|
-| tt | 13.08, 13.56, 12.61 | 17.15, 18.43, 15.86 | 12.91, 16.37 | 13, 12 | 48.3 | 581 against 589 |
-| ss_cold | 13.31, 13.74, 12.87 | 17.83, 19.08, 16.59 | 13.16, 17.07 | 13, 12 | 52.8 | 570 against 577 |
-| ss_hot | 13.65, 14.24, 13.07 | 16.92, 18.29, 15.55 | 13.41, 16.26 | 13, 12 | 60.1 | 559 against 568 |
-| ff_cold | 12.09, 12.44, 11.73 | 18.14, 19.33, 16.95 | 11.97, 17.37 | 15, 12 | 38.2 | 627 against 634 |
-| ff_hot | 12.88, 13.37, 12.38 | 16.97, 18.27, 15.68 | 12.65, 16.35 | 14, 12 | 45.1 | 593 against 600 |
+| tt | 13.10, 13.60, 12.61 | 17.17, 18.48, 15.86 | 12.91, 16.37 | 13, 12 | 48.3 | 581 against 589 |
+| ss_cold | 13.32, 13.77, 12.87 | 17.85, 19.12, 16.59 | 13.16, 17.07 | 13, 12 | 52.8 | 570 against 577 |
+| ss_hot | 13.68, 14.29, 13.07 | 16.95, 18.35, 15.54 | 13.41, 16.26 | 13, 12 | 60.1 | 559 against 567 |
+| ff_cold | 12.10, 12.47, 11.73 | 18.16, 19.36, 16.95 | 11.97, 17.37 | 15, 12 | 38.2 | 627 against 634 |
+| ff_hot | 12.89, 13.41, 12.38 | 17.00, 18.31, 15.68 | 12.65, 16.35 | 14, 12 | 45.1 | 593 against 600 |
 
-The bandwidth bench reads 0.41 to 0.72 kHz at 10 pA, 3.6 to 7.2 kHz at 100 pA, 44 to 96 kHz at 1 nA, 0.67 to 1.47 MHz at 10 nA and 5.9 to 11.8 MHz at 100 nA; the larger C_f of the fit (D46) lowered it by about a third at 1 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (`signoff sim signoff/pixel.toml refractory --schematic`, 2026-12-20) gives:
+The bandwidth bench reads 0.34 to 0.60 kHz at 10 pA, 2.9 to 6.0 kHz at 100 pA, 35 to 76 kHz at 1 nA, 0.67 to 1.46 MHz at 10 nA and 5.9 to 12.0 MHz at 100 nA; the larger C_f of the fit (D46) lowered it by about 40 % at 1 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (`signoff sim signoff/pixel.toml refractory --schematic`, 2026-12-20) gives:
 
 | Corner | refractory_us | opening_us | settling_us | margin_us |
 |---|---|---|---|---|
-| tt | 49.1 | 35.7 | 8.4 | 27.3 |
-| ss_cold | 53.3 | 30.8 | 5.4 | 25.3 |
-| ss_hot | 61.0 | 47.4 | 1.3 | 46.1 |
-| ff_cold | 38.6 | 25.6 | 7.1 | 18.4 |
-| ff_hot | 46.1 | 38.4 | 11.3 | 27.1 |
+| tt | 49.1 | 35.8 | 7.8 | 28.0 |
+| ss_cold | 53.2 | 30.8 | 4.6 | 26.2 |
+| ss_hot | 61.0 | 47.4 | 1.5 | 45.9 |
+| ff_cold | 38.6 | 25.5 | 7.0 | 18.5 |
+| ff_hot | 46.1 | 38.3 | 10.8 | 27.5 |
 
-A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine. The whole `signoff run signoff/pixel.toml` of the refitted design spent 195 s in spec on 8 cores, with nothing else running.
+A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine. The whole `signoff run signoff/pixel.toml` of the refitted design spent 189 s in spec on 8 cores, with nothing else running.
 
 ## Parts after extraction
 

@@ -46,7 +46,7 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 |---|---|
 | unit of C1 and C2 | 2.95 µm square cap_mim_m3_1, 19.2 fF at tt |
 | C1, C2 | 20 units, 1 unit, in a 3 × 7 grid inside a ring of dummy units |
-| C_f | one 5.35 µm square cap_mim_m3_1, 60.5 fF at tt |
+| C_f | one 5.9 µm square cap_mim_m3_1, 73.2 fF at tt |
 | C_refr | one 2 µm square cap_mim_m3_1 on the NAND output, 9.2 fF at tt |
 | photodiode | 13.5 µm square n-well, fill factor 9.8 % with the shield opening 0.5 µm inside |
 
@@ -56,7 +56,7 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 - I_ON and I_OFF invert equations (3) and (4) at tt with the simulated κ values, with the reset injection added to the target, and are then corrected on the measured thresholds until both lie within 0.002 of 0.125 and 0.15.
 - C1 has 20 units, the even count (so C2 sits at the array's centre) whose closed-loop gain N/(1 + (N + 1 + C_in/C_unit)/A_ol) lies in 19.5 to 20.5 at every corner and is nearest 20 at tt.
 - The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the photodiode and its guard ring.
-- C_f is the larger of two sides: 4.3 µm from κ·C_pd/(1 − κ) at 1 nA and tt, and 5.35 µm, the smallest on a 0.05 µm step whose modelled overshoot is at most 10 % at every corner and photocurrent of the first pass.
+- C_f is 5.9 µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by +20 % at 10 nA in a transient of the stage, overshoots by at most 10 % at every corner (4.6 to 9.8 %). The search starts from the larger of 4.3 µm, from κ·C_pd/(1 − κ) at 1 nA and tt, and 5.35 µm, the smallest whose modelled overshoot is at most 10 % at every corner and photocurrent of the first pass; the model reads the overshoot low since the fit (review D55).
 - Mpr is drawn at 0.25 and Mb2, Mfb and Msf at 0.5 of their starting W and L, with W/L kept and L at least 0.5 µm: the largest of (1, 1), (0.5, 1), (0.5, 0.5), (0.25, 0.5), (0.25, 0.25) whose front fits its region of the floorplan (doc/floorplan.md). Their mismatch does not reach the thresholds: the differencing stage removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The front's devices, drawn at each scale tried, against the region's 12.15 by 16.00 µm: (1, 1) 27.87 by 19.30 µm; (0.5, 1) 16.43 by 18.30 µm; (0.5, 0.5) 15.87 by 15.30 µm; (0.25, 0.5) 12.05 by 14.83 µm.
 - I_REFR is the smallest of 100 pA, 200 pA, 500 pA, 1 nA, 2 nA that is ten times the NAND stack's worst leakage (29.7 pA), so that the ramp that releases Mr is as slow as the leakage allows.
 - C_refr is the smallest of 1.5, 1.75, 2, 2.25, 2.5, 3 µm whose refractory ramp keeps Mr conducting until the follower and the amplifier have settled after the reset's kick: the stored Vdiff after a 1 µs reset, after a 20 µs reset and after an OFF event answered by the periphery agree within 1 mV at every corner, in runs of the whole pixel (review D31, D32).
@@ -75,16 +75,16 @@ These budgets are missed:
 
 | Check | Corner | Value | Budget |
 |---|---|---|---|
-| latency_1e-09_us | tt | 38.44 | at most 30 |
-| latency_1e-08_us | tt | 34.89 | at most 15 |
-| latency_1e-09_us | ss_cold | 38.02 | at most 30 |
-| latency_1e-08_us | ss_cold | 34.85 | at most 15 |
-| latency_1e-09_us | ss_hot | 44.94 | at most 30 |
-| latency_1e-08_us | ss_hot | 40.01 | at most 15 |
-| latency_1e-09_us | ff_cold | 34 | at most 30 |
-| latency_1e-08_us | ff_cold | 31.64 | at most 15 |
-| latency_1e-09_us | ff_hot | 39.25 | at most 30 |
-| latency_1e-08_us | ff_hot | 35.61 | at most 15 |
+| latency_1e-09_us | tt | 39.68 | at most 30 |
+| latency_1e-08_us | tt | 35.24 | at most 15 |
+| latency_1e-09_us | ss_cold | 39.13 | at most 30 |
+| latency_1e-08_us | ss_cold | 35.15 | at most 15 |
+| latency_1e-09_us | ss_hot | 46.64 | at most 30 |
+| latency_1e-08_us | ss_hot | 40.49 | at most 15 |
+| latency_1e-09_us | ff_cold | 34.84 | at most 30 |
+| latency_1e-08_us | ff_cold | 31.87 | at most 15 |
+| latency_1e-09_us | ff_hot | 40.55 | at most 30 |
+| latency_1e-08_us | ff_hot | 35.97 | at most 15 |
 
 ### Latency against the whole pixel
 
@@ -104,7 +104,7 @@ The stretch row asks for 15 µs at 10 nA. The latency bench reads 40.5 to 44.1 �
 
 None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so the design is not changed and the stretch row stays printed with its best figure (40.5 µs at ff_cold). A faster OFF path needs another comparator (for example a second gain stage on off_out), which is left for a later issue.
 
-111 of 121 budget checks are met, after 4 sizing passes.
+116 of 126 budget checks are met, after 4 sizing passes.
 
 ## Corners
 
@@ -125,15 +125,15 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | θ_off, measured | 0.149 | 0.12 to 0.18 |
 | θ_on, θ_off from equations (3) and (4) | 0.141, 0.129 |  |
 | Vdiff step on release by Mr, by Mgr (mV) | -10.8, -32.8 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 8.6, 0.0 | at most 20 |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 4.5, 0.0 | at most 20 |
 | the same without C_f (%) | 59.0, 73.2, 54.3 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 6.7, 43.3 |  |
-| latency ON at 1 nA, by stage (µs) | 5.4, 2.2, 10.2, 2.8, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 5.1, 2.0, 9.8, 21.4, 0.1 |  |
-| latency at 1 nA (µs) | 38.4 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.6, 0.6, 12.0, 2.8, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.5, 0.6, 11.3, 21.3, 0.1 |  |
-| latency at 10 nA (µs) | 34.9 | at most 15 |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 3.5, 43.3 |  |
+| latency ON at 1 nA, by stage (µs) | 6.4, 2.5, 10.0, 2.8, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.1, 2.3, 9.7, 21.5, 0.1 |  |
+| latency at 1 nA (µs) | 39.7 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.8, 0.7, 12.0, 2.8, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.8, 0.7, 11.3, 21.3, 0.1 |  |
+| latency at 10 nA (µs) | 35.2 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 110, 113, 440 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 0.89, 0.52 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.423 | at least 0.15 |
@@ -142,8 +142,8 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | refractory period after a 1 µs reset (µs) | 48.5 | at most 80 |
 | stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.09 | within 1 |
 | stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.40 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 49.1 |  |
-| lowest RR, CROFF during the event (V) | 0.020, 0.036 | at most 0.33 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 50.5 |  |
+| lowest RR, CROFF during the event (V) | 0.023, 0.037 | at most 0.33 |
 | NAND stack leakage (pA) | 0.502 | I_REFR / 10 = 50 |
 
 ### ss_cold
@@ -163,15 +163,15 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | θ_off, measured | 0.157 | 0.12 to 0.18 |
 | θ_on, θ_off from equations (3) and (4) | 0.149, 0.130 |  |
 | Vdiff step on release by Mr, by Mgr (mV) | -10.1, -22.7 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 9.5, 0.0 | at most 20 |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 5.1, 0.0 | at most 20 |
 | the same without C_f (%) | 56.6, 80.0, 63.6 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 7.3, 45.0 |  |
-| latency ON at 1 nA, by stage (µs) | 4.9, 2.3, 8.6, 2.8, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 4.8, 2.3, 8.5, 22.3, 0.1 |  |
-| latency at 1 nA (µs) | 38 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.4, 0.6, 10.7, 2.8, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.4, 0.6, 10.5, 22.3, 0.1 |  |
-| latency at 10 nA (µs) | 34.8 | at most 15 |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 3.9, 45.0 |  |
+| latency ON at 1 nA, by stage (µs) | 5.8, 2.6, 8.4, 2.9, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 5.8, 2.5, 8.3, 22.4, 0.1 |  |
+| latency at 1 nA (µs) | 39.1 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.6, 0.7, 10.6, 2.8, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.6, 0.7, 10.5, 22.3, 0.1 |  |
+| latency at 10 nA (µs) | 35.2 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 110, 113, 440 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 1.17, 0.67 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.641 | at least 0.15 |
@@ -180,8 +180,8 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | refractory period after a 1 µs reset (µs) | 53.0 | at most 80 |
 | stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.11 | within 1 |
 | stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.58 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 48.4 |  |
-| lowest RR, CROFF during the event (V) | 0.020, 0.034 | at most 0.33 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 49.6 |  |
+| lowest RR, CROFF during the event (V) | 0.026, 0.040 | at most 0.33 |
 | NAND stack leakage (pA) | 0.00393 | I_REFR / 10 = 50 |
 
 ### ss_hot
@@ -201,15 +201,15 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | θ_off, measured | 0.145 | 0.12 to 0.18 |
 | θ_on, θ_off from equations (3) and (4) | 0.141, 0.131 |  |
 | Vdiff step on release by Mr, by Mgr (mV) | -8.5, -28.6 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 7.1, 0.0 | at most 20 |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 3.4, 0.0 | at most 20 |
 | the same without C_f (%) | 64.6, 69.9, 48.5 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 5.7, 43.6 |  |
-| latency ON at 1 nA, by stage (µs) | 7.7, 3.6, 13.2, 3.4, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 6.9, 2.8, 12.0, 23.1, 0.1 |  |
-| latency at 1 nA (µs) | 44.9 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 2.2, 1.0, 16.4, 3.4, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 2.1, 0.8, 13.9, 23.1, 0.1 |  |
-| latency at 10 nA (µs) | 40 | at most 15 |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 2.8, 43.6 |  |
+| latency ON at 1 nA, by stage (µs) | 9.3, 4.1, 12.9, 3.5, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 8.2, 3.2, 11.8, 23.3, 0.1 |  |
+| latency at 1 nA (µs) | 46.6 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.6, 1.2, 16.3, 3.4, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 2.5, 1.0, 13.9, 23.1, 0.1 |  |
+| latency at 10 nA (µs) | 40.5 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 109, 113, 440 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 0.75, 0.45 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.281 | at least 0.15 |
@@ -217,9 +217,9 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 14, 9, 5, 19, 71, 12 | at least 4 |
 | refractory period after a 1 µs reset (µs) | 60.4 | at most 80 |
 | stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.09 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.49 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 55.6 |  |
-| lowest RR, CROFF during the event (V) | 0.029, 0.052 | at most 0.33 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.48 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 57.6 |  |
+| lowest RR, CROFF during the event (V) | 0.029, 0.051 | at most 0.33 |
 | NAND stack leakage (pA) | 3.74 | I_REFR / 10 = 50 |
 
 ### ff_cold
@@ -239,15 +239,15 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | θ_off, measured | 0.161 | 0.12 to 0.18 |
 | θ_on, θ_off from equations (3) and (4) | 0.145, 0.128 |  |
 | Vdiff step on release by Mr, by Mgr (mV) | -13.9, -37.2 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 9.9, 0.0 | at most 20 |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 5.4, 0.0 | at most 20 |
 | the same without C_f (%) | 51.7, 77.2, 60.9 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 7.4, 42.6 |  |
-| latency ON at 1 nA, by stage (µs) | 3.4, 1.2, 7.2, 2.2, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 3.8, 1.5, 8.0, 20.6, 0.1 |  |
-| latency at 1 nA (µs) | 34 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.0, 0.4, 8.0, 2.2, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.1, 0.4, 9.5, 20.6, 0.1 |  |
-| latency at 10 nA (µs) | 31.6 | at most 15 |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 4.0, 42.6 |  |
+| latency ON at 1 nA, by stage (µs) | 4.0, 1.4, 7.1, 2.3, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 4.5, 1.7, 7.9, 20.6, 0.1 |  |
+| latency at 1 nA (µs) | 34.8 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.2, 0.4, 8.1, 2.2, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.2, 0.5, 9.5, 20.6, 0.1 |  |
+| latency at 10 nA (µs) | 31.9 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 112, 116, 443 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 1.14, 0.66 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.606 | at least 0.15 |
@@ -255,9 +255,9 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 32, 32, 5, 41, 90, 29 | at least 4 |
 | refractory period after a 1 µs reset (µs) | 38.1 | at most 80 |
 | stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.07 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.30 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 45.7 |  |
-| lowest RR, CROFF during the event (V) | 0.019, 0.029 | at most 0.33 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.29 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 46.7 |  |
+| lowest RR, CROFF during the event (V) | 0.018, 0.029 | at most 0.33 |
 | NAND stack leakage (pA) | 0.0147 | I_REFR / 10 = 50 |
 
 ### ff_hot
@@ -277,15 +277,15 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | θ_off, measured | 0.147 | 0.12 to 0.18 |
 | θ_on, θ_off from equations (3) and (4) | 0.138, 0.129 |  |
 | Vdiff step on release by Mr, by Mgr (mV) | -11.3, -45.8 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 7.3, 0.0 | at most 20 |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 3.6, 0.0 | at most 20 |
 | the same without C_f (%) | 60.9, 65.8, 43.8 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 5.7, 40.9 |  |
-| latency ON at 1 nA, by stage (µs) | 5.6, 2.0, 11.7, 2.8, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 5.3, 1.8, 11.1, 21.0, 0.1 |  |
-| latency at 1 nA (µs) | 39.3 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.7, 0.6, 13.4, 2.8, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.6, 0.6, 12.3, 20.9, 0.1 |  |
-| latency at 10 nA (µs) | 35.6 | at most 15 |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 2.8, 40.9 |  |
+| latency ON at 1 nA, by stage (µs) | 6.7, 2.3, 11.6, 2.9, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.3, 2.1, 11.0, 21.1, 0.1 |  |
+| latency at 1 nA (µs) | 40.6 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.9, 0.7, 13.4, 2.8, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.9, 0.7, 12.4, 20.9, 0.1 |  |
+| latency at 10 nA (µs) | 36 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 111, 115, 442 | at most 450 at 100 nA |
 | σθ_on, σθ_off (%) | 0.74, 0.45 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.241 | at least 0.15 |
@@ -293,9 +293,9 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 12, 6, 5, 16, 77, 9 | at least 4 |
 | refractory period after a 1 µs reset (µs) | 45.3 | at most 80 |
 | stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.07 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.29 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 50.4 |  |
-| lowest RR, CROFF during the event (V) | 0.026, 0.042 | at most 0.33 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.28 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 52.0 |  |
+| lowest RR, CROFF during the event (V) | 0.026, 0.040 | at most 0.33 |
 | NAND stack leakage (pA) | 29.7 | I_REFR / 10 = 50 |
 
 ## Operating points over photocurrent at tt
