@@ -381,22 +381,22 @@ def feedback_for_step(design: Design, corners: list[Corner], folder: Path, low: 
     in a transient, overshoots by at most OVERSHOOT_TARGET at every corner, by bisection; and the overshoot at
     each corner with that side. The model reads the overshoot low since the fit (review D55), so the side is
     taken from the transient."""
-    def worst(side):
+    def overshoots(side):
         candidate = design.with_(cf_um=round(side, 2))
         with ThreadPoolExecutor(max(1, min(len(corners), os.cpu_count() or 1))) as pool:
             values = list(pool.map(lambda c: step_overshoot(c, candidate, folder / f"cf_{side:.2f}"), corners))
         return {c.name: v for c, v in zip(corners, values)}
 
     lowest, highest = round(low / 0.05), round(high / 0.05)
-    found = worst(highest * 0.05)
+    found = overshoots(highest * 0.05)
     if max(found.values()) > OVERSHOOT_TARGET:
         raise SizingError(f"a C_f of {high:g} um still overshoots by {max(found.values()):.3f}")
-    at_low = worst(lowest * 0.05)
+    at_low = overshoots(lowest * 0.05)
     if max(at_low.values()) <= OVERSHOOT_TARGET:
         return round(lowest * 0.05, 2), at_low
     while highest - lowest > 1:
         middle = (lowest + highest) // 2
-        trial = worst(middle * 0.05)
+        trial = overshoots(middle * 0.05)
         if max(trial.values()) <= OVERSHOOT_TARGET:
             highest, found = middle, trial
         else:
@@ -475,7 +475,9 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
     cf_overshoot = max(r[f"cf_side_{k}"] for r in results.values() for k in range(len(PHOTOCURRENTS)))
     if math.isinf(cf_overshoot):
         raise SizingError(f"no C_f up to 10 um brings the modelled overshoot to {OVERSHOOT_TARGET:g}")
-    cf_um, notes["cf_step"] = feedback_for_step(design, corners, folder / "cf_steps", max(cf_pole, cf_overshoot))
+    # the stage is stepped with the follower's chosen current, as in the pixel
+    cf_um, notes["cf_step"] = feedback_for_step(design.with_(**chosen), corners, folder / "cf_steps",
+                                                max(cf_pole, cf_overshoot))
     notes["cf_choice"] = (cf_pole, cf_overshoot, cf_um)
     unit_um, shape = unit_for_area(design.units_c1, design.pd_um)
     notes["array_shape"] = shape
