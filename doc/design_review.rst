@@ -242,8 +242,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D46
      - The sized devices did not fit the 40 µm cell as drawn. The front's three bands of rows were 27.87 µm wide against the 11 µm of its region, Mpr's row at L = 8 µm with its two dummies being 25.7 µm alone, and the amplifier fills the whole region under the array (38.24 µm by 22.39 µm of 39 µm by 22.5 µm).
      - blocking (layout)
-     - The sizing code now draws the front for each of its candidate scales before any operating point is simulated, and keeps the largest whose devices fit their region: Mpr at a quarter of its W and L (0.5/2 µm) and Mb2, Mfb and Msf at half (1/2, 2/1 and 2/0.5 µm), W/L kept, in four bands (Mpr, the cascode row, Mb2, then Mfb beside Msf), 12.05 µm by 14.83 µm. The front's region starts at 16.05 µm, where Mpr's well keeps nwell.8 from the photodiode's well, and the logic takes 28.2 to 39.5 µm. Mfb at half size loses most of its natural feedback capacitance, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt and 21.9 % at ff_cold with C_f from κ·C_pd/(1 − κ); C_f is now grown until a transient of the stage, stepped by +20 % at 10 nA, overshoots by at most 10 % at every corner, which gives 5.9 µm (73.2 fF at tt), because the model reads the overshoot low since the fit (D55). The amplifier and the comparator units are unchanged. Every part's fit is a budget check of the sizing.
-     - ``tests/test_sizing_area.py`` (the first scale that fits, both orders of two that fit, a region 5 nm too narrow fails, a front that cannot be drawn, C_f against a scan of the model, C_f from the transient against runs one step either side, and its worst corner in both orders); ``tests/test_part_front.py`` (the devices inside their region, a drawing grown 5 nm past it fails); ``doc/floorplan.md`` and doc/sizing.md (generated, compared by signoff).
+     - The sizing code now draws the front for each of its candidate scales before any operating point is simulated, and keeps the largest whose devices fit their region: Mpr at a quarter of its W and L (0.5/2 µm) and Mb2, Mfb and Msf at half (1/2, 2/1 and 2/0.5 µm), W/L kept, in four bands (Mpr, the cascode row, Mb2, then Mfb beside Msf), 12.05 µm by 14.83 µm (sizing run of 2026-12-20; signoff's figure front.area_um2 reads the same 178.7 µm²). The front's region starts at 16.05 µm, where Mpr's well keeps nwell.8 from the photodiode's well, and the logic takes 28.2 to 39.5 µm. These two boundaries were set in the floorplan to the drawn widths of the front (12.05 µm) and the logic (11.18 µm), with 0.1 µm and 0.12 µm to spare, so a larger logic or C_f needs the floorplan changed, not only the sizing. Mfb at half size loses most of its natural feedback capacitance, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt and 21.9 % at ff_cold with C_f from κ·C_pd/(1 − κ); C_f is now grown until a transient of the stage, stepped by +20 % at 10 nA, overshoots by at most 10 % at every corner, which gives 5.9 µm (73.2 fF at tt), because the model reads the overshoot low since the fit (D55). The amplifier and the comparator units are unchanged. Every part's fit is a budget check of the sizing.
+     - ``tests/test_sizing_area.py`` (the first scale that fits, both orders of two that fit, a region 5 nm too narrow fails, a front that cannot be drawn, C_f from the transient against runs one step either side, its worst corner in both orders, and a step that does not raise Vp fails); ``tests/test_part_front.py`` (the devices inside their region, a drawing grown 5 nm past it fails); ``doc/floorplan.md`` and doc/sizing.md (generated, compared by signoff).
    * - D47
      - The photodiode part holds no device, because the benches add the junction and Magic extracts an n-well on the substrate as a net with its capacitance, not as a device. signoff's lvs refuses such a cell.
      - process (tool)
@@ -275,7 +275,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - None yet; the extracted netlist carries the drawn areas, so the extracted benches of the next step see the drawn leakage.
      - Not covered yet; the benches on the extracted pixel (next step).
    * - D53
-     - Found in the review of the fit (D46). With the front at 12.05 µm in a 12.15 µm region and the logic at 11.18 µm in 11.3 µm, the band beside the photodiode keeps only 16 µm² and 2 µm² free for routing outside the parts, and PD, VP, VSF, VIN and VDIFF must still join the parts across it. The spacings between the parts as planned hold (nwell.8 and hvi.2a between every pair), but the next step has little room.
+     - Found in the review of the fit (D46). With the front at 12.05 µm in a 12.15 µm region and the logic at 11.18 µm in 11.3 µm, the band beside the photodiode keeps only 16 µm² and 2 µm² free for routing outside the parts (doc/floorplan.md, build of 2026-12-20), and PD, VP, VSF, VIN and VDIFF must still join the parts across it. The spacings between the parts as planned hold (nwell.8 and hvi.2a between every pair), but the next step has little room.
      - risk (layout)
      - Not yet. The next step routes over the parts on met2 to met4 and through the gaps between them; if it cannot, the sizing takes the next of its scales, which the floorplan then has to leave room for.
      - ``tests/test_floorplan.py`` (every pair of parts placed at their origins keeps nwell.8 and hvi.2a, and a well 5 nm inside the spacing is found); the pixel's DRC and LVS in the next step.

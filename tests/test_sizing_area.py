@@ -2,7 +2,6 @@ import math
 
 import pytest
 
-from hadpix.pixel import equations as eq
 from hadpix.pixel import floorplan, sizing
 from hadpix.pixel.corners import SizingError
 from hadpix.pixel.design import NFET, PFET, from_sizes, mos
@@ -85,38 +84,20 @@ def test_a_part_that_cannot_be_drawn_does_not_fit(monkeypatch):
     assert found["logic"] == []
 
 
-# C_F FOR THE OVERSHOOT
-# a photoreceptor near 10 nA with a light Vp node, which rings by 26 % at a 1 um C_f and settles at 3 um
-LOOP = dict(c_pd=40e-15, c_x=5e-15, c_p=4e-15, g_mfb=1.9e-7, g_sfb=3.9e-7, g_mn=8e-8, g_dsn=1e-10, g_cas=9.6e-8,
-            g_dscas=1e-10, g_dspr=3.3e-10)
-SIDE = 4.3
-COUPLING, C_F = 1e-15, 2e-15 * (SIDE + 0.15) ** 2
+# THE STEP'S OVERSHOOT
+def test_overshoot_over_the_rise():
+    from hadpix.pixel.operating import overshoot
+    # Vp from 1.000 V peaks at 1.012 V and settles at 1.010 V: 2 mV over a 10 mV rise
+    assert overshoot(1.000, 1.012, 1.010) == pytest.approx(0.2)
+    assert overshoot(1.000, 1.010, 1.010) == 0
+    assert overshoot(1.0, 1.0012, 1.0011) == pytest.approx(0.1 / 1.1)   # a rise just over 1 mV
 
 
-def model_overshoot(side: float) -> float:
-    scale = ((side + 0.15) / (SIDE + 0.15)) ** 2
-    return eq.photoreceptor(c_f=COUPLING + C_F * scale, **LOOP).overshoot()
-
-
-def test_feedback_side_is_the_smallest_that_meets_the_target():
-    side = sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE)
-    assert 1.0 < side < 10.0
-    assert model_overshoot(side) <= sizing.OVERSHOOT_TARGET < model_overshoot(side - 0.05)
-
-
-def test_feedback_side_against_a_scan():
-    scan = next(round(0.05 * step, 2) for step in range(20, 201) if model_overshoot(0.05 * step) <= sizing.OVERSHOOT_TARGET)
-    assert sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE) == scan
-
-
-def test_feedback_side_that_no_capacitor_reaches_is_infinite(monkeypatch):
-    monkeypatch.setattr(sizing, "OVERSHOOT_TARGET", -1.0)
-    assert math.isinf(sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE))
-
-
-def test_feedback_side_at_the_floor(monkeypatch):
-    monkeypatch.setattr(sizing, "OVERSHOOT_TARGET", 10.0)
-    assert sizing.feedback_for_overshoot(LOOP, COUPLING, C_F, SIDE) == 1.0
+@pytest.mark.parametrize("after", [1.0, 0.99, 1.0009, math.nan])
+def test_a_step_that_does_not_raise_vp_fails(after):
+    from hadpix.pixel.operating import overshoot
+    with pytest.raises(SizingError, match="rises by"):
+        overshoot(1.0, 1.01, after)
 
 
 # C_F FROM THE TRANSIENT STEP, at tt alone to keep the runs few

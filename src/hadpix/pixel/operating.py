@@ -217,15 +217,28 @@ def step_deck(corner: Corner, design: Design, current: float = 10e-9) -> Deck:
     deck = Deck(f"photoreceptor step at {current:g} A at {corner.name}", corner, design)
     deck.lines += [photodiode(design), "XF pd vp vsf vdd 0 pr cas sf receptor", "XPD pd 0 pixel_photodiode",
                    f"IPH pd 0 pwl(0 {current:g} 25u {current:g} 25.001u {1.2 * current:g})"]
-    deck.control += ["tran 20n 100u", "meas tran before find v(vp) at=24u",
-                     "meas tran peak max v(vp) from=25u to=100u", "meas tran after find v(vp) at=99.9u"]
-    deck.figure("overshoot", "(peak - after) / (after - before)")
+    deck.control += ["tran 20n 100u", "meas tran before_step find v(vp) at=24u",
+                     "meas tran peak_step max v(vp) from=25u to=100u", "meas tran after_step find v(vp) at=99.9u"]
+    for name in ("before", "peak", "after"):
+        deck.figure(name, f"{name}_step")
     return deck
+
+
+RISE_MIN = 1e-3   # V; a +20 % step moves Vp by about U_T ln 1.2 / kappa, some 10 mV
+
+
+def overshoot(before: float, peak: float, after: float) -> float:
+    """Vp's peak over its settled rise; a step that does not raise Vp by RISE_MIN is an error, not a zero."""
+    rise = after - before
+    if not rise >= RISE_MIN:
+        raise SizingError(f"Vp rises by {rise * 1e3:.3g} mV after the step, short of {RISE_MIN * 1e3:g} mV")
+    return (peak - after) / rise
 
 
 def step_overshoot(corner: Corner, design: Design, folder: Path, current: float = 10e-9) -> float:
     deck = step_deck(corner, design, current)
-    return run(deck.text(), Path(folder) / corner.name, deck.names)["overshoot"]
+    figures = run(deck.text(), Path(folder) / corner.name, deck.names)
+    return overshoot(figures["before"], figures["peak"], figures["after"])
 
 
 def simulate(corner: Corner, design: Design, folder: Path) -> Figures:

@@ -6,8 +6,8 @@ from .design import Design, masters
 from .equations import closed_loop_gain
 from .operating import PD_SIDES, PHOTOCURRENTS
 from .sizing import (C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT, FILL_FACTOR, FRONT_SCALES, LATENCY_MAX,
-                     LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET, POWER_MAX, REFRACTORY_MAX, REQUEST_LOW, SPREAD_MAX,
-                     STAGE_BUDGET, THETA_OFF, THETA_ON, fill_factor)
+                     LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET, POWER_MAX, REFRACTORY_MAX, REQUEST_LOW,
+                     SPREAD_MAX, STAGE_BUDGET, THETA_OFF, THETA_ON, fill_factor)
 
 GENERATOR = "hadpix.pixel.sizing (python -m hadpix.pixel.sizing)"
 STAGES = ("photoreceptor", "follower", "differencing", "comparator", "logic")
@@ -134,7 +134,7 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         "the comparators' trip points with the injection of the reset switch added, and the equations are printed "
         "beside them. The photoreceptor carries a feedback capacitor C_f from Vp to PD, at least κ·C_pd/(1 − κ), "
         "whose zero cancels the input pole at every photocurrent, so the loop stays close to first order, and larger "
-        "where the model's overshoot asks for it. The "
+        "where a transient of the stage rings more than the overshoot target. The "
         "overshoot budget is judged on the loop of Fig. 9(a) with the amplifier's cascode node added, because that "
         "node's pole lies near the loop's crossover at 10 nA, and the two-node model alone reads low there. The "
         "reset's injection, the refractory period, the stored level after a reset and the request levels come from "
@@ -183,13 +183,11 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         f"N/(1 + (N + 1 + C_in/C_unit)/A_ol) lies in 19.5 to 20.5 at every corner and is nearest 20 at tt.",
         "- The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the "
         "photodiode and its guard ring.",
-        f"- C_f is {notes['cf_choice'][2]:g} µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by "
+        f"- C_f is {notes['cf_choice'][1]:g} µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by "
         f"+20 % at 10 nA in a transient of the stage, overshoots by at most {OVERSHOOT_TARGET * 100:g} % at every "
         f"corner ({min(notes['cf_step'].values()) * 100:.1f} to {max(notes['cf_step'].values()) * 100:.1f} %). "
-        f"The search starts from the larger of {notes['cf_choice'][0]:g} µm, from κ·C_pd/(1 − κ) at 1 nA and tt, "
-        f"and {notes['cf_choice'][1]:g} µm, the smallest whose modelled overshoot is at most "
-        f"{OVERSHOOT_TARGET * 100:g} % at every corner and photocurrent of the first pass; the model reads the "
-        f"overshoot low since the fit (review D55).",
+        f"The search starts from {notes['cf_choice'][0]:g} µm, from κ·C_pd/(1 − κ) at 1 nA and tt. It uses the "
+        f"transient because the three-node model reads the overshoot low since the fit (review D55).",
         f"- Mpr is drawn at {notes['front_scales'][0]:g} and Mb2, Mfb and Msf at {notes['front_scales'][1]:g} of "
         f"their starting W and L, with W/L kept and L at least {LENGTH_MIN_UM:g} µm: the largest of "
         f"{', '.join(f'({a:g}, {b:g})' for a, b in FRONT_SCALES)} whose front fits its region of the floorplan "

@@ -208,7 +208,6 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
         out[f"overshoot_bare_{k}"] = photoreceptor(c_f=coupling, **cascode).overshoot()
         with_feedback = photoreceptor(c_f=coupling + f["c_f"], **cascode)
         out[f"overshoot_{k}"] = with_feedback.overshoot()
-        out[f"cf_side_{k}"] = feedback_for_overshoot(cascode, coupling, f["c_f"], design.cf_um)
         out[f"_loop_{k}"] = with_feedback  # kept for the latency below
         out[f"a_pr_{k}"] = f[f"apr_{k}"]
     out["headroom"] = f["vsf_0a"]
@@ -353,28 +352,6 @@ def unit_for_area(units_c1: int, pd_um: float) -> tuple[float, tuple[int, int]]:
     return best
 
 
-def feedback_for_overshoot(cascode: dict, coupling: float, c_f: float, side: float) -> float:
-    """The smallest C_f side on a 0.05 um step whose modelled overshoot is at most OVERSHOOT_TARGET, by
-    bisection from 1 to 10 um, with C_f scaled from the simulated one as the square of the side plus the
-    model's 0.15 um edge; infinite where even 10 um does not do it."""
-    def overshoot(candidate):
-        scale = ((candidate + 0.15) / (side + 0.15)) ** 2
-        return photoreceptor(c_f=coupling + c_f * scale, **cascode).overshoot()
-
-    low, high = 20, 200   # in steps of 0.05 um
-    if overshoot(high * 0.05) > OVERSHOOT_TARGET:
-        return math.inf
-    if overshoot(low * 0.05) <= OVERSHOOT_TARGET:
-        return low * 0.05
-    while high - low > 1:
-        middle = (low + high) // 2
-        if overshoot(middle * 0.05) <= OVERSHOOT_TARGET:
-            high = middle
-        else:
-            low = middle
-    return round(high * 0.05, 2)
-
-
 def feedback_for_step(design: Design, corners: list[Corner], folder: Path, low: float,
                       high: float = 10.0) -> tuple[float, dict[str, float]]:
     """The smallest C_f side on a 0.05 um step from low to high whose photoreceptor, stepped by +20 % at 10 nA
@@ -472,13 +449,9 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
         notes[f"{attribute}_choice"] = (current, first_order_time(tau * present / current, fraction), corner)
     kappa = results[tt]["kappa_fb_2"]
     cf_pole = feedback_side(kappa, results[tt]["c_pd_2"])
-    cf_overshoot = max(r[f"cf_side_{k}"] for r in results.values() for k in range(len(PHOTOCURRENTS)))
-    if math.isinf(cf_overshoot):
-        raise SizingError(f"no C_f up to 10 um brings the modelled overshoot to {OVERSHOOT_TARGET:g}")
     # the stage is stepped with the follower's chosen current, as in the pixel
-    cf_um, notes["cf_step"] = feedback_for_step(design.with_(**chosen), corners, folder / "cf_steps",
-                                                max(cf_pole, cf_overshoot))
-    notes["cf_choice"] = (cf_pole, cf_overshoot, cf_um)
+    cf_um, notes["cf_step"] = feedback_for_step(design.with_(**chosen), corners, folder / "cf_steps", cf_pole)
+    notes["cf_choice"] = (cf_pole, cf_um)
     unit_um, shape = unit_for_area(design.units_c1, design.pd_um)
     notes["array_shape"] = shape
     design = design.with_(cf_um=cf_um, unit_um=unit_um, **chosen)

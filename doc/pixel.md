@@ -39,7 +39,7 @@ A reset kicks Vsf through C1, and the follower takes several microseconds to pul
 
 The pixel is drawn as five parts, each a cell of its own that is signed off on its own, and the next step places and routes them in the 40 µm cell. The photodiode takes the lower left corner with nothing above it. The capacitor array lies on met3 and met4 over the upper 22.3 µm, and the amplifier's transistors lie under it on li to met2. The front end and the logic share the band beside the photodiode, each with its single capacitor (C_f, C_refr) on met3 and met4 above its devices. A band of 0.5 µm is kept free on every side for the supply and bias lines, which the next step draws at half width on the cell edges. `src/hadpix/pixel/floorplan.py` holds the regions, and `tests/test_floorplan.py` and each part's test hold the parts to them.
 
-| Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm) |
+| Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm, `make views` of 2026-12-20) |
 |---|---|---|---|
 | photodiode | the 13.5 µm n-well with its n-tap on PD, a closed p-tap ring on VSS | 0.5, 0.5 to 16.0, 16.0, every layer | 15.43 × 15.43 |
 | front | Mpr, the cascode row (Mn, Mcas), Mb2, then Mfb beside Msf, in four bands of rows with dummies, C_f above | 16.05, 0.5 to 28.2, 16.5 | 12.05 × 14.83 |
@@ -47,7 +47,7 @@ The pixel is drawn as five parts, each a cell of its own that is signed off on i
 | logic | Mr and Mgr, the starved NAND, four inverters, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 11.18 × 16.00 |
 | capacitors | C1 (20 units) and C2 (1 unit) in a 3 × 7 grid inside a ring of 24 dummy units of 2.95 µm, on met3 and met4 only | 0.66, 17.04 to 39.34, 39.34, met3 and met4 | 38.67 × 22.30 |
 
-The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.96 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair.
+The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.96 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. The boundary at 28.2 µm was set to the drawn widths of the front and the logic, which leave 0.10 µm and 0.12 µm of their regions free across, so a wider part needs the floorplan changed as well as the sizing. `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair.
 
 The capacitor array reaches met2 at three landings (VIN under the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2), which the amplifier keeps free on met2 (design review D44, D45). The table of regions against the drawn parts, with the free area left in each region for routing, is generated as `doc/floorplan.md` by `python -m hadpix.pixel.floorplan` (run by `make views`, compared by signoff).
 
