@@ -21,9 +21,9 @@ views: $(VENV)/installed build/sizing/sizing.md
 
 # the sizing reruns only when its code, the device records, the corners or the drawing of the parts change;
 # the parts' fit to the floorplan chooses the front's drawn sizes
-SIZING := $(addprefix src/hadpix/pixel/,sizing.py operating.py report.py design.py equations.py corners.py ngspice.py \
-	pixel.py benchparts.py floorplan.py) $(wildcard src/hadpix/pixel/parts/*.py src/hadpix/primitives/*.py) \
-	src/hadpix/draw.py src/hadpix/geometry.py
+SIZING := $(addprefix src/hadpix/pixel/sizing/,__main__.py search.py budgets.py operating.py report.py design.py \
+	equations.py corners.py ngspice.py) $(addprefix src/hadpix/pixel/,pixel.py benchparts.py floorplan.py regions.py) \
+	$(wildcard src/hadpix/pixel/parts/*.py src/hadpix/primitives/*.py) src/hadpix/draw.py src/hadpix/geometry.py
 build/sizing/sizing.md: $(VENV)/installed $(SIZING) src/hadpix/cell.py src/hadpix/device.py src/hadpix/tech.py \
 		src/hadpix/units.py signoff/pixel.limits.toml
 	$(PY) -m hadpix.pixel.sizing --build build/sizing
@@ -32,7 +32,7 @@ build/sizing/sizing.md: $(VENV)/installed $(SIZING) src/hadpix/cell.py src/hadpi
 # the sizes go first, because the pixel and the bench parts are written from them
 commit-views: $(VENV)/installed build/sizing/sizing.md
 	cp build/sizing/sizing.md doc/sizing.md
-	cp build/sizing/sizes.py src/hadpix/pixel/sizes.py
+	cp build/sizing/sizes.py src/hadpix/pixel/sizing/sizes.py
 	$(PY) -m hadpix.build --build build --views views
 	$(PY) -m hadpix.pixel.benchparts --build build/benches
 	cp build/benches/pixel_parts.spice benches/pixel_parts.spice

@@ -3,6 +3,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
-from hadpix.pixel.span import main  # noqa: E402
+from hadpix.measure.span import main  # noqa: E402
 
 sys.exit(main())

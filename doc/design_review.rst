@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, and D44 onwards from the review of the floorplan and the parts (step 5). D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), and D61 onwards from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16). D56 to D60 come from the review of the plan for the pixel whole and join the table with the work that fixes them. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -123,7 +123,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Current ratios set by drawn width do not hold for thick-oxide pFETs: at the gate voltage where a 4/4 device carries 10 nA, a 1/4 device carries about 10 nA instead of 2.5 nA. MONp's reset current, and with it I_ON and the static power, came out four times the plan.
      - risk
      - Mdp, MONp and MOFFp are built from one 1/4 finger (8, 1 and 8 fingers), so every comparator ratio is a finger count, and every bias master is a set of copies of the device it biases.
-     - The sizing code refuses comparator pFETs whose finger differs from Mdp's (``capability``); the masters in ``hadpix.pixel.design`` are copies. Measured: MONp carries 2.2 nA at the reset level for 10 nA in Mdp.
+     - The sizing code refuses comparator pFETs whose finger differs from Mdp's (``capability``); the masters in ``hadpix.pixel.sizing.design`` are copies. Measured: MONp carries 2.2 nA at the reset level for 10 nA in Mdp.
    * - D23
      - A single pFET inverter with an nFET load has an intrinsic gain of 250 to 380 in this kit, so one cascode does not bring A_ol to 1000. The plan named one line, DCAS, for the cascodes.
      - blocking
@@ -153,7 +153,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - A handshake line under the capacitor array couples about 2 fF into Vsf, and 1 fF from a 3.3 V edge moves Vdiff by about 43 mV towards ON. In a tile RA and CA toggle on every event of the row.
      - risk (layout)
      - The handshake lines stay outside the C1 and C2 plates and away from Vsf and Vdiff, or cross under a grounded plane, and the extracted coupling from each handshake net to vin, vsf and vdiff is held to 0.2 fF.
-     - In part. ``benches/coupling.py`` (``hadpix.pixel.coupling``) reads an extracted netlist and sums the coupling from each handshake net to each victim; on the extracted logic part (project row logic_coupling) no pair reaches Magic's threshold. ``tests/test_coupling.py`` holds it on a hand-written netlist (a coupling just over and just under 0.2 fF, both orders, pieces of nets, missing and garbled input) and against a hand calculation for a met2 and met3 crossing. The whole pixel waits for its layout (hadpix:pixel:layout).
+     - In part. ``benches/coupling.py`` (``hadpix.measure.coupling``) reads an extracted netlist and sums the coupling from each handshake net to each victim; on the extracted logic part (project row logic_coupling) no pair reaches Magic's threshold. ``tests/test_coupling.py`` holds it on a hand-written netlist (a coupling just over and just under 0.2 fF, both orders, pieces of nets, missing and garbled input) and against a hand calculation for a met2 and met3 crossing. The whole pixel waits for its layout (hadpix:pixel:layout).
    * - D29
      - On a slow ramp each event also waits for the differencing stage and the comparator, so the count θ and the crossing θ both read high (θ_off 24 % high at ff_hot), although their ratio holds.
      - risk
@@ -227,7 +227,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D43
      - A column request pulled only after RA can still appear to start a fraction of a nanosecond before its row request, because each start is interpolated between time points. The event was then counted as two wrong events (seen at 1 pA with 20 µs steps in the range bench's trial runs).
      - process (bench)
-     - ``hadpix.pixel.events`` matches a column request to a row request that starts up to 1 ns later.
+     - ``hadpix.measure.waveform`` matches a column request to a row request that starts up to 1 ns later.
      - ``tests/test_events.py`` (a column request 0.1 ns before its row request is one ON event; the test fails without the slack).
    * - D44
      - The capacitor array joins its bottom plates through met2 lines under every column and met1 buses below the array. Under the pixel's array these lines would leave no met1 or met2 for the transistors, which must lie under the array because nothing else fits beside the photodiode, and with its buses and top exit the array is 26.8 µm tall, so with the 15.5 µm photodiode corner it does not fit in 40 µm.
@@ -289,3 +289,13 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - risk (sizing model)
      - C_f is now sized on a transient of the stage, stepped by +20 % at 10 nA at every corner, to at most 10 %: 5.9 µm, with 4.6 to 9.8 % in that transient and 5.0 to 12.2 % on the latency bench, where the model reads 3.4 to 5.4 % (sizing run and ``signoff sim signoff/pixel.toml latency --schematic`` of 2026-12-20). The model's missing capacitance or coupling is not found, so its ringing case stays a listed miss.
      - ``tests/test_sizing_area.py`` (the transient side is the smallest that meets the target, one step less does not, and the worst corner decides in both orders); ``tests/test_pixel_benches.py`` (the bench within 4 points of the model at tt and 10 nA: 7.8 % against 4.5 %); a strict xfail in ``tests/test_sizing.py`` (the model against the transient with a 1 µm C_f, 66 % against 75 %), listed in signoff/pending as hadpix:sizing:overshoot_model.
+   * - D61
+     - Found in the review of the code's layout. Two import circles were hidden by imports deferred into functions: the sizing's report took its budgets from the sizing module, which imported the report to write its outputs, and the floorplan's command imported the pixel, whose logic part imported the floorplan for its regions. Neither failed at run time, but a third module added to either loop, or a deferred import moved to the top, would have stopped the build with a partly initialised module.
+     - process
+     - The sizing's targets and budgets live in ``hadpix.pixel.sizing.budgets``, which the search and the report both import. The regions live in ``hadpix.pixel.regions``, below the logic part and the pixel, and ``hadpix.pixel.floorplan`` keeps the check of the drawn parts and the report. ``PIXEL_UM``, which the floorplan and the sizing each defined, is now defined once in the regions.
+     - ``tests/test_imports.py``: ``hadpix.checks.imports`` reads every import of ``src/hadpix``, deferred ones included, and finds no circle; planted packages in ``tests/cases/import_circle/`` (a deferred circle, a circle of three relative imports, a circle through a package's ``__init__``) are each found with exactly their members, and a clean package passes. Run on the tree of commit 05a13d4 it reports exactly the two circles above.
+   * - D62
+     - The sizing and the pixel cell still depend on each other as packages, though no module circle is left: the sizing draws the front and the five parts to fit them to the floorplan, and the cell reads the sizing's device records and its generated sizes. A change to any part therefore reruns the sizing (the Makefile lists the parts among its inputs), and a part that reads a budget or a search function from the sizing would close a module circle.
+     - process
+     - None. The parts take only ``hadpix.pixel.sizing.design`` and ``hadpix.pixel.sizing.sizes``, which import nothing from the search, the report or the cell.
+     - ``tests/test_imports.py`` fails on any module circle that such an import would make.

@@ -3,9 +3,9 @@ import re
 
 import pytest
 
-from hadpix.pixel.corners import SizingError
-from hadpix.pixel.design import from_sizes
-from hadpix.pixel.ngspice import run
+from hadpix.pixel.sizing.corners import SizingError
+from hadpix.pixel.sizing.design import from_sizes
+from hadpix.pixel.sizing.ngspice import run
 from test_pixel_benches import CORNERS, ROOT, committed
 
 NFET = "msky130_fd_pr__nfet_g5v0d10v5"

@@ -61,7 +61,7 @@ def test_checks_refuse_an_empty_drawing():
 
 def simulated_capacitance(tmp_path, netlist: str) -> dict[str, float]:
     """C1 and C2 of the array tc from ngspice, each seen from TOP held at ground."""
-    from hadpix.pixel.corners import header, load_corners
+    from hadpix.pixel.sizing.corners import header, load_corners
     deck = f"""mim array capacitance
 {header(load_corners()[0])}
 .include array.spice

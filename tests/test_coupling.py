@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hadpix.pixel.coupling import NETS, CouplingError, coupling, main, spice_value
+from hadpix.measure.coupling import NETS, CouplingError, coupling, main, spice_value
 
 LOGIC_PORTS = "rr,ra,cron,croff,ca,vin,vdiff"
 

@@ -37,7 +37,7 @@ def test_models_end_below_20_2(tmp_path, length, found):
     """The reason for the record's last length: ngspice, in the kit's compatibility mode as signoff
     runs it, finds no bin for L = 20.2 um."""
     import subprocess
-    from hadpix.pixel.corners import header, load_corners
+    from hadpix.pixel.sizing.corners import header, load_corners
     (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     for model in ("nfet_g5v0d10v5", "pfet_g5v0d10v5"):
         deck = MODEL_DECK.format(header=header(load_corners()[0]), model=model, length=length)

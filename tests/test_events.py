@@ -4,9 +4,14 @@ from pathlib import Path
 
 import pytest
 
-from hadpix.pixel.events import (BenchError, count_figures, count_theta, dead_check, find_requests, gain_figures,
-                                 latency_figures, main, power_figures, read_waveform, steps_figures,
-                                 threshold_figures)
+from hadpix.measure.count import count_figures, count_theta, dead_check
+from hadpix.measure.events import main
+from hadpix.measure.gain import gain_figures
+from hadpix.measure.latency import latency_figures
+from hadpix.measure.power import power_figures
+from hadpix.measure.steps import steps_figures
+from hadpix.measure.threshold import threshold_figures
+from hadpix.measure.waveform import BenchError, find_requests, read_waveform
 
 VDD = 3.3
 STEPS = range(100)  # time points, one per microsecond

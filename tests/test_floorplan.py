@@ -1,8 +1,9 @@
 import pytest
 
 from hadpix.geometry import Drawing
-from hadpix.pixel import floorplan
-from hadpix.pixel.floorplan import EDGE_UM, KEEPOUTS, PARTS, PIXEL_UM, REGIONS, FloorplanError, origin, outside, region
+from hadpix.pixel import regions
+from hadpix.pixel.floorplan import outside
+from hadpix.pixel.regions import EDGE_UM, KEEPOUTS, PARTS, PIXEL_UM, REGIONS, FloorplanError, origin, region
 from hadpix.units import to_nm
 
 
@@ -32,13 +33,13 @@ def test_regions_lie_inside_the_pixel_and_its_edge_lines():
 
 
 def test_no_two_regions_share_area_on_a_layer():
-    assert floorplan.overlaps() == []
+    assert regions.overlaps() == []
 
 
 def test_an_overlap_is_found(monkeypatch):
-    moved = floorplan.Region("logic", floorplan.DEVICE_LAYERS, (27.0, 0.5, 39.5, 16.5), "")
-    monkeypatch.setattr(floorplan, "REGIONS", tuple(moved if r.name == "logic" else r for r in REGIONS))
-    assert floorplan.overlaps() == [("front", "logic")]
+    moved = regions.Region("logic", regions.DEVICE_LAYERS, (27.0, 0.5, 39.5, 16.5), "")
+    monkeypatch.setattr(regions, "REGIONS", tuple(moved if r.name == "logic" else r for r in REGIONS))
+    assert regions.overlaps() == [("front", "logic")]
 
 
 def test_keepouts_lie_in_the_amplifier_region():

@@ -7,11 +7,11 @@ from pathlib import Path
 import pytest
 
 from hadpix.cell import Cell, Instance
-from hadpix.pixel.corners import header, load_corners
-from hadpix.pixel.design import PFET, mos
-from hadpix.pixel.ngspice import run
+from hadpix.pixel.sizing.corners import header, load_corners
+from hadpix.pixel.sizing.design import PFET, mos
+from hadpix.pixel.sizing.ngspice import run
 from hadpix.pixel.pixel import Pixel
-from hadpix.pixel.sizing import pelgrom
+from hadpix.pixel.sizing.search import pelgrom
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = load_corners()[0]

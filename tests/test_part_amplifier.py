@@ -5,13 +5,14 @@ from pathlib import Path
 import pytest
 
 from hadpix.geometry import Drawing
-from hadpix.pixel import floorplan
-from hadpix.pixel.corners import header, load_corners
-from hadpix.pixel.design import from_sizes, line, subcircuits
-from hadpix.pixel.ngspice import run
-from hadpix.pixel.operating import OPEN_LOOP, operating_deck
+from hadpix.pixel import floorplan, regions
 from hadpix.pixel.parts.amplifier import ARRANGEMENT, Amplifier, comparator_dummies, comparator_rows
-from hadpix.pixel.sizing import GAIN
+from hadpix.pixel.sizing import sizes
+from hadpix.pixel.sizing.budgets import GAIN
+from hadpix.pixel.sizing.corners import header, load_corners
+from hadpix.pixel.sizing.design import from_sizes, line, subcircuits
+from hadpix.pixel.sizing.ngspice import run
+from hadpix.pixel.sizing.operating import OPEN_LOOP, operating_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = load_corners()[0]
@@ -37,7 +38,7 @@ def test_inside_its_region_and_out_of_the_keepouts(part):
 @pytest.mark.parametrize("axis", ["x", "y"])
 def test_a_copy_5_nm_past_its_region_fails(part, axis):
     # slide the part to the region's far edge, where it still fits, then 5 nm further
-    region = floorplan.region("amplifier").box
+    region = regions.region("amplifier").box
     box = part.drawing.bbox()
     slack = region.width() - box.width() if axis == "x" else region.height() - box.height()
     at_edge = (slack, 0) if axis == "x" else (0, slack)

@@ -3,10 +3,11 @@ from pathlib import Path
 import pytest
 
 from hadpix.checks.capacitors import centroid_faults, dummy_ring_faults
-from hadpix.pixel import floorplan, sizes
-from hadpix.pixel.corners import header, load_corners
-from hadpix.pixel.ngspice import run
+from hadpix.pixel import floorplan, regions
 from hadpix.pixel.parts.capacitors import Capacitors
+from hadpix.pixel.sizing import sizes
+from hadpix.pixel.sizing.corners import header, load_corners
+from hadpix.pixel.sizing.ngspice import run
 from hadpix.units import to_nm
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,11 +25,11 @@ def test_inside_its_region(part):
 
 
 def test_landings_lie_in_their_keepouts(part):
-    x, y = (to_nm(value) for value in floorplan.origin("capacitors"))
+    x, y = (to_nm(value) for value in regions.origin("capacitors"))
     for net in ("VIN", "VSF", "VDIFF"):
         pads = [box.moved(x, y) for box in part.drawing.boxes("met2", net)]
         assert len(pads) == 1, net
-        keepout = floorplan.region(f"{net.lower()}_landing").box
+        keepout = regions.region(f"{net.lower()}_landing").box
         assert keepout.contains(pads[0].p1) and keepout.contains(pads[0].p2), net
 
 

@@ -5,9 +5,10 @@ import pytest
 
 from hadpix.device import MimCap, Mos
 from hadpix.geometry import Drawing
-from hadpix.pixel import floorplan, sizes
+from hadpix.pixel import floorplan, regions
 from hadpix.pixel.parts.front import Front
 from hadpix.pixel.parts.photodiode import Photodiode
+from hadpix.pixel.sizing import sizes
 from hadpix.tech import rule_nm
 from hadpix.units import to_nm
 
@@ -23,12 +24,12 @@ def copy(drawing: Drawing) -> Drawing:
 
 def planned(name: str) -> db.Box:
     """A region in the part's own coordinates."""
-    x, y = (to_nm(value) for value in floorplan.origin("front"))
-    return floorplan.region(name).box.moved(-x, -y)
+    x, y = (to_nm(value) for value in regions.origin("front"))
+    return regions.region(name).box.moved(-x, -y)
 
 
 def placed(part_name: str, drawing: Drawing, layer: str) -> db.Region:
-    x, y = (to_nm(value) for value in floorplan.origin(part_name))
+    x, y = (to_nm(value) for value in regions.origin(part_name))
     return drawing.region(layer).moved(x, y)
 
 
@@ -44,7 +45,7 @@ def test_devices_inside_their_region(part):
 @pytest.mark.parametrize("side", ["right", "top"])
 def test_devices_grown_past_their_region_fail(part, side):
     region = planned("front")
-    devices = part.drawing.bbox(floorplan.DEVICE_LAYERS)
+    devices = part.drawing.bbox(regions.DEVICE_LAYERS)
     grown = copy(part.drawing)
     if side == "right":
         grown.rect("met1", devices.right - 200, devices.bottom, region.right + 5, devices.bottom + 200)

@@ -5,7 +5,7 @@ import pytest
 
 from hadpix import tech
 from hadpix.geometry import Drawing
-from hadpix.pixel import floorplan
+from hadpix.pixel import floorplan, regions
 from hadpix.pixel.parts.logic import Logic
 from hadpix.tech import rule_nm
 from hadpix.units import to_nm
@@ -26,8 +26,8 @@ def copy(drawing: Drawing) -> Drawing:
 
 def local_box(name: str) -> db.Box:
     """A region's box in the part's own coordinates."""
-    x, y = (to_nm(value) for value in floorplan.origin("logic"))
-    return floorplan.region(name).box.moved(-x, -y)
+    x, y = (to_nm(value) for value in regions.origin("logic"))
+    return regions.region(name).box.moved(-x, -y)
 
 
 def net_region(drawing: Drawing, nets) -> db.Region:

@@ -3,8 +3,9 @@ import pytest
 
 from hadpix.checks.guard_ring import ring_faults
 from hadpix.geometry import Drawing
-from hadpix.pixel import floorplan, sizes
+from hadpix.pixel import floorplan, regions
 from hadpix.pixel.parts.photodiode import Photodiode
+from hadpix.pixel.sizing import sizes
 from hadpix.tech import METALS, rule_nm
 from hadpix.units import to_nm
 
@@ -29,8 +30,8 @@ def test_inside_its_region(part):
 
 @pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
 def test_grown_past_its_region_fails(part, side):
-    x, y = (to_nm(value) for value in floorplan.origin("photodiode"))
-    planned = floorplan.region("photodiode").box.moved(-x, -y)
+    x, y = (to_nm(value) for value in regions.origin("photodiode"))
+    planned = regions.region("photodiode").box.moved(-x, -y)
     middle = planned.center()
     grown = copy(part.drawing)
     reach = {"left": (planned.left - 5, middle.y, middle.x, middle.y + 200),

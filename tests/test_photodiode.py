@@ -4,11 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from hadpix.pixel.corners import header, load_corners, pdk_root
-from hadpix.pixel.design import from_sizes
-from hadpix.pixel.ngspice import run
-from hadpix.pixel.operating import operating_deck, pixel_deck
-from hadpix.pixel.sizes import PD_UM
+from hadpix.pixel.sizing.corners import header, load_corners, pdk_root
+from hadpix.pixel.sizing.design import from_sizes
+from hadpix.pixel.sizing.ngspice import run
+from hadpix.pixel.sizing.operating import operating_deck, pixel_deck
+from hadpix.pixel.sizing.sizes import PD_UM
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"

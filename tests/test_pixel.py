@@ -2,11 +2,11 @@ import pytest
 
 from hadpix.cell import CellError, Instance
 from hadpix.device import DeviceError, MimCap, Mos
-from hadpix.pixel import sizes
-from hadpix.pixel.design import NFET, PFET, from_sizes, mos
+from hadpix.pixel.sizing import sizes
+from hadpix.pixel.sizing.design import NFET, PFET, from_sizes, mos
 from hadpix.pixel.parts.amplifier import Amplifier
 from hadpix.pixel.pixel import PORTS, Pixel
-from hadpix.pixel.sizing import initial_design
+from hadpix.pixel.sizing.search import initial_design
 
 
 # NETLIST

@@ -6,10 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from hadpix.pixel import sizes
-from hadpix.pixel.corners import header, load_corners
-from hadpix.pixel.events import power_figures, threshold_figures
-from hadpix.pixel.ngspice import run
+from hadpix.measure.power import power_figures
+from hadpix.measure.threshold import threshold_figures
+from hadpix.pixel.sizing import sizes
+from hadpix.pixel.sizing.corners import header, load_corners
+from hadpix.pixel.sizing.ngspice import run
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = {corner.name: corner for corner in load_corners()}
@@ -77,9 +78,9 @@ def test_static_power_against_bias_currents(tmp_path):
 # THE SIZING AGAINST THE WHOLE PIXEL AT TT
 @pytest.fixture(scope="module")
 def sized(tmp_path_factory):
-    from hadpix.pixel.design import from_sizes
-    from hadpix.pixel.operating import simulate
-    from hadpix.pixel.sizing import derive, pelgrom
+    from hadpix.pixel.sizing.design import from_sizes
+    from hadpix.pixel.sizing.operating import simulate
+    from hadpix.pixel.sizing.search import derive, pelgrom
     design = from_sizes()
     return derive(simulate(CORNERS["tt"], design, tmp_path_factory.mktemp("sizing")), design, pelgrom())
 
@@ -96,20 +97,20 @@ def bench(name: str, folder: Path, iph: str, probes: str = "") -> Path:
 
 
 def test_gain_against_sizing(tmp_path, sized):
-    from hadpix.pixel.events import gain_figures
+    from hadpix.measure.gain import gain_figures
     assert gain_figures(bench("gain", tmp_path, "1n"))["closed_loop"] == pytest.approx(sized["gain"], rel=0.01)
 
 
 def test_event_time_against_latency_bench(tmp_path, sized):
     # the sizing's whole-pixel run times its OFF event from a -20 % step at 1 nA to the fall of RA, and the
     # latency bench from a -20 % step at 1.2 nA to the fall of RR, which the handshake keeps within a microsecond
-    from hadpix.pixel.events import latency_figures
+    from hadpix.measure.latency import latency_figures
     figures = latency_figures(bench("latency", tmp_path, "1n"))
     assert sized["event_time"] * 1e6 == pytest.approx(figures["latency_off_us"], rel=0.10)
 
 
 def test_overshoot_against_three_node_model(tmp_path, sized):
-    from hadpix.pixel.events import latency_figures
+    from hadpix.measure.latency import latency_figures
     figures = latency_figures(bench("latency", tmp_path, "10n"))
     assert figures["overshoot_pct"] / 100 == pytest.approx(sized["overshoot_3"], abs=0.04)
 

@@ -3,11 +3,11 @@ import math
 import pytest
 
 from hadpix.device import DeviceError
-from hadpix.pixel import equations as eq
-from hadpix.pixel.corners import SizingError, load_corners
-from hadpix.pixel.design import NFET, mos
-from hadpix.pixel.ngspice import parse, run
-from hadpix.pixel.sizing import at_least, at_most, window
+from hadpix.pixel.sizing import equations as eq
+from hadpix.pixel.sizing.corners import SizingError, load_corners
+from hadpix.pixel.sizing.design import NFET, mos
+from hadpix.pixel.sizing.ngspice import parse, run
+from hadpix.pixel.sizing.search import at_least, at_most, window
 
 TT = load_corners()[0]
 
@@ -107,7 +107,7 @@ def test_failing_deck_fails(tmp_path):
 
 # KAPPA: SLOPE OF LOG I AGAINST V_GS, AND gm U_T / I_D AT ONE BIAS
 def test_kappa_from_slope_matches_gm_over_id(tmp_path):
-    from hadpix.pixel.corners import header
+    from hadpix.pixel.sizing.corners import header
     deck = f"""kappa of an nfet_g5v0d10v5 in weak inversion
 {header(TT)}
 VD d 0 1.0
@@ -136,9 +136,9 @@ echo "slope = $&slope"
     strict=True, reason="hadpix:sizing:overshoot_model: since the fit halved Mfb and Msf, the model reads 66 % "
                         "where the stage's transient rings by 75 %"))])
 def test_overshoot_model_against_transient(tmp_path, cf_um):
-    from hadpix.pixel.design import from_sizes
-    from hadpix.pixel.operating import simulate, step_overshoot
-    from hadpix.pixel.sizing import derive, pelgrom
+    from hadpix.pixel.sizing.design import from_sizes
+    from hadpix.pixel.sizing.operating import simulate, step_overshoot
+    from hadpix.pixel.sizing.search import derive, pelgrom
     design = from_sizes()
     if cf_um is not None:
         design = design.with_(cf_um=cf_um)  # nearly no feedback capacitor: the loop rings
@@ -148,9 +148,9 @@ def test_overshoot_model_against_transient(tmp_path, cf_um):
 
 
 def test_sizing_fails_without_ngspice(tmp_path, monkeypatch, capsys):
-    from hadpix.pixel import sizing
+    from hadpix.pixel.sizing import search
     monkeypatch.setenv("PATH", str(tmp_path))
-    assert sizing.main(["--build", str(tmp_path / "build")]) == 1
+    assert search.main(["--build", str(tmp_path / "build")]) == 1
     assert "ngspice is not on PATH" in capsys.readouterr().err
     assert not (tmp_path / "build" / "sizing.md").exists()
 
@@ -158,8 +158,8 @@ def test_sizing_fails_without_ngspice(tmp_path, monkeypatch, capsys):
 def test_open_loop_gain_against_small_signal_hand_calculation(tmp_path):
     # A_ol of a cascoded stage: gm of Mdp over the two cascoded output conductances, each gds times
     # gds / gm of its cascode, from the same operating point
-    from hadpix.pixel.design import from_sizes
-    from hadpix.pixel.operating import simulate
+    from hadpix.pixel.sizing.design import from_sizes
+    from hadpix.pixel.sizing.operating import simulate
     f = simulate(TT, from_sizes(), tmp_path)
     upper = f["dp_gds"] * f["dpc_gds"] / f["dpc_gm"]
     lower = f["dn_gds"] * f["dnc_gds"] / f["dnc_gm"]
@@ -170,8 +170,8 @@ def test_open_loop_gain_against_small_signal_hand_calculation(tmp_path):
 def test_refractory_period_against_hand_calculation(tmp_path):
     # Mr stops conducting once the NAND output has ramped past Vdiff: C_refr plus about 1 fF of switch and
     # junction capacitance, charged by I_REFR from 0 V to the reset level
-    from hadpix.pixel.design import from_sizes
-    from hadpix.pixel.operating import simulate
+    from hadpix.pixel.sizing.design import from_sizes
+    from hadpix.pixel.sizing.operating import simulate
     design = from_sizes()
     f = simulate(TT, design, tmp_path)
     capacitance = (design.refractory.capacitance_ff() + 1.0) * 1e-15

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from hadpix.pixel.span import LEVELS, WINDOW_MAX_HOT, WINDOW_MIN, current, decibels, main, plan, range_figures
+from hadpix.measure.span import LEVELS, WINDOW_MAX_HOT, WINDOW_MIN, current, decibels, main, plan, range_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 PASS = "on_events=1 off_events=1 wrong_events=0 partial_requests=0 request_low_v=0.05"

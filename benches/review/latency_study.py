@@ -6,10 +6,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from hadpix.pixel.corners import SizingError, load_corners
-from hadpix.pixel.design import PFET, from_sizes, mos
-from hadpix.pixel.operating import simulate
-from hadpix.pixel.sizing import derive, pelgrom
+from hadpix.pixel.sizing.corners import SizingError, load_corners
+from hadpix.pixel.sizing.design import PFET, from_sizes, mos
+from hadpix.pixel.sizing.operating import simulate
+from hadpix.pixel.sizing.search import derive, pelgrom
 
 STAGES = ("photoreceptor", "follower", "differencing", "comparator")
 

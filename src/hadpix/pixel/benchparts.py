@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .design import Design, bias, from_sizes
+from .sizing.design import Design, bias, from_sizes
 
 GENERATOR = "hadpix.pixel.benchparts (python -m hadpix.pixel.benchparts)"
 DIODE = "sky130_fd_pr__model__parasitic__diode_pd2nw"
@@ -59,7 +59,7 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m hadpix.pixel.benchparts")
     parser.add_argument("--build", type=Path, default=Path("build/benches"))
     args = parser.parse_args(argv)
-    from . import sizes
+    from .sizing import sizes
     args.build.mkdir(parents=True, exist_ok=True)
     path = args.build / "pixel_parts.spice"
     path.write_text(include(from_sizes(), sizes.THETA_ON, sizes.DARK))

@@ -1,92 +1,15 @@
-"""Regions of the 40 um pixel, in um from its lower left corner, and the check of the parts against them."""
+"""The pixel's parts against the regions of the floorplan, and the floorplan's report."""
 
-from dataclasses import dataclass
+import argparse
+import sys
+from pathlib import Path
 
 import klayout.db as db
 
 from ..geometry import Drawing
 from ..units import to_nm
-
-PIXEL_UM = 40.0
-EDGE_UM = 0.5   # kept free on every side for the shared supply and bias lines, drawn at half width
-
-DEVICE_LAYERS = ("nwell", "diff", "tap", "poly", "li", "met1", "met2", "hvi")
-CAPACITOR_LAYERS = ("met3", "capm", "met4")
-EVERY_LAYER = DEVICE_LAYERS + CAPACITOR_LAYERS + ("met5",)
-
-
-@dataclass(frozen=True)
-class Region:
-    name: str
-    layers: tuple[str, ...]
-    box_um: tuple[float, float, float, float]
-    holds: str
-
-    @property
-    def box(self) -> db.Box:
-        return db.Box(*(to_nm(value) for value in self.box_um))
-
-
-# The photodiode's corner holds nothing above it, the transistors share the rest on li to met2, and the
-# capacitor array and the two single capacitors lie on met3 and met4 over them. Two areas of devices
-# or of capacitors never overlap, and nothing overlaps the photodiode. The front starts 0.05 um past the
-# photodiode's region, where Mpr's n-well, 0.96 um inside the front's left edge, keeps nwell.8's 2.0 um
-# from the photodiode's well; the logic takes the rest of the band beside the photodiode.
-REGIONS = (
-    Region("photodiode", EVERY_LAYER, (0.5, 0.5, 16.0, 16.0), "13.5 um n-well, its n-tap and the p-tap ring"),
-    Region("front", DEVICE_LAYERS, (16.05, 0.5, 28.2, 16.5), "Mfb, Mn, Mcas, Mpr, Msf, Mb2"),
-    Region("front_capacitor", CAPACITOR_LAYERS, (16.05, 0.5, 28.2, 15.7), "C_f"),
-    Region("logic", DEVICE_LAYERS, (28.2, 0.5, 39.5, 16.5), "Mr, Mgr, the starved NAND, inverters and pull-downs"),
-    Region("logic_capacitor", CAPACITOR_LAYERS, (28.2, 0.5, 39.5, 15.7), "C_refr"),
-    Region("amplifier", DEVICE_LAYERS, (0.5, 17.0, 39.5, 39.5), "Mdp, MONp, MOFFp, Mdpc, Mdnc, Mdn, MONn, MOFFn"),
-    Region("capacitors", CAPACITOR_LAYERS, (0.66, 17.04, 39.34, 39.34), "C1, C2 and the dummy ring, 5 x 9 units"),
-)
-
-# the capacitor array's landings on met2 (a via2 in a unit's tab), which the amplifier leaves free: VIN under
-# the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2 in the middle
-KEEPOUTS = (
-    Region("vin_landing", ("met2",), (19.5, 16.9, 20.5, 17.6), "VIN's via2 to met2"),
-    Region("vsf_landing", ("met2",), (19.5, 21.5, 20.5, 22.3), "VSF's via2 to met2"),
-    Region("vdiff_landing", ("met2",), (19.5, 26.2, 20.5, 27.0), "VDIFF's via2 to met2"),
-)
-
-# which regions a part must lie in, layer group by layer group
-PARTS = {
-    "photodiode": ("photodiode",),
-    "front": ("front", "front_capacitor"),
-    "amplifier": ("amplifier",),
-    "logic": ("logic", "logic_capacitor"),
-    "capacitors": ("capacitors",),
-}
-
-
-class FloorplanError(ValueError):
-    pass
-
-
-def region(name: str) -> Region:
-    for candidate in REGIONS + KEEPOUTS:
-        if candidate.name == name:
-            return candidate
-    raise FloorplanError(f"no region named {name!r}")
-
-
-def overlaps() -> list[tuple[str, str]]:
-    """Pairs of regions that share area on a layer; the floorplan allows none."""
-    found = []
-    for index, first in enumerate(REGIONS):
-        for second in REGIONS[index + 1:]:
-            if set(first.layers) & set(second.layers) and (first.box & second.box).area() > 0:
-                found.append((first.name, second.name))
-    return found
-
-
-def origin(part: str) -> tuple[float, float]:
-    """Where the part's lower left corner goes: the lower left corner of its first region."""
-    if part not in PARTS:
-        raise FloorplanError(f"no region is planned for part {part!r}")
-    box = region(PARTS[part][0]).box_um
-    return box[0], box[1]
+from .pixel import Pixel
+from .regions import EVERY_LAYER, KEEPOUTS, PARTS, FloorplanError, origin, region
 
 
 def outside(part: str, drawing: Drawing, names: tuple[str, ...] | None = None) -> list[str]:
@@ -156,11 +79,6 @@ def overrun(placed: db.Box, planned: db.Box) -> str:
 
 
 def main(argv=None) -> int:
-    import argparse
-    import sys
-    from pathlib import Path
-    from .pixel import Pixel
-
     parser = argparse.ArgumentParser(prog="python -m hadpix.pixel.floorplan")
     parser.add_argument("--output", type=Path, default=Path("build/doc/floorplan.md"))
     args = parser.parse_args(argv)

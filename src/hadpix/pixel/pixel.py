@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 
 from ..cell import Cell, Instance
-from .design import Design, from_sizes
+from .sizing.design import Design, from_sizes
 from .parts.amplifier import Amplifier
 from .parts.capacitors import Capacitors
 from .parts.front import Front

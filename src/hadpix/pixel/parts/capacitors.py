@@ -9,7 +9,7 @@ from ...primitives.cap_array import DUMMY, ENCLOSURE, STRAP, TAB, VIA2, VIA3, Ca
 from ...primitives.mos import label_ports
 from ...tech import rule_nm
 from ...units import half
-from .. import sizes
+from ..sizing import sizes
 from .part import Part
 
 STRAP3 = 600          # met3 between neighbouring bottom plates, kept clear of the met4 straps

@@ -10,7 +10,7 @@ from ...geometry import Drawing
 from ...primitives.cap_array import TAB, VIA2, VIA3, top_plate
 from ...tech import rule_nm
 from ...units import half, to_nm
-from ..floorplan import origin, region
+from ..regions import origin, region
 from .part import Part
 
 SPACING = rule_nm("m2.2")           # met1 and met2 alike

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from ...cell import Cell
 from ...device import Mos
-from ..design import Design, from_sizes, junctions
+from ..sizing.design import Design, from_sizes, junctions
 
 
 @dataclass(frozen=True)

@@ -3,8 +3,8 @@
 import math
 from dataclasses import dataclass, fields, replace
 
-from ..device import MimCap, Mos
-from ..units import fmt_um
+from ...device import MimCap, Mos
+from ...units import fmt_um
 
 NFET, PFET = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
 SOURCE_DRAIN_UM = 0.3   # diffusion length the row draws beside each gate

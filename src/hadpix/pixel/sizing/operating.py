@@ -4,12 +4,12 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .benchparts import periphery, photodiode
+from ..benchparts import periphery, photodiode
+from ..pixel import Pixel
 from .corners import Corner, SizingError, header
 from .design import Design, line, subcircuits
 from .equations import thermal_voltage
 from .ngspice import run
-from .pixel import Pixel
 
 PHOTOCURRENTS = [10e-12, 100e-12, 1e-9, 10e-9, 100e-9]
 STEP = 0.05                                   # ln I between the two copies at each photocurrent

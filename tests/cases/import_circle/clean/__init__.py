@@ -1,0 +1,2 @@
+# Planted package without an import circle, for tests/test_imports.py.
+from .board import Board

@@ -1,0 +1,1 @@
+# Planted import circle for tests/test_imports.py.

@@ -9,15 +9,15 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 | `make` | creates `.venv`, installs the package, reruns the pixel's sizing when its inputs change, and writes every view and the pixel benches' include under `build/` |
 | `make test` | runs the unit tests, runs `signoff run` on every configuration, then prints `signoff/pending` |
 
-`make commit-views` refreshes `doc/sizing.md`, `src/hadpix/pixel/sizes.py`, the committed SPICE and LEF under `views/`, `benches/pixel_parts.spice` and `doc/floorplan.md` after a change to a generator or to the sizing; signoff compares each with the one just rebuilt. `make review` reruns the design-review studies under `benches/review/`.
+`make commit-views` refreshes `doc/sizing.md`, `src/hadpix/pixel/sizing/sizes.py`, the committed SPICE and LEF under `views/`, `benches/pixel_parts.spice` and `doc/floorplan.md` after a change to a generator or to the sizing; signoff compares each with the one just rebuilt. `make review` reruns the design-review studies under `benches/review/`.
 
 ## Pixel sizing
 
-`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. The reset's injection, the refractory period and the request levels come from runs of the whole pixel with its bench parts. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizes.py`, which the pixel cell imports. A sizing run of four passes took 25 s on this 8-core machine on 2026-12-20 (`python -m hadpix.pixel.sizing`).
+`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. The reset's injection, the refractory period and the request levels come from runs of the whole pixel with its bench parts. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizing/sizes.py`, which the pixel cell imports. A sizing run of four passes took 25 s on this 8-core machine on 2026-12-20 (`python -m hadpix.pixel.sizing`).
 
 ## Pixel
 
-`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as the composition of five parts (`src/hadpix/pixel/parts/`), each a cell with its own netlist from the sizing's device records, its own layout and its own sign-off. The parts are drawn, and the pixel itself is not placed and routed yet; `doc/pixel.md` gives the floorplan and `doc/floorplan.md` the regions against the drawn parts. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain`, `latency`, `threshold`, `count`, `range`, `bandwidth` and `refractory` in `signoff/pixel.toml` hold it to every row of the specification but pixel_area and fill_factor, which wait for the layout, and to the project's own rows. The σθ rows take 40 Monte Carlo samples at tt, in which every finger and capacitor unit draws its own mismatch. `benches/events.py` turns the waveforms into figures, and `benches/span.py` the range bench's levels into its operating range.
+`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as the composition of five parts (`src/hadpix/pixel/parts/`), each a cell with its own netlist from the sizing's device records, its own layout and its own sign-off. The parts are drawn, and the pixel itself is not placed and routed yet; `doc/pixel.md` gives the floorplan and `doc/floorplan.md` the regions against the drawn parts. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain`, `latency`, `threshold`, `count`, `range`, `bandwidth` and `refractory` in `signoff/pixel.toml` hold it to every row of the specification but pixel_area and fill_factor, which wait for the layout, and to the project's own rows. The σθ rows take 40 Monte Carlo samples at tt, in which every finger and capacitor unit draws its own mismatch. `benches/events.py` turns the waveforms into figures (`src/hadpix/measure/`, one module per bench), and `benches/span.py` the range bench's levels into its operating range.
 
 ## Tools
 
@@ -54,10 +54,13 @@ Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) 
 ```
 src/hadpix/     units, tech (layers, rule values, model limits), device records, Cell, drawing helpers
   primitives/   one cell per file
-  checks/       geometric checks on the drawn shapes
-  pixel/        sizing (corners, ngspice runs, equations, the chosen sizes), the pixel cell, its floorplan, bench parts,
-                bench figures and the coupling check
+  checks/       geometric checks on the drawn shapes, and the import-circle check of the library
+  pixel/        the pixel cell, its regions and floorplan report, and the bench parts
     parts/      the pixel's parts, one cell per file
+    sizing/     corners, ngspice runs, operating points, equations, budgets, the search and its report, and the
+                generated sizes (python -m hadpix.pixel.sizing)
+  measure/      bench figures, one module per figure family (steps, power, gain, latency, threshold, count,
+                range span, coupling), read from the waveforms and netlists that the benches write
   views/        LEF writer
 benches/        ngspice decks that signoff runs, the pixel benches' include and figure script, and the design-review studies
 signoff/        sign-off configurations, the locked limits and the pending list

@@ -2,7 +2,7 @@
 
 The pixel is the temporal-contrast event pixel of section II-A of the 128×128 temporal contrast vision sensor paper, rebuilt in nfet_g5v0d10v5 and pfet_g5v0d10v5 at 3.3 V. A logarithmic photoreceptor with cascode feedback holds the n-well photodiode at a virtual ground, a source follower buffers its output onto C1, and a cascoded differencing amplifier with C2 in feedback amplifies the change since the last reset by C1/C2 = 20. Two comparators watch Vdiff against the ON and OFF thresholds, and the address-event logic requests the row and column, then resets the pixel through the pFET switch Mr once both acknowledges arrive. The starved NAND that drives Mr, loaded by the refractory capacitor C_refr, sets the refractory period.
 
-The cell is `hadpix.pixel.pixel.Pixel`. Its netlist is written from the sizing code's device records (`src/hadpix/pixel/sizes.py`, generated with `doc/sizing.md`), so a new sizing changes the pixel and nothing in it is sized by hand. `make` writes `build/spice/pixel.spice`, and the committed copy in `views/spice/` is compared with it by signoff. The netlist writes every finger and every capacitor unit as its own instance (MDP_1 to MDP_8, C1_1 to C1_20), because the kit's mismatch term draws once per instance and an instance multiplied by m would overstate the σ of Mdp, MOFFp and C1 by √m (design review D39). The layout is step 5 of the build order.
+The cell is `hadpix.pixel.pixel.Pixel`. Its netlist is written from the sizing code's device records (`src/hadpix/pixel/sizing/sizes.py`, generated with `doc/sizing.md`), so a new sizing changes the pixel and nothing in it is sized by hand. `make` writes `build/spice/pixel.spice`, and the committed copy in `views/spice/` is compared with it by signoff. The netlist writes every finger and every capacitor unit as its own instance (MDP_1 to MDP_8, C1_1 to C1_20), because the kit's mismatch term draws once per instance and an instance multiplied by m would overstate the σ of Mdp, MOFFp and C1 by √m (design review D39). The layout is step 5 of the build order.
 
 ## Ports
 
@@ -37,7 +37,7 @@ A reset kicks Vsf through C1, and the follower takes several microseconds to pul
 
 ## Floorplan
 
-The pixel is drawn as five parts, each a cell of its own that is signed off on its own, and the next step places and routes them in the 40 µm cell. The photodiode takes the lower left corner with nothing above it. The capacitor array lies on met3 and met4 over the upper 22.3 µm, and the amplifier's transistors lie under it on li to met2. The front end and the logic share the band beside the photodiode, each with its single capacitor (C_f, C_refr) on met3 and met4 above its devices. A band of 0.5 µm is kept free on every side for the supply and bias lines, which the next step draws at half width on the cell edges. `src/hadpix/pixel/floorplan.py` holds the regions, and `tests/test_floorplan.py` and each part's test hold the parts to them.
+The pixel is drawn as five parts, each a cell of its own that is signed off on its own, and the next step places and routes them in the 40 µm cell. The photodiode takes the lower left corner with nothing above it. The capacitor array lies on met3 and met4 over the upper 22.3 µm, and the amplifier's transistors lie under it on li to met2. The front end and the logic share the band beside the photodiode, each with its single capacitor (C_f, C_refr) on met3 and met4 above its devices. A band of 0.5 µm is kept free on every side for the supply and bias lines, which the next step draws at half width on the cell edges. `src/hadpix/pixel/regions.py` holds the regions, `src/hadpix/pixel/floorplan.py` checks the drawn parts against them and writes `doc/floorplan.md`, and `tests/test_floorplan.py` and each part's test hold the parts to them.
 
 | Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm, `make views` of 2026-12-20) |
 |---|---|---|---|
@@ -82,7 +82,7 @@ Every pixel bench adds the same parts around the cell, from the generated includ
 
 | Part | Contents |
 |---|---|
-| pixel_bias | the diode-connected masters of `hadpix.pixel.design`, fed by ideal currents at the sizing's values |
+| pixel_bias | the diode-connected masters of `hadpix.pixel.sizing.design`, fed by ideal currents at the sizing's values |
 | pixel_photodiode | `sky130_fd_pr__model__parasitic__diode_pd2nw` with the well's area and perimeter (design review D1) |
 | pixel_periphery | 1 MΩ pull-ups and 100 fF on RR, CRON and CROFF; RA rises 25 ns (time constant) after RR falls below VDD/3 and falls once RR is back above 2·VDD/3, CA likewise on the column requests; an input that holds RA and CA high together for the benches' resets |
 | parameters | the sizing's ON threshold and the well's dark current at each corner, for the power bench |
@@ -101,13 +101,13 @@ The masters sit on their own supply, so the pixel's supply current is its own. T
 | bandwidth (`benches/bandwidth.sp`) | GR held high; an AC photocurrent on 10 pA, 100 pA, 1 nA, 10 nA and 100 nA | f3db_khz_10p to f3db_khz_100n, Vp's −3 dB frequency against its value at 1 Hz |
 | refractory (`benches/refractory.sp`) | at 1 nA, +50 % at 100, 600 and 1100 µs and −33 % at 350 and 850 µs, each event answered by the periphery; the last event's row request sets a latch on the force input, which holds RA and CA high to 1.3 ms (a capacitor charged only while RR is low, so that the solver cannot set it alone, design review D54) | refractory_us (longest, rst reaching Vdiff), opening_us (least, vin and vdiff parting by 1 mV), settling_us (the stored level within 5 mV under the held reset), margin_us (opening less settling) |
 
-`benches/events.py` turns the waveforms into figures (`hadpix.pixel.events`). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise follows the sizing's θ_on at each corner, and a deck cannot tell its corner.
+`benches/events.py` turns the waveforms into figures (`hadpix.measure`, a module for each bench). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise follows the sizing's θ_on at each corner, and a deck cannot tell its corner.
 
 The crossing θ is the ramp's rate times the time from its start to the first full-swing request, which must have the ramp's sign. The light is constant from the release of the reset to the ramp's start, so this is the log contrast that the pixel saw since its reset. Each event also waits for the differencing stage and the comparator, so θ reads high on a ramp in proportion to the rate (design review D29). The threshold bench therefore ramps at two rates and extrapolates θ to zero rate along a straight line, and the sizing's θ windows (θ_on 0.10 to 0.15, θ_off 0.12 to 0.18) apply to that figure as two project rows. The 40 Monte Carlo samples of the σθ rows read the figure at 200 per second, since a common lag moves every sample alike.
 
 The count bench follows equations (5) and (8) of the paper. Its θ is the log contrast between the first and the last event over N − 1, and the bench fails unless N ≥ 10 and the rate times the longest dead time (from the request to Mr's release) stays below 0.05 θ (design review D4). The crossing θ of its first event, at the same rate, gives ratio_on and ratio_off, and the event rate (N − 1 over the time from the first to the last event) is printed beside the rate of equation (5), the ramp's rate over the crossing θ.
 
-The range bench repeats the steps bench at each level as its own ngspice run. The photoreceptor slows as 1/iph, so each window lasts 20 fC/iph with a floor of 0.5 ms (20 ms at 1 pA, 2 ms at 10 pA). Above room temperature the windows are held to 2 ms, because the reset switches' leakage drifts Vdiff towards the ON threshold (D8). The longest time step is 1 µs, or a 4000th of the window below about 5 pA, because 20 µs steps moved the events at 1 pA by 10 % and gave wrong events. `hadpix.pixel.span` takes the widest run of adjacent levels at which each step gives exactly one event of the right sign, no wrong event and no partial request, and range_db is 20·log10 of its highest over its lowest level. A missing level, a garbled line or a failed run fails the bench.
+The range bench repeats the steps bench at each level as its own ngspice run. The photoreceptor slows as 1/iph, so each window lasts 20 fC/iph with a floor of 0.5 ms (20 ms at 1 pA, 2 ms at 10 pA). Above room temperature the windows are held to 2 ms, because the reset switches' leakage drifts Vdiff towards the ON threshold (D8). The longest time step is 1 µs, or a 4000th of the window below about 5 pA, because 20 µs steps moved the events at 1 pA by 10 % and gave wrong events. `hadpix.measure.span` takes the widest run of adjacent levels at which each step gives exactly one event of the right sign, no wrong event and no partial request, and range_db is 20·log10 of its highest over its lowest level. A missing level, a garbled line or a failed run fails the bench.
 
 The bandwidth bench steps the DC photocurrent with alterparam inside one deck. Two project rows hold the least bandwidth that the latency rows allow for a first-order photoreceptor: an event needs Vp at θ over the step's log, up to 73 % of the −20 % step, which takes 1.30 τ, so f3db must be at least 1.30/(2π·100 µs) = 2.1 kHz at 1 nA for the latency row and 13.8 kHz at 10 nA for the stretch row latency_fast. The small-signal figure overstates the step response, because C_f places a zero near the closed-loop poles (Vp takes 4.4 µs to reach 71 % of a +20 % step at tt and 1 nA, where a first-order stage of the same bandwidth would take 2.3 µs), so these bounds are necessary, not sufficient.
 
