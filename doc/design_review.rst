@@ -290,7 +290,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - C_f is now sized on a transient of the stage, stepped by +20 % at 10 nA at every corner, to at most 10 %: 5.9 µm, with 4.6 to 9.8 % in that transient and 5.0 to 12.2 % on the latency bench, where the model reads 3.4 to 5.4 % (sizing run and ``signoff sim signoff/pixel.toml latency --schematic`` of 2026-12-20). The model's missing capacitance or coupling is not found, so its ringing case stays a listed miss.
      - ``tests/test_sizing_area.py`` (the transient side is the smallest that meets the target, one step less does not, and the worst corner decides in both orders); ``tests/test_pixel_benches.py`` (the bench within 4 points of the model at tt and 10 nA: 7.8 % against 4.5 %); a strict xfail in ``tests/test_sizing.py`` (the model against the transient with a 1 µm C_f, 66 % against 75 %), listed in signoff/pending as hadpix:sizing:overshoot_model.
    * - D61
-     - Found in the review of the code's layout. Two import circles were hidden by imports deferred into functions: the sizing's report took its budgets from the sizing module, which imported the report to write its outputs, and the floorplan's command imported the pixel, whose logic part imported the floorplan for its regions. Neither failed at run time, but a third module added to either loop, or a deferred import moved to the top, would have stopped the build with a partly initialised module.
+     - Found in the review of the code's layout. Two import circles were hidden by imports deferred into functions: the sizing's report took its budgets from the sizing module, which imported the report to write its outputs, and the floorplan's command imported the pixel, whose logic part imported the floorplan for its regions. Neither failed at run time, but moving either deferred import to the top of its module stops the import with a partly initialised module.
      - process
      - The sizing's targets and budgets live in ``hadpix.pixel.sizing.budgets``, which the search and the report both import. The regions live in ``hadpix.pixel.regions``, below the logic part and the pixel, and ``hadpix.pixel.floorplan`` keeps the check of the drawn parts and the report. ``PIXEL_UM``, which the floorplan and the sizing each defined, is now defined once in the regions.
      - ``tests/test_imports.py``: ``hadpix.checks.imports`` reads every import of ``src/hadpix``, deferred ones included, and finds no circle; planted packages in ``tests/cases/import_circle/`` (a deferred circle, a circle of three relative imports, a circle through a package's ``__init__``) are each found with exactly their members, and a clean package passes. Run on the tree of commit 05a13d4 it reports exactly the two circles above.
