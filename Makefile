@@ -21,7 +21,7 @@ views: $(VENV)/installed build/sizing/sizing.md
 
 # the sizing reruns only when its code, the device records, the corners or the drawing of the parts change;
 # the parts' fit to the floorplan chooses the front's drawn sizes
-SIZING := $(addprefix src/hadpix/pixel/sizing/,__main__.py search.py budgets.py operating.py report.py design.py \
+SIZING := $(addprefix src/hadpix/pixel/sizing/,__main__.py search.py budgets.py operating.py report.py design.py wiring.py wiring.toml \
 	equations.py corners.py ngspice.py) $(addprefix src/hadpix/pixel/,pixel.py benchparts.py floorplan.py regions.py) \
 	$(wildcard src/hadpix/pixel/parts/*.py src/hadpix/primitives/*.py) src/hadpix/draw.py src/hadpix/geometry.py
 build/sizing/sizing.md: $(VENV)/installed $(SIZING) src/hadpix/cell.py src/hadpix/device.py src/hadpix/tech.py \

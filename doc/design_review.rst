@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), and D61 onwards from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16). D56 to D60 come from the review of the plan for the pixel whole and join the table with the work that fixes them. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), and D63 onwards from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17). D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -257,13 +257,13 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D49
      - Wiring in the parts adds capacitance from VIN to VDIFF (0.47 fF in the amplifier, 0.2 fF in the logic) in parallel with C2's 19.2 fF, so the closed-loop gain falls. On the extracted amplifier with the schematic's C1 and C2 it is 19.47 at tt, against 19.94 on the schematic.
      - risk (diff_gain after extraction)
-     - VDD shield tracks between the VIN and VDIFF tracks brought the amplifier's share down from 15.8 fF in its first draft. Not yet for the rest: the pixel's routing adds its own, and the sizing's gain budget does not count wiring.
-     - A strict xfail in ``tests/test_part_amplifier.py``, listed in signoff/pending as hadpix:pixel:extracted_gain. Row diff_gain on the extracted pixel (next step).
+     - VDD shield tracks between the VIN and VDIFF tracks brought the amplifier's share down from 15.8 fF in its first draft, and to 0.41 fF with the 1/2 µm comparator finger (D56). The sizing's gain model now takes every coupling beside C1 and C2 from the wiring budgets (D57, D64).
+     - ``tests/test_part_amplifier.py``: the extracted amplifier on the extracted array gives 19.57 at tt, inside the sizing's 19.5 to 20.5 (the former strict xfail now passes), and the gain model with the wiring that the wiring check reads from the same extraction gives 19.57, within 0.2 (test run of 2026-12-20). Row diff_gain on the extracted pixel (step 5, the pixel whole).
    * - D50
      - The comparator outputs and VDIFF carry wiring capacitance that the sizing's latency model leaves out (OFF_OUT 12.5 fF against 6 fF of gates, ON_OUT 5.5 fF against 3 fF, VDIFF 34 fF). On the extracted amplifier a step of 1.3 thresholds takes 91.5 µs for OFF and 59.3 µs for ON at tt, against 44.9 and 29.0 µs on the schematic.
      - risk (latency after extraction)
-     - Not yet. The sizing's model must take the wiring from the extracted parts, and I_OFF may have to rise within the power budget.
-     - Strict xfails in ``tests/test_part_amplifier.py``, listed in signoff/pending as hadpix:pixel:extracted_latency. Row latency on the extracted pixel (next step).
+     - The fix of D56: the first restoring inverters and a cascode on OFF_OUT in the amplifier, a shorter comparator finger, and the wiring budgets in the sizing's latency model.
+     - The project row latency_parts (the latency bench on the four extracted parts, at most 70 µs at 1 nA): 45.1 to 56.7 µs over the corners (``signoff sim signoff/pixel.toml latency_parts``, 2026-12-20). The event delay of a step of 1.3 thresholds, extracted against the schematic, stays a strict xfail in ``tests/test_part_amplifier.py`` (49.5 against 29.6 µs for OFF), because the schematic carries no wiring. Row latency on the extracted pixel (step 5, the pixel whole).
    * - D51
      - signoff extracts with the kit's nominal capacitances only. For a met2 and met3 crossing the kit's maximum table gives about 45 % more, so a coupling of 0.2 fF at nominal could be about 0.29 fF at the high-capacitance corners.
      - risk (check)
@@ -289,6 +289,31 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - risk (sizing model)
      - C_f is now sized on a transient of the stage, stepped by +20 % at 10 nA at every corner, to at most 10 %: 5.9 µm, with 4.6 to 9.8 % in that transient and 5.0 to 12.2 % on the latency bench, where the model reads 3.4 to 5.4 % (sizing run and ``signoff sim signoff/pixel.toml latency --schematic`` of 2026-12-20). The model's missing capacitance or coupling is not found, so its ringing case stays a listed miss.
      - ``tests/test_sizing_area.py`` (the transient side is the smallest that meets the target, one step less does not, and the worst corner decides in both orders); ``tests/test_pixel_benches.py`` (the bench within 4 points of the model at tt and 10 nA: 7.8 % against 4.5 %); a strict xfail in ``tests/test_sizing.py`` (the model against the transient with a 1 µm C_f, 66 % against 75 %), listed in signoff/pending as hadpix:sizing:overshoot_model.
+   * - D56
+     - The comparator outputs would cross the cell at a nanoampere. OFF_OUT ran about 68 µm of met2 inside the amplifier (12.5 fF) and had to reach the logic's inputs 40 to 48 µm away, which would put the extracted pixel's OFF event at 1 nA at about 105 to 145 µs against the 100 µs row. Shrinking MONp and MOFFp alone would not keep θ, because width ratios of these pFETs do not hold in weak inversion (D22), and a skewed inverter on OFF_OUT, which rests near VDD, trips at 2.2 to 2.4 V at best.
+     - blocking (latency after routing)
+     - The first ON and OFF restoring inverters moved into the amplifier part, beside MONn and MOFFn, so the nets that cross to the logic (ON_N and OFF_REQ) carry logic levels. A pFET cascode MOFFC (0.42/8 µm, gate on DCAS) between MOFFp's drains (off_x) and OFF_OUT keeps MOFFp's drains and their 8 fF of wiring off the output, which now carries 2.0 fF of wiring. Mdp, MONp and MOFFp shrank together from 1/4 to a 1/2 µm finger, chosen by the sizing (doc/sizing.md), and VDIFF's wiring fell from 33.9 to 21.3 fF. The plan's what-if runs on the extracted parts (Hadpix architecture, Latency after extraction) showed that a high-trip inverter, and more fingers with more current, were slower or barely faster, and that cutting the wiring and adding the cascode were not.
+     - The project row latency_parts: 45.1 to 56.7 µs at 1 nA over the corners on the four extracted parts, against 70 µs (``signoff sim signoff/pixel.toml latency_parts``, 2026-12-20); ``tests/test_part_amplifier.py`` holds the sizing's latency, with the wiring read from the extraction, within 30 % of the extracted amplifier and array at tt (22.5 against 25.2 µs for ON, 37.5 against 45.0 µs for OFF). The latency row on the extracted pixel comes with the pixel whole (step 5).
+   * - D57
+     - Wiring leaves little of the gain's headroom. The parts add capacitance beside C2 (1.15 fF in the array, 0.47 fF in the amplifier, 0.2 fF in the logic), and the routing of VIN and VDIFF to the reset switches would add 0.25 to 0.74 fF for a plain parallel run of 6.5 µm, which would put the gain at 18.7 to 19.1. A smaller unit with 22 units of C1 would nearly double the reset injection and the drift on Vdiff at 85 °C.
+     - risk (diff_gain after routing)
+     - C1 and C2 keep their 2.95 µm unit. The wiring budget table (``src/hadpix/pixel/sizing/wiring.toml``) holds the coupling from VIN to VDIFF per part and for the routing (0.11 fF, two crossings), and the sizing's gain model carries it beside C2, with VIN to VSF beside C1 (D64). With the budgets the model reads 19.11 to 19.32 over the corners, under the sizing's 19.5 and above the row's 19 (sizing run of 2026-12-20), listed in signoff/pending as hadpix:sizing:gain_budget. The routing must keep a supply track between VIN and VDIFF wherever they run within 2 µm, which is the pixel whole's (step 5).
+     - The rows amplifier_wiring, capacitors_wiring and logic_wiring hold each part's extracted VIN to VDIFF coupling within its budget; ``tests/test_part_amplifier.py`` holds the gain model against the extracted amplifier and array within 0.2. The coupling bench and diff_gain on the extracted pixel come with the pixel whole (step 5).
+   * - D58
+     - The parts break met2 spacing where they meet. Placed at their origins, the front's VSS rail ends 0.100 µm from the logic's VDIFF track, and the photodiode's PD stub ends 0.120 µm from the front's VSS track and from the front's own PD track, which it does not join, against m2.2's 0.14 µm.
+     - blocking (pixel DRC)
+     - Not yet. Every part keeps half of each layer's spacing inside any region edge that it shares with another part, and the PD stub meets the front's PD track.
+     - Not yet: the floorplan test on the drawings and the pixel's DRC, with the pixel whole (step 5).
+   * - D59
+     - A global reset would fire every pixel. VIN runs on met2 along the cell's top edge for about 18 µm, and a GR line on that edge couples about 1.1 fF onto it, so GR's falling edge moves Vdiff by 160 to 190 mV as Mgr opens, past the OFF trip of about 108 mV. The coupling check listed only RR, RA, CRON, CROFF and CA, and the benches reset through RA and CA after GR, which hides such an event.
+     - blocking (global reset)
+     - Not yet. The lines next to VIN are supplies, GR keeps away from VIN, VSF and VDIFF, the coupling check takes GR, the comparator outputs and the restored requests as aggressors, and a project row counts no event between a GR release and the first reset.
+     - Not yet: the coupling bench on the extracted pixel and the GR row (step 5, the pixel whole and its rows).
+   * - D60
+     - The shared edge lines do not fit. Eleven nets were planned on the cell edges at half width, one net per layer per edge, the column lines need a free layer across the top and bottom edges, and a layer on a side edge cannot also run on the top or bottom edge, so there are ten slots at most.
+     - blocking (layout)
+     - Not yet. The floorplan assigns every global net to an edge and a layer or to an interior track, and GR and some biases become interior row lines clear of VIN, VSF and VDIFF.
+     - Not yet: the edge-plan test and the pixel's DRC and LVS (step 5, the pixel whole).
    * - D61
      - Found in the review of the code's layout. Two import circles were hidden by imports deferred into functions: the sizing's report took its budgets from the sizing module, which imported the report to write its outputs, and the floorplan's command imported the pixel, whose logic part imported the floorplan for its regions. Neither failed at run time, but moving either deferred import to the top of its module stops the import with a partly initialised module.
      - process
@@ -299,3 +324,38 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - process
      - None. The parts take only ``hadpix.pixel.sizing.design`` and ``hadpix.pixel.sizing.sizes``, which import nothing from the search, the report or the cell.
      - ``tests/test_imports.py`` fails on any module circle that such an import would make.
+   * - D63
+     - Found in our own sizing runs of issue 17. With the wiring in its model, the differencing stage's time constant grew, and the rule that picks I_DIFF as the smallest current meeting its stage budget took 15 nA, which put the static power at 100 nA at 485 nW against the 450 nW budget.
+     - risk (static_power)
+     - I_SF and I_DIFF are now the smallest currents that meet their stage budgets among those that keep the power at 100 nA within 450 nW, with I_ON following I_DIFF, whose ratio sets θ_on. The sizing keeps 10 nA and reads at most 446 nW.
+     - The sizing's power budget check (doc/sizing.md) and the static_power row on the schematic at every corner.
+   * - D64
+     - Found in our own review of the wiring check. A net's wiring is summed over every capacitor on it, so the array's 23.8 fF from VIN to VSF, which lies beside C1 and raises the gain, would have been read by the gain model as load on VIN, which lowers it. The model with those totals read 19.24 at tt against 19.57 on the extracted amplifier and array.
+     - risk (sizing model)
+     - The table budgets the couplings from VIN to VDIFF and from VIN to VSF apart, and the sizing subtracts each from its two nets and adds it to C2 or C1.
+     - ``tests/test_part_amplifier.py``: the gain model with the wiring read from the extraction against the extracted amplifier and array (19.569 against 19.567 at tt); ``tests/test_wiring.py`` for the pairs.
+   * - D65
+     - Found in the redraw of the amplifier. With the restoring inverters, the cascode and Mdpc in a column left of the comparator rows, the rows of a 4 µm long finger (1/4 or 0.5/4 µm) draw 41.8 µm wide against the 39 µm region, so two of the sizing's four finger candidates cannot be drawn in the floorplan.
+     - process
+     - None needed now: the sizing rejects both on latency before the fit is judged, and the fit of the chosen design is a budget check. A change that favoured them would fail that check.
+     - The sizing's floorplan check for the amplifier (doc/sizing.md).
+   * - D66
+     - Found in our own review of the finger choice. The wiring table is set from one extraction, and the sizing scales the amplifier's share of VIN, VDIFF, off_x and their coupling with the comparator rows' length for the other candidates. ON_OUT's and OFF_OUT's wiring are not scaled, and the rows' length is not the whole of each track.
+     - risk (sizing model)
+     - None beyond the scaling; the choice between the candidates of one row length is made by σθ, and the drawn finger's extraction resets the table.
+     - The amplifier_wiring row holds the drawn part within the budgets that the sizing took.
+   * - D67
+     - Found in the redraw of the amplifier. ON_OUT still runs about 36 µm (5.5 fF of wiring), because MONp's single finger sits at the middle of the centre row for the common centroid and its drain must reach MONn and the inverter below the rows.
+     - risk (ON latency)
+     - None; the ON event takes 16 to 33 µs at 1 nA on the extracted parts, well inside the row.
+     - The latency_parts row.
+   * - D68
+     - Found by the tests of issue 17. Since the resize, the pixel without C_refr no longer fires a second event after the OFF event in the refractory bench at tt, so the test that planted that case to void the bench's run no longer voids it. Without C_refr the refractory period is 6.07 µs, inside the 10 µs row, but Mr opens 4.04 µs after the event while the stored level settles in 13.07 µs, a margin of −9.03 µs (test run of 2026-12-20).
+     - process (test), and an opening for the refractory row
+     - The case stays in as a strict xfail with its figures, and a new case holds the margin negative without C_refr, so the refractory_margin row still catches the missing capacitor. Whether a smaller C_refr now meets the refractory row with a positive margin at every corner is not tried yet; pixel:spec:refractory/schematic stays listed.
+     - ``tests/test_bandwidth_refractory.py``.
+   * - D69
+     - Found by the sign-off run of issue 17. The count bench ended its simulation at the end of the OFF ramp, so an event within a refractory period of the end left no release of Mr to read, and its post failed at ss_cold once the resize had moved the events (the last at 52.68 ms of 52.70 ms).
+     - blocking (bench)
+     - The bench holds the light for 200 µs after the OFF ramp, and the marker ends with the ramp, so every event inside the ramp has its release in the waveform.
+     - The count bench at every corner in ``signoff run signoff/pixel.toml`` (theta_agreement_on and theta_agreement_off on the schematic, 1.009 to 1.024).

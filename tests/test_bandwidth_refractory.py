@@ -201,17 +201,30 @@ def refractory_log(folder, netlist=lambda text: text, text=lambda text: text) ->
     return log
 
 
-def test_refractory_without_capacitor_voids_run(tmp_path):
-    # without C_refr the ramp takes about 5.5 us and a second event follows the OFF event (review D31, D32),
-    # so the run is void before its held reset
-    def without(text):
-        assert re.search(r"(?m)^XCREFR ", text)
-        return re.sub(r"(?m)^XCREFR .*\n", "", text)
+def without_capacitor(text):
+    assert re.search(r"(?m)^XCREFR ", text)
+    return re.sub(r"(?m)^XCREFR .*\n", "", text)
 
-    log = refractory_log(tmp_path, netlist=without)
+
+# Since the comparators were resized for the extracted latency (review D68), the pixel without C_refr no longer
+# fires a second event in this bench at tt: the run gives figures, and the margin row fails instead (next test).
+@pytest.mark.xfail(strict=True, reason="no second event without C_refr at tt since the resize of issue 17: "
+                   "refractory 6.07 us, margin -9.03 us (test run of 2026-12-20)")
+def test_refractory_without_capacitor_voids_run(tmp_path):
+    # without C_refr the ramp takes about 5.5 us and a second event followed the OFF event (review D31, D32),
+    # so the run was void before its held reset
+    log = refractory_log(tmp_path, netlist=without_capacitor)
     first_event = re.search(r"(?m)^event 0: refractory (\S+) us", log)
     assert first_event and float(first_event.group(1)) < 10
     assert re.search(r"(?m)^Error: 2 resets of rst between 0\.00035 and 0\.0006 s", log)
+
+
+def test_refractory_without_capacitor_misses_the_margin(tmp_path):
+    # Mr opens before the stored level has settled, which is what C_refr is grown against (review D31, D32)
+    figures = run(deck("refractory", netlist=without_capacitor), tmp_path,
+                  ["refractory_us", "opening_us", "settling_us", "margin_us"])
+    assert figures["refractory_us"] < 10
+    assert figures["margin_us"] < 0
 
 
 def test_held_reset_without_event_voids_run(tmp_path):

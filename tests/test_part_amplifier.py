@@ -12,7 +12,14 @@ from hadpix.pixel.sizing.budgets import GAIN
 from hadpix.pixel.sizing.corners import header, load_corners
 from hadpix.pixel.sizing.design import from_sizes, line, subcircuits
 from hadpix.pixel.sizing.ngspice import run
-from hadpix.pixel.sizing.operating import OPEN_LOOP, operating_deck
+from hadpix.pixel.sizing.operating import OPEN_LOOP, operating_deck, simulate
+from hadpix.pixel.sizing.search import NO_WIRING, derive, pelgrom, wiring_for
+from hadpix.pixel.sizing.wiring import read as read_wiring
+from hadpix.measure.wiring import wiring
+from hadpix.pixel.benchparts import include
+from hadpix.pixel.parts.capacitors import Capacitors
+from hadpix.pixel.pixel import Pixel
+from hadpix.measure.latency import latency_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = load_corners()[0]
@@ -49,11 +56,32 @@ def test_a_copy_5_nm_past_its_region_fails(part, axis):
     assert len(problems) == 1 and "outside amplifier" in problems[0]
 
 
+def conductors(drawing: Drawing, net: str) -> list:
+    return [s.box for s in drawing.shapes if s.layer in ("poly", "li", "met1", "met2") and s.net == net]
+
+
+def test_off_out_stays_under_the_comparator_rows(part):
+    """MOFFp's drains meet on off_x, so OFF_OUT joins only MOFFC's drain, MOFFn's drain and MOFF1's gates."""
+    rows_bottom = min(box.bottom for box in part.drawing.boxes("poly", "VDIFF"))
+    assert conductors(part.drawing, "OFF_OUT")
+    assert max(box.top for box in conductors(part.drawing, "OFF_OUT")) < rows_bottom
+    box = part.drawing.region("met1", "OFF_OUT").bbox() + part.drawing.region("met2", "OFF_OUT").bbox()
+    assert box.width() + box.height() < 8000
+
+
+def test_off_x_is_named_in_the_drawing_but_is_no_port(part):
+    labels = [label for label in part.drawing.labels if label.text == "off_x"]
+    assert len(labels) == 1 and "off_x" not in part.ports
+    label = labels[0]
+    assert any(box.left <= label.x <= box.right and box.bottom <= label.y <= box.top
+               for box in part.drawing.boxes(label.layer, "off_x"))
+
+
 # COMPARATOR ROWS
 def gate_groups(drawing: Drawing) -> dict[str, list]:
     """Mdp's gates are the poly on VIN. MONp and MOFFp share VDIFF, so a VDIFF gate is told by the drain
-    contact beside it."""
-    drains = [s for s in drawing.shapes if s.layer == "li" and s.net in ("ON_OUT", "OFF_OUT")]
+    contact beside it: ON_OUT for MONp, off_x for MOFFp."""
+    drains = [s for s in drawing.shapes if s.layer == "li" and s.net in ("ON_OUT", "off_x")]
     groups = {"MDP": drawing.boxes("poly", "VIN"), "MONP": [], "MOFFP": []}
     for gate in drawing.boxes("poly", "VDIFF"):
         beside = {s.net for s in drains if s.box.top > gate.bottom and s.box.bottom < gate.top
@@ -107,18 +135,57 @@ def test_every_drawn_dummy_is_in_the_netlist(part):
         assert set(instance.nets) == {"VDD"}
 
 
-# EXTRACTED AMPLIFIER AGAINST THE SIZING AT TT
+# EXTRACTED PARTS AGAINST THE SIZING AT TT
+PINS = "dcas cas diff on off"
+
+
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory, part) -> str:
-    folder = tmp_path_factory.mktemp("amplifier")
+def extraction(tmp_path_factory, part) -> dict[str, str]:
+    """The amplifier and the capacitor array, each extracted by signoff as the sign-off run extracts it."""
+    folder = tmp_path_factory.mktemp("parts")
     part.write(folder / "build")
-    (folder / "amplifier.toml").write_text(
-        f'include = "{ROOT / "signoff/pixel.limits.toml"}"\n\n[library]\ncells = ["amplifier"]\n'
+    Capacitors(part.design).write(folder / "build")
+    (folder / "parts.toml").write_text(
+        f'include = "{ROOT / "signoff/pixel.limits.toml"}"\n\n[library]\ncells = ["amplifier", "capacitors"]\n'
         'layout = "build/gds/{cell}.gds"\nschematic = "build/spice/{cell}.spice"\n')
-    result = subprocess.run(["signoff", "extract", "amplifier.toml", "amplifier"], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return (folder / "build/extracted/amplifier.spice").read_text()
+    found = {}
+    for cell in ("amplifier", "capacitors"):
+        result = subprocess.run(["signoff", "extract", "parts.toml", cell], cwd=folder, capture_output=True,
+                                text=True, timeout=300)
+        assert result.returncode == 0, result.stdout + result.stderr
+        found[cell] = (folder / f"build/extracted/{cell}.spice").read_text()
+    return found
+
+
+@pytest.fixture(scope="module")
+def extracted(extraction) -> str:
+    return extraction["amplifier"]
+
+
+@pytest.fixture(scope="module")
+def measured_wiring(tmp_path_factory, extraction) -> dict[str, float]:
+    """Each net's wiring in F as the wiring check reads it from the extracted amplifier and array."""
+    folder = tmp_path_factory.mktemp("wiring")
+    table = read_wiring()
+    found = dict(NO_WIRING)
+    for part in ("amplifier", "capacitors"):
+        path = folder / f"{part}.spice"
+        path.write_text(extraction[part])
+        for item in wiring(path, part, table).items:
+            found[item.name] += float(item.value) * 1e-15
+    return found
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory, measured_wiring) -> dict[str, float]:
+    """The sizing's figures at tt with the wiring of the extracted amplifier and array in place of the budgets."""
+    design = from_sizes()
+    return derive(simulate(TT, design, tmp_path_factory.mktemp("model")), design, pelgrom(), measured_wiring)
+
+
+def test_budgets_cover_the_measured_wiring(measured_wiring):
+    budgets = wiring_for(from_sizes())
+    assert all(measured_wiring[net] <= budgets[net] for net in measured_wiring)
 
 
 @pytest.fixture(scope="module")
@@ -127,19 +194,19 @@ def figures(tmp_path_factory, extracted) -> dict[str, float]:
     # one in unity feedback for the reset level, two at +-10 uV for A_ol, and one per comparator with its
     # input held where its output sits at half the supply
     deck = operating_deck(TT, from_sizes())
-    pins = "dcas cas diff on off"
     deck.lines += [
         extracted,
-        f"XEF vdd 0 xvin xvin {pins} xon_f xoff_f amplifier",
+        f"XEF vdd 0 xvin xvin {PINS} xon_f xoff_f xonn_f xoffr_f amplifier",
         "EXP xino_p 0 xvin 0 1", f"VXP xini_p xino_p {OPEN_LOOP:g}",
-        f"XEP vdd 0 xini_p xout_p {pins} xon_p xoff_p amplifier",
+        f"XEP vdd 0 xini_p xout_p {PINS} xon_p xoff_p xonn_p xoffr_p amplifier",
         "EXM xino_m 0 xvin 0 1", f"VXM xini_m xino_m {-OPEN_LOOP:g}",
-        f"XEM vdd 0 xini_m xout_m {pins} xon_m xoff_m amplifier",
+        f"XEM vdd 0 xini_m xout_m {PINS} xon_m xoff_m xonn_m xoffr_m amplifier",
         # The comparator loops take a gain of 100, not the sizing's 1000, with which ngspice reaches this
         # deck's operating point only by source stepping. The output then sits about 1 mV off half the
         # supply, a few uV at the input.
-        "ETXON xonin xvin xson mid 100", f"XEON vdd 0 xvin xonin {pins} xson xson_off amplifier",
-        "ETXOFF xoffin xvin xsoff mid 100", f"XEOFF vdd 0 xvin xoffin {pins} xsoff_on xsoff amplifier",
+        "ETXON xonin xvin xson mid 100", f"XEON vdd 0 xvin xonin {PINS} xson xson_off xson_n xson_r amplifier",
+        "ETXOFF xoffin xvin xsoff mid 100",
+        f"XEOFF vdd 0 xvin xoffin {PINS} xsoff_on xsoff xsoff_n xsoff_r amplifier",
     ]
     deck.figure("x_v_reset", "v(xvin)")
     deck.figure("x_a_ol", f"(v(xout_m) - v(xout_p)) / {2 * OPEN_LOOP:g}")
@@ -161,18 +228,18 @@ def test_comparator_trip_points(figures, trip):
     assert figures[f"x_{trip}"] == pytest.approx(figures[trip], abs=0.005)
 
 
-# CLOSED-LOOP GAIN WITH THE KIT'S C1 AND C2: the wiring's own capacitance from VIN to VDIFF adds to C2
+# CLOSED-LOOP GAIN: the extracted amplifier on the extracted array, whose wiring from VIN to VDIFF adds to C2
 @pytest.fixture(scope="module")
-def closed_loop(tmp_path_factory, extracted) -> dict[str, float]:
+def closed_loop(tmp_path_factory, extraction) -> dict[str, float]:
     design = from_sizes()
     unit = design.unit
     cap = f"{unit.spice_model} w={unit.w:g} l={unit.l:g}"
-    deck = ["closed-loop gain of the schematic and the extracted amplifier", header(TT), subcircuits(design), extracted,
+    deck = ["closed-loop gain of the schematic and the extracted amplifier", header(TT), subcircuits(design),
+            extraction["amplifier"], extraction["capacitors"],
             f"VDD vdd 0 {TT.vdd:g}", "XBIAS pr cas sf diff dcas on off refr vdd 0 bias", "VSF vsf 0 dc 1.5 ac 1",
-            "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off comparators",
+            "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off dcas comparators",
             f"XC1 vin vsf {cap} m={design.units_c1}", f"XC2 vin vdiff {cap} m=1",
-            "XE vdd 0 xvin xvdiff dcas cas diff on off xon xoff amplifier",
-            f"XEC1 xvin vsf {cap} m={design.units_c1}", f"XEC2 xvin xvdiff {cap} m=1",
+            f"XE vdd 0 xvin xvdiff {PINS} xon xoff xon_n xoff_r amplifier", "XEC xvin vsf xvdiff 0 capacitors",
             # a reset of 100 Tohm holds the floating inputs at the amplifiers' own levels, its pole below 0.1 Hz
             "RRESET vin vdiff 1e14", "RXRESET xvin xvdiff 1e14",
             ".control", "set num_threads=1", "op", "ac lin 1 100 100",
@@ -187,21 +254,22 @@ def test_closed_loop_gain_within_the_specification(closed_loop):
     assert spec["min"] <= closed_loop["x_gain"] <= spec["max"]
 
 
-@pytest.mark.xfail(strict=True, reason="the wiring couples VIN to VDIFF by about 0.47 fF, 2.4 % of the one-unit C2, "
-                   "mostly between the interleaved gates of Mdp and the comparators and where Mdp's gate stubs cross "
-                   "VDIFF's tracks; the extracted amplifier reads 19.47 where the schematic reads 19.94")
+def test_gain_model_with_wiring(closed_loop, model):
+    assert model["gain"] == pytest.approx(closed_loop["x_gain"], abs=0.2)
+
+
 def test_closed_loop_gain_within_the_sizing_window(closed_loop):
     assert GAIN[0] <= closed_loop["x_gain"] <= GAIN[1]
 
 
-# EVENT DELAY: the differencing stage and a comparator after a step of 1.3 thresholds on VSF, with the restoring
-# inverter on each output, reset held open; the OFF step first, then the ON step from there
+# EVENT DELAY: the differencing stage and a comparator after a step of 1.3 thresholds on VSF, to the restoring
+# inverter's output, reset held open; the OFF step first, then the ON step from there
 OVERDRIVE = 1.3
 OFF_STEP, ON_STEP = 100e-6, 600e-6
 
 
 @pytest.fixture(scope="module")
-def delays(tmp_path_factory, extracted, figures) -> dict[str, float]:
+def delays(tmp_path_factory, extraction, figures) -> dict[str, float]:
     design = from_sizes()
     unit = design.unit
     cap = f"{unit.spice_model} w={unit.w:g} l={unit.l:g}"
@@ -209,23 +277,21 @@ def delays(tmp_path_factory, extracted, figures) -> dict[str, float]:
     on = off + OVERDRIVE * (figures["off_trip"] - figures["on_trip"]) / design.units_c1
     vsf = (f"pwl(0 1.5 {OFF_STEP:g} 1.5 {OFF_STEP + 1e-7:g} {1.5 + off:.6g} {ON_STEP:g} {1.5 + off:.6g} "
            f"{ON_STEP + 1e-7:g} {1.5 + on:.6g})")
-    deck = ["event delay of the schematic and the extracted amplifier", header(TT), subcircuits(design), extracted,
+    deck = ["event delay of the schematic and the extracted amplifier", header(TT), subcircuits(design),
+            extraction["amplifier"], extraction["capacitors"],
             f"VDD vdd 0 {TT.vdd:g}", "XBIAS pr cas sf diff dcas on off refr vdd 0 bias", f"VSF vsf 0 {vsf}",
-            "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off comparators",
-            "XE vdd 0 xvin xvdiff dcas cas diff on off xon_out xoff_out amplifier", "RRESET vin vdiff 1e14",
+            "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off dcas comparators",
+            f"XC1 vin vsf {cap} m={design.units_c1}", f"XC2 vin vdiff {cap} m=1", "RRESET vin vdiff 1e14",
+            f"XE vdd 0 xvin xvdiff {PINS} xon_out xoff_out xon_n xoff_r amplifier", "XEC xvin vsf xvdiff 0 capacitors",
             "RXRESET xvin xvdiff 1e14"]
-    for prefix in ("", "x"):
-        deck += [f"X{prefix}C1 {prefix}vin vsf {cap} m={design.units_c1}",
-                 f"X{prefix}C2 {prefix}vin {prefix}vdiff {cap} m=1"]
-        for output in ("on_out", "off_out"):
-            node = prefix + output
-            deck += [line(f"M{node}P", f"{node}_n {node} vdd vdd", design.minvp),
-                     line(f"M{node}N", f"{node}_n {node} 0 0", design.minvn)]
+    for output, restored in (("on_out", "on_n"), ("off_out", "off_r")):
+        deck += [line(f"M{output}P", f"{restored} {output} vdd vdd", design.minvp),
+                 line(f"M{output}N", f"{restored} {output} 0 0", design.minvn)]
     names = []
     deck += [".control", "set num_threads=1", f"tran 50n {ON_STEP + 500e-6:g}"]
     for prefix in ("", "x"):
-        for output, edge, start in (("off_out", "fall", OFF_STEP), ("on_out", "rise", ON_STEP)):
-            name = f"{prefix}{output[:-4]}_us"
+        for output, edge, start in (("off_r", "rise", OFF_STEP), ("on_n", "fall", ON_STEP)):
+            name = f"{prefix}{output[:-2]}_us"
             deck += [f"meas tran {name}_at when v({prefix}{output})={TT.vdd / 2:g} {edge}=1 td={start:g}",
                      f"let {name} = ({name}_at - {start + 1e-7:g}) * 1e6", f'echo "{name} = $&{name}"']
             names.append(name)
@@ -233,9 +299,28 @@ def delays(tmp_path_factory, extracted, figures) -> dict[str, float]:
     return run("\n".join(deck), tmp_path_factory.mktemp("amplifier_delay"), names)
 
 
-@pytest.mark.xfail(strict=True, reason="the comparator outputs carry 12 fF (OFF_OUT) and 6 fF (ON_OUT) of wiring "
-                   "against about 6 fF and 3 fF of devices, and VDIFF 34 fF against about 66 fF; the extracted "
-                   "amplifier takes 92 us for the OFF step and 59 us for the ON step, the schematic 45 us and 29 us")
+# The sizing's model now carries the wiring budgets, the schematic does not: VDIFF's 21 fF of wiring slows the
+# differencing stage, and the extracted part takes 49.5 us for the OFF step and 28.0 us for the ON step, the
+# schematic 29.6 and 15.2 us (test run of 2026-12-20, 1/2 um finger)
+@pytest.mark.xfail(strict=True, reason="VDIFF's wiring, about a third of its load, is not in the schematic")
 @pytest.mark.parametrize("event", ["off", "on"])
 def test_event_delay_follows_the_schematic(delays, event):
     assert delays[f"x{event}_us"] <= 1.2 * delays[f"{event}_us"]
+
+
+# LATENCY: the latency bench on the extracted amplifier and array, with the other parts from their schematics
+@pytest.fixture(scope="module")
+def parts_latency(tmp_path_factory, extraction) -> dict[str, float]:
+    design = from_sizes()
+    schematic = [Pixel(design).parts()[name].spice() for name in ("PHOTODIODE", "FRONT", "LOGIC")]
+    body = (ROOT / "benches/latency_parts.sp").read_text().splitlines()
+    deck = [body[0], header(TT), ".option method=gear", include(design, sizes.THETA_ON, sizes.DARK), *schematic,
+            extraction["amplifier"], extraction["capacitors"], *body[1:]]
+    folder = tmp_path_factory.mktemp("parts_latency")
+    run("\n".join(deck) + "\n", folder, [])
+    return latency_figures(folder / "latency.txt")
+
+
+@pytest.mark.parametrize("event", ["on", "off"])
+def test_latency_model_against_the_extracted_parts(parts_latency, model, event):
+    assert model[f"latency_{event}_2"] * 1e6 == pytest.approx(parts_latency[f"latency_{event}_us"], rel=0.30)

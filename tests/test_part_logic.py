@@ -11,7 +11,7 @@ from hadpix.tech import rule_nm
 from hadpix.units import to_nm
 
 HANDSHAKE = ("RR", "RA", "CRON", "CROFF", "CA", "cron_x", "croff_x", "nand_x")
-REQUESTS = ("on_req", "off_req")
+REQUESTS = ("ON_N", "on_req", "OFF_REQ")   # logic levels from the amplifier's first inverters on
 CONDUCTORS = ("poly", "li", "met1", "met2", "met3", "met4")
 
 
@@ -74,7 +74,7 @@ def test_refractory_capacitor_is_one_square(logic):
 # COUPLING
 def test_handshake_keeps_away_from_vin_and_vdiff(logic):
     """A drawn proxy for the extracted coupling: the handshake nets stay 5 um from VIN and VDIFF on every
-    conducting layer, and the request nodes 1 um, with the VDD bar between them."""
+    conducting layer, and ON_N and the request nodes 1 um, with the VDD bar between them."""
     quiet = net_region(logic.drawing, ("VIN", "VDIFF"))
     for nets, distance in ((HANDSHAKE, 5000), (REQUESTS, 1000)):
         for net in nets:

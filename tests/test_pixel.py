@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from hadpix.cell import CellError, Instance
@@ -95,3 +97,34 @@ def test_off_grid_sizes_write_nothing(tmp_path):
     with pytest.raises(DeviceError, match="off the 5 nm grid"):
         Pixel(from_sizes().with_(crefr_um=2.0025)).write(tmp_path)
     assert list(tmp_path.iterdir()) == []
+
+
+# THE PARTS BENCH: benches/latency_parts.sp joins the parts as the pixel's netlist does
+PARTS_BENCH = Path(__file__).resolve().parents[1] / "benches/latency_parts.sp"
+BENCH_NETS = {"VDD": "vdd", "VSS": "0", "VPH": "vdd"}
+
+
+def bench_parts(text: str) -> dict[str, tuple[str, list[str]]]:
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper() in {f"X{name}" for name in Pixel().parts()}:
+            found[fields[0][1:].upper()] = (fields[-1], fields[1:-1])
+    return found
+
+
+def test_parts_bench_joins_the_parts_as_the_pixel_does():
+    deck = PARTS_BENCH.read_text()
+    found = bench_parts(deck)
+    expected = {instance.name: (instance.target.name, [BENCH_NETS.get(net, net.lower()) for net in instance.nets])
+                for instance in Pixel().netlist()}
+    assert found == expected
+
+
+def test_parts_bench_check_finds_a_swapped_net():
+    deck = PARTS_BENCH.read_text()
+    swapped = deck.replace("on_n off_req amplifier", "off_req on_n amplifier")
+    assert swapped != deck
+    expected = {instance.name: (instance.target.name, [BENCH_NETS.get(net, net.lower()) for net in instance.nets])
+                for instance in Pixel().netlist()}
+    assert bench_parts(swapped) != expected

@@ -80,9 +80,9 @@ def test_static_power_against_bias_currents(tmp_path):
 def sized(tmp_path_factory):
     from hadpix.pixel.sizing.design import from_sizes
     from hadpix.pixel.sizing.operating import simulate
-    from hadpix.pixel.sizing.search import derive, pelgrom
+    from hadpix.pixel.sizing.search import NO_WIRING, derive, pelgrom
     design = from_sizes()
-    return derive(simulate(CORNERS["tt"], design, tmp_path_factory.mktemp("sizing")), design, pelgrom())
+    return derive(simulate(CORNERS["tt"], design, tmp_path_factory.mktemp("sizing")), design, pelgrom(), NO_WIRING)
 
 
 def bench(name: str, folder: Path, iph: str, probes: str = "") -> Path:

@@ -138,11 +138,11 @@ echo "slope = $&slope"
 def test_overshoot_model_against_transient(tmp_path, cf_um):
     from hadpix.pixel.sizing.design import from_sizes
     from hadpix.pixel.sizing.operating import simulate, step_overshoot
-    from hadpix.pixel.sizing.search import derive, pelgrom
+    from hadpix.pixel.sizing.search import NO_WIRING, derive, pelgrom
     design = from_sizes()
     if cf_um is not None:
         design = design.with_(cf_um=cf_um)  # nearly no feedback capacitor: the loop rings
-    model = derive(simulate(TT, design, tmp_path / "points"), design, pelgrom())["overshoot_3"]
+    model = derive(simulate(TT, design, tmp_path / "points"), design, pelgrom(), NO_WIRING)["overshoot_3"]
     simulated = step_overshoot(TT, design, tmp_path / "step")
     assert model == pytest.approx(simulated, abs=0.04)
 

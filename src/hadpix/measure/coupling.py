@@ -317,28 +317,33 @@ def coupling(path: str | Path, expected: tuple[str, ...], cell: str | None = Non
 USAGE = "usage: coupling.py --expect all|NET,NET,... [--cell NAME] [NETLIST]"
 
 
-def arguments_of(arguments: list[str]) -> tuple[tuple[str, ...], str | None, Path]:
+def command_line(arguments: list[str], keys: tuple[str, ...], required: str, error) -> tuple[dict[str, str], Path]:
+    """Each option of keys at most once with its value, required among them, and the netlist: the one other
+    argument, or else $SIGNOFF_NETLIST. Anything else raises error with the usage."""
     options = {}
     rest = []
     remaining = list(arguments)
     while remaining:
         argument = remaining.pop(0)
-        if argument in ("--expect", "--cell"):
+        if argument in keys:
             if not remaining or argument in options:
-                raise CouplingError(USAGE)
+                raise error
             options[argument] = remaining.pop(0)
         else:
             rest.append(argument)
-    if "--expect" not in options or len(rest) > 1 or any(argument.startswith("-") for argument in rest):
-        raise CouplingError(USAGE)
+    if required not in options or len(rest) > 1 or any(argument.startswith("-") for argument in rest):
+        raise error
 
     if rest:
-        path = Path(rest[0])
-    else:
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not netlist:
-            raise CouplingError("no netlist given and SIGNOFF_NETLIST is not set")
-        path = Path(netlist)
+        return options, Path(rest[0])
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        raise type(error)("no netlist given and SIGNOFF_NETLIST is not set")
+    return options, Path(netlist)
+
+
+def arguments_of(arguments: list[str]) -> tuple[tuple[str, ...], str | None, Path]:
+    options, path = command_line(arguments, ("--expect", "--cell"), "--expect", CouplingError(USAGE))
     return expected_nets(options["--expect"]), options.get("--cell"), path
 
 

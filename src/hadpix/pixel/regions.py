@@ -35,9 +35,10 @@ REGIONS = (
     Region("photodiode", EVERY_LAYER, (0.5, 0.5, 16.0, 16.0), "13.5 um n-well, its n-tap and the p-tap ring"),
     Region("front", DEVICE_LAYERS, (16.05, 0.5, 28.2, 16.5), "Mfb, Mn, Mcas, Mpr, Msf, Mb2"),
     Region("front_capacitor", CAPACITOR_LAYERS, (16.05, 0.5, 28.2, 15.7), "C_f"),
-    Region("logic", DEVICE_LAYERS, (28.2, 0.5, 39.5, 16.5), "Mr, Mgr, the starved NAND, inverters and pull-downs"),
+    Region("logic", DEVICE_LAYERS, (28.2, 0.5, 39.5, 16.5), "Mr, Mgr, the starved NAND, two inverters and pull-downs"),
     Region("logic_capacitor", CAPACITOR_LAYERS, (28.2, 0.5, 39.5, 15.7), "C_refr"),
-    Region("amplifier", DEVICE_LAYERS, (0.5, 17.0, 39.5, 39.5), "Mdp, MONp, MOFFp, Mdpc, Mdnc, Mdn, MONn, MOFFn"),
+    Region("amplifier", DEVICE_LAYERS, (0.5, 17.0, 39.5, 39.5),
+           "Mdp, MONp, MOFFp, Mdpc, Mdnc, Mdn, MONn, MOFFn, MOFFC, the first inverters"),
     Region("capacitors", CAPACITOR_LAYERS, (0.66, 17.04, 39.34, 39.34), "C1, C2 and the dummy ring, 5 x 9 units"),
 )
 

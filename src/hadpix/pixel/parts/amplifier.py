@@ -1,45 +1,52 @@
-"""The cascoded differencing amplifier and the two comparators."""
+"""The cascoded differencing amplifier, the two comparators with the OFF cascode, and the first restoring inverters."""
 
 from dataclasses import dataclass, field
+
+import klayout.db as db
 
 from ...cell import Instance
 from ...draw import LI_END, LICON, MCON, TAP_HEIGHT, TRACK_PITCH, VIA, VIA_END, WIRE, Row
 from ...geometry import Drawing
 from ...primitives.mos import label_ports
 from ...tech import rule_nm
-from ...units import half
+from ...units import half, to_nm
+from ..regions import origin, region
 from .part import Part
 
 # COMPARATOR ROWS
-# Fingers of the one 1/4 um pFET from the bottom row up: Mdp (P), MONp (O) and MOFFp (F), with "|" where the
+# Fingers of the one pFET from the bottom row up: Mdp (P), MONp (O) and MOFFp (F), with "|" where the
 # diffusion breaks. The rows are point-symmetric about MONp, so each group's gate centroid lies on MONp's gate.
 # Neighbouring fingers of a group share their drain, so Mdp and MOFFp each have as many fingers with the source
 # on the left as on the right. MONp's single finger cannot share a drain, so it sits on a diffusion of its own.
 ARRANGEMENT = ("FFPPFF", "PP|O|PP", "FFPPFF")
-FINGERS = {"P": ("VIN", "dp_a"), "O": ("VDIFF", "ON_OUT"), "F": ("VDIFF", "OFF_OUT")}   # gate, drain
+FINGERS = {"P": ("VIN", "dp_a"), "O": ("VDIFF", "ON_OUT"), "F": ("VDIFF", "off_x")}   # gate, drain
 GROUPS = {"P": "mdp", "O": "monp", "F": "moffp"}
 
 # TRACKS, "" for an empty slot
 # VIN floats between resets, so VDD tracks run along the gates' ends and between VIN's track and VDIFF's: their
-# coupling adds to C2, a single 19 fF unit. The comparator outputs keep a free slot on each side, because only a
-# nanoampere or so charges them and their wiring adds directly to the event latency.
-COMPARATOR_LOWER = (["dp_a", "", "OFF_OUT", ""], ["dp_a", "", "ON_OUT", ""])   # by row parity
+# coupling adds to C2, a single 19 fF unit. ON_OUT takes the slot next to the diffusion with a free slot below
+# it, because only nanoamperes charge it. MOFFp's drains go to off_x, which MOFFC holds nearly still. Every row
+# keeps the same slots, so that the rows keep one pitch and the groups' centroids stay on MONp.
+COMPARATOR_LOWER = (["off_x", "", "dp_a"], ["ON_OUT", "", "dp_a"])   # by row parity
 COMPARATOR_UPPER = ["VDD", "VDIFF", "VDD", "VIN"]
-STRIP_LOWER = ["VDIFF", "dn_b", "ON_OUT", "", "OFF_OUT", ""]
-STRIP_GATES = ("ON", "OFF", "DIFF", "CAS")   # each on a pad at the first slot, as no track joins them
+# Where the region has the height, VDIFF and VIN stand further than the track pitch from their shields, which
+# takes about a tenth off VDIFF's wiring at 0.5/2 um for 1.2 um of height.
+COMPARATOR_GAPS = (0, 150, 150, 100)
 
-# PLACEMENT (nm; x from the longest comparator row's left end, y from the n-channel strip's diffusion): the
-# strip and Mdpc at the bottom, the comparator rows above. The capacitor array lands VDIFF on met2 over the
-# lowest comparator diffusion, which holds no met2, and VIN and VSF in the free column between the strip and Mdpc.
-ROWS_Y = 5375
-MDPC_X = 19000
+# PLACEMENT (nm; x from the longest comparator row's left end, y from the nFETs' diffusions)
+# The nFETs stand on a VSS rail at the bottom. MOFFC and the inverters' pFETs hang mirrored from row 0's VDD
+# rail inside the rows' n-well, each pFET over its nFET and MOFFC's drain over MOFFn's, so that one met1 riser
+# joins each pair. Mdpc stands on row 0's rail left of the links, over MON1p. The capacitor array lands VDIFF on
+# met2 over row 0's diffusion, where the row has no met2, so row 0 is placed with that band on the landing.
+# VIN and VSF land in a column that the bottom rail crosses on met1 only; Mdn stands beyond it.
 GAP = rule_nm("difftap.15a")   # between two diffusions of one row
 LINK_OFFSET = 500              # first vertical link beyond the rows' ends
-LEFT_PITCH = 2 * TRACK_PITCH   # the comparator outputs' links, a free track apart
 PAD = 170                      # half height of the met1 pad under a stub's mcon and via1
 
-# vertical links at the rows' ends, from the rows outwards; VIN's is crossed by quiet tracks only
-LEFT_LINKS = ("VDIFF", "ON_OUT", "OFF_OUT")
+# vertical links at the rows' ends, from the rows outwards, "" for a free track; VIN's is crossed by quiet tracks
+# only, and ON_OUT's keeps a free track on each side. DCAS's riser goes outermost, where Mdpc's DCAS track
+# ends clear of the rows' upper tracks at every finger width.
+LEFT_LINKS = ("VDIFF", "off_x", "", "ON_OUT", "", "DCAS")
 RIGHT_LINKS = ("VIN", "dp_a", "VDD")
 
 
@@ -54,7 +61,8 @@ class Segment:
 
 def comparator_segments(keys: str, l: int, rail: str = "VDD") -> list[Segment]:
     """A row of fingers as diffusions, with a dummy at both ends. Neighbouring fingers share a source on the
-    rail or a drain of their own group; where neither is possible the diffusion breaks."""
+    rail or a drain of their own group; where neither is possible the diffusion breaks. A finger on a diffusion
+    of its own turns its drain to the left, towards the links."""
     pieces: list[tuple[list[str], list[str]]] = [([rail, rail], [rail])]
 
     def start() -> None:
@@ -76,7 +84,12 @@ def comparator_segments(keys: str, l: int, rail: str = "VDD") -> list[Segment]:
     regions, gates = pieces[-1]
     regions.append(rail)
     gates.append(rail)
-    return [Segment(l, tuple(regions), tuple(gates)) for regions, gates in pieces]
+    segments = []
+    for regions, gates in pieces:
+        if len(gates) == 1 and gates[0] != rail and regions == [rail, regions[-1]]:
+            regions = regions[::-1]
+        segments.append(Segment(l, tuple(regions), tuple(gates)))
+    return segments
 
 
 def comparator_dummies(arrangement=ARRANGEMENT, rail: str = "VDD") -> int:
@@ -93,6 +106,8 @@ class GroupedRow(Row):
 
     reach: dict[str, tuple[int, int]] = field(default_factory=dict)
     pads: tuple[str, ...] = ()   # gate nets whose stub ends on a pad in the first slot, with no track
+    tap_contacts: bool = True    # False where another row's tap contacts the same tap
+    gaps: tuple[int, ...] = ()   # space below each upper track beyond the track pitch
 
     def __post_init__(self):
         # the rail may take tracks among the others as a shield; they meet at the links, not in the row
@@ -102,6 +117,10 @@ class GroupedRow(Row):
         self.jumpers = [net for net in self.jumpers if net not in (self.rail, "")]
         if span is not None:
             self.x_left, self.x_right = span
+        extra = 0
+        for index, gap in enumerate(self.gaps):
+            extra += gap
+            self.upper_y[index] += extra
 
     def groups(self) -> list[tuple[str, list[int]]]:
         found: list[tuple[str, list[int]]] = []
@@ -166,6 +185,17 @@ class GroupedRow(Row):
         first, last = self.contact_x(0), self.contact_x(len(self.gates) - 1)
         drawing.rect("npc", first - npc, y - npc, last + LICON + npc, y + LICON + npc)
 
+    def _tap(self, drawing: Drawing) -> None:
+        if self.tap_contacts:
+            super()._tap(drawing)
+            return
+        y0 = self.rail_y - TAP_HEIGHT // 2
+        drawing.rect("tap", 0, y0, self.length, y0 + TAP_HEIGHT)
+        enclosure = rule_nm("psd.5a")
+        implant = "psdm" if self.polarity == "n" else "nsdm"
+        drawing.rect(implant, -enclosure, y0 - enclosure, self.length + enclosure, y0 + TAP_HEIGHT + enclosure)
+        drawing.rect("met1", 0, self.rail_y - WIRE // 2, self.length, self.rail_y + WIRE // 2, self.rail)
+
     def _tracks(self, drawing: Drawing) -> None:
         if self.jumpers:
             raise ValueError(f"nets {self.jumpers} need a row's own jumpers, which a GroupedRow does not draw")
@@ -187,12 +217,14 @@ class Strip:
     x: int = 0
     y: int = 0
     pads: tuple[str, ...] = ()
+    tap_contacts: bool = True
+    gaps: tuple[int, ...] = ()
 
     def rows(self) -> list[tuple[GroupedRow, int]]:
         placed, x = [], self.x
         for segment in self.segments:
             row = GroupedRow(self.polarity, self.w, segment.l, list(segment.regions), list(segment.gates), self.rail,
-                             lower=list(self.lower), upper=list(self.upper), pads=self.pads)
+                             lower=list(self.lower), upper=list(self.upper), pads=self.pads, gaps=self.gaps)
             if row.lower != self.lower or row.upper != self.upper:
                 raise ValueError(f"segment {segment} has nets off the tracks {self.lower} and {self.upper}")
             placed.append((row, x))
@@ -240,26 +272,82 @@ class Strip:
             piece = Drawing()
             GroupedRow(self.polarity, self.w, row.l, list(row.regions), list(row.gates), self.rail,
                        lower=list(self.lower), upper=list(self.upper), span=span, reach=local,
-                       pads=self.pads).draw(piece)
+                       pads=self.pads, tap_contacts=self.tap_contacts, gaps=self.gaps).draw(piece)
             drawing.place(piece, x, self.y, {net: net for net in piece.nets()}, "")
 
-        # bridges over the gaps
-        implant, tap_implant = ("nsdm", "psdm") if self.polarity == "n" else ("psdm", "nsdm")
-        enclosure = rule_nm("nsd.5a")
         rail_y = self.tracks()[self.rail][0]
         for (left, x), (_, next_x) in zip(placed, placed[1:]):
-            x1 = x + left.length
-            drawing.rect(implant, x1, self.y - enclosure, next_x, self.y + self.w + enclosure)
-            drawing.rect("tap", x1, rail_y - TAP_HEIGHT // 2, next_x, rail_y + TAP_HEIGHT // 2)
-            drawing.rect(tap_implant, x1, rail_y - TAP_HEIGHT // 2 - enclosure, next_x,
-                         rail_y + TAP_HEIGHT // 2 + enclosure)
-            drawing.rect("met1", x1, rail_y - WIRE // 2, next_x, rail_y + WIRE // 2, self.rail)
+            bridge(drawing, self.polarity, self.rail, x + left.length, next_x, rail_y, (self.y, self.w))
+
+    @property
+    def end(self) -> int:
+        return self.x + self.length
+
+    @property
+    def row(self) -> GroupedRow:
+        return self.rows()[0][0]
+
+    def via(self, net: str) -> int:
+        """The x of the net's first via, a drain's or a gate stub's."""
+        for row, x in self.rows():
+            xs = row.via_x().get(net)
+            if xs:
+                return x + xs[0]
+        raise ValueError(f"the strip has no via on {net}")
 
 
-def link(drawing: Drawing, net: str, x: int, ys: list[int]) -> None:
-    """A met1 riser at x with a via1 onto each of the net's tracks."""
+def bridge(drawing: Drawing, polarity: str, rail: str, x1: int, x2: int, rail_y: int,
+           diffusion: tuple[int, int] | None = None, metals: tuple[str, ...] = ("met1",)) -> None:
+    """The tap, its implant and the rail's metals across a gap between two diffusions, and the diffusions'
+    implant, given by its bottom and height, where the gap is narrower than the implant spacing."""
+    implant, tap_implant = ("nsdm", "psdm") if polarity == "n" else ("psdm", "nsdm")
+    enclosure = rule_nm("nsd.5a")
+    if diffusion is not None:
+        y, w = diffusion
+        drawing.rect(implant, x1, y - enclosure, x2, y + w + enclosure)
+    drawing.rect("tap", x1, rail_y - TAP_HEIGHT // 2, x2, rail_y + TAP_HEIGHT // 2)
+    drawing.rect(tap_implant, x1, rail_y - TAP_HEIGHT // 2 - enclosure, x2, rail_y + TAP_HEIGHT // 2 + enclosure)
+    for layer in metals:
+        drawing.rect(layer, x1, rail_y - WIRE // 2, x2, rail_y + WIRE // 2, rail)
+
+
+@dataclass
+class Level:
+    """Strips on one rail from left to right, each with the links that its tracks reach, upright or mirrored
+    about the diffusions' lower edge at y. Neighbouring strips are bridged like the diffusions of one strip."""
+
+    strips: list[tuple[Strip, dict[str, list[int]]]]
+    y: int = 0
+    mirrored: bool = False
+
+    def at(self, local: int) -> int:
+        return self.y - local if self.mirrored else self.y + local
+
+    def track(self, strip: Strip, net: str) -> int:
+        return self.at(strip.tracks()[net][0])
+
+    @property
+    def rail(self) -> int:
+        strip = self.strips[0][0]
+        return self.track(strip, strip.rail)
+
+    def draw(self, drawing: Drawing) -> None:
+        piece = Drawing()
+        for strip, links in self.strips:
+            strip.draw(piece, links)
+        spacing = rule_nm("nsdm.1") + 2 * rule_nm("nsd.5a")
+        for (left, _), (right, _) in zip(self.strips, self.strips[1:]):
+            diffusion = (0, min(left.w, right.w)) if right.x - left.end < spacing else None
+            bridge(piece, left.polarity, left.rail, left.end, right.x, left.tracks()[left.rail][0], diffusion,
+                   ("met1", "met2"))
+        flip = db.Trans.M0 if self.mirrored else None
+        drawing.place(piece, 0, self.y, {net: net for net in piece.nets()}, "", flip=flip)
+
+
+def link(drawing: Drawing, net: str, x: int, ys: list[int], vias: bool = True) -> None:
+    """A met1 riser at x with a via1 onto each of the net's tracks, or without, between pads that have theirs."""
     drawing.rect("met1", x - WIRE // 2, min(ys) - VIA // 2 - VIA_END, x + WIRE // 2, max(ys) + VIA // 2 + VIA_END, net)
-    for y in ys:
+    for y in ys if vias else ():
         drawing.rect("via1", x - VIA // 2, y - VIA // 2, x + VIA - VIA // 2, y + VIA - VIA // 2)
 
 
@@ -271,15 +359,15 @@ def cover(drawing: Drawing, source: Drawing, layers: dict[str, str | None]) -> N
             drawing.rect(layer, box.left, box.bottom, box.right, box.top, net)
 
 
-def comparator_strips(arrangement, w: int, l: int, y: int = 0) -> list[Strip]:
+def comparator_strips(arrangement, w: int, l: int, y: int = 0, gaps: tuple[int, ...] = ()) -> list[Strip]:
     """The comparator rows, all upright at one pitch and centred on the longest."""
-    strips = [Strip("p", w, comparator_segments(keys, l), "VDD", COMPARATOR_LOWER[index % 2], COMPARATOR_UPPER)
-              for index, keys in enumerate(arrangement)]
+    strips = [Strip("p", w, comparator_segments(keys, l), "VDD", COMPARATOR_LOWER[index % 2], COMPARATOR_UPPER,
+                    gaps=gaps) for index, keys in enumerate(arrangement)]
     longest = max(strip.length for strip in strips)
 
     # the stubs' met1 pads reach past the top track, towards the next row's rail on met1
-    probe = Row("p", w, l, ["VDD", "VDD"], ["VDD"], "VDD", lower=list(COMPARATOR_LOWER[0]),
-                upper=list(COMPARATOR_UPPER))
+    probe = GroupedRow("p", w, l, ["VDD", "VDD"], ["VDD"], "VDD", lower=list(COMPARATOR_LOWER[0]),
+                       upper=list(COMPARATOR_UPPER), gaps=gaps)
     top = max(probe.upper_y[-1] + PAD + rule_nm("m1.2"),
               probe.upper_y[-1] + WIRE // 2 + rule_nm("m2.2"))
     pitch = top - (probe.rail_y - WIRE // 2)
@@ -302,6 +390,17 @@ def comparator_rows(arrangement, w: int, l: int) -> Drawing:
     return block
 
 
+def local_box(name: str) -> db.Box:
+    """A floorplan region in the part's own coordinates, whose origin is the part's lower left corner."""
+    x, y = (to_nm(value) for value in origin("amplifier"))
+    return region(name).box.moved(-x, -y)
+
+
+def pad_y(level: Level, strip: Strip) -> int:
+    """The height of the strip's gate pads."""
+    return level.at(strip.row.upper_y[0])
+
+
 @dataclass(frozen=True)
 class Amplifier(Part):
     @property
@@ -310,7 +409,8 @@ class Amplifier(Part):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("VDD", "VSS", "VIN", "VDIFF", "DCAS", "CAS", "DIFF", "ON", "OFF", "ON_OUT", "OFF_OUT")
+        return ("VDD", "VSS", "VIN", "VDIFF", "DCAS", "CAS", "DIFF", "ON", "OFF", "ON_OUT", "OFF_OUT", "ON_N",
+                "OFF_REQ")
 
     def netlist(self) -> list[Instance]:
         d = self.design
@@ -321,9 +421,15 @@ class Amplifier(Part):
             Instance("MDN", d.mdn, ("dn_b", "DIFF", "VSS", "VSS")),
             Instance("MONP", d.monp, ("ON_OUT", "VDIFF", "VDD", "VDD")),
             Instance("MONN", d.monn, ("ON_OUT", "ON", "VSS", "VSS")),
-            Instance("MOFFP", d.moffp, ("OFF_OUT", "VDIFF", "VDD", "VDD")),
+            Instance("MOFFP", d.moffp, ("off_x", "VDIFF", "VDD", "VDD")),
+            Instance("MOFFC", d.moffc, ("OFF_OUT", "DCAS", "off_x", "VDD")),
             Instance("MOFFN", d.moffn, ("OFF_OUT", "OFF", "VSS", "VSS")),
         ]
+
+        # first restoring inverters, so that only logic levels leave the part
+        for name, source, sink in (("MON1", "ON_OUT", "ON_N"), ("MOFF1", "OFF_OUT", "OFF_REQ")):
+            instances += [Instance(f"{name}P", d.minvp, (sink, source, "VDD", "VDD")),
+                          Instance(f"{name}N", d.minvn, (sink, source, "VSS", "VSS"))]
 
         # the dummies at the ends of the comparator rows
         dummy = d.mdp.renamed("MDUMMY", fingers=1)
@@ -339,59 +445,137 @@ class Amplifier(Part):
                 raise ValueError(f"the comparator rows hold {count} fingers of {device.name}, which has {device.count}")
             if (device.w_nm, device.l_nm) != (d.mdp.w_nm, d.mdp.l_nm):
                 raise ValueError(f"{device.name} and {d.mdp.name} must share one finger size")
-        if len({device.w_nm for device in (d.monn, d.moffn, d.mdn, d.mdnc)}) != 1:
-            raise ValueError("the n-channel strip draws one diffusion width")
+        if d.monn.w_nm != d.moffn.w_nm:
+            raise ValueError(f"{d.monn.name} and {d.moffn.name} share their source diffusion, so they need one W")
+        if d.minvp.l_nm != d.minvn.l_nm:
+            raise ValueError("the inverters' pFETs and nFETs share a gate riser, so they need one L")
 
     # LAYOUT
     def draw(self) -> Drawing:
         self.check_arrangement()
         d = self.design
+        left = {net: -LINK_OFFSET - index * TRACK_PITCH for index, net in enumerate(LEFT_LINKS) if net}
+        edge = min(left.values()) - WIRE // 2 - rule_nm("m1.2")   # right end of the devices left of the links
 
-        # comparator rows, and the links at their ends
-        comparators = comparator_strips(ARRANGEMENT, d.mdp.w_nm, d.mdp.l_nm, ROWS_Y)
-        longest = max(strip.x + strip.length for strip in comparators)
-        left = {net: -LINK_OFFSET - index * LEFT_PITCH for index, net in enumerate(LEFT_LINKS)}
-        right = {net: longest + LINK_OFFSET + index * TRACK_PITCH for index, net in enumerate(RIGHT_LINKS)}
-        links = {net: [x for x in (left.get(net), right.get(net)) if x is not None] for net in {*left, *right}}
+        def strip(polarity, device, regions, gate, lower, pads=True):
+            rail = "VDD" if polarity == "p" else "VSS"
+            return Strip(polarity, device.w_nm, [Segment(device.l_nm, regions, (gate,))], rail, lower, [gate],
+                         pads=(gate,) if pads else ())
 
-        # n-channel strip: the comparators' current sources, then the amplifier's sink and its cascode,
-        # and Mdpc on an n-well of its own; VDIFF is the first lower track of both, so one track joins them
-        strip = Strip("n", d.monn.w_nm, [Segment(d.monn.l_nm, ("ON_OUT", "VSS", "OFF_OUT"), ("ON", "OFF")),
-                                         Segment(d.mdn.l_nm, ("VSS", "dn_b"), ("DIFF",)),
-                                         Segment(d.mdnc.l_nm, ("dn_b", "VDIFF"), ("CAS",))],
-                      "VSS", STRIP_LOWER, list(STRIP_GATES), pads=STRIP_GATES)
-        cascode = Strip("p", d.mdpc.w_nm, [Segment(d.mdpc.l_nm, ("VDIFF", "dp_a"), ("DCAS",))], "VDD",
-                        ["VDIFF", "dp_a"], ["DCAS"], x=MDPC_X)
+        # DEVICES, each inverter's pFET over its nFET. The pFETs under row 0 share its tap and Mdpc's, whose
+        # contacts would otherwise interleave with their own.
+        on_n = strip("n", d.minvn, ("ON_N", "VSS"), "ON_OUT", ["ON_N", "", ""])
+        on_p = strip("p", d.minvp, ("ON_N", "VDD"), "ON_OUT", ["ON_N", ""])
+        off_n = strip("n", d.minvn, ("VSS", "OFF_REQ"), "OFF_OUT", ["OFF_REQ", "", ""])
+        off_p = strip("p", d.minvp, ("VDD", "OFF_REQ"), "OFF_OUT", ["OFF_REQ", ""])
+        cascode_n = strip("n", d.mdnc, ("VDIFF", "dn_b"), "CAS", ["VDIFF", "dn_b", ""])
+        tail = strip("n", d.mdn, ("dn_b", "VSS"), "DIFF", ["", "dn_b", ""])
+        cascode_p = strip("p", d.mdpc, ("dp_a", "VDIFF"), "DCAS", ["VDIFF", "dp_a"], pads=False)
+        cascode_off = strip("p", d.moffc, ("off_x", "OFF_OUT"), "DCAS", ["off_x", "OFF_OUT"], pads=False)
+        for each in (on_p, off_p, cascode_off):
+            each.tap_contacts = False
+        if d.monn.l_nm == d.moffn.l_nm:
+            segments = [Segment(d.monn.l_nm, ("ON_OUT", "VSS", "OFF_OUT"), ("ON", "OFF"))]
+        else:
+            segments = [Segment(d.monn.l_nm, ("ON_OUT", "VSS"), ("ON",)),
+                        Segment(d.moffn.l_nm, ("VSS", "OFF_OUT"), ("OFF",))]
+        sinks = Strip("n", d.monn.w_nm, segments, "VSS", ["OFF_OUT", "", "ON_OUT"], ["ON", "OFF"], pads=("ON", "OFF"))
 
-        # the strip's VDIFF track runs on to Mdpc's drain
-        row, x = cascode.rows()[0]
-        strip_links = {net: [left[net]] for net in ("VDIFF", "ON_OUT", "OFF_OUT")}
-        strip_links["VDIFF"].append(x + row.via_x()["VDIFF"][0])
+        # COLUMNS: MON1 and Mdpc left of the links, Mdnc's drain under VDIFF's link, then the comparators'
+        # nFETs with MOFFC's drain over MOFFn's, then MOFF1; the upper level keeps its rail clear of the links
+        on_n.x = on_p.x = edge - on_n.length
+        cascode_p.x = edge - cascode_p.length
+        cascode_n.x = left["VDIFF"] - cascode_n.via("VDIFF")
+        drain = max(cascode_n.end + GAP + sinks.via("OFF_OUT"),
+                    left["VDIFF"] + WIRE // 2 + rule_nm("m1.2") + cascode_off.via("OFF_OUT"))
+        sinks.x = drain - sinks.via("OFF_OUT")
+        cascode_off.x = drain - cascode_off.via("OFF_OUT")
+        off_n.x = off_p.x = max(sinks.end, cascode_off.end) + GAP
 
+        # HEIGHTS from the nFETs' diffusions: the upper level's gate pads clear of the lower level's and its
+        # n-well clear of the nFETs, and row 0's met2-free band over the VDIFF landing where that leaves room
+        lower_strips = (on_n, cascode_n, sinks, off_n)
+        upper_strips = (on_p, cascode_off, off_p)
+        probe = Drawing()
+        Level([(each, {}) for each in lower_strips]).draw(probe)
+        mirror = max(max(each.row.upper_y[0] + PAD for each in lower_strips) + rule_nm("m1.2")
+                     + max(each.row.upper_y[0] + PAD for each in upper_strips),
+                     max(each.w for each in lower_strips) + rule_nm("difftap.9") + rule_nm("difftap.17")
+                     + max(each.w for each in upper_strips))
+        bottom = probe.bbox().bottom
+        for gaps in (COMPARATOR_GAPS, ()):
+            rows = comparator_strips(ARRANGEMENT, d.mdp.w_nm, d.mdp.l_nm, gaps=gaps)
+            row = rows[0].row
+            band = (row.lower_y[0] + row.upper_y[0]) // 2
+            y0 = 5 * round((local_box("vdiff_landing").center().y + bottom - band) / 5)
+            y0 = max(y0, mirror - on_p.row.rail_y - row.rail_y)
+            for each in rows:
+                each.y += y0
+            if rows[-1].y + rows[-1].row.upper_y[-1] + PAD - bottom <= local_box("amplifier").height():
+                break
+
+        # MON1p's level stands apart from MOFFC's, so that the links pass down between them
+        rail = y0 + row.rail_y
+        upper_left = Level([(on_p, {})], rail + on_p.row.rail_y, mirrored=True)
+        upper = Level([(cascode_off, {"off_x": [left["off_x"]], "DCAS": [left["DCAS"]]}), (off_p, {})],
+                      rail + on_p.row.rail_y, mirrored=True)
+        mdpc = Level([(cascode_p, {"VDIFF": [left["VDIFF"]], "dp_a": [rows[0].via("dp_a")], "DCAS": [left["DCAS"]],
+                                   "VDD": [rows[0].x]})], rail - cascode_p.row.rail_y)
+
+        # ROWS AND LEVELS; Mdn beyond the VIN and VSF landings, which VSS crosses on met1 and dn_b on its
+        # track between the two
         drawing = Drawing()
-        cascode_links = {net: [right[net]] for net in ("dp_a", "VDD")}
-        blocks = [(comparators, links), ([strip], strip_links), ([cascode], cascode_links)]
-        drawn = []
-        for strips, block_links in blocks:
-            block = Drawing()
-            for each in strips:
-                each.draw(block, block_links)
-            wells = {"nwell": "VDD", "hvi": None} if strips[0].polarity == "p" else {"hvi": None}
-            cover(drawing, block, wells)
-            drawing.shapes += block.shapes
-            drawn.append(block)
+        longest = max(each.end for each in rows)
+        right = {net: longest + LINK_OFFSET + index * TRACK_PITCH for index, net in enumerate(RIGHT_LINKS)}
+        for each in rows:
+            each.draw(drawing, {net: [x] for net, x in {**left, **right}.items()})
+        for level in (upper_left, upper, mdpc):
+            level.draw(drawing)
+        landings = local_box("vin_landing") + local_box("vsf_landing")
+        start = min(drawing.bbox().left, probe.bbox().left)
+        rail_end = 100   # the rail's track starts this far before Mdn
+        tail.x = max(off_n.end + GAP, start + landings.right + rule_nm("m2.2") + rail_end)
+        lower = Level([(on_n, {}), (cascode_n, {"VDIFF": [left["VDIFF"]], "dn_b": [tail.via("dn_b")]}),
+                       (sinks, {}), (off_n, {})])
+        lower.draw(drawing)
+        Level([(tail, {})]).draw(drawing)
+        drawing.rect("met1", off_n.end, lower.rail - WIRE // 2, tail.x, lower.rail + WIRE // 2, "VSS")
 
-        # Mdpc's n-well joins the rows' above it, nearer than two thick-oxide wells may be apart
-        rows_well, cascode_well = drawn[0].bbox(["nwell"]), drawn[2].bbox(["nwell"])
-        drawing.rect("nwell", cascode_well.left, cascode_well.top - 5, cascode_well.right, rows_well.bottom + 5, "VDD")
+        # LINKS at the rows' ends
+        def in_rows(net):
+            return [y for each in rows for y in each.tracks().get(net, [])]
 
-        # links
-        for sides in (left, right):
-            for net, x in sides.items():
-                ys = [y for strips, block_links in blocks if x in block_links.get(net, [])
-                      for each in strips for y in each.tracks().get(net, [])]
-                link(drawing, net, x, sorted(set(ys)))
+        def ys(net, *placed):
+            return [level.track(each, net) for level, each in placed]
 
+        link(drawing, "VDIFF", left["VDIFF"], in_rows("VDIFF") + ys("VDIFF", (mdpc, cascode_p), (lower, cascode_n)))
+        link(drawing, "off_x", left["off_x"], in_rows("off_x") + ys("off_x", (upper, cascode_off)))
+        link(drawing, "ON_OUT", left["ON_OUT"], in_rows("ON_OUT") + [pad_y(lower, on_n)])
+        link(drawing, "DCAS", left["DCAS"], ys("DCAS", (mdpc, cascode_p), (upper, cascode_off)))
+        for net in RIGHT_LINKS:
+            link(drawing, net, right[net], in_rows(net))
+
+        # RISERS between the levels, on pads and tracks that have their own vias: the inverters' gates and
+        # drains, and OFF_OUT from MOFFn's drain to MOFFC's; met2 steps at the nFETs' gate pads from the
+        # comparators' drains to MON1's and MOFF1's gates
+        link(drawing, "ON_OUT", on_n.via("ON_OUT"), [pad_y(lower, on_n), pad_y(upper_left, on_p)], vias=False)
+        link(drawing, "ON_N", on_n.via("ON_N"), ys("ON_N", (lower, on_n), (upper_left, on_p)), vias=False)
+        link(drawing, "OFF_OUT", off_n.via("OFF_OUT"), [pad_y(lower, off_n), pad_y(upper, off_p)], vias=False)
+        link(drawing, "OFF_REQ", off_n.via("OFF_REQ"), ys("OFF_REQ", (lower, off_n), (upper, off_p)), vias=False)
+        link(drawing, "OFF_OUT", drain, ys("OFF_OUT", (lower, sinks), (upper, cascode_off)), vias=False)
+        step = pad_y(lower, off_n)
+        link(drawing, "OFF_OUT", drain, [step])
+        drawing.rect("met2", drain - VIA // 2 - VIA_END, step - WIRE // 2, off_n.via("OFF_OUT"), step + WIRE // 2,
+                     "OFF_OUT")
+        step = pad_y(lower, on_n)
+        link(drawing, "ON_OUT", sinks.via("ON_OUT"), [step])
+        drawing.rect("met2", on_n.via("ON_OUT"), step - WIRE // 2, sinks.via("ON_OUT") + VIA // 2 + VIA_END,
+                     step + WIRE // 2, "ON_OUT")
+
+        # one n-well over the rows and the pFETs under them, one thick-oxide marker over the part
+        cover(drawing, drawing, {"nwell": "VDD"})
         drawing.merge_layer("hvi")
+        off_x = max(drawing.boxes("met2", "off_x"), key=lambda box: box.width())
+        drawing.label("met2", "off_x", off_x.center().x, off_x.center().y)
         label_ports(drawing, self.ports)
         return drawing

@@ -74,7 +74,7 @@ class Logic(Part):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("VDD", "VSS", "VIN", "VDIFF", "REFR", "RR", "CRON", "CROFF", "RA", "CA", "GR", "ON_OUT", "OFF_OUT",
+        return ("VDD", "VSS", "VIN", "VDIFF", "REFR", "RR", "CRON", "CROFF", "RA", "CA", "GR", "ON_N", "OFF_REQ",
                 "RST")
 
     def netlist(self) -> list[Instance]:
@@ -88,10 +88,10 @@ class Logic(Part):
             Instance("CREFR", d.refractory, ("RST", "VSS")),
         ]
 
-        # restoring inverters: ON twice so that both requests are active high, OFF once
+        # GR's inverter, and the ON path's second inverter so that both requests are active high; the first
+        # inverters stand beside the comparators in the amplifier
         inverter = (d.minvp, d.minvn)
-        for name, source, sink in (("MGRI", "GR", "grb"), ("MON1", "ON_OUT", "on_n"), ("MON2", "on_n", "on_req"),
-                                   ("MOFF1", "OFF_OUT", "off_req")):
+        for name, source, sink in (("MGRI", "GR", "grb"), ("MON2", "ON_N", "on_req")):
             instances += [Instance(f"{name}P", inverter[0], (sink, source, "VDD", "VDD")),
                           Instance(f"{name}N", inverter[1], (sink, source, "VSS", "VSS"))]
 
@@ -99,11 +99,11 @@ class Logic(Part):
         pull = d.mpull
         instances += [
             Instance("MRRON", pull, ("RR", "on_req", "VSS", "VSS")),
-            Instance("MRROFF", pull, ("RR", "off_req", "VSS", "VSS")),
+            Instance("MRROFF", pull, ("RR", "OFF_REQ", "VSS", "VSS")),
             Instance("MCRONA", pull, ("CRON", "RA", "cron_x", "VSS")),
             Instance("MCRON", pull, ("cron_x", "on_req", "VSS", "VSS")),
             Instance("MCROFFA", pull, ("CROFF", "RA", "croff_x", "VSS")),
-            Instance("MCROFF", pull, ("croff_x", "off_req", "VSS", "VSS")),
+            Instance("MCROFF", pull, ("croff_x", "OFF_REQ", "VSS", "VSS")),
         ]
         return instances
 
@@ -124,49 +124,44 @@ class Logic(Part):
         return {
             "switches": row(d.mr, ["VDIFF", "VIN", "VDIFF"], ["RST", "grb"], ["VIN", "VDD", "VDIFF"], ["RST", "grb"]),
             "starve": row(d.mref, ["VDD", "RST"], ["REFR"], ["RST"], ["REFR"]),
-            "first_p": row(d.minvp, ["grb", "VDD", "on_n"], ["GR", "ON_OUT"], ["on_n", "grb"], ["ON_OUT", "GR"]),
-            "first_n": row(d.minvn, ["grb", "VSS", "on_n"], ["GR", "ON_OUT"], ["on_n", "grb"], ["GR", "ON_OUT"]),
-            "second_p": row(d.minvp, ["on_req", "VDD", "off_req"], ["on_n", "OFF_OUT"], ["off_req", "on_req"],
-                            ["OFF_OUT", "on_n"]),
-            "second_n": row(d.minvn, ["on_req", "VSS", "off_req"], ["on_n", "OFF_OUT"], ["off_req", "on_req"],
-                            ["on_n", "OFF_OUT"]),
+            "inverters_p": row(d.minvp, ["grb", "VDD", "on_req"], ["GR", "ON_N"], ["on_req", "grb"], ["ON_N", "GR"]),
+            "inverters_n": row(d.minvn, ["grb", "VSS", "on_req"], ["GR", "ON_N"], ["on_req", "grb"], ["GR", "ON_N"]),
             "nand": row(d.mra, ["RST", "nand_x", "VSS"], ["RA", "CA"], ["RST", "nand_x"], ["RA", "CA"]),
             "pulls": row(d.mpull, ["CRON", "cron_x", "VSS", "RR", "VSS", "croff_x", "CROFF"],
-                         ["RA", "on_req", "on_req", "off_req", "off_req", "RA"],
-                         ["CRON", "cron_x", "RR", "croff_x", "CROFF"], ["RA", "on_req", "off_req"]),
+                         ["RA", "on_req", "on_req", "OFF_REQ", "OFF_REQ", "RA"],
+                         ["CRON", "cron_x", "RR", "croff_x", "CROFF"], ["RA", "on_req", "OFF_REQ"]),
         }
 
     def placement(self) -> tuple[dict[str, Placed], dict[str, int]]:
         """Rows in four tiers, in a left and a right column either side of a channel of met1 verticals.
 
-        The switches and the starving pFET stand on the VDD rail. The inverters' pFETs hang below them,
-        mirrored, and share their gate tracks with the nFETs under them. The NAND and the pull-downs hang
-        below the nFETs' VSS rail, mirrored, so that the handshake is at the bottom and VIN at the top."""
+        The switches and the starving pFET stand on the VDD rail. The inverters' pFETs hang below the
+        switches, mirrored, and share their gate tracks with the nFETs under them. The NAND and the pull-downs
+        hang below the nFETs' VSS rail, mirrored, so that the handshake is at the bottom and VIN at the top."""
         rows = self.rows()
 
         # TIERS
         y = {"switches": -rows["switches"].rail_y, "starve": -rows["starve"].rail_y}
-        y["first_p"] = y["second_p"] = rows["first_p"].rail_y - RAIL_PITCH
-        p, n = rows["first_p"], rows["first_n"]
-        y["first_n"] = y["second_n"] = y["first_p"] - p.upper_y[0] - n.upper_y[-1]
-        handshake_rail = y["first_n"] + n.rail_y - RAIL_PITCH
+        p, n = rows["inverters_p"], rows["inverters_n"]
+        y["inverters_p"] = p.rail_y - RAIL_PITCH
+        y["inverters_n"] = y["inverters_p"] - p.upper_y[0] - n.upper_y[-1]
+        handshake_rail = y["inverters_n"] + n.rail_y - RAIL_PITCH
         y["nand"] = handshake_rail + rows["nand"].rail_y
         y["pulls"] = handshake_rail + rows["pulls"].rail_y
 
-        # COLUMNS AND CHANNEL
-        left_rows = ("switches", "first_p", "nand")
+        # COLUMNS AND CHANNEL; RA's vertical runs below grb's, in the same place
+        left_rows = ("switches", "inverters_p", "nand")
         left = max(rows[name].length for name in left_rows)
         x = {"switches": left - rows["switches"].length, "nand": left - rows["nand"].length,
-             "first_p": 0, "first_n": 0}
+             "inverters_p": 0, "inverters_n": 0}
         tracks_end = max(x[name] + rows[name].x_right for name in left_rows)
         first = max(left + SPACING + WIRE // 2, tracks_end + SPACING + END)
-        channel = {net: first + index * CHANNEL_PITCH
-                   for index, net in enumerate(("RST", "grb", "on_n", "on_req", "off_req"))}
-        channel["RA"] = channel["on_n"]
-        right = channel["off_req"] + WIRE // 2 + SPACING
-        x.update({"starve": right, "second_p": right, "second_n": right, "pulls": right})
+        channel = {net: first + index * CHANNEL_PITCH for index, net in enumerate(("RST", "grb", "on_req"))}
+        channel["RA"] = channel["grb"]
+        right = channel["on_req"] + WIRE // 2 + SPACING
+        x.update({"starve": right, "pulls": right})
 
-        mirrored = {"first_p", "second_p", "nand", "pulls"}
+        mirrored = {"inverters_p", "nand", "pulls"}
         placed = {name: Placed(row, x[name], y[name], name in mirrored) for name, row in rows.items()}
         return placed, channel
 
@@ -181,7 +176,7 @@ class Logic(Part):
         # each supply's two rails joined into one bar across the part
         left = min(row.left for row in placed.values())
         right = max(row.right for row in placed.values())
-        for net, names in (("VDD", ("switches", "first_p")), ("VSS", ("first_n", "pulls"))):
+        for net, names in (("VDD", ("switches", "inverters_p")), ("VSS", ("inverters_n", "pulls"))):
             ys = [placed[name].track(net) for name in names]
             drawing.rect("met2", left, min(ys) - WIRE // 2, right, max(ys) + WIRE // 2, net)
         self._screen(drawing, placed["switches"])
@@ -198,11 +193,9 @@ class Logic(Part):
         """Verticals between the columns, each reached by its rows' tracks from the left or the right."""
         links = {
             "RST": ("switches", "starve", "nand"),
-            "grb": ("switches", "first_p", "first_n"),
-            "on_n": ("first_p", "first_n", "second_p"),
+            "grb": ("switches", "inverters_p", "inverters_n"),
             "RA": ("nand", "pulls"),
-            "on_req": ("second_p", "second_n", "pulls"),
-            "off_req": ("second_p", "second_n", "pulls"),
+            "on_req": ("inverters_p", "inverters_n", "pulls"),
         }
         for net, names in links.items():
             x = channel[net]
@@ -304,8 +297,8 @@ class Logic(Part):
         """Port tracks and the supply bars run out to the nearer side of the part, for the pixel's wiring."""
         box = drawing.bbox()
         ends = {
-            "GR": ("first_n", box.left), "ON_OUT": ("first_n", box.left), "CA": ("nand", box.left),
-            "OFF_OUT": ("second_n", box.right), "REFR": ("starve", box.right), "RA": ("pulls", box.right),
+            "GR": ("inverters_n", box.left), "ON_N": ("inverters_n", box.left), "CA": ("nand", box.left),
+            "OFF_REQ": ("pulls", box.right), "REFR": ("starve", box.right), "RA": ("pulls", box.right),
             "RR": ("pulls", box.right), "CRON": ("pulls", box.right), "CROFF": ("pulls", box.right),
         }
         for net, (name, edge) in ends.items():

@@ -35,6 +35,7 @@ class Design:
     monn: Mos
     moffp: Mos
     moffn: Mos
+    moffc: Mos      # cascode between MOFFp's drains and OFF_OUT, gate on DCAS (review D56)
     # reset switches and the starved NAND
     mr: Mos
     mgr: Mos
@@ -190,10 +191,11 @@ def amp(design: Design) -> str:
 def comparators(design: Design) -> str:
     d = design
     return "\n".join([
-        ".subckt comparators vdiff on_out off_out vdd vss on off",
+        ".subckt comparators vdiff on_out off_out vdd vss on off dcas",
         line("MONP", "on_out vdiff vdd vdd", d.monp),
         line("MONN", "on_out on vss vss", d.monn),
-        line("MOFFP", "off_out vdiff vdd vdd", d.moffp),
+        line("MOFFP", "off_x vdiff vdd vdd", d.moffp),
+        line("MOFFC", "off_out dcas off_x vdd", d.moffc),
         line("MOFFN", "off_out off vss vss", d.moffn),
         ".ends comparators",
     ])

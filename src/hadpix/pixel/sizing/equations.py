@@ -31,9 +31,10 @@ def ratio_for_theta(theta, kappa_fb, follower_gain, kappa_p, gain):
     return math.exp(theta * follower_gain * kappa_p * gain / kappa_fb)
 
 
-def closed_loop_gain(units: int, a_ol: float, input_units: float) -> float:
-    """C1/C2 = units over one unit C2, with the amplifier's input parasitic in units of C2."""
-    return units / (1 + (units + 1 + input_units) / a_ol)
+def closed_loop_gain(units: int, a_ol: float, input_units: float, feedback_units: float = 1.0) -> float:
+    """C1 of units over C2 of feedback_units (one unit and the wiring beside it), with the amplifier's input
+    parasitic in units as well."""
+    return units / feedback_units / (1 + (units + feedback_units + input_units) / (feedback_units * a_ol))
 
 
 def event_rate(tcon: float, theta: float) -> float:

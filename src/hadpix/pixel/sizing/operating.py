@@ -75,7 +75,7 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
 
     # differencing amplifier in unity feedback with the comparators and switches on its nodes
     deck.lines += ["XAMP vin vdiff vdd 0 diff dcas cas amp", "VFB vin vdiff 0",
-                   "XCMP vdiff on_out off_out vdd 0 on off comparators",
+                   "XCMP vdiff on_out off_out vdd 0 on off dcas comparators",
                    "XRST vin vdiff vdd vdd vdd 0 0 0 refr reset"]
     for sign, name in ((1, "p"), (-1, "m")):
         deck.lines += [f"EAMP{name} ino{name} 0 vin 0 1", f"VAMP{name} ini{name} ino{name} {sign * OPEN_LOOP:g}",
@@ -84,8 +84,8 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
     # each comparator's input held where its output sits at half the supply, by a high-gain loop:
     # a rising input lowers both outputs, so the loop is negative
     deck.lines += [f"VMID mid 0 {corner.vdd / 2:g}",
-                   "ETON onin vdiff son mid 1000", "XCMPON onin son son_off vdd 0 on off comparators",
-                   "ETOFF offin vdiff soff mid 1000", "XCMPOFF offin soff_on soff vdd 0 on off comparators"]
+                   "ETON onin vdiff son mid 1000", "XCMPON onin son son_off vdd 0 on off dcas comparators",
+                   "ETOFF offin vdiff soff mid 1000", "XCMPOFF offin soff_on soff vdd 0 on off dcas comparators"]
 
     # restoring inverter with its input on its output, at its trip point
     deck.lines += [line("MTRIPP", "vtrip vtrip vdd vdd", design.minvp), line("MTRIPN", "vtrip vtrip 0 0", design.minvn)]
@@ -131,8 +131,9 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
     deck.figure("nand_leak", "abs(i(vnand))")
     deck.figure("on_trip", "v(onin) - v(vdiff)")
     for side, instance, op in (("onp", "xcmpon.xmonp", PFET_OP), ("onn", "xcmpon.xmonn", NFET_OP),
-                               ("offp", "xcmpoff.xmoffp", PFET_OP), ("offn", "xcmpoff.xmoffn", NFET_OP)):
-        for parameter in ("gm", "id", "cdd", "capbd"):
+                               ("offp", "xcmpoff.xmoffp", PFET_OP), ("offn", "xcmpoff.xmoffn", NFET_OP),
+                               ("offc", "xcmpoff.xmoffc", PFET_OP)):
+        for parameter in ("gm", "id", "cdd", "capbd", "vds"):
             deck.figure(f"{side}_trip_{parameter}", _op(instance, op, parameter))
     deck.figure("off_trip", "v(offin) - v(vdiff)")
     for k in range(len(PD_SIDES)):

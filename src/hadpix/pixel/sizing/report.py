@@ -5,7 +5,7 @@ from pathlib import Path
 from ..regions import region
 from .budgets import (C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT, FILL_FACTOR, FRONT_SCALES, LATENCY_MAX,
                       LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET, POWER_MAX, REFRACTORY_MAX, REQUEST_LOW,
-                      SPREAD_MAX, STAGE_BUDGET, THETA_OFF, THETA_ON, fill_factor)
+                      SIGMA_THETA_MAX, SPREAD_MAX, STAGE_BUDGET, THETA_OFF, THETA_ON, fill_factor)
 from .design import Design, masters
 from .equations import closed_loop_gain
 from .operating import PD_SIDES, PHOTOCURRENTS
@@ -14,37 +14,39 @@ GENERATOR = "hadpix.pixel.sizing (python -m hadpix.pixel.sizing)"
 STAGES = ("photoreceptor", "follower", "differencing", "comparator", "logic")
 
 
-# the study of the stretch row latency_fast, from `.venv/bin/python benches/review/latency_study.py` at tt and the
-# latency bench (`signoff sim signoff/pixel.toml latency --schematic`), both on 2026-12-20
-LATENCY_STUDY = """### Latency against the whole pixel
+# the study of the stretch row latency_fast, from `.venv/bin/python benches/review/latency_study.py` and the
+# latency_parts bench (`signoff sim signoff/pixel.toml latency_parts`), both on 2026-12-20
+LATENCY_STUDY = """### Latency against the extracted parts
 
 The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the \
 photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that \
-each comparator's excess current must carry to the restoring inverter's trip point. At tt and 1 nA \
-(`tests/test_pixel_benches.py`, run of 2026-12-20) seven of the eight stages lie within 30 % of the whole pixel. The follower after an \
-ON step is the exception: the model places its arrival 1.7 µs after Vp's, the pixel 1.2 µs. The cause is not \
-established. The stage is the shortest of the eight and the ON latency as a whole is within 10 %, so the case is kept \
-as a failing test and listed in `signoff/pending`. The OFF comparator reads 28 % short, inside the 30 %.
+each comparator's excess current must carry to the restoring inverter's trip point. The model carries the wiring \
+budgets. Against the latency bench run on the extracted amplifier and capacitor array with the other parts from their \
+schematics, at tt and 1 nA, the model reads 22.5 µs for ON and 37.5 µs for OFF where the parts give 25.2 and 45.0 µs, \
+when both take the wiring that the wiring check reads from the same extraction (`tests/test_part_amplifier.py`, run \
+of 2026-12-20). The latency_parts bench, with all four parts extracted, reads 45.1 to 56.7 µs at 1 nA over the \
+corners (`signoff sim signoff/pixel.toml latency_parts`, 2026-12-20), within the 70 µs that the routing and the bias \
+block leave of the 100 µs row.
 
 ### Latency at 10 nA
 
-The stretch row asks for 15 µs at 10 nA. The latency bench reads 40.5 to 44.1 µs over the corners \
-(`signoff sim signoff/pixel.toml latency --schematic`, 2026-12-20), and the OFF event sets it everywhere. By the model at tt, the OFF comparator takes 19.1 µs, because I_OFF (1.19 nA) must carry \
-its output from VDD to the restoring inverter's trip point, and the differencing stage takes 11.0 µs. The comparator \
-alone is longer than the row. Four variants were evaluated with the sizing's model at tt \
-(`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
+The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 42.3 to 50.0 µs over the corners, and the OFF \
+event sets it everywhere. By the model at tt, the OFF comparator takes 21.4 µs and the differencing stage 11.9 µs: \
+I_OFF (0.94 nA), less what MOFFp still carries, must pull OFF_OUT from VDD to the restoring inverter's trip point, \
+and the stage's time constant grows with VDIFF's load. Three attempts were evaluated with the sizing's model and the \
+wiring budgets at every corner (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
 
-| Variant | OFF at 10 nA (µs) | Power at 100 nA (nW) | Outcome |
+| Attempt | OFF at 10 nA, tt, ss_cold, ss_hot, ff_cold, ff_hot (µs) | Power at 100 nA (nW) | Cost |
 |---|---|---|---|
-| sized design | 32.2 | 435 | the OFF comparator 19.1 µs, the differencing stage 11.0 µs |
-| I_OFF and MOFFp four times (θ_off kept) | 48.9 | 448 | the 32 fingers of MOFFp load Vdiff, and the differencing stage grows to 27.5 µs |
-| Mdp, MONp and MOFFp on a 1/1 finger | 25.0 | 436 | Vdiff's load falls and the differencing stage takes 4.8 µs, but the comparator still takes 16.7 µs and σθ_on rises to 1.67 % |
-| the same with MOFFp and I_OFF twice | not evaluated | | the operating-point run did not converge |
-| I_DIFF, I_ON and I_OFF twice | 19.5 | 510 | over the 500 nW row |
+| sized design | 37.0, 35.6, 42.8, 32.8, 38.1 | 446 | the OFF comparator 21.4 µs, the differencing stage 11.9 µs at tt |
+| MOFFp's fingers and I_OFF twice (θ_off kept) | 31.9, 29.8, 37.8, 27.4, 33.7 | 449 | 16 more gates on VDIFF: the differencing stage grows to 14.4 µs and the ON latency by 3 to 4 µs |
+| I_DIFF, I_ON and I_OFF 1.5 times | 27.3, 26.3, 32.1, 23.9, 28.1 | 488 | over the 450 nW budget, 12 nW inside the 500 nW row |
+| Mdp, MONp and MOFFp on a 0.42/1 finger | 32.0, 31.9, 36.8, 28.7, 32.5 | 454 | σθ_on 2.41 % at tt, over the 2.1 % stretch row |
 
-None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so the design is not changed and the \
-stretch row stays printed with its best figure (40.5 µs at ff_cold). A faster OFF path needs another comparator \
-(for example a second gain stage on off_out), which is left for a later issue."""
+None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs in every one of them, so the design \
+is not changed and the stretch row stays printed with its best figure (42.3 µs at ff_cold on the extracted parts). A \
+faster OFF path needs another comparator, for example a gain stage between the cascode and the restoring inverter, \
+which is left for a later issue."""
 
 
 def number(value: float, digits: int = 4) -> str:
@@ -80,6 +82,8 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
         ("two-node model of Fig. 9(a), with and without C_f, at 10 nA (%)",
          f"{100 * r['overshoot_fig9_3']:.1f}, {100 * r['overshoot_fig9_bare_3']:.1f}", ""),
     ]
+    rows.append(("load on VDIFF, ON_OUT, OFF_OUT with wiring (fF)",
+                 f"{r['c_vdiff'] * 1e15:.1f}, {r['c_on'] * 1e15:.1f}, {r['c_off'] * 1e15:.1f}", ""))
     for k, level in ((2, "1 nA"), (3, "10 nA")):
         for polarity in ("on", "off"):
             stages = ", ".join(f"{r[f'latency_{polarity}_{s}_{k}'] * 1e6:.1f}" for s in STAGES)
@@ -89,12 +93,12 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
     rows += [
         ("static power at 10 pA, 1 nA, 100 nA (nW)",
          ", ".join(f"{r[f'power_{k}'] * 1e9:.0f}" for k in (0, 2, 4)), f"at most {POWER_MAX * 1e9:g} at 100 nA"),
-        ("σθ_on, σθ_off (%)", f"{r['sigma_theta_on']:.2f}, {r['sigma_theta_off']:.2f}", "at most 1.5 at tt"),
+        ("σθ_on, σθ_off (%)", f"{r['sigma_theta_on']:.2f}, {r['sigma_theta_off']:.2f}", f"at most {SIGMA_THETA_MAX:g} at tt"),
         ("V across Mb2 at 10 pA (V)", number(r["headroom"], 3), "at least 0.15"),
         ("pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW)",
          f"{r['pixel_rest'] * r['vdd'] * 1e9:.1f}, {r['rest_branches'] * r['vdd'] * 1e9:.1f}", ""),
-        ("V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T",
-         ", ".join(f"{r[f'vds_{side}'] / r['ut']:.0f}" for side in ("n", "cas", "dp", "dpc", "dnc", "dn")),
+        ("V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T",
+         ", ".join(f"{r[f'vds_{side}'] / r['ut']:.0f}" for side in ("n", "cas", "dp", "dpc", "dnc", "dn", "offp")),
          f"at least {DRAIN_MIN_UT}"),
         ("refractory period after a 1 µs reset (µs)", f"{r['refractory'] * 1e6:.1f}",
          f"at most {REFRACTORY_MAX * 1e6:g}"),
@@ -110,6 +114,52 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
     lines = [f"### {name}", "", "| Quantity | Value | Budget |", "|---|---|---|"]
     lines += [f"| {a} | {b} | {c} |" for a, b, c in rows]
     return lines + [""]
+
+
+def finger_choice(fingers: dict) -> str:
+    """The comparator finger's bullet, with every candidate's figures."""
+    chosen = fingers["chosen"]
+    rows = []
+    for (w, l), entry in fingers["candidates"].items():
+        if (w, l) == chosen:
+            outcome = "chosen"
+        elif not entry["matched"]:
+            outcome = f"rejected, σθ over {SIGMA_THETA_MAX:g} %"
+        else:
+            outcome = "rejected, slower"
+        latencies = ", ".join(f"{value * 1e6:.1f}" for value in entry["latencies"].values())
+        rows.append(f"  | {w:g}/{l:g} | {entry['sigma_on']:.2f}, {entry['sigma_off']:.2f} | {latencies} "
+                    f"| {entry['vdiff'] * 1e15:.1f} | {outcome} |")
+    corners = ", ".join(next(iter(fingers["candidates"].values()))["latencies"])
+    return "\n".join([
+        f"- Mdp, MONp and MOFFp share a finger of {chosen[0]:g}/{chosen[1]:g} µm, the candidate with the least "
+        f"latency at 1 nA at its worst corner among those whose σθ by the kit's Pelgrom terms stays within "
+        f"{SIGMA_THETA_MAX:g} % at tt. Each candidate is evaluated with its own I_ON and I_OFF from equations (3) and "
+        f"(4) and with the wiring budgets, the amplifier's share of VIN, VDIFF and off_x scaled with the length of "
+        f"its comparator rows.",
+        "",
+        f"  | Finger W/L (µm) | σθ on, off at tt (%) | Latency at 1 nA, {corners} (µs) | VDIFF wiring (fF) | Outcome |",
+        "  |---|---|---|---|---|",
+        *rows,
+        "",
+    ])
+
+
+def wiring_section(wiring: dict) -> str:
+    rows = [f"| {net} | {value * 1e15:.2f} |" for net, value in wiring["nets"].items()]
+    return "\n".join([
+        "### Wiring",
+        "",
+        f"The latency and gain models add each net's wiring from the budget table (src/hadpix/pixel/sizing/wiring.toml, "
+        f"set from {wiring['set_from']}), the parts' extracted wiring with an allowance for the routing between them. "
+        f"The wiring_* rows of signoff/pixel.toml hold every extracted value at or below its budget. A net's figure "
+        f"holds its couplings to the other nets, and the models take vin_vdiff and vin_vsf beside C2 and C1 rather "
+        f"than as load. At the chosen finger the models take:",
+        "",
+        "| Net | Wiring (fF) |",
+        "|---|---|",
+        *rows,
+    ])
 
 
 def front_region() -> str:
@@ -174,13 +224,17 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         "",
         f"- I_SF and I_DIFF are the smallest currents whose stage meets its share of the 30 µs at 1 nA "
         f"({', '.join(f'{s} {v * 1e6:g} µs' for s, v in STAGE_BUDGET.items())}), with time constants simulated at "
-        f"the first pass and scaled as 1/I: I_SF gives {notes['i_sf_choice'][1] * 1e6:.1f} µs and I_DIFF "
-        f"{notes['i_diff_choice'][1] * 1e6:.1f} µs, both at {notes['i_diff_choice'][2]}.",
+        f"the first pass and scaled as 1/I, or else the largest that keeps the static power at 100 nA within "
+        f"{POWER_MAX * 1e9:g} nW, with I_ON following I_DIFF: I_SF gives {notes['i_sf_choice'][1] * 1e6:.1f} µs and "
+        f"I_DIFF {notes['i_diff_choice'][1] * 1e6:.1f} µs, both at {notes['i_diff_choice'][2]}.",
         f"- I_ON and I_OFF invert equations (3) and (4) at tt with the simulated κ values, with the reset injection "
         f"added to the target, and are then corrected on the measured thresholds until both lie within 0.002 of "
         f"{THETA_ON[1]} and {THETA_OFF[1]}.",
         f"- C1 has {design.units_c1} units, the even count (so C2 sits at the array's centre) whose closed-loop gain "
-        f"N/(1 + (N + 1 + C_in/C_unit)/A_ol) lies in 19.5 to 20.5 at every corner and is nearest 20 at tt.",
+        f"lies in 19.5 to 20.5 at every corner, or else is nearest 20 at tt. The gain is N/C2'/(1 + (N + C2' + "
+        f"C_in)/(C2'·A_ol)) in units, where C2' is C2 with the wiring's VIN to VDIFF coupling beside it and C_in "
+        f"holds VIN's wiring.",
+        finger_choice(notes["fingers"]),
         "- The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the "
         "photodiode and its guard ring.",
         f"- C_f is {notes['cf_choice'][1]:g} µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by "
@@ -224,7 +278,7 @@ def sizing_markdown(design: Design, results: dict, found, notes) -> str:
         lines += [f"| {c.name} | {c.where} | {c.value:.4g} | {c.limit} |" for c in missed]
     else:
         lines.append("Every budget is met at every corner.")
-    lines += ["", LATENCY_STUDY]
+    lines += ["", wiring_section(notes["wiring"]), "", LATENCY_STUDY]
     lines += ["", f"{len(found) - len(missed)} of {len(found)} budget checks are met, after {notes['passes']} sizing passes.", "",
               "## Corners", ""]
     for name, values in results.items():

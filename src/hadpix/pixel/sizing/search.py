@@ -18,15 +18,18 @@ from ..parts.front import Front
 from ..pixel import Pixel
 from .budgets import (A_OL_MIN, ARRAY_PITCH_EXTRA, C1_UNIT_CHOICES, C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT,
                       FILL_FACTOR, FRONT_SCALES, GAIN, HEADROOM_MIN, I_DIFF_CHOICES, I_REFR_CHOICES, I_SF_CHOICES,
-                      INVERTER_INPUT, LATENCY_MAX, LEAKAGE_MARGIN, LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET,
+                      FINGER_CHOICES, INVERTER_INPUT, LATENCY_MAX, LEAKAGE_MARGIN, LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET,
                       PASSES, PD_CLEARANCE_UM, PIXEL_UM, POWER_MAX, REFRACTORY_MAX, REQUEST_LOW, SIGMA_THETA_MAX,
                       SPREAD_MAX, STAGE_BUDGET, STEP_OFF, STEP_ON, THETA_OFF, THETA_ON, WIDTH_MIN_UM, fill_factor)
 from .corners import Corner, SizingError, load_corners, pdk_root
 from .design import NFET, PFET, Design, mos
 from .equations import (Loop, cascade, closed_loop_gain, first_order_time, photoreceptor,
                         ratio_for_theta, theta_from_ratio, worst)
+from ..parts.amplifier import ARRANGEMENT, comparator_strips
 from .operating import PD_SIDES, PHOTOCURRENTS, STEP, Figures, simulate, step_overshoot
 from .report import write_outputs
+from .wiring import TABLE, budgets, routing
+from .wiring import read as read_wiring
 
 
 def initial_design() -> Design:
@@ -35,7 +38,7 @@ def initial_design() -> Design:
         msf=mos("MSF", NFET, 4, 1), mb2=mos("MB2", NFET, 2, 4),
         mdp=mos("MDP", PFET, 1, 4, 8), mdpc=mos("MDPC", PFET, 2, 2), mdnc=mos("MDNC", NFET, 2, 2), mdn=mos("MDN", NFET, 2, 4),
         monp=mos("MONP", PFET, 1, 4), monn=mos("MONN", NFET, 2, 4), moffp=mos("MOFFP", PFET, 1, 4, 8),
-        moffn=mos("MOFFN", NFET, 2, 4),
+        moffn=mos("MOFFN", NFET, 2, 4), moffc=mos("MOFFC", PFET, 0.42, 8),
         mr=mos("MR", PFET, 0.42, 0.5), mgr=mos("MGR", PFET, 0.42, 0.5), mref=mos("MREF", PFET, 0.42, 4),
         mra=mos("MRA", NFET, 0.42, 0.5), mca=mos("MCA", NFET, 0.42, 0.5),
         minvp=mos("MINVP", PFET, 0.42, 1), minvn=mos("MINVN", NFET, 0.42, 1), mpull=mos("MPULL", NFET, 0.42, 0.5),
@@ -140,7 +143,14 @@ def capability(device, reference) -> float:
 
 
 # QUANTITIES DERIVED AT ONE CORNER
-def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict[str, float]:
+# the nets whose wiring the models take, and VIN's coupling to VDIFF beside C2
+WIRED = ("vp", "vsf", "vin", "vdiff", "on_out", "off_out", "off_x", "vin_vdiff", "vin_vsf")
+SCALED = ("vin", "vdiff", "off_x", "vin_vdiff")   # the amplifier's tracks along its comparator rows
+NO_WIRING = dict.fromkeys(WIRED, 0.0)   # the schematic's
+
+
+def derive(figures: Figures, design: Design, mismatch: dict[str, float], wiring: dict[str, float]) -> dict[str, float]:
+    """wiring holds each net of WIRED in F."""
     f, ut, vdd = figures, figures.ut, figures.corner.vdd
     out: dict[str, float] = {"ut": ut, "vdd": vdd, "temp": figures.corner.temp}
 
@@ -155,7 +165,7 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
         coupling = abs(f[f"fb_cgs_{k}"])
         c_pd = f[f"cpd_{k}"] + f[f"n_cgg_{k}"] + f[f"fb_capbs_{k}"] + f[f"fb_css_{k}"] - coupling
         c_p = (f[f"fb_cgg_{k}"] - coupling + f[f"sf_cgg_{k}"] * (1 - out[f"follower_{k}"])
-               + f[f"pr_cdd_{k}"] + f[f"pr_capbd_{k}"] + f[f"cas_cdd_{k}"] + f[f"cas_capbd_{k}"])
+               + f[f"pr_cdd_{k}"] + f[f"pr_capbd_{k}"] + f[f"cas_cdd_{k}"] + f[f"cas_capbd_{k}"] + wiring["vp"])
         g_mn = f[f"n_gm_{k}"]
         loop = dict(c_pd=c_pd, c_p=c_p, g_mfb=f[f"fb_gm_{k}"],
                     g_sfb=f[f"fb_gm_{k}"] + f[f"fb_gmbs_{k}"] + f[f"fb_gds_{k}"], g_mn=g_mn, g_out=g_mn / f[f"apr_{k}"])
@@ -177,14 +187,20 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
 
     # differencing amplifier and the closed-loop gain
     c_unit = f["c_unit"]
-    c_in = f["dp_cgg"] + f["r_capbd"] + abs(f["r_cgd"]) + f["gr_capbd"] + abs(f["gr_cgd"])
+    # the wiring's couplings from VIN to VSF and to VDIFF lie beside C1 and C2, the rest of each net's wiring
+    # loads it to ground
+    c_in = (f["dp_cgg"] + f["r_capbd"] + abs(f["r_cgd"]) + f["gr_capbd"] + abs(f["gr_cgd"])
+            + wiring["vin"] - wiring["vin_vdiff"] - wiring["vin_vsf"])
     n = design.units_c1
+    c_1, c_2 = n * c_unit + wiring["vin_vsf"], c_unit + wiring["vin_vdiff"]
     out["a_ol"], out["c_in"], out["c_unit"], out["c_f"] = f["a_ol"], c_in, c_unit, f["c_f"]
-    out["gain"] = closed_loop_gain(n, f["a_ol"], c_in / c_unit)
+    out["c1_units"], out["c2_units"] = c_1 / c_unit, c_2 / c_unit
+    out["gain"] = closed_loop_gain(out["c1_units"], f["a_ol"], c_in / c_unit, out["c2_units"])
     out["v_reset"] = f["v_reset"]
-    beta = c_unit / ((n + 1) * c_unit + c_in)
-    c_output = f["dpc_cdd"] + f["dpc_capbd"] + f["dnc_cdd"] + f["dnc_capbd"] + f["onp_cgg"] + f["offp_cgg"]
-    c_load = c_output + c_unit * (n * c_unit + c_in) / ((n + 1) * c_unit + c_in)
+    beta = c_2 / (c_1 + c_2 + c_in)
+    c_output = (f["dpc_cdd"] + f["dpc_capbd"] + f["dnc_cdd"] + f["dnc_capbd"] + f["onp_cgg"] + f["offp_cgg"]
+                + wiring["vdiff"] - wiring["vin_vdiff"])
+    c_load = c_output + c_2 * (c_1 + c_in) / (c_1 + c_2 + c_in)
     out["tau_differencing"] = c_load / (beta * f["dp_gm"])
 
     # thresholds: trip points less the injection of the slow release, and from equations (3) and (4)
@@ -216,15 +232,20 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
     # drain-source voltages that keep the cascoded devices saturated (review D26)
     for side in ("dp", "dpc", "dnc", "dn"):
         out[f"vds_{side}"] = abs(f[f"{side}_vds"])
+    out["vds_offp"] = abs(f["offp_trip_vds"])   # under the cascode, where the OFF comparator decides
     for side in ("n", "cas"):
         out[f"vds_{side}"] = min(abs(f[f"{side}_vds_{k}"]) for k in range(len(PHOTOCURRENTS)))
 
     # latency per stage at 1 nA and 10 nA, ON and OFF: the follower, C1, C2 and the amplifier as one network
     # driven by the photoreceptor, and each comparator output charged by its excess current from its rest
-    # level to the restoring inverter's trip point
-    c_sf = n * c_unit + f[f"sf_css_{reference}"] + f[f"sf_capbs_{reference}"]
-    c_on = f["onp_trip_cdd"] + f["onp_trip_capbd"] + f["onn_trip_cdd"] + f["onn_trip_capbd"] + INVERTER_INPUT
-    c_off = f["offp_trip_cdd"] + f["offp_trip_capbd"] + f["offn_trip_cdd"] + f["offn_trip_capbd"] + INVERTER_INPUT
+    # level to the restoring inverter's trip point. MOFFp's drains sit under the cascode, whose source node
+    # settles in well under a microsecond, so OFF_OUT carries only the cascode's drain
+    c_sf = c_1 + f[f"sf_css_{reference}"] + f[f"sf_capbs_{reference}"] + wiring["vsf"] - wiring["vin_vsf"]
+    c_on = (f["onp_trip_cdd"] + f["onp_trip_capbd"] + f["onn_trip_cdd"] + f["onn_trip_capbd"] + INVERTER_INPUT
+            + wiring["on_out"])
+    c_off = (f["offc_trip_cdd"] + f["offc_trip_capbd"] + f["offn_trip_cdd"] + f["offn_trip_capbd"] + INVERTER_INPUT
+             + wiring["off_out"])
+    out["c_on"], out["c_off"], out["c_vdiff"] = c_on, c_off, c_output
     out["inverter_trip"] = f["inv_trip"]
     swing = {"on": f["inv_trip"], "off": vdd - f["inv_trip"]}
     for k, current in ((2, 1e-9), (3, 10e-9)):
@@ -232,7 +253,8 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
         g_sf = f[f"sf_gm_{k}"] + f[f"sf_gmbs_{k}"]
         if k == 2:
             out["tau_follower"] = c_sf / g_sf
-        network = dict(c_sf=f[f"sf_css_{k}"] + f[f"sf_capbs_{k}"], c1=n * c_unit, c2=c_unit, c_in=c_in,
+        network = dict(c_sf=f[f"sf_css_{k}"] + f[f"sf_capbs_{k}"] + wiring["vsf"] - wiring["vin_vsf"], c1=c_1, c2=c_2,
+                       c_in=c_in,
                        c_load=c_output, g_sf=g_sf, gm=f["dp_gm"])
         final = loop.final()
         for polarity, step, theta in (("on", STEP_ON, out["theta_on"]), ("off", STEP_OFF, out["theta_off"])):
@@ -285,11 +307,11 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float]) -> dict
 
 
 # EVALUATION OVER THE CORNERS
-def evaluate(design: Design, corners: list[Corner], folder: Path, mismatch) -> dict[str, dict[str, float]]:
+def evaluate(design: Design, corners: list[Corner], folder: Path, mismatch, wiring) -> dict[str, dict[str, float]]:
     workers = max(1, min(len(corners), os.cpu_count() or 1))
     with ThreadPoolExecutor(workers) as pool:
         figures = list(pool.map(lambda c: simulate(c, design, folder), corners))
-    return {f.corner.name: derive(f, design, mismatch) for f in figures}
+    return {f.corner.name: derive(f, design, mismatch, wiring) for f in figures}
 
 
 # CHOICES
@@ -381,6 +403,76 @@ def largest_dark_pd(margins) -> float | None:
     return max(allowed) if allowed else None
 
 
+def stage_current(choices: list[float], time_at, budget: float, power_at) -> float:
+    """The smallest of choices whose stage time meets budget, among those that keep the power within POWER_MAX;
+    else the largest of those, or the smallest choice if none does."""
+    allowed = [current for current in choices if power_at(current) <= POWER_MAX] or choices[:1]
+    return next((current for current in allowed if time_at(current) <= budget), allowed[-1])
+
+
+def comparator_currents(design: Design, r: dict[str, float]) -> dict[str, float]:
+    """I_ON and I_OFF for the target thresholds from equations (3) and (4), with the injection of the slow
+    release, on the figures r at tt."""
+    per_ln = r["vsf_per_ln_2"] * r["gain"]
+    injection = r["injection_slow"] / per_ln
+    ratio_on = ratio_for_theta(THETA_ON[1] - injection, r["kappa_fb_2"], r["follower_2"], r["kappa_onp"], r["gain"])
+    ratio_off = ratio_for_theta(THETA_OFF[1] + injection, r["kappa_fb_2"], r["follower_2"], r["kappa_offp"], r["gain"])
+    return {"i_on": setting(ratio_on * r["i_onp_reset"]),
+            "i_off": setting(design.i_diff * capability(design.moffp, design.mdp) / ratio_off)}
+
+
+def with_finger(design: Design, w: float, l: float) -> Design:
+    """Mdp, MONp and MOFFp on another shared finger, each keeping its count."""
+    return design.with_(**{name: mos(getattr(design, name).name, PFET, w, l, getattr(design, name).count)
+                           for name in ("mdp", "monp", "moffp")})
+
+
+def row_length(design: Design) -> int:
+    """The longest comparator row as the amplifier draws it (nm)."""
+    return max(strip.length for strip in comparator_strips(ARRANGEMENT, design.mdp.w_nm, design.mdp.l_nm))
+
+
+def wiring_for(design: Design, path: Path = TABLE) -> dict[str, float]:
+    """Each net's wiring in F for the design, the parts' budgets and the routing summed. The amplifier's tracks
+    run along its comparator rows, so its share of SCALED grows with the rows' length against the finger that
+    the table was set from."""
+    scale = row_length(design) / row_length(with_finger(design, *read_wiring(path).finger_um))
+    found = dict(NO_WIRING)
+    for net, value in routing(path).items():
+        found[net] += value
+    for part, nets in budgets(path).items():
+        for net, value in nets.items():
+            found[net] += value * (scale if part == "amplifier" and net in SCALED else 1)
+    return found
+
+
+def choose_finger(design: Design, corners: list[Corner], folder: Path, mismatch, log=print) -> tuple[Design, dict]:
+    """Of FINGER_CHOICES, the finger with the least latency at 1 nA at its worst corner, among those whose
+    sigma-theta by the kit's Pelgrom terms is within SIGMA_THETA_MAX at tt; each is evaluated with its comparator
+    currents set for the target thresholds."""
+    tt = corners[0].name
+    found = {}
+    for w, l in FINGER_CHOICES:
+        log(f"sizing: comparator finger {w:g}/{l:g}")
+        candidate = with_finger(design, w, l)
+        wiring = wiring_for(candidate)
+        where = folder / f"{w:g}_{l:g}"
+        first = evaluate(candidate, corners, where / "first", mismatch, wiring)
+        candidate = candidate.with_(**comparator_currents(candidate, first[tt]))
+        results = evaluate(candidate, corners, where / "second", mismatch, wiring)
+        corner, latency = worst({name: r["latency_2"] for name, r in results.items()})
+        sigma = max(results[tt]["sigma_theta_on"], results[tt]["sigma_theta_off"])
+        found[(w, l)] = dict(design=candidate, latency=latency, corner=corner, sigma_on=results[tt]["sigma_theta_on"],
+                             sigma_off=results[tt]["sigma_theta_off"], latencies={n: r["latency_2"] for n, r in results.items()},
+                             vdiff=wiring["vdiff"], matched=sigma <= SIGMA_THETA_MAX)
+    matched = [key for key in FINGER_CHOICES if found[key]["matched"]]
+    if not matched:
+        raise SizingError(f"no comparator finger of {FINGER_CHOICES} keeps sigma-theta within {SIGMA_THETA_MAX} %")
+    best = min(matched, key=lambda key: found[key]["latency"])
+    notes = {key: {name: value for name, value in entry.items() if name != "design"} for key, entry in found.items()}
+    return with_finger(design, *best), {"chosen": best, "candidates": notes}
+
+
 def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[Design, dict, list[Check], dict]:
     corners = corners or load_corners()
     tt = corners[0].name
@@ -394,16 +486,26 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
 
     # pass 1: the initial design, for I_DIFF, C_f, the unit and the photodiode
     log("sizing: pass 1, initial design")
-    results = evaluate(design, corners, folder / "pass1", mismatch)
+    results = evaluate(design, corners, folder / "pass1", mismatch, wiring_for(design))
     # follower and differencing currents from their latency shares at the target thresholds, each
     # stage's time constant scaling as 1/I
     fraction = max(THETA_ON[1] / STEP_ON, THETA_OFF[1] / STEP_OFF)
+    # within the power budget at 100 nA, where I_ON follows I_DIFF because their ratio sets the ON threshold
     chosen = {}
+    vdd = max(r["vdd"] for r in results.values())
+    i_on = comparator_currents(design, results[tt])["i_on"]
+    power = max(r["power_4"] for r in results.values()) + vdd * (i_on - design.i_on)
     for stage, attribute, choices in (("follower", "i_sf", I_SF_CHOICES), ("differencing", "i_diff", I_DIFF_CHOICES)):
         corner, tau = worst({c: r[f"tau_{stage}"] for c, r in results.items()})
         present = getattr(design, attribute)
-        current = next((i for i in choices if first_order_time(tau * present / i, fraction) <= STAGE_BUDGET[stage]),
-                       choices[-1])
+        follow = 1 + i_on / design.i_diff if attribute == "i_diff" else 1
+
+        def power_with(i):
+            return power + vdd * (i - present) * follow
+
+        current = stage_current(choices, lambda i: first_order_time(tau * present / i, fraction), STAGE_BUDGET[stage],
+                                power_with)
+        power = power_with(current)
         chosen[attribute] = current
         notes[f"{attribute}_choice"] = (current, first_order_time(tau * present / current, fraction), corner)
     kappa = results[tt]["kappa_fb_2"]
@@ -415,11 +517,14 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
     notes["array_shape"] = shape
     design = design.with_(cf_um=cf_um, unit_um=unit_um, **chosen)
 
+    # the comparators' shared finger, on the latency with the wiring budgets
+    design, notes["fingers"] = choose_finger(design, corners, folder / "fingers", mismatch, log)
+
     # pass 2 onwards: comparator currents from equations (3) and (4), refined on the measured thresholds,
     # and the refractory capacitor grown until the stored level no longer depends on how the reset ended
     for attempt in range(1, PASSES):
         log(f"sizing: pass {attempt + 1}")
-        results = evaluate(design, corners, folder / f"pass{attempt + 1}", mismatch)
+        results = evaluate(design, corners, folder / f"pass{attempt + 1}", mismatch, wiring_for(design))
         r = results[tt]
         per_ln = r["vsf_per_ln_2"] * r["gain"]
         changes = {}
@@ -427,19 +532,17 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
         if spread > SPREAD_MAX and design.crefr_um < C_REFR_CHOICES[-1]:
             changes["crefr_um"] = next(side for side in C_REFR_CHOICES if side > design.crefr_um)
         if attempt == 1:
-            injection = r["injection_slow"] / per_ln
-            ratio_on = ratio_for_theta(THETA_ON[1] - injection, r["kappa_fb_2"], r["follower_2"], r["kappa_onp"], r["gain"])
-            ratio_off = ratio_for_theta(THETA_OFF[1] + injection, r["kappa_fb_2"], r["follower_2"], r["kappa_offp"], r["gain"])
-            i_on = ratio_on * r["i_onp_reset"]
-            i_off = design.i_diff * capability(design.moffp, design.mdp) / ratio_off
-            units = min(C1_UNIT_CHOICES, key=lambda n: (not all(
-                GAIN[0] <= closed_loop_gain(n, x["a_ol"], x["c_in"] / x["c_unit"]) <= GAIN[1] for x in results.values()),
-                abs(closed_loop_gain(n, r["a_ol"], r["c_in"] / r["c_unit"]) - 20)))
+            def gain(n, x):
+                return closed_loop_gain(n + x["c1_units"] - design.units_c1, x["a_ol"], x["c_in"] / x["c_unit"],
+                                        x["c2_units"])
+
+            units = min(C1_UNIT_CHOICES, key=lambda n: (not all(GAIN[0] <= gain(n, x) <= GAIN[1] for x in results.values()),
+                                                        abs(gain(n, r) - 20)))
             # the slowest refractory ramp (least injection) that beats the leakage; the capacitor sets its length
             leak = max(x["nand_leak"] for x in results.values())
             i_refr = next((i for i in I_REFR_CHOICES if i >= LEAKAGE_MARGIN * leak), I_REFR_CHOICES[-1])
             notes["i_refr_choice"] = (i_refr, leak)
-            changes.update(i_on=setting(i_on), i_off=setting(i_off), units_c1=units, i_refr=i_refr)
+            changes.update(comparator_currents(design, r), units_c1=units, i_refr=i_refr)
         else:
             error_on = r["theta_on"] - THETA_ON[1]
             error_off = r["theta_off"] - THETA_OFF[1]
@@ -451,6 +554,9 @@ def size(folder: Path, corners: list[Corner] | None = None, log=print) -> tuple[
             break
         design = design.with_(**changes)
     notes["passes"] = attempt + 1
+    extraction = read_wiring().extraction
+    notes["wiring"] = {"set_from": f"`{extraction['command']}` on {extraction['tree']}, {extraction['date']}",
+                       "nets": wiring_for(design)}
 
     # the photodiode against its dark current at 85 C, with the thresholds the pixel now has
     margins = dark_margins(results, corners)
@@ -485,7 +591,7 @@ def checks(design: Design, results: dict, tt: str) -> list[Check]:
         found.append(at_most("event_spread_mv", abs(r["event_spread"]) * 1e3, SPREAD_MAX * 1e3, name))
         found.append(at_most("refractory_us", r["refractory"] * 1e6, REFRACTORY_MAX * 1e6, name))
         found.append(at_most("request_low_v", max(r["rr_low"], r["croff_low"]), REQUEST_LOW * r["vdd"], name))
-        for side in ("n", "cas", "dp", "dpc", "dnc", "dn"):
+        for side in ("n", "cas", "dp", "dpc", "dnc", "dn", "offp"):
             found.append(at_least(f"vds_m{side}_ut", r[f"vds_{side}"] / r["ut"], DRAIN_MIN_UT, name))
         found.append(at_least("refr_over_leakage", design.i_refr / r["nand_leak"], LEAKAGE_MARGIN, name))
     found.append(at_most("sigma_theta_on_pct", results[tt]["sigma_theta_on"], SIGMA_THETA_MAX, tt))

@@ -10,14 +10,15 @@ DEVICES = {
     "MPR": Mos("pfet_g5v0d10v5", 0.5, 2.0, 1, 1, "MPR"),
     "MSF": Mos("nfet_g5v0d10v5", 2.0, 0.5, 1, 1, "MSF"),
     "MB2": Mos("nfet_g5v0d10v5", 1.0, 2.0, 1, 1, "MB2"),
-    "MDP": Mos("pfet_g5v0d10v5", 1.0, 4.0, 8, 1, "MDP"),
+    "MDP": Mos("pfet_g5v0d10v5", 1.0, 2.0, 8, 1, "MDP"),
     "MDPC": Mos("pfet_g5v0d10v5", 2.0, 2.0, 1, 1, "MDPC"),
     "MDNC": Mos("nfet_g5v0d10v5", 2.0, 2.0, 1, 1, "MDNC"),
     "MDN": Mos("nfet_g5v0d10v5", 2.0, 4.0, 1, 1, "MDN"),
-    "MONP": Mos("pfet_g5v0d10v5", 1.0, 4.0, 1, 1, "MONP"),
+    "MONP": Mos("pfet_g5v0d10v5", 1.0, 2.0, 1, 1, "MONP"),
     "MONN": Mos("nfet_g5v0d10v5", 2.0, 4.0, 1, 1, "MONN"),
-    "MOFFP": Mos("pfet_g5v0d10v5", 1.0, 4.0, 8, 1, "MOFFP"),
+    "MOFFP": Mos("pfet_g5v0d10v5", 1.0, 2.0, 8, 1, "MOFFP"),
     "MOFFN": Mos("nfet_g5v0d10v5", 2.0, 4.0, 1, 1, "MOFFN"),
+    "MOFFC": Mos("pfet_g5v0d10v5", 0.42, 8.0, 1, 1, "MOFFC"),
     "MR": Mos("pfet_g5v0d10v5", 0.42, 0.5, 1, 1, "MR"),
     "MGR": Mos("pfet_g5v0d10v5", 0.42, 0.5, 1, 1, "MGR"),
     "MREF": Mos("pfet_g5v0d10v5", 0.42, 4.0, 1, 1, "MREF"),
@@ -34,25 +35,25 @@ CURRENTS = {
     "SF": 6e-09,
     "DIFF": 1e-08,
     "DCAS": 1e-08,
-    "ON": 1.28e-08,
-    "OFF": 9.82e-10,
+    "ON": 1.41e-08,
+    "OFF": 9.36e-10,
     "REFR": 5e-10,
 }
 
 UNIT_UM = 2.95
 UNITS_C1 = 20
 CF_UM = 5.9
-CREFR_UM = 2.0
+CREFR_UM = 1.75
 PD_UM = 13.5
 ARRAY_SHAPE = (3, 7)
 
 # measured ON threshold at each corner
 THETA_ON = {
-    "tt": 0.126,
-    "ss_cold": 0.1289,
-    "ss_hot": 0.1308,
-    "ff_cold": 0.1196,
-    "ff_hot": 0.1257,
+    "tt": 0.1249,
+    "ss_cold": 0.1223,
+    "ss_hot": 0.132,
+    "ff_cold": 0.1161,
+    "ff_hot": 0.1281,
 }
 
 # dark current of the chosen well at the 10 pA operating point, at each corner (A); at 27 C and below

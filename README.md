@@ -13,11 +13,11 @@ Hadpix is a Python library of analog primitives for the SKY130 process: current 
 
 ## Pixel sizing
 
-`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. The reset's injection, the refractory period and the request levels come from runs of the whole pixel with its bench parts. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizing/sizes.py`, which the pixel cell imports. A sizing run of four passes took 25 s on this 8-core machine on 2026-12-20 (`python -m hadpix.pixel.sizing`).
+`python -m hadpix.pixel.sizing` sizes the pixel's currents, capacitors, comparator ratios and photodiode from operating points that ngspice simulates with the kit's models at every corner of `signoff/pixel.limits.toml`, with the equations of section II-A of the 128×128 temporal contrast vision sensor paper. The reset's injection, the refractory period and the request levels come from runs of the whole pixel with its bench parts. It writes `doc/sizing.md`, with a table per corner and the budgets it misses, and `src/hadpix/pixel/sizing/sizes.py`, which the pixel cell imports. It first evaluates each candidate of the comparators' shared finger at every corner with the wiring budgets. A sizing run with four candidates and four passes took about 160 s on this 8-core machine on 2026-12-20 (`make commit-views`, 168 s in all).
 
 ## Pixel
 
-`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as the composition of five parts (`src/hadpix/pixel/parts/`), each a cell with its own netlist from the sizing's device records, its own layout and its own sign-off. The parts are drawn, and the pixel itself is not placed and routed yet; `doc/pixel.md` gives the floorplan and `doc/floorplan.md` the regions against the drawn parts. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain`, `latency`, `threshold`, `count`, `range`, `bandwidth` and `refractory` in `signoff/pixel.toml` hold it to every row of the specification but pixel_area and fill_factor, which wait for the layout, and to the project's own rows. The σθ rows take 40 Monte Carlo samples at tt, in which every finger and capacitor unit draws its own mismatch. `benches/events.py` turns the waveforms into figures (`src/hadpix/measure/`, one module per bench), and `benches/span.py` the range bench's levels into its operating range.
+`Pixel` (`src/hadpix/pixel/pixel.py`) is the event pixel as the composition of five parts (`src/hadpix/pixel/parts/`), each a cell with its own netlist from the sizing's device records, its own layout and its own sign-off. The parts are drawn, and the pixel itself is not placed and routed yet; `doc/pixel.md` gives the floorplan and `doc/floorplan.md` the regions against the drawn parts. `doc/pixel.md` describes the cell, its benches and their results on the schematic. The benches `steps`, `power`, `gain`, `latency`, `threshold`, `count`, `range`, `bandwidth` and `refractory` in `signoff/pixel.toml` hold it to every row of the specification but pixel_area and fill_factor, which wait for the layout, and to the project's own rows. The σθ rows take 40 Monte Carlo samples at tt, in which every finger and capacitor unit draws its own mismatch. Before the pixel is drawn whole, the bench `latency_parts` joins the four extracted parts and holds their latency at 1 nA to 70 µs, and the `wiring_*` benches hold each part's extracted wiring on the nets that the sizing models within the budgets of `src/hadpix/pixel/sizing/wiring.toml`. `benches/events.py` turns the waveforms into figures (`src/hadpix/measure/`, one module per bench), and `benches/span.py` the range bench's levels into its operating range.
 
 ## Tools
 
@@ -42,8 +42,8 @@ The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ng
 | `nwell_ring_tc` | D, G, S, VDD | an n-well ring around a 2-finger pfet_g5v0d10v5 with dummies |
 | `photodiode` | PD, VSS | the pixel's 13.5 µm n-well with its n-tap, inside a closed p-tap ring; no device in the netlist |
 | `front` | VDD, VSS, VPH, PD, PR, CAS, SF, VP, VSF | the pixel's photoreceptor and source follower, C_f on met3 and met4 above |
-| `amplifier` | VDD, VSS, VIN, VDIFF, DCAS, CAS, DIFF, ON, OFF, ON_OUT, OFF_OUT | the cascoded differencing amplifier and the comparators, Mdp, MONp and MOFFp interleaved in three rows |
-| `logic` | VDD, VSS, VIN, VDIFF, REFR, RR, CRON, CROFF, RA, CA, GR, ON_OUT, OFF_OUT, RST | the reset switches, the starved NAND with C_refr, inverters and pull-downs |
+| `amplifier` | VDD, VSS, VIN, VDIFF, DCAS, CAS, DIFF, ON, OFF, ON_OUT, OFF_OUT, ON_N, OFF_REQ | the cascoded differencing amplifier and the comparators, Mdp, MONp and MOFFp interleaved in three rows, the OFF comparator's cascode and the first restoring inverters |
+| `logic` | VDD, VSS, VIN, VDIFF, REFR, RR, CRON, CROFF, RA, CA, GR, ON_N, OFF_REQ, RST | the reset switches, the starved NAND with C_refr, the GR and second ON inverters and the pull-downs |
 | `capacitors` | VIN, VSF, VDIFF, VSS | C1 and C2 of the pixel in a 5 × 9 array of 2.95 µm units on met3 and met4 only, with landings on met2 |
 | `pixel` | VDD, VSS, VPH, PD, PR, CAS, SF, DIFF, DCAS, ON, OFF, REFR, RR, CRON, CROFF, RA, CA, GR | the event pixel, the composition of the five parts, netlist only (`doc/pixel.md`) |
 
@@ -57,10 +57,10 @@ src/hadpix/     units, tech (layers, rule values, model limits), device records,
   checks/       geometric checks on the drawn shapes, and the import-circle check of the library
   pixel/        the pixel cell, its regions and floorplan report, and the bench parts
     parts/      the pixel's parts, one cell per file
-    sizing/     corners, ngspice runs, operating points, equations, budgets, the search and its report, and the
-                generated sizes (python -m hadpix.pixel.sizing)
+    sizing/     corners, ngspice runs, operating points, equations, budgets, the wiring budget table, the search
+                and its report, and the generated sizes (python -m hadpix.pixel.sizing)
   measure/      bench figures, one module per figure family (steps, power, gain, latency, threshold, count,
-                range span, coupling), read from the waveforms and netlists that the benches write
+                range span, coupling, wiring), read from the waveforms and netlists that the benches write
   views/        LEF writer
 benches/        ngspice decks that signoff runs, the pixel benches' include and figure script, and the design-review studies
 signoff/        sign-off configurations, the locked limits and the pending list

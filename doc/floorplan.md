@@ -5,9 +5,9 @@
 | photodiode | every layer | 0.50, 0.50 to 16.00, 16.00 | 0.62, 0.62 to 15.93, 15.80 | 8 | yes |
 | front | nwell, diff, tap, poly, li, met1, met2, hvi | 16.05, 0.50 to 28.20, 16.50 | 16.05, 0.50 to 28.10, 15.33 | 16 | yes |
 | front_capacitor | met3, capm, met4 | 16.05, 0.50 to 28.20, 15.70 | 17.39, 3.93 to 23.57, 14.24 | 121 | yes |
-| amplifier | nwell, diff, tap, poly, li, met1, met2, hvi | 0.50, 17.00 to 39.50, 39.50 | 0.50, 17.00 to 38.74, 39.38 | 21 | yes |
-| logic | nwell, diff, tap, poly, li, met1, met2, hvi | 28.20, 0.50 to 39.50, 16.50 | 28.20, 0.50 to 39.38, 16.50 | 2 | yes |
-| logic_capacitor | met3, capm, met4 | 28.20, 0.50 to 39.50, 15.70 | 35.88, 4.79 to 38.16, 11.46 | 157 | yes |
+| amplifier | nwell, diff, tap, poly, li, met1, met2, hvi | 0.50, 17.00 to 39.50, 39.50 | 0.50, 17.00 to 26.32, 39.12 | 306 | yes |
+| logic | nwell, diff, tap, poly, li, met1, met2, hvi | 28.20, 0.50 to 39.50, 16.50 | 28.20, 0.50 to 38.58, 16.50 | 15 | yes |
+| logic_capacitor | met3, capm, met4 | 28.20, 0.50 to 39.50, 15.70 | 35.83, 4.79 to 37.86, 11.46 | 158 | yes |
 | capacitors | met3, capm, met4 | 0.66, 17.04 to 39.34, 39.34 | 0.66, 17.06 to 39.33, 39.34 | 1 | yes |
 | vin_landing (kept free) | met2 | 19.50, 16.90 to 20.50, 17.60 | | | |
 | vsf_landing (kept free) | met2 | 19.50, 21.50 to 20.50, 22.30 | | | |

@@ -17,11 +17,11 @@ The cell is `hadpix.pixel.pixel.Pixel`. Its netlist is written from the sizing c
 | RA, CA | input | row and column acknowledge, active high |
 | GR | input | global reset, active high |
 
-The inner nets vp, vsf, vin, vdiff, on_out, off_out and rst (the NAND output on Mr's gate) keep their names for the benches.
+The inner nets vp, vsf, vin, vdiff, on_out, off_out and rst (the NAND output on Mr's gate) keep their names for the benches. The restored comparator outputs on_n and off_req join the amplifier to the logic.
 
 ## Handshake
 
-The comparator outputs move slowly near their trip points, so each is restored by inverters before it drives the open-drain pull-downs (design review D33). The ON path has two inverters and the OFF path one, because on_out rises on an ON event and off_out falls on an OFF event, and both requests are active high at the pull-downs.
+The comparator outputs move slowly near their trip points, so each is restored by inverters before it drives the open-drain pull-downs (design review D33). The ON path has two inverters and the OFF path one, because on_out rises on an ON event and off_out falls on an OFF event, and both requests are active high at the pull-downs. The first inverter of each path sits in the amplifier part, beside the comparator's current source, so that on_out and off_out stay a few micrometres long and the nets that cross to the logic (on_n and off_req) carry logic levels (design review D56, below).
 
 - Either request pulls RR low.
 - Once RA is high, the ON request pulls CRON low and the OFF request CROFF, each through two nFETs in series.
@@ -43,11 +43,11 @@ The pixel is drawn as five parts, each a cell of its own that is signed off on i
 |---|---|---|---|
 | photodiode | the 13.5 µm n-well with its n-tap on PD, a closed p-tap ring on VSS | 0.5, 0.5 to 16.0, 16.0, every layer | 15.43 × 15.43 |
 | front | Mpr, the cascode row (Mn, Mcas), Mb2, then Mfb beside Msf, in four bands of rows with dummies, C_f above | 16.05, 0.5 to 28.2, 16.5 | 12.05 × 14.83 |
-| amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn | 0.5, 17.0 to 39.5, 39.5, li to met2 | 38.24 × 22.39 |
-| logic | Mr and Mgr, the starved NAND, four inverters, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 11.18 × 16.00 |
+| amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn, the OFF cascode MOFFC and the first ON and OFF inverters | 0.5, 17.0 to 39.5, 39.5, li to met2 | 25.82 × 22.12 |
+| logic | Mr and Mgr, the starved NAND, the GR inverter and the second ON inverter, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 10.38 × 16.00 |
 | capacitors | C1 (20 units) and C2 (1 unit) in a 3 × 7 grid inside a ring of 24 dummy units of 2.95 µm, on met3 and met4 only | 0.66, 17.04 to 39.34, 39.34, met3 and met4 | 38.67 × 22.30 |
 
-The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.96 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. The boundary at 28.2 µm was set to the drawn widths of the front and the logic, which leave 0.10 µm and 0.12 µm of their regions free across, so a wider part needs the floorplan changed as well as the sizing. `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair.
+The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.96 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. The boundary at 28.2 µm was set to the drawn widths of the front and of the logic as first drawn, which left 0.10 µm and 0.12 µm of their regions free across. With its first inverters moved to the amplifier, the logic now leaves 0.92 µm, and the amplifier, drawn with the shorter comparator finger, leaves 13.2 µm of its region's width free (`make views` of 2026-12-20). `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair.
 
 The capacitor array reaches met2 at three landings (VIN under the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2), which the amplifier keeps free on met2 (design review D44, D45). The table of regions against the drawn parts, with the free area left in each region for routing, is generated as `doc/floorplan.md` by `python -m hadpix.pixel.floorplan` (run by `make views`, compared by signoff).
 
@@ -56,16 +56,16 @@ The capacitor array reaches met2 at three landings (VIN under the middle dummy o
 | photodiode's corner | 8 |
 | front, li to met2 | 16 |
 | front, met3 and met4 above | 121 |
-| amplifier, li to met2 | 21 |
-| logic, li to met2 | 2 |
-| logic, met3 and met4 above | 157 |
+| amplifier, li to met2 | 306 |
+| logic, li to met2 | 15 |
+| logic, met3 and met4 above | 158 |
 | over the array | 1 |
 
-The free area is each region's less its part's bounding box, so it counts only what lies outside the parts. Between the parts there is little: the next step must route mostly over them on met2 to met4, and through the 0.5 µm gaps between the photodiode, the front, the logic and the amplifier (design review D53).
+The free area is each region's less its part's bounding box, so it counts only what lies outside the parts. Beside the photodiode there is little: the next step must route mostly over the parts on met2 to met4, and through the 0.5 µm gaps between the photodiode, the front, the logic and the amplifier (design review D53). The amplifier's region now has room to the right of its drawn part, under the capacitor array.
 
 ### How the sized design was made to fit
 
-The sizing code chooses the drawn size of the front's devices (design review D46). Before any operating point is simulated it draws the front at each of its candidate scales and keeps the largest whose devices fit their region. Mpr is drawn at a quarter of its W and L, and Mb2, Mfb and Msf at half, with W/L kept and L at least 0.5 µm. The thresholds do not see their mismatch: the differencing stage removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The amplifier, whose unit fingers set θ through their ratios, keeps its 1/4 µm units.
+The sizing code chooses the drawn size of the front's devices (design review D46). Before any operating point is simulated it draws the front at each of its candidate scales and keeps the largest whose devices fit their region. Mpr is drawn at a quarter of its W and L, and Mb2, Mfb and Msf at half, with W/L kept and L at least 0.5 µm. The thresholds do not see their mismatch: the differencing stage removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The amplifier's unit finger, which sets θ through finger ratios, is chosen for the latency after extraction (below).
 
 | Scale of Mpr, of Mb2, Mfb and Msf | Front's devices (µm), sizing run of 2026-12-20 | Fits 12.15 × 16.0 |
 |---|---|---|
@@ -166,13 +166,23 @@ Each part passes drc, lvs, pex and lef in `signoff run signoff/pixel.toml`, exce
 | Figure | Extracted | Schematic or sizing | Run |
 |---|---|---|---|
 | C1 over C2, seen from vin (project row capacitor_ratio, 19.9 to 20.1) | 20.031 to 20.043 at the five corners | 20.000 | capacitors bench |
-| Amplifier's open-loop gain | 10,839 | 10,847 | `tests/test_part_amplifier.py` |
-| ON and OFF comparator trip points | −111.141 and 107.519 mV | −111.144 and 107.522 mV | same |
-| Amplifier's closed-loop gain | 19.47 | 19.94 | same, a listed miss |
-| Event delay for a step of 1.3 thresholds, OFF and ON | 91.5 and 59.3 µs | 44.9 and 29.0 µs | same, a listed miss |
+| Closed-loop gain, extracted amplifier on the extracted array | 19.57 | 19.92 on the schematic, 19.57 by the sizing's model with the same wiring | `tests/test_part_amplifier.py` |
+| Event delay for a step of 1.3 thresholds on vsf, to the restored output, OFF and ON | 49.5 and 28.0 µs | 29.6 and 15.2 µs on the schematic | same, a listed miss |
+| Latency at 1 nA, extracted amplifier and array, other parts from their schematics, ON and OFF | 25.2 and 45.0 µs | 22.5 and 37.5 µs by the sizing's model with the same wiring | same |
+| Latency at 1 nA on the four extracted parts (project row latency_parts, at most 70 µs) | 45.1 to 56.7 µs over the corners, worst at ss_hot | 26.4 to 39.0 µs on the schematic | `signoff sim signoff/pixel.toml latency_parts` |
 | Largest coupling from RR, RA, CRON, CROFF or CA to VIN or VDIFF in the logic part (project row logic_coupling, at most 0.2 fF) | below Magic's threshold, read as 0 | | coupling bench |
 
-The extraction is of capacitance only, so the DC figures agree. Wiring adds 0.47 fF from VIN to VDIFF in the amplifier and 0.2 fF in the logic, in parallel with the 19.2 fF of C2, which lowers the closed-loop gain (design review D49). Wiring on OFF_OUT (12.5 fF against 6 fF of gates), ON_OUT and VDIFF about doubles the comparators' delay, which the sizing's latency model leaves out (D50).
+The extraction is of capacitance only, so the DC figures agree. The schematic carries no wiring, so the extracted event delay stays about 1.7 times the schematic's, mostly from VDIFF's 21 fF of wiring on the differencing stage. The sizing's models now carry the wiring, and they agree with the extracted parts as the table shows.
+
+## Latency after extraction
+
+On the first extracted amplifier, OFF_OUT carried 12.5 fF of wiring against 6 fF of gates and VDIFF 34 fF, and a step of 1.3 thresholds took 91.5 µs for OFF at tt, twice the schematic's figure (design review D50). The comparator pulls OFF_OUT down with a fraction of I_OFF, about 0.9 nA, so its delay is about the capacitance times the swing over that current, and routing OFF_OUT to the logic would have added 4 to 10 fF more (D56). We cut the capacitance rather than raise the current:
+
+- The first inverters moved into the amplifier part. We chose that over turning the amplifier's n-channel strip so that MONn and MOFFn sit above the logic's inputs, because it keeps both comparator outputs inside one part, where their length is fixed by the part and held by its own tests, whatever the routing of the pixel does. The logic becomes narrower by the two inverters, which gives the band beside the photodiode 0.8 µm more room.
+- A pFET cascode MOFFC (0.42/8 µm, gate on DCAS) sits between MOFFp's drains (off_x) and OFF_OUT. MOFFp's eight drains and the track that joins them across the comparator rows (8.0 fF of wiring) now hang on off_x, a low-impedance node, and OFF_OUT carries 2.0 fF of wiring. The cascode's W/L keeps 5 to 6 U_T across MOFFp at the trip point over the corners (doc/sizing.md), above the 4 U_T of saturation. The ON comparator has no cascode, because MONp is a single finger and the ON comparator decides with an exponentially growing excess current.
+- Mdp, MONp and MOFFp shrank together from a 1/4 µm finger to 1/2 µm. The sizing evaluates four candidates with the wiring budgets and takes the fastest whose σθ by the kit's Pelgrom terms stays within 1.5 % at tt (doc/sizing.md). The shorter rows cut VDIFF's wiring from 33.9 to 21.3 fF and VIN's from 26.7 to 16.4 fF. σθ rose from 0.82 % to 1.07 % for ON and from 0.56 % to 0.66 % for OFF over the 40-sample run (`signoff run signoff/pixel.toml`, 2026-12-20).
+
+The sizing takes each net's wiring from a committed table of budgets (`src/hadpix/pixel/sizing/wiring.toml`), which names the extraction that it was set from and adds an allowance for the routing between the parts. The couplings from VIN to VDIFF and from VIN to VSF are budgeted apart, because they lie beside C2 and C1. The benches wiring_amplifier, wiring_capacitors, wiring_logic and wiring_front read each part's extracted capacitors, and the project rows amplifier_wiring, capacitors_wiring, logic_wiring and front_wiring hold every value at or below its budget, so a part that outgrows the sizing's assumption fails CI. The routing allowances are judged only once the whole pixel is extracted.
 
 ## Rules for the parts still to be built
 

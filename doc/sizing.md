@@ -14,14 +14,15 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 | MPR | pMOS | 0.5/2 | 1 |
 | MSF | nMOS | 2/0.5 | 1 |
 | MB2 | nMOS | 1/2 | 1 |
-| MDP | pMOS | 1/4 | 8 |
+| MDP | pMOS | 1/2 | 8 |
 | MDPC | pMOS | 2/2 | 1 |
 | MDNC | nMOS | 2/2 | 1 |
 | MDN | nMOS | 2/4 | 1 |
-| MONP | pMOS | 1/4 | 1 |
+| MONP | pMOS | 1/2 | 1 |
 | MONN | nMOS | 2/4 | 1 |
-| MOFFP | pMOS | 1/4 | 8 |
+| MOFFP | pMOS | 1/2 | 8 |
 | MOFFN | nMOS | 2/4 | 1 |
+| MOFFC | pMOS | 0.42/8 | 1 |
 | MR | pMOS | 0.42/0.5 | 1 |
 | MGR | pMOS | 0.42/0.5 | 1 |
 | MREF | pMOS | 0.42/4 | 1 |
@@ -38,8 +39,8 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 | SF | 6 nA | 50 × 1/2 |
 | DIFF | 10 nA | 13 × 2/4 |
 | DCAS | 10 nA | 1 × 0.42/13.44 |
-| ON | 12.8 nA | 13 × 2/4 |
-| OFF | 982 pA | 13 × 2/4 |
+| ON | 14.1 nA | 13 × 2/4 |
+| OFF | 936 pA | 13 × 2/4 |
 | REFR | 500 pA | 60 × 0.42/4 |
 
 | Capacitor or photodiode | Value |
@@ -47,14 +48,23 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 | unit of C1 and C2 | 2.95 µm square cap_mim_m3_1, 19.2 fF at tt |
 | C1, C2 | 20 units, 1 unit, in a 3 × 7 grid inside a ring of dummy units |
 | C_f | one 5.9 µm square cap_mim_m3_1, 73.2 fF at tt |
-| C_refr | one 2 µm square cap_mim_m3_1 on the NAND output, 9.2 fF at tt |
+| C_refr | one 1.75 µm square cap_mim_m3_1 on the NAND output, 7.2 fF at tt |
 | photodiode | 13.5 µm square n-well, fill factor 9.8 % with the shield opening 0.5 µm inside |
 
 ## Choices
 
-- I_SF and I_DIFF are the smallest currents whose stage meets its share of the 30 µs at 1 nA (photoreceptor 6 µs, follower 5 µs, differencing 13 µs, comparator 6 µs), with time constants simulated at the first pass and scaled as 1/I: I_SF gives 4.4 µs and I_DIFF 11.0 µs, both at ss_hot.
+- I_SF and I_DIFF are the smallest currents whose stage meets its share of the 30 µs at 1 nA (photoreceptor 6 µs, follower 5 µs, differencing 13 µs, comparator 6 µs), with time constants simulated at the first pass and scaled as 1/I, or else the largest that keeps the static power at 100 nA within 450 nW, with I_ON following I_DIFF: I_SF gives 4.9 µs and I_DIFF 20.1 µs, both at ss_hot.
 - I_ON and I_OFF invert equations (3) and (4) at tt with the simulated κ values, with the reset injection added to the target, and are then corrected on the measured thresholds until both lie within 0.002 of 0.125 and 0.15.
-- C1 has 20 units, the even count (so C2 sits at the array's centre) whose closed-loop gain N/(1 + (N + 1 + C_in/C_unit)/A_ol) lies in 19.5 to 20.5 at every corner and is nearest 20 at tt.
+- C1 has 20 units, the even count (so C2 sits at the array's centre) whose closed-loop gain lies in 19.5 to 20.5 at every corner, or else is nearest 20 at tt. The gain is N/C2'/(1 + (N + C2' + C_in)/(C2'·A_ol)) in units, where C2' is C2 with the wiring's VIN to VDIFF coupling beside it and C_in holds VIN's wiring.
+- Mdp, MONp and MOFFp share a finger of 1/2 µm, the candidate with the least latency at 1 nA at its worst corner among those whose σθ by the kit's Pelgrom terms stays within 1.5 % at tt. Each candidate is evaluated with its own I_ON and I_OFF from equations (3) and (4) and with the wiring budgets, the amplifier's share of VIN, VDIFF and off_x scaled with the length of its comparator rows.
+
+  | Finger W/L (µm) | σθ on, off at tt (%) | Latency at 1 nA, tt, ss_cold, ss_hot, ff_cold, ff_hot (µs) | VDIFF wiring (fF) | Outcome |
+  |---|---|---|---|---|
+  | 1/4 | 0.93, 0.55 | 48.4, 44.9, 55.2, 43.9, 52.4 | 53.0 | rejected, slower |
+  | 0.5/4 | 1.23, 0.66 | 44.0, 47.8, 48.6, 42.7, 45.6 | 53.0 | rejected, slower |
+  | 1/2 | 1.19, 0.65 | 40.2, 38.4, 47.6, 34.8, 41.6 | 32.3 | chosen |
+  | 0.5/2 | 1.62, 0.83 | 38.4, 39.2, 43.1, 35.4, 40.2 | 32.3 | rejected, σθ over 1.5 % |
+
 - The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the photodiode and its guard ring.
 - C_f is 5.9 µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by +20 % at 10 nA in a transient of the stage, overshoots by at most 10 % at every corner (4.6 to 9.8 %). The search starts from 4.3 µm, from κ·C_pd/(1 − κ) at 1 nA and tt. It uses the transient because the three-node model reads the overshoot low since the fit (review D55).
 - Mpr is drawn at 0.25 and Mb2, Mfb and Msf at 0.5 of their starting W and L, with W/L kept and L at least 0.5 µm: the largest of (1, 1), (0.5, 1), (0.5, 0.5), (0.25, 0.5), (0.25, 0.25) whose front fits its region of the floorplan (doc/floorplan.md). Their mismatch does not reach the thresholds: the differencing stage removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The front's devices, drawn at each scale tried, against the region's 12.15 by 16.00 µm: (1, 1) 27.87 by 19.30 µm; (0.5, 1) 16.43 by 18.30 µm; (0.5, 0.5) 15.87 by 15.30 µm; (0.25, 0.5) 12.05 by 14.83 µm.
@@ -66,8 +76,8 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 
 | Figure | Paper | Recomputed |
 |---|---|---|
-| C1/C2 = 467 fF/24 fF, as a closed-loop gain with our A_ol and input capacitance at tt | 19.46 | 19.42 (our 20 units give 19.96) |
-| θ_on from equation (3), κ values at tt | κ_sf taken equal to κ_fb: 0.234 | follower gain and trip-point κ: 0.141; measured with injection: 0.126 |
+| C1/C2 = 467 fF/24 fF, as a closed-loop gain with our A_ol and input capacitance at tt | 19.46 | 19.39 (our 20 units give 19.24) |
+| θ_on from equation (3), κ values at tt | κ_sf taken equal to κ_fb: 0.223 | follower gain and trip-point κ: 0.135; measured with injection: 0.125 |
 
 ## Budgets
 
@@ -75,36 +85,56 @@ These budgets are missed:
 
 | Check | Corner | Value | Budget |
 |---|---|---|---|
-| latency_1e-09_us | tt | 39.68 | at most 30 |
-| latency_1e-08_us | tt | 35.24 | at most 15 |
-| latency_1e-09_us | ss_cold | 39.13 | at most 30 |
-| latency_1e-08_us | ss_cold | 35.15 | at most 15 |
-| latency_1e-09_us | ss_hot | 46.64 | at most 30 |
-| latency_1e-08_us | ss_hot | 40.49 | at most 15 |
-| latency_1e-09_us | ff_cold | 34.84 | at most 30 |
-| latency_1e-08_us | ff_cold | 31.87 | at most 15 |
-| latency_1e-09_us | ff_hot | 40.55 | at most 30 |
-| latency_1e-08_us | ff_hot | 35.97 | at most 15 |
+| closed_loop_gain | tt | 19.24 | 19.5 to 20.5 |
+| latency_1e-09_us | tt | 41.33 | at most 30 |
+| latency_1e-08_us | tt | 36.95 | at most 15 |
+| closed_loop_gain | ss_cold | 19.31 | 19.5 to 20.5 |
+| latency_1e-09_us | ss_cold | 39.55 | at most 30 |
+| latency_1e-08_us | ss_cold | 35.65 | at most 15 |
+| closed_loop_gain | ss_hot | 19.32 | 19.5 to 20.5 |
+| latency_1e-09_us | ss_hot | 48.88 | at most 30 |
+| latency_1e-08_us | ss_hot | 42.8 | at most 15 |
+| closed_loop_gain | ff_cold | 19.11 | 19.5 to 20.5 |
+| latency_1e-09_us | ff_cold | 35.73 | at most 30 |
+| latency_1e-08_us | ff_cold | 32.82 | at most 15 |
+| closed_loop_gain | ff_hot | 19.11 | 19.5 to 20.5 |
+| latency_1e-09_us | ff_hot | 42.64 | at most 30 |
+| latency_1e-08_us | ff_hot | 38.13 | at most 15 |
 
-### Latency against the whole pixel
+### Wiring
 
-The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that each comparator's excess current must carry to the restoring inverter's trip point. At tt and 1 nA (`tests/test_pixel_benches.py`, run of 2026-12-20) seven of the eight stages lie within 30 % of the whole pixel. The follower after an ON step is the exception: the model places its arrival 1.7 µs after Vp's, the pixel 1.2 µs. The cause is not established. The stage is the shortest of the eight and the ON latency as a whole is within 10 %, so the case is kept as a failing test and listed in `signoff/pending`. The OFF comparator reads 28 % short, inside the 30 %.
+The latency and gain models add each net's wiring from the budget table (src/hadpix/pixel/sizing/wiring.toml, set from `signoff sim signoff/pixel.toml wiring_amplifier wiring_capacitors wiring_logic wiring_front` on the parts of issue 17: restoring inverters and the OFF cascode in the amplifier, 1/2 um comparator finger, 2026-12-20), the parts' extracted wiring with an allowance for the routing between them. The wiring_* rows of signoff/pixel.toml hold every extracted value at or below its budget. A net's figure holds its couplings to the other nets, and the models take vin_vdiff and vin_vsf beside C2 and C1 rather than as load. At the chosen finger the models take:
+
+| Net | Wiring (fF) |
+|---|---|
+| vp | 16.00 |
+| vsf | 48.10 |
+| vin | 61.50 |
+| vdiff | 32.30 |
+| on_out | 6.10 |
+| off_out | 2.30 |
+| off_x | 8.80 |
+| vin_vdiff | 2.09 |
+| vin_vsf | 27.00 |
+
+### Latency against the extracted parts
+
+The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that each comparator's excess current must carry to the restoring inverter's trip point. The model carries the wiring budgets. Against the latency bench run on the extracted amplifier and capacitor array with the other parts from their schematics, at tt and 1 nA, the model reads 22.5 µs for ON and 37.5 µs for OFF where the parts give 25.2 and 45.0 µs, when both take the wiring that the wiring check reads from the same extraction (`tests/test_part_amplifier.py`, run of 2026-12-20). The latency_parts bench, with all four parts extracted, reads 45.1 to 56.7 µs at 1 nA over the corners (`signoff sim signoff/pixel.toml latency_parts`, 2026-12-20), within the 70 µs that the routing and the bias block leave of the 100 µs row.
 
 ### Latency at 10 nA
 
-The stretch row asks for 15 µs at 10 nA. The latency bench reads 40.5 to 44.1 µs over the corners (`signoff sim signoff/pixel.toml latency --schematic`, 2026-12-20), and the OFF event sets it everywhere. By the model at tt, the OFF comparator takes 19.1 µs, because I_OFF (1.19 nA) must carry its output from VDD to the restoring inverter's trip point, and the differencing stage takes 11.0 µs. The comparator alone is longer than the row. Four variants were evaluated with the sizing's model at tt (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
+The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 42.3 to 50.0 µs over the corners, and the OFF event sets it everywhere. By the model at tt, the OFF comparator takes 21.4 µs and the differencing stage 11.9 µs: I_OFF (0.94 nA), less what MOFFp still carries, must pull OFF_OUT from VDD to the restoring inverter's trip point, and the stage's time constant grows with VDIFF's load. Three attempts were evaluated with the sizing's model and the wiring budgets at every corner (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
 
-| Variant | OFF at 10 nA (µs) | Power at 100 nA (nW) | Outcome |
+| Attempt | OFF at 10 nA, tt, ss_cold, ss_hot, ff_cold, ff_hot (µs) | Power at 100 nA (nW) | Cost |
 |---|---|---|---|
-| sized design | 32.2 | 435 | the OFF comparator 19.1 µs, the differencing stage 11.0 µs |
-| I_OFF and MOFFp four times (θ_off kept) | 48.9 | 448 | the 32 fingers of MOFFp load Vdiff, and the differencing stage grows to 27.5 µs |
-| Mdp, MONp and MOFFp on a 1/1 finger | 25.0 | 436 | Vdiff's load falls and the differencing stage takes 4.8 µs, but the comparator still takes 16.7 µs and σθ_on rises to 1.67 % |
-| the same with MOFFp and I_OFF twice | not evaluated | | the operating-point run did not converge |
-| I_DIFF, I_ON and I_OFF twice | 19.5 | 510 | over the 500 nW row |
+| sized design | 37.0, 35.6, 42.8, 32.8, 38.1 | 446 | the OFF comparator 21.4 µs, the differencing stage 11.9 µs at tt |
+| MOFFp's fingers and I_OFF twice (θ_off kept) | 31.9, 29.8, 37.8, 27.4, 33.7 | 449 | 16 more gates on VDIFF: the differencing stage grows to 14.4 µs and the ON latency by 3 to 4 µs |
+| I_DIFF, I_ON and I_OFF 1.5 times | 27.3, 26.3, 32.1, 23.9, 28.1 | 488 | over the 450 nW budget, 12 nW inside the 500 nW row |
+| Mdp, MONp and MOFFp on a 0.42/1 finger | 32.0, 31.9, 36.8, 28.7, 32.5 | 454 | σθ_on 2.41 % at tt, over the 2.1 % stretch row |
 
-None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so the design is not changed and the stretch row stays printed with its best figure (40.5 µs at ff_cold). A faster OFF path needs another comparator (for example a second gain stage on off_out), which is left for a later issue.
+None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs in every one of them, so the design is not changed and the stretch row stays printed with its best figure (42.3 µs at ff_cold on the extracted parts). A faster OFF path needs another comparator, for example a gain stage between the cascode and the restoring inverter, which is left for a later issue.
 
-116 of 126 budget checks are met, after 4 sizing passes.
+116 of 131 budget checks are met, after 5 sizing passes.
 
 ## Corners
 
@@ -115,35 +145,36 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | κ of Mfb at 1 nA | 0.484 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.803 |  |
 | Vsf per unit ln I at 1 nA (mV) | 42.9 |  |
-| κ of MONp, MONn at the ON trip | 0.462, 0.462 |  |
-| κ of MOFFp, MOFFn at the OFF trip | 0.544, 0.441 |  |
-| open-loop gain A_ol | 1.085e+04 | at least 1000 |
-| amplifier input capacitance (fF) | 36.9 |  |
+| κ of MONp, MONn at the ON trip | 0.492, 0.464 |  |
+| κ of MOFFp, MOFFn at the OFF trip | 0.550, 0.441 |  |
+| open-loop gain A_ol | 6402 | at least 1000 |
+| amplifier input capacitance (fF) | 50.1 |  |
 | unit capacitor (fF) | 19.22 |  |
-| closed-loop gain | 19.96 | 19.5 to 20.5 |
-| θ_on, measured | 0.126 | 0.1 to 0.15 |
-| θ_off, measured | 0.149 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.141, 0.129 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -10.8, -32.8 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 4.5, 0.0 | at most 20 |
-| the same without C_f (%) | 59.0, 73.2, 54.3 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 3.5, 43.3 |  |
-| latency ON at 1 nA, by stage (µs) | 6.4, 2.5, 10.0, 2.8, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 6.1, 2.3, 9.7, 21.5, 0.1 |  |
-| latency at 1 nA (µs) | 39.7 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.8, 0.7, 12.0, 2.8, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.8, 0.7, 11.3, 21.3, 0.1 |  |
-| latency at 10 nA (µs) | 35.2 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 110, 113, 440 | at most 450 at 100 nA |
-| σθ_on, σθ_off (%) | 0.89, 0.52 | at most 1.5 at tt |
+| closed-loop gain | 19.24 | 19.5 to 20.5 |
+| θ_on, measured | 0.125 | 0.1 to 0.15 |
+| θ_off, measured | 0.15 | 0.12 to 0.18 |
+| θ_on, θ_off from equations (3) and (4) | 0.135, 0.135 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -11.1, -33.4 |  |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.5, 0.0 | at most 20 |
+| the same without C_f (%) | 39.9, 4.9, 0.0 |  |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.3, 2.4 |  |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.3, 9.1, 5.1 |  |
+| latency ON at 1 nA, by stage (µs) | 6.8, 2.6, 10.7, 4.8, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.7, 2.5, 10.5, 21.5, 0.1 |  |
+| latency at 1 nA (µs) | 41.3 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.3, 1.2, 12.3, 4.7, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 2.3, 1.2, 11.9, 21.4, 0.1 |  |
+| latency at 10 nA (µs) | 37 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 114, 118, 445 | at most 450 at 100 nA |
+| σθ_on, σθ_off (%) | 1.19, 0.65 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.423 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.1, 75.0 |  |
-| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 21, 17, 5, 27, 78, 18 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 48.5 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.09 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.40 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 50.5 |  |
-| lowest RR, CROFF during the event (V) | 0.023, 0.037 | at most 0.33 |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 77.0, 75.6 |  |
+| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 21, 17, 5, 26, 79, 18, 6 | at least 4 |
+| refractory period after a 1 µs reset (µs) | 39.7 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.16 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.28 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 34.3 |  |
+| lowest RR, CROFF during the event (V) | 0.033, 0.050 | at most 0.33 |
 | NAND stack leakage (pA) | 0.502 | I_REFR / 10 = 50 |
 
 ### ss_cold
@@ -153,35 +184,36 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | κ of Mfb at 1 nA | 0.492 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.821 |  |
 | Vsf per unit ln I at 1 nA (mV) | 33.5 |  |
-| κ of MONp, MONn at the ON trip | 0.424, 0.463 |  |
-| κ of MOFFp, MOFFn at the OFF trip | 0.536, 0.438 |  |
-| open-loop gain A_ol | 6673 | at least 1000 |
-| amplifier input capacitance (fF) | 36.4 |  |
+| κ of MONp, MONn at the ON trip | 0.468, 0.464 |  |
+| κ of MOFFp, MOFFn at the OFF trip | 0.541, 0.438 |  |
+| open-loop gain A_ol | 4527 | at least 1000 |
+| amplifier input capacitance (fF) | 49.9 |  |
 | unit capacitor (fF) | 22.76 |  |
-| closed-loop gain | 19.93 | 19.5 to 20.5 |
-| θ_on, measured | 0.129 | 0.1 to 0.15 |
-| θ_off, measured | 0.157 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.149, 0.130 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -10.1, -22.7 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 5.1, 0.0 | at most 20 |
-| the same without C_f (%) | 56.6, 80.0, 63.6 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 3.9, 45.0 |  |
-| latency ON at 1 nA, by stage (µs) | 5.8, 2.6, 8.4, 2.9, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 5.8, 2.5, 8.3, 22.4, 0.1 |  |
-| latency at 1 nA (µs) | 39.1 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.6, 0.7, 10.6, 2.8, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.6, 0.7, 10.5, 22.3, 0.1 |  |
-| latency at 10 nA (µs) | 35.2 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 110, 113, 440 | at most 450 at 100 nA |
-| σθ_on, σθ_off (%) | 1.17, 0.67 | at most 1.5 at tt |
+| closed-loop gain | 19.31 | 19.5 to 20.5 |
+| θ_on, measured | 0.122 | 0.1 to 0.15 |
+| θ_off, measured | 0.156 | 0.12 to 0.18 |
+| θ_on, θ_off from equations (3) and (4) | 0.136, 0.136 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -10.3, -23.0 |  |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.8, 0.0 | at most 20 |
+| the same without C_f (%) | 39.6, 6.2, 0.0 |  |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.5, 2.9 |  |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.0, 9.2, 5.2 |  |
+| latency ON at 1 nA, by stage (µs) | 5.9, 2.4, 8.6, 4.5, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.2, 2.6, 9.0, 21.7, 0.1 |  |
+| latency at 1 nA (µs) | 39.6 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.0, 1.0, 10.1, 4.4, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 2.0, 1.2, 10.7, 21.6, 0.1 |  |
+| latency at 10 nA (µs) | 35.6 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 115, 118, 445 | at most 450 at 100 nA |
+| σθ_on, σθ_off (%) | 1.53, 0.83 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.641 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.3, 74.9 |  |
-| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 36, 37, 4, 45, 81, 33 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 53.0 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.11 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.58 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 49.6 |  |
-| lowest RR, CROFF during the event (V) | 0.026, 0.040 | at most 0.33 |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 77.4, 75.6 |  |
+| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 36, 37, 4, 45, 82, 33, 6 | at least 4 |
+| refractory period after a 1 µs reset (µs) | 43.2 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.19 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.35 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 32.6 |  |
+| lowest RR, CROFF during the event (V) | 0.030, 0.044 | at most 0.33 |
 | NAND stack leakage (pA) | 0.00393 | I_REFR / 10 = 50 |
 
 ### ss_hot
@@ -191,35 +223,36 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | κ of Mfb at 1 nA | 0.479 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.779 |  |
 | Vsf per unit ln I at 1 nA (mV) | 50.2 |  |
-| κ of MONp, MONn at the ON trip | 0.477, 0.463 |  |
-| κ of MOFFp, MOFFn at the OFF trip | 0.548, 0.458 |  |
-| open-loop gain A_ol | 1.127e+04 | at least 1000 |
-| amplifier input capacitance (fF) | 37.5 |  |
+| κ of MONp, MONn at the ON trip | 0.498, 0.464 |  |
+| κ of MOFFp, MOFFn at the OFF trip | 0.546, 0.458 |  |
+| open-loop gain A_ol | 5438 | at least 1000 |
+| amplifier input capacitance (fF) | 50.5 |  |
 | unit capacitor (fF) | 22.76 |  |
-| closed-loop gain | 19.96 | 19.5 to 20.5 |
-| θ_on, measured | 0.131 | 0.1 to 0.15 |
-| θ_off, measured | 0.145 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.141, 0.131 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -8.5, -28.6 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 3.4, 0.0 | at most 20 |
-| the same without C_f (%) | 64.6, 69.9, 48.5 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 2.8, 43.6 |  |
-| latency ON at 1 nA, by stage (µs) | 9.3, 4.1, 12.9, 3.5, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 8.2, 3.2, 11.8, 23.3, 0.1 |  |
-| latency at 1 nA (µs) | 46.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 2.6, 1.2, 16.3, 3.4, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 2.5, 1.0, 13.9, 23.1, 0.1 |  |
-| latency at 10 nA (µs) | 40.5 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 109, 113, 440 | at most 450 at 100 nA |
-| σθ_on, σθ_off (%) | 0.75, 0.45 | at most 1.5 at tt |
+| closed-loop gain | 19.32 | 19.5 to 20.5 |
+| θ_on, measured | 0.132 | 0.1 to 0.15 |
+| θ_off, measured | 0.148 | 0.12 to 0.18 |
+| θ_on, θ_off from equations (3) and (4) | 0.137, 0.138 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -8.9, -29.2 |  |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.4, 0.0 | at most 20 |
+| the same without C_f (%) | 43.5, 6.4, 0.0 |  |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.3, 3.8 |  |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 54.1, 9.2, 5.2 |  |
+| latency ON at 1 nA, by stage (µs) | 10.0, 4.3, 14.1, 6.0, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 9.0, 3.5, 13.0, 23.2, 0.1 |  |
+| latency at 1 nA (µs) | 48.9 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 3.3, 2.1, 17.1, 5.9, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 3.1, 1.6, 15.0, 23.0, 0.1 |  |
+| latency at 10 nA (µs) | 42.8 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 114, 117, 444 | at most 450 at 100 nA |
+| σθ_on, σθ_off (%) | 1.01, 0.56 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.281 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 75.5, 74.8 |  |
-| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 14, 9, 5, 19, 71, 12 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 60.4 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.09 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.48 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 57.6 |  |
-| lowest RR, CROFF during the event (V) | 0.029, 0.051 | at most 0.33 |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.2, 75.3 |  |
+| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 14, 9, 5, 18, 73, 12, 5 | at least 4 |
+| refractory period after a 1 µs reset (µs) | 49.9 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.18 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.36 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 41.8 |  |
+| lowest RR, CROFF during the event (V) | 0.042, 0.065 | at most 0.33 |
 | NAND stack leakage (pA) | 3.74 | I_REFR / 10 = 50 |
 
 ### ff_cold
@@ -229,35 +262,36 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | κ of Mfb at 1 nA | 0.49 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.827 |  |
 | Vsf per unit ln I at 1 nA (mV) | 33.9 |  |
-| κ of MONp, MONn at the ON trip | 0.432, 0.463 |  |
-| κ of MOFFp, MOFFn at the OFF trip | 0.537, 0.438 |  |
-| open-loop gain A_ol | 8595 | at least 1000 |
-| amplifier input capacitance (fF) | 35.9 |  |
+| κ of MONp, MONn at the ON trip | 0.471, 0.464 |  |
+| κ of MOFFp, MOFFn at the OFF trip | 0.550, 0.438 |  |
+| open-loop gain A_ol | 6236 | at least 1000 |
+| amplifier input capacitance (fF) | 49.4 |  |
 | unit capacitor (fF) | 16.07 |  |
-| closed-loop gain | 19.95 | 19.5 to 20.5 |
-| θ_on, measured | 0.12 | 0.1 to 0.15 |
-| θ_off, measured | 0.161 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.145, 0.128 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -13.9, -37.2 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 5.4, 0.0 | at most 20 |
-| the same without C_f (%) | 51.7, 77.2, 60.9 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 4.0, 42.6 |  |
-| latency ON at 1 nA, by stage (µs) | 4.0, 1.4, 7.1, 2.3, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 4.5, 1.7, 7.9, 20.6, 0.1 |  |
-| latency at 1 nA (µs) | 34.8 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.2, 0.4, 8.1, 2.2, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.2, 0.5, 9.5, 20.6, 0.1 |  |
-| latency at 10 nA (µs) | 31.9 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 112, 116, 443 | at most 450 at 100 nA |
-| σθ_on, σθ_off (%) | 1.14, 0.66 | at most 1.5 at tt |
+| closed-loop gain | 19.11 | 19.5 to 20.5 |
+| θ_on, measured | 0.116 | 0.1 to 0.15 |
+| θ_off, measured | 0.158 | 0.12 to 0.18 |
+| θ_on, θ_off from equations (3) and (4) | 0.135, 0.134 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -14.3, -37.7 |  |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.4, 0.0 | at most 20 |
+| the same without C_f (%) | 35.2, 3.2, 0.0 |  |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.2, 1.1 |  |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 52.2, 8.9, 5.0 |  |
+| latency ON at 1 nA, by stage (µs) | 4.3, 1.4, 7.4, 3.8, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 4.8, 1.8, 8.3, 20.7, 0.1 |  |
+| latency at 1 nA (µs) | 35.7 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.5, 0.7, 8.0, 3.7, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.6, 0.9, 9.5, 20.6, 0.1 |  |
+| latency at 10 nA (µs) | 32.8 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 116, 119, 446 | at most 450 at 100 nA |
+| σθ_on, σθ_off (%) | 1.52, 0.83 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.606 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 78.7, 75.2 |  |
-| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 32, 32, 5, 41, 90, 29 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 38.1 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.07 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.29 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 46.7 |  |
-| lowest RR, CROFF during the event (V) | 0.018, 0.029 | at most 0.33 |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 78.5, 75.9 |  |
+| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 32, 32, 5, 40, 91, 29, 6 | at least 4 |
+| refractory period after a 1 µs reset (µs) | 30.9 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.12 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.17 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 28.3 |  |
+| lowest RR, CROFF during the event (V) | 0.028, 0.041 | at most 0.33 |
 | NAND stack leakage (pA) | 0.0147 | I_REFR / 10 = 50 |
 
 ### ff_hot
@@ -267,35 +301,36 @@ None of them meets 15 µs with the power at 100 nA inside the 450 nW budget, so 
 | κ of Mfb at 1 nA | 0.477 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.783 |  |
 | Vsf per unit ln I at 1 nA (mV) | 50.7 |  |
-| κ of MONp, MONn at the ON trip | 0.482, 0.463 |  |
-| κ of MOFFp, MOFFn at the OFF trip | 0.547, 0.458 |  |
-| open-loop gain A_ol | 1.029e+04 | at least 1000 |
-| amplifier input capacitance (fF) | 37.2 |  |
+| κ of MONp, MONn at the ON trip | 0.504, 0.464 |  |
+| κ of MOFFp, MOFFn at the OFF trip | 0.556, 0.459 |  |
+| open-loop gain A_ol | 5936 | at least 1000 |
+| amplifier input capacitance (fF) | 50.1 |  |
 | unit capacitor (fF) | 16.07 |  |
-| closed-loop gain | 19.95 | 19.5 to 20.5 |
-| θ_on, measured | 0.126 | 0.1 to 0.15 |
+| closed-loop gain | 19.11 | 19.5 to 20.5 |
+| θ_on, measured | 0.128 | 0.1 to 0.15 |
 | θ_off, measured | 0.147 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.138, 0.129 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -11.3, -45.8 |  |
-| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 3.6, 0.0 | at most 20 |
-| the same without C_f (%) | 60.9, 65.8, 43.8 |  |
-| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 2.8, 40.9 |  |
-| latency ON at 1 nA, by stage (µs) | 6.7, 2.3, 11.6, 2.9, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 6.3, 2.1, 11.0, 21.1, 0.1 |  |
-| latency at 1 nA (µs) | 40.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.9, 0.7, 13.4, 2.8, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.9, 0.7, 12.4, 20.9, 0.1 |  |
-| latency at 10 nA (µs) | 36 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 111, 115, 442 | at most 450 at 100 nA |
-| σθ_on, σθ_off (%) | 0.74, 0.45 | at most 1.5 at tt |
+| θ_on, θ_off from equations (3) and (4) | 0.136, 0.136 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -11.6, -46.6 |  |
+| photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.2, 0.0 | at most 20 |
+| the same without C_f (%) | 39.3, 3.3, 0.0 |  |
+| two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.1, 1.6 |  |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.3, 9.0, 5.0 |  |
+| latency ON at 1 nA, by stage (µs) | 7.4, 2.7, 12.6, 5.1, 0.1 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.9, 2.4, 11.7, 21.5, 0.1 |  |
+| latency at 1 nA (µs) | 42.6 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.6, 1.4, 14.3, 5.1, 0.1 |  |
+| latency OFF at 10 nA, by stage (µs) | 2.5, 1.2, 12.9, 21.4, 0.1 |  |
+| latency at 10 nA (µs) | 38.1 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 114, 118, 445 | at most 450 at 100 nA |
+| σθ_on, σθ_off (%) | 1.01, 0.56 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.241 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 77.2, 74.9 |  |
-| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn in U_T | 12, 6, 5, 16, 77, 9 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 45.3 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.07 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.28 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 52.0 |  |
-| lowest RR, CROFF during the event (V) | 0.026, 0.040 | at most 0.33 |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.8, 75.4 |  |
+| V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 12, 6, 5, 15, 78, 9, 5 | at least 4 |
+| refractory period after a 1 µs reset (µs) | 37.2 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.13 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.22 | within 1 |
+| OFF event at 1 nA, step to the end of the handshake (µs) | 35.2 |  |
+| lowest RR, CROFF during the event (V) | 0.035, 0.054 | at most 0.33 |
 | NAND stack leakage (pA) | 29.7 | I_REFR / 10 = 50 |
 
 ## Operating points over photocurrent at tt
