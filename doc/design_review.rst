@@ -359,3 +359,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - blocking (bench)
      - The bench holds the light for 200 µs after the OFF ramp, and the marker ends with the ramp, so every event inside the ramp has its release in the waveform.
      - The count bench at every corner in ``signoff run signoff/pixel.toml`` (theta_agreement_on and theta_agreement_off on the schematic, 1.009 to 1.024).
+   * - D70
+     - Found by the threshold_parts bench of issue 17, the threshold ramps on the four extracted parts with 40 mismatch samples. In 4 samples the first event of the OFF ramp at 400 /s is of no single polarity: the OFF comparator's output crosses the restoring inverter's trip slowly, off_req rises to only about 1.1 V, and RR falls slowly through the periphery's hysteresis band. Over the bench's 1 µs time steps the acknowledge latch of the bench parts (a behavioural source whose hold depends on its own output through a 25 ns lag) then has two solutions, and the solver takes the latched one, raising RA while RR is still at 1.8 V, so CROFF crosses VDD/3 17 ns before RR (sample 7). With the step held to 10 ns the same sample gives its figures (θ_off 18.8 %).
+     - risk (bench), and a weakness of the single OFF restoring stage on slow ramps
+     - Not yet. The periphery's latch needs a form with one solution per time step, as the refractory bench's latch got in D54, before the rows run on the extracted pixel. The OFF path keeps one restoring inverter, so off_req lingers near 1 V while the comparator crosses on a slow ramp; the steps bench's request rows (full swing, no partial request) still pass at all 25 points on the schematic.
+     - Listed in signoff/pending as pixel:spec:sigma_theta_on_parts and pixel:spec:sigma_theta_off_parts; the 36 samples that ran give 1.20 % and 0.60 % (``signoff sim signoff/pixel.toml threshold_parts``, 2026-12-20).

@@ -99,8 +99,8 @@ def test_off_grid_sizes_write_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
-# THE PARTS BENCH: benches/latency_parts.sp joins the parts as the pixel's netlist does
-PARTS_BENCH = Path(__file__).resolve().parents[1] / "benches/latency_parts.sp"
+# THE PARTS BENCHES: each joins the parts as the pixel's netlist does
+PARTS_BENCHES = [Path(__file__).resolve().parents[1] / f"benches/{name}_parts.sp" for name in ("latency", "threshold")]
 BENCH_NETS = {"VDD": "vdd", "VSS": "0", "VPH": "vdd"}
 
 
@@ -113,8 +113,9 @@ def bench_parts(text: str) -> dict[str, tuple[str, list[str]]]:
     return found
 
 
-def test_parts_bench_joins_the_parts_as_the_pixel_does():
-    deck = PARTS_BENCH.read_text()
+@pytest.mark.parametrize("bench", PARTS_BENCHES, ids=lambda path: path.stem)
+def test_parts_bench_joins_the_parts_as_the_pixel_does(bench):
+    deck = bench.read_text()
     found = bench_parts(deck)
     expected = {instance.name: (instance.target.name, [BENCH_NETS.get(net, net.lower()) for net in instance.nets])
                 for instance in Pixel().netlist()}
@@ -122,7 +123,7 @@ def test_parts_bench_joins_the_parts_as_the_pixel_does():
 
 
 def test_parts_bench_check_finds_a_swapped_net():
-    deck = PARTS_BENCH.read_text()
+    deck = PARTS_BENCHES[0].read_text()
     swapped = deck.replace("on_n off_req amplifier", "off_req on_n amplifier")
     assert swapped != deck
     expected = {instance.name: (instance.target.name, [BENCH_NETS.get(net, net.lower()) for net in instance.nets])

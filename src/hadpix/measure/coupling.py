@@ -279,7 +279,10 @@ def expected_nets(text: str) -> tuple[str, ...]:
     return names
 
 
-def coupling(path: str | Path, expected: tuple[str, ...], cell: str | None = None) -> Coupling:
+def cell_capacitors(path: str | Path, cell: str | None, expected, error=CouplingError,
+                    wording: str = "expected") -> tuple[Scope, list[Capacitor], set[str]]:
+    """The cell's capacitors, flattened, and the nets present in it. A cell with no capacitor, or without one of
+    the expected nets, raises error."""
     netlist = read_netlist(path)
     scope = choose_cell(netlist, cell)
     label = scope.name or "the top level"
@@ -287,12 +290,18 @@ def coupling(path: str | Path, expected: tuple[str, ...], cell: str | None = Non
     capacitors, nodes_found = [], set()
     flatten(netlist, scope, {port: port for port in scope.ports}, "", (scope.name,), capacitors, nodes_found)
     if not capacitors:
-        raise CouplingError(f"{netlist.path}: {label} holds no capacitor")
+        raise error(f"{netlist.path}: {label} holds no capacitor")
 
     present = {base_net(node) for node in nodes_found}
     missing = [name for name in expected if name not in present]
     if missing:
-        raise CouplingError(f"{netlist.path}: {', '.join(missing)} expected but absent from {label}")
+        raise error(f"{netlist.path}: {', '.join(missing)} {wording} but absent from {label}")
+    return scope, capacitors, present
+
+
+def coupling(path: str | Path, expected: tuple[str, ...], cell: str | None = None) -> Coupling:
+    scope, capacitors, present = cell_capacitors(path, cell, expected)
+    label = scope.name or "the top level"
 
     pairs = {(aggressor, victim): Decimal(0) for aggressor in AGGRESSORS for victim in VICTIMS
              if aggressor in present and victim in present}
@@ -307,7 +316,7 @@ def coupling(path: str | Path, expected: tuple[str, ...], cell: str | None = Non
         pairs[key] += capacitor.value.scaleb(15)
 
     if not pairs:
-        raise CouplingError(f"{netlist.path}: {label} holds no handshake net and victim net together")
+        raise CouplingError(f"{path}: {label} holds no handshake net and victim net together")
     absent = [name for name in NETS if name not in present]
     return Coupling(pairs, absent)
 

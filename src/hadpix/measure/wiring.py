@@ -1,11 +1,10 @@
-import os
 import sys
 from dataclasses import dataclass
 from decimal import ROUND_CEILING, Decimal
 from pathlib import Path
 
 from ..pixel.sizing.wiring import COUPLINGS, PAIR_NETS, TABLE, Table, WiringTableError, read
-from .coupling import CouplingError, base_net, choose_cell, command_line, flatten, read_netlist
+from .coupling import CouplingError, base_net, cell_capacitors, command_line
 
 # the ratio is printed rounded up, so that one a little over 1 never reads as 1
 RATIO_STEP = Decimal("0.0001")
@@ -66,17 +65,7 @@ def wiring(path: str | Path, part: str, table: Table) -> Wiring:
     budgets = table.wiring[part]
     pairs = {pair: parts[part] for pair, parts in table.coupling.items() if part in parts}
 
-    netlist = read_netlist(path)
-    scope = choose_cell(netlist, part)
-    capacitors, nodes = [], set()
-    flatten(netlist, scope, {port: port for port in scope.ports}, "", (scope.name,), capacitors, nodes)
-    if not capacitors:
-        raise WiringError(f"{netlist.path}: {scope.name} holds no capacitor")
-
-    present = {base_net(node) for node in nodes}
-    missing = [net for net in budgets if net not in present]
-    if missing:
-        raise WiringError(f"{netlist.path}: {', '.join(missing)} budgeted but absent from {scope.name}")
+    _, capacitors, _ = cell_capacitors(path, part, tuple(budgets), WiringError, "budgeted")
 
     values = {net: Decimal(0) for net in budgets}
     coupled = {pair: Decimal(0) for pair in pairs}
