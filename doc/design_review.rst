@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), and D63 onwards from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17). D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), D63 to D70 from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17), and D71 onwards from our own review of the floorplan for the pixel whole and the work of step 5 that follows it. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -300,10 +300,10 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - C1 and C2 keep their 2.95 µm unit. The wiring budget table (``src/hadpix/pixel/sizing/wiring.toml``) holds the coupling from VIN to VDIFF per part and for the routing (0.11 fF, two crossings), and the sizing's gain model carries it beside C2, with VIN to VSF beside C1 (D64). With the budgets the model reads 19.11 to 19.32 over the corners, under the sizing's 19.5 and above the row's 19 (sizing run of 2026-12-20), listed in signoff/pending as hadpix:sizing:gain_budget. The routing must keep a supply track between VIN and VDIFF wherever they run within 2 µm, which is the pixel whole's (step 5).
      - The rows amplifier_wiring, capacitors_wiring and logic_wiring hold each part's extracted VIN to VDIFF coupling within its budget; ``tests/test_part_amplifier.py`` holds the gain model against the extracted amplifier and array within 0.2. The coupling bench and diff_gain on the extracted pixel come with the pixel whole (step 5).
    * - D58
-     - The parts break met2 spacing where they meet. Placed at their origins, the front's VSS rail ends 0.100 µm from the logic's VDIFF track, and the photodiode's PD stub ends 0.120 µm from the front's VSS track and from the front's own PD track, which it does not join, against m2.2's 0.14 µm.
+     - The parts broke met2 spacing where they meet. Placed at their origins, the front's VSS rail ends 0.100 µm from the logic's VDIFF track, and the photodiode's PD stub ends 0.120 µm from the front's VSS track and from the front's own PD track, which it does not join, against m2.2's 0.14 µm.
      - blocking (pixel DRC)
-     - Not yet. Every part keeps half of each layer's spacing inside any region edge that it shares with another part, and the PD stub meets the front's PD track.
-     - Not yet: the floorplan test on the drawings and the pixel's DRC, with the pixel whole (step 5).
+     - Every part keeps half of each layer's spacing (diff and tap, poly, li, met1 to met4, rounded up to 5 nm) inside any edge of its region that lies closer than that spacing to another part's region on the same layer: the photodiode's right edge, the front's two sides and the logic's left side. The front's side tracks end 70 nm inside its edges and the logic moved 70 nm to the right, with each part's hvi marker drawn out to its edge so that the part's corner still lands on its origin. The PD stub and the front's PD track each stop 70 nm inside their edges, 0.19 µm apart, for the router to join.
+     - ``tests/test_floorplan.py``: every part keeps the strips, a shape 5 nm into any of the 32 strips fails and one at its edge passes, the cell's outer edges are not shared, and all five parts placed at their origins show no spacing violation on those layers (a planted track 5 nm under the rule is found); before the fix the same test found exactly the four met2 violations above. The pixel's DRC comes with the pixel whole (step 5).
    * - D59
      - A global reset would fire every pixel. VIN runs on met2 along the cell's top edge for about 18 µm, and a GR line on that edge couples about 1.1 fF onto it, so GR's falling edge moves Vdiff by 160 to 190 mV as Mgr opens, past the OFF trip of about 108 mV. The coupling check listed only RR, RA, CRON, CROFF and CA, and the benches reset through RA and CA after GR, which hides such an event.
      - blocking (global reset)
@@ -364,3 +364,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - risk (bench), and a weakness of the single OFF restoring stage on slow ramps
      - Not yet. The periphery's latch needs a form with one solution per time step, as the refractory bench's latch got in D54, before the rows run on the extracted pixel. The OFF path keeps one restoring inverter, so off_req lingers near 1 V while the comparator crosses on a slow ramp; the steps bench's request rows (full swing, no partial request) still pass at all 25 points on the schematic.
      - Listed in signoff/pending as pixel:spec:sigma_theta_on_parts and pixel:spec:sigma_theta_off_parts; the 36 samples that ran give 1.20 % and 0.60 % (``signoff sim signoff/pixel.toml threshold_parts``, 2026-12-20).
+   * - D71
+     - Found in our own review of the floorplan for the pixel whole, after issue 17. The row lines (RR and RA, and by D60 GR and some biases) must cross the whole 40 µm width inside the box. Below y = 16.0 µm the photodiode's region holds every layer from x = 0.5 to 16.0 µm. Above y = 17.0 µm the amplifier's drawn part holds li to met2 from x = 0.5 to 26.3 µm, and the capacitor array holds met3 and met4 from y = 17.04 µm over x = 0.66 to 39.34 µm. The only band with layers free across the width is therefore y = 16.0 to 17.04 µm: met1 and met2 between the front's and the logic's top edge (16.5 µm) and the amplifier's (17.0 µm), one minimum track each, and met3 and met4 between the photodiode's top edge and the array's, one minimum track each (regions of ``src/hadpix/pixel/regions.py``). Every net that crosses from the band beside the photodiode to the amplifier and the array (VIN, VSF, VDIFF, CAS, on_n, off_req) and every column line also needs a free layer where it crosses that band.
+     - blocking (layout)
+     - Not yet. The edge and track plan of D60 must be laid out against this band before any routing: for example row tracks on met3 or met4 in the gaps between the array's unit rows, or a band opened under the array, which the amplifier's drawn height (22.12 µm of its region's 22.5 µm) does not leave as drawn.
+     - Not yet: the edge and track plan test and the pixel's DRC and LVS (step 5, the pixel whole).

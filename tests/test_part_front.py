@@ -46,13 +46,16 @@ def test_devices_inside_their_region(part):
 def test_devices_grown_past_their_region_fail(part, side):
     region = planned("front")
     devices = part.drawing.bbox(regions.DEVICE_LAYERS)
+    middle = devices.center().x
     grown = copy(part.drawing)
     if side == "right":
         grown.rect("met1", devices.right - 200, devices.bottom, region.right + 5, devices.bottom + 200)
     else:
-        grown.rect("met1", devices.left, devices.top - 200, devices.left + 200, region.top + 5)
+        grown.rect("met1", middle, devices.top - 200, middle + 200, region.top + 5)
     problems = floorplan.outside("front", grown)
-    assert len(problems) == 1 and "outside front " in problems[0]
+    assert len([problem for problem in problems if "outside front " in problem]) == 1
+    # the right edge is shared with the logic, so the bar also enters its clearance there
+    assert len(problems) == (2 if side == "right" else 1)
 
 
 @pytest.mark.parametrize("side", ["right", "top"])
@@ -69,6 +72,16 @@ def test_capacitor_grown_past_its_region_fails(part, side):
 
 def test_no_keepout_is_entered(part):
     assert not [problem for problem in floorplan.outside("front", part.drawing) if "keep-out" in problem]
+
+
+def test_tracks_stop_half_a_spacing_inside_the_shared_edges(part):
+    # PD among them, which the pixel's wiring joins to the photodiode's stub across the gap
+    region = planned("front")
+    clear = floorplan.clearance("met2")
+    tracks = part.drawing.bbox(["met2"])
+    assert tracks.left == region.left + clear
+    assert tracks.right <= region.right - clear
+    assert min(box.left for box in part.drawing.boxes("met2", "PD")) == region.left + clear
 
 
 def test_capacitor_keeps_clear_of_the_region_edges(part):

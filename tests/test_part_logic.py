@@ -55,7 +55,19 @@ def test_grown_past_a_region_fails(logic, layer, name, side):
     grown = copy(logic.drawing)
     grown.rect(layer, *bar)
     problems = floorplan.outside("logic", grown)
-    assert len(problems) == 1 and f"outside {name}" in problems[0]
+    assert len([problem for problem in problems if f"outside {name}" in problem]) == 1
+    # the left edge is shared with the front, so the bar also enters its clearance there
+    assert len(problems) == (2 if side == "left" else 1)
+
+
+def test_metal_stops_half_a_spacing_inside_the_left_edge(logic):
+    # VDIFF's track, the ports drawn out to the left and the supply bars, which meet the front there
+    left = local_box("logic").left
+    clear = floorplan.clearance("met2")
+    assert logic.drawing.bbox(["met2"]).left == left + clear
+    assert logic.drawing.bbox(["met1"]).left >= left + clear
+    for net in ("VDIFF", "GR", "ON_N", "CA", "VDD", "VSS"):
+        assert min(box.left for box in logic.drawing.boxes("met2", net)) == left + clear, net
 
 
 def test_refractory_capacitor_keeps_capm11_inside_its_region(logic):

@@ -40,7 +40,17 @@ def test_grown_past_its_region_fails(part, side):
              "top": (middle.x, middle.y, middle.x + 200, planned.top + 5)}[side]
     grown.rect("met1", *reach)
     problems = floorplan.outside("photodiode", grown)
-    assert len(problems) == 1 and "outside photodiode" in problems[0]
+    assert len([problem for problem in problems if "outside photodiode" in problem]) == 1
+    # the right edge is shared with the front, so the bar also enters its clearance there
+    assert len(problems) == (2 if side == "right" else 1)
+
+
+def test_pd_stops_half_a_spacing_inside_the_shared_edge(part):
+    x, y = (to_nm(value) for value in regions.origin("photodiode"))
+    planned = regions.region("photodiode").box.moved(-x, -y)
+    stubs = part.drawing.boxes("met2", "PD")
+    assert len(stubs) == 1
+    assert stubs[0].right == planned.right - floorplan.clearance("met2")
 
 
 # WELL, TAP AND RING

@@ -2,20 +2,106 @@
 
 import argparse
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from ..geometry import Drawing
-from ..units import to_nm
+from ..tech import rule_nm
+from ..units import snap_up, to_nm
 from .pixel import Pixel
-from .regions import EVERY_LAYER, KEEPOUTS, PARTS, FloorplanError, origin, region
+from .regions import EVERY_LAYER, KEEPOUTS, PARTS, REGIONS, FloorplanError, origin, region
+
+# SHARED EDGES
+# A part keeps half of each rule inside every edge of its region that lies within the rule of another
+# part's region on that layer, so that two parts placed at their origins keep the full rule between them.
+EDGE_RULES = {
+    "diff": "difftap.3",
+    "tap": "difftap.3",
+    "poly": "poly.2",
+    "li": "li.3",
+    "met1": "m1.2",
+    "met2": "m2.2",
+    "met3": "m3.2",
+    "met4": "m4.2",
+}
 
 
+@dataclass(frozen=True)
+class SharedEdge:
+    region: str
+    side: str                      # left, bottom, right or top
+    layer: str
+    neighbours: tuple[str, ...]    # the other parts' regions that it faces
+    clearance: int                 # nm kept free inside the edge
+    band: db.Box                   # the strip inside the edge that the part keeps free
+
+
+def clearance(layer: str) -> int:
+    """Half of the layer's spacing rule, rounded up to the grid."""
+    return snap_up(-(-rule_nm(EDGE_RULES[layer]) // 2))
+
+
+def owner(name: str) -> str:
+    for part, names in PARTS.items():
+        if name in names:
+            return part
+    raise FloorplanError(f"no part is planned for region {name!r}")
+
+
+def closer_than(first: db.Box, second: db.Box, distance: int) -> bool:
+    dx = max(0, second.left - first.right, first.left - second.right)
+    dy = max(0, second.bottom - first.top, first.bottom - second.top)
+    return dx * dx + dy * dy < distance * distance
+
+
+def facing(box: db.Box, other: db.Box) -> list[str]:
+    """The sides of a box that face another box, which does not overlap it."""
+    sides = {"left": other.right <= box.left, "bottom": other.top <= box.bottom,
+             "right": other.left >= box.right, "top": other.bottom >= box.top}
+    return [side for side, faces in sides.items() if faces]
+
+
+def strip(box: db.Box, side: str, width: int) -> db.Box:
+    return {"left": db.Box(box.left, box.bottom, box.left + width, box.top),
+            "bottom": db.Box(box.left, box.bottom, box.right, box.bottom + width),
+            "right": db.Box(box.right - width, box.bottom, box.right, box.top),
+            "top": db.Box(box.left, box.top - width, box.right, box.top)}[side]
+
+
+def shared_edges(name: str) -> list[SharedEdge]:
+    """Every edge of a region, layer by layer, that lies closer than the layer's rule to a region of
+    another part. The pixel's outer edges face no part, so they are never shared."""
+    planned = region(name)
+    part = owner(name)
+    found: dict[tuple[str, str], list[str]] = {}
+    for other in REGIONS:
+        if owner(other.name) == part:
+            continue
+        for layer in planned.layers:
+            if layer not in EDGE_RULES or layer not in other.layers:
+                continue
+            if not closer_than(planned.box, other.box, rule_nm(EDGE_RULES[layer])):
+                continue
+            for side in facing(planned.box, other.box):
+                found.setdefault((side, layer), []).append(other.name)
+    return [SharedEdge(name, side, layer, tuple(neighbours), clearance(layer),
+                       strip(planned.box, side, clearance(layer)))
+            for (side, layer), neighbours in found.items()]
+
+
+def entering(edge: SharedEdge, drawing: Drawing, dx: int, dy: int) -> list[db.Box]:
+    """The shapes of a part, placed at (dx, dy), that reach into the band of a shared edge."""
+    placed = (shape.moved(dx, dy) for shape in drawing.boxes(edge.layer))
+    return list(dict.fromkeys(box for box in placed if (box & edge.band).area() > 0))
+
+
+# PARTS AGAINST THEIR REGIONS
 def outside(part: str, drawing: Drawing, names: tuple[str, ...] | None = None) -> list[str]:
-    """Every layer group of a part, placed at its origin, that leaves its region, and every keep-out that
-    it enters; names, if given, limits the regions to those. The drawing's lower left corner is its origin,
-    as a cell's drawing is."""
+    """Every layer group of a part, placed at its origin, that leaves its region, every shape within the
+    clearance of a shared edge, and every keep-out that it enters; names, if given, limits the regions
+    to those. The drawing's lower left corner is its origin, as a cell's drawing is."""
     dx, dy = (to_nm(value) for value in origin(part))
     problems = []
     for name in names or PARTS[part]:
@@ -29,6 +115,11 @@ def outside(part: str, drawing: Drawing, names: tuple[str, ...] | None = None) -
         placed = box.moved(dx, dy)
         if not planned.box.contains(placed.p1) or not planned.box.contains(placed.p2):
             problems.append(f"{part} on {', '.join(planned.layers)} spans {placed}, outside {name} {planned.box}")
+    for name in names or PARTS[part]:
+        for edge in shared_edges(name):
+            for placed in entering(edge, drawing, dx, dy):
+                problems.append(f"{part} draws {edge.layer} at {placed} within {edge.clearance} nm of "
+                                f"{name}'s {edge.side} edge, shared with {', '.join(edge.neighbours)}")
     for keepout in KEEPOUTS:
         if part == "capacitors":
             continue
@@ -65,6 +156,22 @@ def report(parts: dict) -> str:
             lines.append(f"| {name} | {layers} | {box_text(planned.box)} | {box_text(placed)} | {free} | {fits} |")
     for keepout in KEEPOUTS:
         lines.append(f"| {keepout.name} (kept free) | {', '.join(keepout.layers)} | {box_text(keepout.box)} | | | |")
+
+    # shared edges, one row per side
+    lines += ["", "| Shared edge | Faces | Kept free inside it (um) | Kept |", "|---|---|---|---|"]
+    for part, names in PARTS.items():
+        drawing = parts[part].drawing
+        dx, dy = (to_nm(value) for value in origin(part))
+        for name in names:
+            sides: dict[str, list[SharedEdge]] = {}
+            for edge in shared_edges(name):
+                sides.setdefault(edge.side, []).append(edge)
+            for side, edges in sides.items():
+                neighbours = sorted({neighbour for edge in edges for neighbour in edge.neighbours})
+                widths = ", ".join(f"{edge.layer} {edge.clearance / 1000:g}" for edge in edges)
+                entered = sum(len(entering(edge, drawing, dx, dy)) for edge in edges)
+                kept = "yes" if entered == 0 else f"no: {entered} shapes"
+                lines.append(f"| {name} {side} | {', '.join(neighbours)} | {widths} | {kept} |")
     return "\n".join(lines) + "\n"
 
 

@@ -29,7 +29,7 @@ class Region:
 # The photodiode's corner holds nothing above it, the transistors share the rest on li to met2, and the
 # capacitor array and the two single capacitors lie on met3 and met4 over them. Two areas of devices
 # or of capacitors never overlap, and nothing overlaps the photodiode. The front starts 0.05 um past the
-# photodiode's region, where Mpr's n-well, 0.96 um inside the front's left edge, keeps nwell.8's 2.0 um
+# photodiode's region, where Mpr's n-well, 0.97 um inside the front's left edge, keeps nwell.8's 2.0 um
 # from the photodiode's well; the logic takes the rest of the band beside the photodiode.
 REGIONS = (
     Region("photodiode", EVERY_LAYER, (0.5, 0.5, 16.0, 16.0), "13.5 um n-well, its n-tap and the p-tap ring"),

@@ -17,6 +17,7 @@ ISLAND_GAP = rule_nm("difftap.15a")   # a dummy's own diffusion beside its devic
 GROUP_GAP = 700                       # diffusion to diffusion between groups, so their implants keep nsdm.1
 CHANNEL_OFFSET = 270                  # first link line from the outermost diffusion, clear of the rows' met1
 TRACK_PITCH = WIRE + rule_nm("m2.2")
+EDGE_CLEAR = -(-rule_nm("m2.2") // 2)  # metal inside the sides that meet the photodiode and the logic
 
 # C_F SIZES (nm)
 ENCLOSURE = rule_nm("capm.3")
@@ -267,9 +268,9 @@ class Front(Part):
             for (side, net), x in lines.items():
                 if name in LINKS[side][net]:
                     if side == "left":
-                        start = min(start, x - dx - WIRE // 2 - VIA_END)
+                        start = min(start, x - dx - VIA // 2 - VIA_END)
                     else:
-                        end = max(end, x - dx + WIRE // 2 + VIA_END)
+                        end = max(end, x - dx + VIA // 2 + VIA_END)
             spans[name] = (start + dx, end + dx)
             part = group.draw((start, end))
             drawing.place(part, dx, dy, {net: net for net in part.nets()}, "")
@@ -289,6 +290,13 @@ class Front(Part):
                 raise ValueError(f"front: {net} tracks of {left} and {right} do not line up")
             drawing.rect("met2", spans[left][1] - 5, y - WIRE // 2, spans[right][0] + 5, y + WIRE // 2, net)
 
+        # The part's lower left corner goes to the region's, so the marker is drawn EDGE_CLEAR past the
+        # outermost track ends to hold the metal that far inside the edge shared with the photodiode.
+        # It stays short on the right, where it keeps hvi.2a from the logic's marker.
+        outline = drawing.bbox(("met1", "met2")).left - EDGE_CLEAR
+        marker = drawing.bbox(("hvi",))
+        if outline < marker.left:
+            drawing.rect("hvi", outline, marker.bottom, marker.left, marker.top)
         for layer in ("hvi", "nwell"):
             drawing.merge_layer(layer)
         self._feedback(drawing, groups, offsets)

@@ -19,6 +19,7 @@ CHANNEL_PITCH = 400                 # met1 verticals between the two columns
 RAIL_PITCH = 400                    # rails of facing tiers, whose taps would otherwise overlap
 ISLAND = 900                        # met3 landing of C_refr's top plate, via2 and via3 side by side
 ISLAND_HEIGHT = 400
+EDGE_CLEAR = -(-SPACING // 2)       # metal inside the left side, which meets the front
 
 
 def local_box(name: str) -> db.Box:
@@ -182,6 +183,7 @@ class Logic(Part):
         self._screen(drawing, placed["switches"])
 
         self._outputs(drawing, placed["switches"])
+        self._outline(drawing)
         self._capacitor(drawing, placed)
         for layer in ("hvi", "nwell"):
             drawing.merge_layer(layer)
@@ -239,6 +241,16 @@ class Logic(Part):
             drawing.rect("met1", x - WIRE // 2, y - END, x + WIRE // 2, top, net)
             self._via(drawing, x, y)
 
+    @staticmethod
+    def _outline(drawing: Drawing) -> None:
+        """The part's lower left corner goes to the region's, so the marker reaches EDGE_CLEAR past VDIFF's
+        track end to hold the metal that far inside the edge shared with the front. The ports drawn out
+        to the left side later stop at the same line."""
+        outline = drawing.bbox(("met1", "met2")).left - EDGE_CLEAR
+        marker = drawing.bbox(("hvi",))
+        if outline < marker.left:
+            drawing.rect("hvi", outline, marker.bottom, marker.left, marker.top)
+
     # REFRACTORY CAPACITOR
     def _capacitor(self, drawing: Drawing, placed: dict[str, Placed]) -> None:
         """Bottom plate on VSS, so that the plate's own parasitic lands on ground and it screens RST from
@@ -294,10 +306,12 @@ class Logic(Part):
 
     # PORTS
     def _edges(self, drawing: Drawing, placed: dict[str, Placed]) -> None:
-        """Port tracks and the supply bars run out to the nearer side of the part, for the pixel's wiring."""
+        """Port tracks and the supply bars run out to the nearer side of the part, for the pixel's wiring,
+        and on the left side stop EDGE_CLEAR short of it."""
         box = drawing.bbox()
+        left = box.left + EDGE_CLEAR
         ends = {
-            "GR": ("inverters_n", box.left), "ON_N": ("inverters_n", box.left), "CA": ("nand", box.left),
+            "GR": ("inverters_n", left), "ON_N": ("inverters_n", left), "CA": ("nand", left),
             "OFF_REQ": ("pulls", box.right), "REFR": ("starve", box.right), "RA": ("pulls", box.right),
             "RR": ("pulls", box.right), "CRON": ("pulls", box.right), "CROFF": ("pulls", box.right),
         }
@@ -309,7 +323,7 @@ class Logic(Part):
                 drawing.rect("met2", row.right - 5, y - WIRE // 2, edge, y + WIRE // 2, net)
         for net in ("VDD", "VSS"):
             bar = max(drawing.boxes("met2", net), key=lambda b: b.width())
-            drawing.rect("met2", box.left, bar.bottom, box.right, bar.top, net)
+            drawing.rect("met2", left, bar.bottom, box.right, bar.top, net)
 
     def _labels(self, drawing: Drawing) -> None:
         """VIN and VDIFF at the top of their verticals on met1, every other port on its widest met2."""

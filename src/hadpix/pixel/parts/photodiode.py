@@ -9,11 +9,13 @@ from ...primitives.guard_ring import GuardRing
 from ...primitives.mos import label_ports
 from ...tech import rule_nm
 from ...units import half, to_nm, to_um
+from ..regions import region
 from .part import Part
 
 CLEARANCE = rule_nm("difftap.20")         # ring to the thick-oxide well
 TAP_INSET = rule_nm("difftap.19")         # well beyond the n-tap
 PAD = MCON + 2 * VIA_END                  # met1 over the mcon and the via1 stacked on it
+EDGE_CLEAR = -(-rule_nm("m2.2") // 2)     # met2 inside the right side, which meets the front
 
 
 @dataclass(frozen=True)
@@ -24,7 +26,8 @@ class Photodiode(Part):
     The well carries the thick-oxide marker, which ends at the well's edge. The ring lies outside the
     marker as a plain p-tap: with the marker grown over it as well (difftap.22), the part would be 40 nm
     wider than its 15.5 um region. The n-tap sits in the middle of the well's right side, and PD leaves
-    it on met2 over the ring to the part's right edge."""
+    it on met2 over the ring, stopping EDGE_CLEAR inside the region's right edge, which it shares with
+    the front."""
 
     @property
     def name(self) -> str:
@@ -80,7 +83,7 @@ class Photodiode(Part):
         drawing.shapes += [shape for shape in ring.shapes if shape.layer != "hvi"]
 
         # PD OUT OVER THE RING ON MET2
-        right = drawing.bbox().right
+        right = drawing.bbox().left + region("photodiode").box.width() - EDGE_CLEAR
         wire_y = vy + VIA // 2 - WIRE // 2
         drawing.rect("met2", vx - VIA_END, wire_y, right, wire_y + WIRE, "PD")
 

@@ -3,12 +3,22 @@
 | Region | Layers | Box (um) | Part's box (um) | Free in the region (um2) | Fits |
 |---|---|---|---|---|---|
 | photodiode | every layer | 0.50, 0.50 to 16.00, 16.00 | 0.62, 0.62 to 15.93, 15.80 | 8 | yes |
-| front | nwell, diff, tap, poly, li, met1, met2, hvi | 16.05, 0.50 to 28.20, 16.50 | 16.05, 0.50 to 28.10, 15.33 | 16 | yes |
+| front | nwell, diff, tap, poly, li, met1, met2, hvi | 16.05, 0.50 to 28.20, 16.50 | 16.05, 0.50 to 28.06, 15.33 | 16 | yes |
 | front_capacitor | met3, capm, met4 | 16.05, 0.50 to 28.20, 15.70 | 17.39, 3.93 to 23.57, 14.24 | 121 | yes |
 | amplifier | nwell, diff, tap, poly, li, met1, met2, hvi | 0.50, 17.00 to 39.50, 39.50 | 0.50, 17.00 to 26.32, 39.12 | 306 | yes |
-| logic | nwell, diff, tap, poly, li, met1, met2, hvi | 28.20, 0.50 to 39.50, 16.50 | 28.20, 0.50 to 38.58, 16.50 | 15 | yes |
-| logic_capacitor | met3, capm, met4 | 28.20, 0.50 to 39.50, 15.70 | 35.83, 4.79 to 37.86, 11.46 | 158 | yes |
+| logic | nwell, diff, tap, poly, li, met1, met2, hvi | 28.20, 0.50 to 39.50, 16.50 | 28.20, 0.50 to 38.65, 16.50 | 14 | yes |
+| logic_capacitor | met3, capm, met4 | 28.20, 0.50 to 39.50, 15.70 | 35.90, 4.79 to 37.93, 11.46 | 158 | yes |
 | capacitors | met3, capm, met4 | 0.66, 17.04 to 39.34, 39.34 | 0.66, 17.06 to 39.33, 39.34 | 1 | yes |
 | vin_landing (kept free) | met2 | 19.50, 16.90 to 20.50, 17.60 | | | |
 | vsf_landing (kept free) | met2 | 19.50, 21.50 to 20.50, 22.30 | | | |
 | vdiff_landing (kept free) | met2 | 19.50, 26.20 to 20.50, 27.00 | | | |
+
+| Shared edge | Faces | Kept free inside it (um) | Kept |
+|---|---|---|---|
+| photodiode right | front, front_capacitor | diff 0.135, tap 0.135, poly 0.105, li 0.085, met1 0.07, met2 0.07, met3 0.15, met4 0.15 | yes |
+| front left | photodiode | diff 0.135, tap 0.135, poly 0.105, li 0.085, met1 0.07, met2 0.07 | yes |
+| front right | logic | diff 0.135, tap 0.135, poly 0.105, li 0.085, met1 0.07, met2 0.07 | yes |
+| front_capacitor left | photodiode | met3 0.15, met4 0.15 | yes |
+| front_capacitor right | logic_capacitor | met3 0.15, met4 0.15 | yes |
+| logic left | front | diff 0.135, tap 0.135, poly 0.105, li 0.085, met1 0.07, met2 0.07 | yes |
+| logic_capacitor left | front_capacitor | met3 0.15, met4 0.15 | yes |

@@ -42,12 +42,12 @@ The pixel is drawn as five parts, each a cell of its own that is signed off on i
 | Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm, `make views` of 2026-12-20) |
 |---|---|---|---|
 | photodiode | the 13.5 µm n-well with its n-tap on PD, a closed p-tap ring on VSS | 0.5, 0.5 to 16.0, 16.0, every layer | 15.43 × 15.43 |
-| front | Mpr, the cascode row (Mn, Mcas), Mb2, then Mfb beside Msf, in four bands of rows with dummies, C_f above | 16.05, 0.5 to 28.2, 16.5 | 12.05 × 14.83 |
+| front | Mpr, the cascode row (Mn, Mcas), Mb2, then Mfb beside Msf, in four bands of rows with dummies, C_f above | 16.05, 0.5 to 28.2, 16.5 | 12.01 × 14.83 |
 | amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn, the OFF cascode MOFFC and the first ON and OFF inverters | 0.5, 17.0 to 39.5, 39.5, li to met2 | 25.82 × 22.12 |
-| logic | Mr and Mgr, the starved NAND, the GR inverter and the second ON inverter, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 10.38 × 16.00 |
+| logic | Mr and Mgr, the starved NAND, the GR inverter and the second ON inverter, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 10.45 × 16.00 |
 | capacitors | C1 (20 units) and C2 (1 unit) in a 3 × 7 grid inside a ring of 24 dummy units of 2.95 µm, on met3 and met4 only | 0.66, 17.04 to 39.34, 39.34, met3 and met4 | 38.67 × 22.30 |
 
-The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.96 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. The boundary at 28.2 µm was set to the drawn widths of the front and of the logic as first drawn, which left 0.10 µm and 0.12 µm of their regions free across. With its first inverters moved to the amplifier, the logic now leaves 0.92 µm, and the amplifier, drawn with the shorter comparator finger, leaves 13.2 µm of its region's width free (`make views` of 2026-12-20). `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair.
+The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.97 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. The boundary at 28.2 µm was set to the drawn widths of the front and of the logic as first drawn, which left 0.10 µm and 0.12 µm of their regions free across. With its first inverters moved to the amplifier and its keep-out on the left, the logic now leaves 0.85 µm, and the amplifier, drawn with the shorter comparator finger, leaves 13.2 µm of its region's width free (`make views` of 2026-12-20). `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair, and the spacing of diff, tap, poly, li and met1 to met4 between every pair. Every part keeps half of each of those spacings inside an edge of its region that another part's region faces closer than the spacing (design review D58), so that the parts placed at their origins are clean before any route is drawn. `doc/floorplan.md` lists those edges.
 
 The capacitor array reaches met2 at three landings (VIN under the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2), which the amplifier keeps free on met2 (design review D44, D45). The table of regions against the drawn parts, with the free area left in each region for routing, is generated as `doc/floorplan.md` by `python -m hadpix.pixel.floorplan` (run by `make views`, compared by signoff).
 
@@ -57,7 +57,7 @@ The capacitor array reaches met2 at three landings (VIN under the middle dummy o
 | front, li to met2 | 16 |
 | front, met3 and met4 above | 121 |
 | amplifier, li to met2 | 306 |
-| logic, li to met2 | 15 |
+| logic, li to met2 | 14 |
 | logic, met3 and met4 above | 158 |
 | over the array | 1 |
 
@@ -69,10 +69,10 @@ The sizing code chooses the drawn size of the front's devices (design review D46
 
 | Scale of Mpr, of Mb2, Mfb and Msf | Front's devices (µm), sizing run of 2026-12-20 | Fits 12.15 × 16.0 |
 |---|---|---|
-| 1, 1 | 27.87 × 19.30 | no |
-| 0.5, 1 | 16.43 × 18.30 | no |
-| 0.5, 0.5 | 15.87 × 15.30 | no |
-| 0.25, 0.5 | 12.05 × 14.83 | yes, chosen |
+| 1, 1 | 27.83 × 19.30 | no |
+| 0.5, 1 | 16.39 × 18.30 | no |
+| 0.5, 0.5 | 15.83 × 15.30 | no |
+| 0.25, 0.5 | 12.01 × 14.83 | yes, chosen |
 
 Mfb at half size brings less of its own capacitance from Vp to PD, and the model's overshoot at 10 nA rose from 7.6 % to 19.5 % at tt (21.9 % at ff_cold) with C_f sized from κ·C_pd/(1 − κ) alone. The model also reads low at these sizes (design review D55), so the sizing now grows C_f until a transient of the stage, stepped by +20 % at 10 nA, overshoots by at most 10 % at every corner. That gives a 5.9 µm square (73.2 fF at tt) instead of 4.3 µm, with 4.6 to 9.8 % in the transient (doc/sizing.md, sizing run of 2026-12-20).
 
@@ -115,49 +115,49 @@ The refractory bench gives the pixel four events, 250 µs apart, and lets the pe
 
 ## Results on the schematic
 
-From `signoff sim signoff/pixel.toml BENCH --schematic` for each bench on 2026-12-20, on the design refitted to the floorplan (design review D46), and the `signoff run signoff/pixel.toml` of the same build:
+From the `signoff run signoff/pixel.toml` of the CI run at commit fc953fa (2026-12-20), on the design resized for the extracted latency (design review D56):
 
 | Row | Corners and points | Result |
 |---|---|---|
 | steps_on/schematic | five corners, 10 pA to 100 nA | exactly one ON event at all 25 points |
 | steps_off/schematic | same | exactly one OFF event at all 25 points |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
-| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 89 to 440 nW, highest at ff_hot and 100 nA |
-| diff_gain/schematic | five corners | 19.92 to 19.95 |
-| latency/schematic | five corners, 1 nA | 45.2 to 54.8 µs, highest at ss_hot; ON 15.8 to 31.4 µs |
-| latency_fast (stretch) | five corners, 10 nA | 42.3 to 48.1 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
-| request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.060 V, no partial request |
-| sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 0.82 % and 0.56 %, also under the stretch rows' 2.1 % |
-| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.7 to 13.1 %, lowest at ff_cold; θ_off 15.5 to 16.9 %, highest at ff_cold |
-| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.011 to 1.014 and 1.012 to 1.026 |
+| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 93 to 442 nW, highest at ff_hot and 100 nA |
+| diff_gain/schematic | five corners | 19.89 to 19.92 |
+| latency/schematic | five corners, 1 nA | 26.4 to 39.0 µs, highest at ss_hot; ON 11.6 to 24.7 µs |
+| latency_fast (stretch) | five corners, 10 nA | 23.3 to 32.3 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
+| request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.140 V, no partial request |
+| sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 1.07 % and 0.66 %, also under the stretch rows' 2.1 % |
+| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.0 to 12.7 %, lowest at ff_cold; θ_off 14.9 to 15.9 %, highest at ff_cold |
+| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.009 to 1.014 and 1.009 to 1.024 |
 | operating_range (stretch) | five corners | 140 dB (1 pA to 10 µA, the whole grid) at tt, ss_cold and ff_cold; 120 dB (10 pA to 10 µA) at ss_hot and ff_hot |
-| bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 34.9 to 75.9 kHz at 1 nA and 665 to 1459 kHz at 10 nA, lowest at ss_hot |
-| refractory_margin/schematic (project row) | five corners | 18.5 to 45.9 µs, least at ff_cold |
-| refractory/schematic (project row) | five corners | 38.6 to 61.0 µs against 10 µs, missed (design review D42) |
+| bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 34.9 to 75.9 kHz at 1 nA and 667 to 1468 kHz at 10 nA, lowest at ss_hot |
+| refractory_margin/schematic (project row) | five corners | 15.8 to 22.5 µs, least at ss_cold |
+| refractory/schematic (project row) | five corners | 31.5 to 50.5 µs against 10 µs, missed (design review D42, D68) |
 
-The highest low level of any request was 0.060 V (ss_hot, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is 0 at 1 nA and 5.0 to 12.2 % at 10 nA, most at ff_cold; the stage's transient, on which the sizing sets C_f, reads 4.6 to 9.8 % there and the sizing's model 3.4 to 5.4 % (design review D55). A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine.
+The highest low level of any request was 0.140 V (ss_hot, 10 pA), against the project row request_low of 0.33 V (VDD/10); it was 0.060 V before the resize. The photoreceptor's overshoot after the +20 % step is 0 at 1 nA and 4.9 to 11.7 % at 10 nA, most at ff_cold; the stage's transient, on which the sizing sets C_f, reads 4.6 to 9.8 % there (design review D55). A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine, measured before the resize.
 
-The threshold and count benches give these figures at 1 nA (`signoff sim signoff/pixel.toml threshold --schematic` and `count --schematic`, 2026-12-20):
+The threshold and count benches give these figures at 1 nA (the same run):
 
 | Corner | θ_on at 200/s, 400/s, 0 (%) | θ_off at 200/s, 400/s, 0 (%) | Count θ_on, θ_off (%) | Events ON, OFF | Dead time (µs) | Event rate ON against equation (5) (Hz) |
 |---|---|---|---|---|---|---|
-| tt | 13.10, 13.60, 12.61 | 17.17, 18.48, 15.86 | 12.91, 16.37 | 13, 12 | 48.3 | 581 against 589 |
-| ss_cold | 13.32, 13.77, 12.87 | 17.85, 19.12, 16.59 | 13.16, 17.07 | 13, 12 | 52.8 | 570 against 577 |
-| ss_hot | 13.68, 14.29, 13.07 | 16.95, 18.35, 15.54 | 13.41, 16.26 | 13, 12 | 60.1 | 559 against 567 |
-| ff_cold | 12.10, 12.47, 11.73 | 18.16, 19.36, 16.95 | 11.97, 17.37 | 15, 12 | 38.2 | 627 against 634 |
-| ff_hot | 12.89, 13.41, 12.38 | 17.00, 18.31, 15.68 | 12.65, 16.35 | 14, 12 | 45.1 | 593 against 600 |
+| tt | 12.40, 12.81, 11.99 | 16.05, 16.98, 15.13 | 12.24, 15.54 | 14, 13 | 39.9 | 613 against 620 |
+| ss_cold | 12.16, 12.54, 11.79 | 16.66, 17.54, 15.78 | 12.05, 16.15 | 14, 13 | 43.3 | 622 against 631 |
+| ss_hot | 13.25, 13.76, 12.74 | 16.11, 17.15, 15.08 | 13.01, 15.71 | 13, 13 | 50.1 | 577 against 583 |
+| ff_cold | 11.29, 11.62, 10.97 | 16.66, 17.47, 15.85 | 11.16, 16.17 | 16, 12 | 31.2 | 672 against 678 |
+| ff_hot | 12.62, 13.06, 12.18 | 15.78, 16.72, 14.85 | 12.38, 15.43 | 14, 13 | 37.4 | 606 against 611 |
 
-The bandwidth bench reads 0.34 to 0.60 kHz at 10 pA, 2.9 to 6.0 kHz at 100 pA, 35 to 76 kHz at 1 nA, 0.67 to 1.46 MHz at 10 nA and 5.9 to 12.0 MHz at 100 nA; the larger C_f of the fit (D46) lowered it by about 40 % at 1 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (`signoff sim signoff/pixel.toml refractory --schematic`, 2026-12-20) gives:
+The bandwidth bench reads 0.34 to 0.60 kHz at 10 pA, 2.9 to 6.0 kHz at 100 pA, 35 to 76 kHz at 1 nA, 0.67 to 1.47 MHz at 10 nA and 5.9 to 12.0 MHz at 100 nA; the larger C_f of the fit (D46) lowered it by about 40 % at 1 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (the same run) gives:
 
 | Corner | refractory_us | opening_us | settling_us | margin_us |
 |---|---|---|---|---|
-| tt | 49.1 | 35.8 | 7.8 | 28.0 |
-| ss_cold | 53.2 | 30.8 | 4.6 | 26.2 |
-| ss_hot | 61.0 | 47.4 | 1.5 | 45.9 |
-| ff_cold | 38.6 | 25.5 | 7.0 | 18.5 |
-| ff_hot | 46.1 | 38.3 | 10.8 | 27.5 |
+| tt | 40.3 | 28.6 | 9.9 | 18.7 |
+| ss_cold | 43.5 | 24.5 | 8.7 | 15.8 |
+| ss_hot | 50.5 | 37.9 | 16.8 | 21.1 |
+| ff_cold | 31.5 | 20.3 | 3.2 | 17.2 |
+| ff_hot | 37.9 | 31.0 | 8.6 | 22.5 |
 
-A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine. The whole `signoff run signoff/pixel.toml` of the refitted design spent 189 s in spec on 8 cores, with nothing else running.
+A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine before the resize. The whole `signoff run signoff/pixel.toml` of the CI run at fc953fa spent 290 s in spec on 8 cores, with the new parts benches (latency_parts, threshold_parts and the wiring benches) in it.
 
 ## Parts after extraction
 
@@ -170,6 +170,7 @@ Each part passes drc, lvs, pex and lef in `signoff run signoff/pixel.toml`, exce
 | Event delay for a step of 1.3 thresholds on vsf, to the restored output, OFF and ON | 49.5 and 28.0 µs | 29.6 and 15.2 µs on the schematic | same, a listed miss |
 | Latency at 1 nA, extracted amplifier and array, other parts from their schematics, ON and OFF | 25.2 and 45.0 µs | 22.5 and 37.5 µs by the sizing's model with the same wiring | same |
 | Latency at 1 nA on the four extracted parts (project row latency_parts, at most 70 µs) | 45.1 to 56.7 µs over the corners, worst at ss_hot | 26.4 to 39.0 µs on the schematic | `signoff sim signoff/pixel.toml latency_parts` |
+| σθ_on and σθ_off over 40 samples on the four extracted parts (project rows sigma_theta_on_parts and sigma_theta_off_parts, at most 2.1 %) | 1.20 % and 0.60 % over the 36 samples that give figures; 4 give none because of the bench's acknowledge latch (design review D70) | 1.07 % and 0.66 % on the schematic | `signoff sim signoff/pixel.toml threshold_parts` |
 | Largest coupling from RR, RA, CRON, CROFF or CA to VIN or VDIFF in the logic part (project row logic_coupling, at most 0.2 fF) | below Magic's threshold, read as 0 | | coupling bench |
 
 The extraction is of capacitance only, so the DC figures agree. The schematic carries no wiring, so the extracted event delay stays about 1.7 times the schematic's, mostly from VDIFF's 21 fF of wiring on the differencing stage. The sizing's models now carry the wiring, and they agree with the extracted parts as the table shows.

@@ -67,7 +67,7 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 
 - The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the photodiode and its guard ring.
 - C_f is 5.9 µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by +20 % at 10 nA in a transient of the stage, overshoots by at most 10 % at every corner (4.6 to 9.8 %). The search starts from 4.3 µm, from κ·C_pd/(1 − κ) at 1 nA and tt. It uses the transient because the three-node model reads the overshoot low since the fit (review D55).
-- Mpr is drawn at 0.25 and Mb2, Mfb and Msf at 0.5 of their starting W and L, with W/L kept and L at least 0.5 µm: the largest of (1, 1), (0.5, 1), (0.5, 0.5), (0.25, 0.5), (0.25, 0.25) whose front fits its region of the floorplan (doc/floorplan.md). Their mismatch does not reach the thresholds: the differencing stage removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The front's devices, drawn at each scale tried, against the region's 12.15 by 16.00 µm: (1, 1) 27.87 by 19.30 µm; (0.5, 1) 16.43 by 18.30 µm; (0.5, 0.5) 15.87 by 15.30 µm; (0.25, 0.5) 12.05 by 14.83 µm.
+- Mpr is drawn at 0.25 and Mb2, Mfb and Msf at 0.5 of their starting W and L, with W/L kept and L at least 0.5 µm: the largest of (1, 1), (0.5, 1), (0.5, 0.5), (0.25, 0.5), (0.25, 0.25) whose front fits its region of the floorplan (doc/floorplan.md). Their mismatch does not reach the thresholds: the differencing stage removes the offsets of Mfb and Msf, and Mpr and Mb2 set only bias currents. The front's devices, drawn at each scale tried, against the region's 12.15 by 16.00 µm: (1, 1) 27.83 by 19.30 µm; (0.5, 1) 16.39 by 18.30 µm; (0.5, 0.5) 15.83 by 15.30 µm; (0.25, 0.5) 12.01 by 14.83 µm.
 - I_REFR is the smallest of 100 pA, 200 pA, 500 pA, 1 nA, 2 nA that is ten times the NAND stack's worst leakage (29.7 pA), so that the ramp that releases Mr is as slow as the leakage allows.
 - C_refr is the smallest of 1.5, 1.75, 2, 2.25, 2.5, 3 µm whose refractory ramp keeps Mr conducting until the follower and the amplifier have settled after the reset's kick: the stored Vdiff after a 1 µs reset, after a 20 µs reset and after an OFF event answered by the periphery agree within 1 mV at every corner, in runs of the whole pixel (review D31, D32).
 - The photodiode is the smallest candidate well that reaches the 9.4 % fill factor. Its dark current at 85 °C must leave both 20 % steps at 10 pA at least 0.005 above the thresholds; the largest well that does is 14 µm.
