@@ -367,5 +367,5 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D71
      - Found in our own review of the floorplan for the pixel whole, after issue 17. The row lines (RR and RA, and by D60 GR and some biases) must cross the whole 40 µm width inside the box. Below y = 16.0 µm the photodiode's region holds every layer from x = 0.5 to 16.0 µm. Above y = 17.0 µm the amplifier's drawn part holds li to met2 from x = 0.5 to 26.3 µm, and the capacitor array holds met3 and met4 from y = 17.04 µm over x = 0.66 to 39.34 µm. The only band with layers free across the width is therefore y = 16.0 to 17.04 µm: met1 and met2 between the front's and the logic's top edge (16.5 µm) and the amplifier's (17.0 µm), one minimum track each, and met3 and met4 between the photodiode's top edge and the array's, one minimum track each (regions of ``src/hadpix/pixel/regions.py``). Every net that crosses from the band beside the photodiode to the amplifier and the array (VIN, VSF, VDIFF, CAS, on_n, off_req) and every column line also needs a free layer where it crosses that band.
      - blocking (layout)
-     - Not yet. The edge and track plan of D60 must be laid out against this band before any routing: for example row tracks on met3 or met4 in the gaps between the array's unit rows, or a band opened under the array, which the amplifier's drawn height (22.12 µm of its region's 22.5 µm) does not leave as drawn.
+     - Not yet. The edge and track plan of D60 must be laid out against this band before any routing. Only RR and RA must run as rows, and CRON, CROFF and CA as columns, while the supplies, the biases and GR are common to the array and may run in either direction. A plan that fits the regions as they stand runs RR and RA in the band (one on met1 between 16.5 and 17.0 µm, one on met4 between 16.0 and 17.04 µm) and every other line as a column. The columns take met1 and met2 right of the amplifier's drawn part (x = 26.3 to 39.5 µm, once the amplifier's region is cut back to its part) and met3 over the front and the logic between C_f and C_refr (x = 23.6 to 35.9 µm, once their capacitor regions are cut back), and they change layer with a via2 in the band, where RR and RA leave met2 and met3 free. The amplifier's bias pads (DCAS, CAS, DIFF, ON and OFF) lie at y = 21.7 to 22.1 µm and x = 7 to 23 µm inside the part, so the part must bring them to its right edge before a column can reach them. This proposal is not yet checked by any test.
      - Not yet: the edge and track plan test and the pixel's DRC and LVS (step 5, the pixel whole).
