@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), D63 to D70 from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17), and D71 onwards from our own review of the floorplan for the pixel whole and the work of step 5 that follows it. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), D63 to D70 and D72 from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17), and D71 from our own review of the floorplan for the pixel whole. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -118,7 +118,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - The photoreceptor of the plan rings. Its loop has the input pole at PD, the amplifier's output pole and the cascode node's pole; with I_PR = 3 nA a step at 1 nA or 10 nA overshoots 16 to 32 % over the corners in the three-node model, and a transient step at 10 nA and tt gives 24 % with only 2.6 fF from Vp to PD.
      - risk
      - A MIM capacitor C_f from Vp to PD of at least κ·C_pd/(1 − κ) puts a zero on the input pole at every photocurrent. It was one 4.3 µm unit (40 fF at tt) until the fit of D46 halved Mfb; the sizing now grows it until the stage's transient, stepped by +20 % at 10 nA, overshoots by at most 10 % at every corner, which gives 5.9 µm (73.2 fF at tt) and 4.6 to 9.8 % in that transient, while the model reads at most 5.4 % from 1 nA to 100 nA (doc/sizing.md, sizing run of 2026-12-20; the model reads low, D55). The sizing judges the three-node loop, because the two-node model of Fig. 9(a) reads low at 10 nA.
-     - ``tests/test_sizing.py``: the three-node model against a transient step at 10 nA at tt, with the sized C_f (4.5 % against 6.9 %) within 0.04, and with a 1 µm C_f (66 % against 75 %), a strict xfail since the fit (D55); the three-node model reduces to Fig. 9(a) when the cascode node vanishes. The latency bench prints the overshoot after the +20 % step: 0 at 1 nA and 5.0 to 12.2 % at 10 nA over the corners, and ``tests/test_pixel_benches.py`` holds it within 0.04 of the three-node model at tt and 10 nA (7.8 % against 4.5 %).
+     - ``tests/test_sizing.py``: the three-node model against a transient step at 10 nA at tt, with the sized C_f (4.5 % against 6.9 %) within 0.04, and with a 1 µm C_f (66 % against 75 %), a strict xfail since the fit (D55); the three-node model reduces to Fig. 9(a) when the cascode node vanishes. The latency bench prints the overshoot after the +20 % step: 0 at 1 nA and 4.9 to 11.7 % at 10 nA over the corners (CI run at fc953fa, after the resize of D56), and ``tests/test_pixel_benches.py`` holds it within 0.04 of the three-node model without wiring at tt and 10 nA (7.5 % against 4.5 %). On the extracted parts the latency_parts bench reads 9.1 to 15.5 % (D72).
    * - D22
      - Current ratios set by drawn width do not hold for thick-oxide pFETs: at the gate voltage where a 4/4 device carries 10 nA, a 1/4 device carries about 10 nA instead of 2.5 nA. MONp's reset current, and with it I_ON and the static power, came out four times the plan.
      - risk
@@ -369,3 +369,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - blocking (layout)
      - Not yet. The edge and track plan of D60 must be laid out against this band before any routing. Only RR and RA must run as rows, and CRON, CROFF and CA as columns, while the supplies, the biases and GR are common to the array and may run in either direction. A plan that fits the regions as they stand runs RR and RA in the band (one on met1 between 16.5 and 17.0 µm, one on met4 between 16.0 and 17.04 µm) and every other line as a column. The columns take met1 and met2 right of the amplifier's drawn part (x = 26.3 to 39.5 µm, once the amplifier's region is cut back to its part) and met3 over the front and the logic between C_f and C_refr (x = 23.6 to 35.9 µm, once their capacitor regions are cut back), and they change layer with a via2 in the band, where RR and RA leave met2 and met3 free. The amplifier's bias pads (DCAS, CAS, DIFF, ON and OFF) lie at y = 21.7 to 22.1 µm and x = 7 to 23 µm inside the part, so the part must bring them to its right edge before a column can reach them. This proposal is not yet checked by any test.
      - Not yet: the edge and track plan test and the pixel's DRC and LVS (step 5, the pixel whole).
+   * - D72
+     - Found in our own review of the wiring in the sizing (issue 17). With VP's 16 fF of wiring budget added to the photoreceptor's output node, the sizing's three-node model reads the overshoot at 10 nA as 0.2 to 0.8 % over the corners (doc/sizing.md), where the stage's transient on the schematic reads 4.6 to 9.8 % and the latency bench on the four extracted parts 9.1 to 15.5 % (``signoff sim signoff/pixel.toml latency_parts``, 2026-12-20). The model already read low since the fit (D55), and the wiring takes it further from both. On the extracted parts the overshoot passes the 20 % budget but not the 10 % that C_f is sized for.
+     - risk (sizing model, overshoot)
+     - None yet. C_f is still sized on the schematic stage's transient, which carries no wiring; sizing it on the extracted front, or on the transient with VP's wiring, is the next step, together with the steps rows on the extracted pixel, which a second event after an overshoot would break.
+     - Listed in signoff/pending as hadpix:sizing:overshoot_model; the latency_parts bench prints the overshoot at every corner.
