@@ -363,7 +363,7 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Found by the threshold_parts bench of issue 17, the threshold ramps on the four extracted parts with 40 mismatch samples. In 4 samples the first event of the OFF ramp at 400 /s is of no single polarity: the OFF comparator's output crosses the restoring inverter's trip slowly, off_req rises to only about 1.1 V, and RR falls slowly through the periphery's hysteresis band. Over the bench's 1 µs time steps the acknowledge latch of the bench parts (a behavioural source whose hold depends on its own output through a 25 ns lag) then has two solutions, and the solver takes the latched one, raising RA while RR is still at 1.8 V, so CROFF crosses VDD/3 17 ns before RR (sample 7). With the step held to 10 ns the same sample gives its figures (θ_off 18.8 %).
      - risk (bench), and a weakness of the single OFF restoring stage on slow ramps
      - Not yet. The periphery's latch needs a form with one solution per time step, as the refractory bench's latch got in D54, before the rows run on the extracted pixel. The OFF path keeps one restoring inverter, so off_req lingers near 1 V while the comparator crosses on a slow ramp; the steps bench's request rows (full swing, no partial request) still pass at all 25 points on the schematic.
-     - Listed in signoff/pending as pixel:spec:sigma_theta_on_parts and pixel:spec:sigma_theta_off_parts; the 36 samples that ran give 1.20 % and 0.60 % (``signoff sim signoff/pixel.toml threshold_parts``, 2026-12-20).
+     - The rows sigma_theta_on_parts and sigma_theta_off_parts. At commit fc953fa 36 samples gave figures, 1.20 % and 0.60 % (``signoff sim signoff/pixel.toml threshold_parts``, 2026-12-20). After the parts' keep-outs of D58 moved the logic by 70 nm, all 40 samples gave figures in the CI run at 701a40d, 1.32 % and 0.63 %, so the latch's second solution depends on small shifts of the waveforms and can return.
    * - D71
      - Found in our own review of the floorplan for the pixel whole, after issue 17. The row lines (RR and RA, and by D60 GR and some biases) must cross the whole 40 µm width inside the box. Below y = 16.0 µm the photodiode's region holds every layer from x = 0.5 to 16.0 µm. Above y = 17.0 µm the amplifier's drawn part holds li to met2 from x = 0.5 to 26.3 µm, and the capacitor array holds met3 and met4 from y = 17.04 µm over x = 0.66 to 39.34 µm. The only band with layers free across the width is therefore y = 16.0 to 17.04 µm: met1 and met2 between the front's and the logic's top edge (16.5 µm) and the amplifier's (17.0 µm), one minimum track each, and met3 and met4 between the photodiode's top edge and the array's, one minimum track each (regions of ``src/hadpix/pixel/regions.py``). Every net that crosses from the band beside the photodiode to the amplifier and the array (VIN, VSF, VDIFF, CAS, on_n, off_req) and every column line also needs a free layer where it crosses that band.
      - blocking (layout)

@@ -170,7 +170,7 @@ Each part passes drc, lvs, pex and lef in `signoff run signoff/pixel.toml`, exce
 | Event delay for a step of 1.3 thresholds on vsf, to the restored output, OFF and ON | 49.5 and 28.0 µs | 29.6 and 15.2 µs on the schematic | same, a listed miss |
 | Latency at 1 nA, extracted amplifier and array, other parts from their schematics, ON and OFF | 25.2 and 45.0 µs | 22.5 and 37.5 µs by the sizing's model with the same wiring | same |
 | Latency at 1 nA on the four extracted parts (project row latency_parts, at most 70 µs) | 45.1 to 56.7 µs over the corners, worst at ss_hot | 26.4 to 39.0 µs on the schematic | `signoff sim signoff/pixel.toml latency_parts` |
-| σθ_on and σθ_off over 40 samples on the four extracted parts (project rows sigma_theta_on_parts and sigma_theta_off_parts, at most 2.1 %) | 1.20 % and 0.60 % over the 36 samples that give figures; 4 give none because of the bench's acknowledge latch (design review D70) | 1.07 % and 0.66 % on the schematic | `signoff sim signoff/pixel.toml threshold_parts` |
+| σθ_on and σθ_off over 40 samples on the four extracted parts (project rows sigma_theta_on_parts and sigma_theta_off_parts, at most 2.1 %) | 1.32 % and 0.63 % (CI run at 701a40d); before the keep-outs of D58, 4 of the 40 samples gave no figure because of the bench's acknowledge latch (design review D70) | 1.07 % and 0.66 % on the schematic | `signoff run signoff/pixel.toml` |
 | Largest coupling from RR, RA, CRON, CROFF or CA to VIN or VDIFF in the logic part (project row logic_coupling, at most 0.2 fF) | below Magic's threshold, read as 0 | | coupling bench |
 
 The extraction is of capacitance only, so the DC figures agree. The schematic carries no wiring, so the extracted event delay stays about 1.7 times the schematic's, mostly from VDIFF's 21 fF of wiring on the differencing stage. The sizing's models now carry the wiring, and they agree with the extracted parts as the table shows.
