@@ -312,8 +312,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D60
      - The shared edge lines do not fit. Eleven nets were planned on the cell edges at half width, one net per layer per edge, the column lines need a free layer across the top and bottom edges, and a layer on a side edge cannot also run on the top or bottom edge, so there are ten slots at most.
      - blocking (layout)
-     - Not yet. The floorplan assigns every global net to an edge and a layer or to an interior track, and GR and some biases become interior row lines clear of VIN, VSF and VDIFF.
-     - Not yet: the edge-plan test and the pixel's DRC and LVS (step 5, the pixel whole).
+     - The floorplan assigns every global net to a line (``src/hadpix/pixel/tracks.py``): VSS to the met5 plate, RR and RA to rows in the band of D71, and every other net, GR included, to a column in channels of its own. No net is on an edge yet, which the checks allow. The plan misses three of its checks (D71), so it is a plan to be fixed, not a layout.
+     - ``tests/test_tracks.py``: two nets on one layer of one edge fail, a column line with no free crossing layer fails, a line with no path to its port fails, two lines closer than the layer's spacing fail and at exactly the spacing pass, a missing or unknown net fails, and RR on an edge fails; the plan's own misses are strict xfails with their figures (doc/floorplan.md). The pixel's DRC and LVS come with the routing (step 5, the pixel whole).
    * - D61
      - Found in the review of the code's layout. Two import circles were hidden by imports deferred into functions: the sizing's report took its budgets from the sizing module, which imported the report to write its outputs, and the floorplan's command imported the pixel, whose logic part imported the floorplan for its regions. Neither failed at run time, but moving either deferred import to the top of its module stops the import with a partly initialised module.
      - process
@@ -367,8 +367,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
    * - D71
      - Found in our own review of the floorplan for the pixel whole, after issue 17. The row lines (RR and RA, and by D60 GR and some biases) must cross the whole 40 µm width inside the box. Below y = 16.0 µm the photodiode's region holds every layer from x = 0.5 to 16.0 µm. Above y = 17.0 µm the amplifier's drawn part holds li to met2 from x = 0.5 to 26.3 µm, and the capacitor array holds met3 and met4 from y = 17.04 µm over x = 0.66 to 39.34 µm. The only band with layers free across the width is therefore y = 16.0 to 17.04 µm: met1 and met2 between the front's and the logic's top edge (16.5 µm) and the amplifier's (17.0 µm), one minimum track each, and met3 and met4 between the photodiode's top edge and the array's, one minimum track each (regions of ``src/hadpix/pixel/regions.py``). Every net that crosses from the band beside the photodiode to the amplifier and the array (VIN, VSF, VDIFF, CAS, on_n, off_req) and every column line also needs a free layer where it crosses that band.
      - blocking (layout)
-     - Not yet. The edge and track plan of D60 must be laid out against this band before any routing. Only RR and RA must run as rows, and CRON, CROFF and CA as columns, while the supplies, the biases and GR are common to the array and may run in either direction. A plan that fits the regions as they stand runs RR and RA in the band (one on met1 between 16.5 and 17.0 µm, one on met4 between 16.0 and 17.04 µm) and every other line as a column. The columns take met1 and met2 right of the amplifier's drawn part (x = 26.3 to 39.5 µm, once the amplifier's region is cut back to its part) and met3 over the front and the logic between C_f and C_refr (x = 23.6 to 35.9 µm, once their capacitor regions are cut back), and they change layer with a via2 in the band, where RR and RA leave met2 and met3 free. The amplifier's bias pads (DCAS, CAS, DIFF, ON and OFF) lie at y = 21.7 to 22.1 µm and x = 7 to 23 µm inside the part, so the part must bring them to its right edge before a column can reach them. This proposal is not yet checked by any test.
-     - Not yet: the edge and track plan test and the pixel's DRC and LVS (step 5, the pixel whole).
+     - Not yet. The edge and track plan of D60 must be laid out against this band before any routing. Only RR and RA must run as rows, and CRON, CROFF and CA as columns, while the supplies, the biases and GR are common to the array and may run in either direction. A plan that fits the regions as they stand runs RR and RA in the band (one on met1 between 16.5 and 17.0 µm, one on met4 between 16.0 and 17.04 µm) and every other line as a column. The columns take met1 and met2 right of the amplifier's drawn part (x = 26.3 to 39.5 µm, once the amplifier's region is cut back to its part) and met3 over the front and the logic between C_f and C_refr (x = 23.6 to 35.9 µm, once their capacitor regions are cut back), and they change layer with a via2 in the band, where RR and RA leave met2 and met3 free. The amplifier's bias pads (DCAS, CAS, DIFF, ON and OFF) lie at y = 21.7 to 22.1 µm and x = 7 to 23 µm inside the part, so the part must bring them to its right edge before a column can reach them. The plan is now data with checks (D60), and it misses three of them as the regions stand: the 14 columns need 8.70 µm at a 0.63 µm pitch where 7.93 µm is free between the capacitor regions (capm.11 kept), the via2 landings in the band lie 0.185 µm from the array's met3 against 0.30 µm, and DCAS, DIFF, ON and OFF lie 3.49 to 5.38 µm from the amplifier. Moving VDD to the top and bottom edges on met1 makes the columns fit and leaves three biases out of reach; the array keeping 0.15 µm inside its bottom edge, or the band moving, would make room for the landings.
+     - ``tests/test_tracks.py`` and ``tests/test_floorplan.py``, with the misses above as strict xfails; the pixel's DRC and LVS (step 5, the pixel whole).
    * - D72
      - Found in our own review of the wiring in the sizing (issue 17). With VP's 16 fF of wiring budget added to the photoreceptor's output node, the sizing's three-node model reads the overshoot at 10 nA as 0.2 to 0.8 % over the corners (doc/sizing.md), where the stage's transient on the schematic reads 4.6 to 9.8 % and the latency bench on the four extracted parts 9.1 to 15.5 % (``signoff sim signoff/pixel.toml latency_parts``, 2026-12-20). The model already read low since the fit (D55), and the wiring takes it further from both. On the extracted parts the overshoot passes the 20 % budget but not the 10 % that C_f is sized for.
      - risk (sizing model, overshoot)

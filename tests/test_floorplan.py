@@ -3,8 +3,10 @@ import pytest
 
 from hadpix.geometry import Drawing
 from hadpix.pixel import regions
-from hadpix.pixel.floorplan import EDGE_RULES, SharedEdge, owner, outside, shared_edges
-from hadpix.pixel.regions import EDGE_UM, KEEPOUTS, PARTS, PIXEL_UM, REGIONS, FloorplanError, origin, region
+from hadpix.pixel.floorplan import (EDGE_RULES, SharedEdge, channel_edges, crowding, owner, outside, report,
+                                    shared_edges)
+from hadpix.pixel.regions import (CHANNELS, EDGE_UM, KEEPOUTS, PARTS, PIXEL_UM, REGIONS, FloorplanError, origin,
+                                  region)
 from hadpix.tech import rule_nm
 from hadpix.units import to_nm
 
@@ -128,8 +130,9 @@ def edge_problems(problems: list[str]) -> list[str]:
 
 def test_shared_edges_are_where_the_parts_meet():
     sides = {(edge.region, edge.side) for edge in EDGES}
+    # C_f and C_refr no longer meet: the column channel lies between their regions
     assert sides == {("photodiode", "right"), ("front", "left"), ("front", "right"), ("front_capacitor", "left"),
-                     ("front_capacitor", "right"), ("logic", "left"), ("logic_capacitor", "left")}
+                     ("logic", "left")}
     assert {edge.clearance for edge in EDGES if edge.layer in ("met1", "met2")} == {70}
     assert {edge.clearance for edge in EDGES if edge.layer in ("diff", "tap")} == {135}
     assert {edge.clearance for edge in EDGES if edge.layer in ("met3", "met4")} == {150}
@@ -238,3 +241,77 @@ def test_a_planted_track_just_inside_the_spacing_is_found(cells, shift, near):
     left = end.right + rule_nm("m2.2") + shift
     logic.insert(db.Box(left, end.bottom, left + 500, end.top))
     assert (not front.separation_check(logic, rule_nm("m2.2")).is_empty()) == near
+
+
+# CHANNELS: the global lines' room, which no part's region overlaps on a layer they share
+def test_channels_lie_inside_the_pixel():
+    cell = db.Box(0, 0, to_nm(PIXEL_UM), to_nm(PIXEL_UM))
+    for channel in CHANNELS:
+        assert cell.contains(channel.box.p1) and cell.contains(channel.box.p2), channel.name
+
+
+def test_no_channel_shares_area_with_a_region_on_a_layer():
+    assert regions.channel_overlaps() == []
+
+
+def test_a_channel_overlap_is_found(monkeypatch):
+    wide = regions.Region("columns_above", ("met1", "met2"), (26.0, 17.0, 39.5, 40.0), "")
+    monkeypatch.setattr(regions, "CHANNELS", tuple(wide if c.name == "columns_above" else c for c in CHANNELS))
+    assert regions.channel_overlaps() == [("columns_above", "amplifier")]
+
+
+def test_the_cut_regions_face_the_channels():
+    sides = {(edge.region, edge.side, edge.layer) for planned in REGIONS for edge in channel_edges(planned.name)}
+    assert {("amplifier", "right", "met2"), ("front_capacitor", "right", "met3"),
+            ("logic_capacitor", "left", "met3")} <= sides
+
+
+def test_capacitors_keep_capm11_from_the_column_channel(cells):
+    # C_f and C_refr keep capm.11 from unrelated met3, which the column channel below carries
+    channel = region("columns_below").box
+    plates = {part: cells[part].drawing.bbox(["met3"]).moved(*(to_nm(value) for value in origin(part)))
+              for part in ("front", "logic")}
+    assert channel.left - plates["front"].right >= rule_nm("capm.11")
+    assert plates["logic"].left - channel.right >= rule_nm("capm.11")
+
+
+CROWDED = {
+    "logic": "the logic draws VIN, VDIFF and their two VDD shields on met1 out to its top edge (y = 16.50 um), "
+             "where they leave the part, against 70 nm kept inside an edge that faces the row band; RR runs "
+             "0.18 um above them",
+    "capacitors": "the array draws met3 and met4 from y = 17.06 um, 0.02 um inside its bottom edge, which faces "
+                  "the row band, against 0.15 um",
+}
+
+
+@pytest.mark.parametrize("part", [pytest.param(part, marks=pytest.mark.xfail(strict=True, raises=AssertionError,
+                                                                            reason=CROWDED[part]))
+                                  if part in CROWDED else part for part in sorted(PARTS)])
+def test_every_part_keeps_clear_of_the_channels(cells, part):
+    assert crowding(part, cells[part].drawing) == []
+
+
+def test_the_crowding_is_where_it_is_known(cells):
+    logic = crowding("logic", cells["logic"].drawing)
+    assert len(logic) == 4 and all("met1" in problem and "logic's top edge" in problem for problem in logic)
+    array = crowding("capacitors", cells["capacitors"].drawing)
+    assert array and all("capacitors's bottom edge" in problem and ",17060;" in problem for problem in array)
+
+
+@pytest.mark.parametrize("depth, found", [(0, False), (5, True)])
+def test_a_shape_in_a_channel_clearance_is_found(depth, found):
+    # met2 in the amplifier, out to 70 nm short of its right edge and then 5 nm further
+    drawing = filled("amplifier", layer="li")
+    right = region("amplifier").box.width()
+    drawing.rect("met2", right - 500, 10000, right - 70 + depth, 10200)
+    problems = crowding("amplifier", drawing)
+    assert bool(problems) == found
+    if found:
+        assert problems[0].endswith("within 70 nm of amplifier's right edge, which faces columns_above")
+
+
+def test_the_report_carries_the_channels_and_the_lines(cells):
+    text = report(cells)
+    for channel in CHANNELS:
+        assert f"| {channel.name} (channel) |" in text
+    assert "| Edge facing a channel |" in text and "| Net | Line |" in text

@@ -56,8 +56,9 @@ def test_grown_past_a_region_fails(logic, layer, name, side):
     grown.rect(layer, *bar)
     problems = floorplan.outside("logic", grown)
     assert len([problem for problem in problems if f"outside {name}" in problem]) == 1
-    # the left edge is shared with the front, so the bar also enters its clearance there
-    assert len(problems) == (2 if side == "left" else 1)
+    # the devices' left edge is shared with the front, so the bar also enters its clearance there; C_refr's
+    # left edge faces the column channel, which outside() does not check
+    assert len(problems) == (2 if side == "left" and name == "logic" else 1)
 
 
 def test_metal_stops_half_a_spacing_inside_the_left_edge(logic):

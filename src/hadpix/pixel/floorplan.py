@@ -9,38 +9,22 @@ import klayout.db as db
 
 from ..geometry import Drawing
 from ..tech import rule_nm
-from ..units import snap_up, to_nm
+from ..units import to_nm
+from . import tracks
 from .pixel import Pixel
-from .regions import EVERY_LAYER, KEEPOUTS, PARTS, REGIONS, FloorplanError, origin, region
+from .regions import (CHANNELS, EDGE_RULES, EVERY_LAYER, KEEPOUTS, PARTS, REGIONS, FloorplanError, clearance, origin,
+                      region)
+
 
 # SHARED EDGES
-# A part keeps half of each rule inside every edge of its region that lies within the rule of another
-# part's region on that layer, so that two parts placed at their origins keep the full rule between them.
-EDGE_RULES = {
-    "diff": "difftap.3",
-    "tap": "difftap.3",
-    "poly": "poly.2",
-    "li": "li.3",
-    "met1": "m1.2",
-    "met2": "m2.2",
-    "met3": "m3.2",
-    "met4": "m4.2",
-}
-
-
 @dataclass(frozen=True)
 class SharedEdge:
     region: str
     side: str                      # left, bottom, right or top
     layer: str
-    neighbours: tuple[str, ...]    # the other parts' regions that it faces
+    neighbours: tuple[str, ...]    # the other parts' regions or the channels that it faces
     clearance: int                 # nm kept free inside the edge
     band: db.Box                   # the strip inside the edge that the part keeps free
-
-
-def clearance(layer: str) -> int:
-    """Half of the layer's spacing rule, rounded up to the grid."""
-    return snap_up(-(-rule_nm(EDGE_RULES[layer]) // 2))
 
 
 def owner(name: str) -> str:
@@ -91,6 +75,23 @@ def shared_edges(name: str) -> list[SharedEdge]:
             for (side, layer), neighbours in found.items()]
 
 
+def channel_edges(name: str) -> list[SharedEdge]:
+    """Every edge of a region, layer by layer, that lies closer than the layer's rule to a channel."""
+    planned = region(name)
+    found: dict[tuple[str, str], list[str]] = {}
+    for channel in CHANNELS:
+        for layer in planned.layers:
+            if layer not in EDGE_RULES or layer not in channel.layers:
+                continue
+            if not closer_than(planned.box, channel.box, rule_nm(EDGE_RULES[layer])):
+                continue
+            for side in facing(planned.box, channel.box):
+                found.setdefault((side, layer), []).append(channel.name)
+    return [SharedEdge(name, side, layer, tuple(neighbours), clearance(layer),
+                       strip(planned.box, side, clearance(layer)))
+            for (side, layer), neighbours in found.items()]
+
+
 def entering(edge: SharedEdge, drawing: Drawing, dx: int, dy: int) -> list[db.Box]:
     """The shapes of a part, placed at (dx, dy), that reach into the band of a shared edge."""
     placed = (shape.moved(dx, dy) for shape in drawing.boxes(edge.layer))
@@ -131,6 +132,19 @@ def outside(part: str, drawing: Drawing, names: tuple[str, ...] | None = None) -
     return problems
 
 
+def crowding(part: str, drawing: Drawing) -> list[str]:
+    """Every shape of a part, placed at its origin, within the clearance of an edge that faces a channel.
+    The channels are not the parts' regions, so outside() and the sizing do not see them."""
+    dx, dy = (to_nm(value) for value in origin(part))
+    problems = []
+    for name in PARTS[part]:
+        for edge in channel_edges(name):
+            for placed in entering(edge, drawing, dx, dy):
+                problems.append(f"{part} draws {edge.layer} at {placed} within {edge.clearance} nm of "
+                                f"{name}'s {edge.side} edge, which faces {', '.join(edge.neighbours)}")
+    return problems
+
+
 # REPORT
 def report(parts: dict) -> str:
     """The regions against the parts' boxes, as a Markdown table, for doc/floorplan.md."""
@@ -156,6 +170,8 @@ def report(parts: dict) -> str:
             lines.append(f"| {name} | {layers} | {box_text(planned.box)} | {box_text(placed)} | {free} | {fits} |")
     for keepout in KEEPOUTS:
         lines.append(f"| {keepout.name} (kept free) | {', '.join(keepout.layers)} | {box_text(keepout.box)} | | | |")
+    for channel in CHANNELS:
+        lines.append(f"| {channel.name} (channel) | {', '.join(channel.layers)} | {box_text(channel.box)} | | | |")
 
     # shared edges, one row per side
     lines += ["", "| Shared edge | Faces | Kept free inside it (um) | Kept |", "|---|---|---|---|"]
@@ -172,7 +188,34 @@ def report(parts: dict) -> str:
                 entered = sum(len(entering(edge, drawing, dx, dy)) for edge in edges)
                 kept = "yes" if entered == 0 else f"no: {entered} shapes"
                 lines.append(f"| {name} {side} | {', '.join(neighbours)} | {widths} | {kept} |")
+
+    # edges facing a channel
+    lines += ["", "| Edge facing a channel | Channels | Kept free inside it (um) | Kept |", "|---|---|---|---|"]
+    for part, names in PARTS.items():
+        drawing = parts[part].drawing
+        dx, dy = (to_nm(value) for value in origin(part))
+        for name in names:
+            sides: dict[str, list[SharedEdge]] = {}
+            for edge in channel_edges(name):
+                sides.setdefault(edge.side, []).append(edge)
+            for side, edges in sides.items():
+                channels = sorted({channel for edge in edges for channel in edge.neighbours})
+                widths = ", ".join(f"{edge.layer} {edge.clearance / 1000:g}" for edge in edges)
+                missed = [f"{edge.layer} {len(found)} shapes, {deepest(edge, found)}"
+                          for edge in edges if (found := entering(edge, drawing, dx, dy))]
+                kept = "yes" if not missed else "no: " + "; ".join(missed)
+                lines.append(f"| {name} {side} | {', '.join(channels)} | {widths} | {kept} |")
+
+    lines += ["", tracks.report().rstrip("\n")]
     return "\n".join(lines) + "\n"
+
+
+def deepest(edge: SharedEdge, entered: list[db.Box]) -> str:
+    """How close the part comes to the edge, as the distance left between them."""
+    box = region(edge.region).box
+    gaps = [{"left": shape.left - box.left, "bottom": shape.bottom - box.bottom,
+             "right": box.right - shape.right, "top": box.top - shape.top}[edge.side] for shape in entered]
+    return f"{max(0, min(gaps)) / 1000:.2f} um inside the edge"
 
 
 def box_text(box: db.Box) -> str:

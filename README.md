@@ -55,7 +55,7 @@ Ports are labelled in the top cell, on met2 for transistor cells, on met4 (TOP) 
 src/hadpix/     units, tech (layers, rule values, model limits), device records, Cell, drawing helpers
   primitives/   one cell per file
   checks/       geometric checks on the drawn shapes, and the import-circle check of the library
-  pixel/        the pixel cell, its regions and floorplan report, and the bench parts
+  pixel/        the pixel cell, its regions, floorplan report and edge and track plan, and the bench parts
     parts/      the pixel's parts, one cell per file
     sizing/     corners, ngspice runs, operating points, equations, budgets, the wiring budget table, the search
                 and its report, and the generated sizes (python -m hadpix.pixel.sizing)

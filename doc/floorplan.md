@@ -4,14 +4,18 @@
 |---|---|---|---|---|---|
 | photodiode | every layer | 0.50, 0.50 to 16.00, 16.00 | 0.62, 0.62 to 15.93, 15.80 | 8 | yes |
 | front | nwell, diff, tap, poly, li, met1, met2, hvi | 16.05, 0.50 to 28.20, 16.50 | 16.05, 0.50 to 28.06, 15.33 | 16 | yes |
-| front_capacitor | met3, capm, met4 | 16.05, 0.50 to 28.20, 15.70 | 17.39, 3.93 to 23.57, 14.24 | 121 | yes |
-| amplifier | nwell, diff, tap, poly, li, met1, met2, hvi | 0.50, 17.00 to 39.50, 39.50 | 0.50, 17.00 to 26.32, 39.12 | 306 | yes |
+| front_capacitor | met3, capm, met4 | 16.05, 0.50 to 24.95, 15.70 | 17.39, 3.93 to 23.57, 14.24 | 72 | yes |
+| amplifier | nwell, diff, tap, poly, li, met1, met2, hvi | 0.50, 17.00 to 26.40, 39.50 | 0.50, 17.00 to 26.32, 39.12 | 12 | yes |
 | logic | nwell, diff, tap, poly, li, met1, met2, hvi | 28.20, 0.50 to 39.50, 16.50 | 28.20, 0.50 to 38.65, 16.50 | 14 | yes |
-| logic_capacitor | met3, capm, met4 | 28.20, 0.50 to 39.50, 15.70 | 35.90, 4.79 to 37.93, 11.46 | 158 | yes |
+| logic_capacitor | met3, capm, met4 | 34.55, 0.50 to 39.50, 15.70 | 35.90, 4.79 to 37.93, 11.46 | 62 | yes |
 | capacitors | met3, capm, met4 | 0.66, 17.04 to 39.34, 39.34 | 0.66, 17.06 to 39.33, 39.34 | 1 | yes |
 | vin_landing (kept free) | met2 | 19.50, 16.90 to 20.50, 17.60 | | | |
 | vsf_landing (kept free) | met2 | 19.50, 21.50 to 20.50, 22.30 | | | |
 | vdiff_landing (kept free) | met2 | 19.50, 26.20 to 20.50, 27.00 | | | |
+| columns_above (channel) | met1, met2 | 26.40, 17.00 to 39.50, 40.00 | | | |
+| columns_below (channel) | met3, met4 | 24.95, 0.00 to 34.55, 16.00 | | | |
+| rows_met1_met2 (channel) | met1, met2 | 0.00, 16.50 to 40.00, 17.00 | | | |
+| rows_met3_met4 (channel) | met3, met4 | 0.00, 16.00 to 40.00, 17.04 | | | |
 
 | Shared edge | Faces | Kept free inside it (um) | Kept |
 |---|---|---|---|
@@ -19,6 +23,48 @@
 | front left | photodiode | diff 0.135, tap 0.135, poly 0.105, li 0.085, met1 0.07, met2 0.07 | yes |
 | front right | logic | diff 0.135, tap 0.135, poly 0.105, li 0.085, met1 0.07, met2 0.07 | yes |
 | front_capacitor left | photodiode | met3 0.15, met4 0.15 | yes |
-| front_capacitor right | logic_capacitor | met3 0.15, met4 0.15 | yes |
 | logic left | front | diff 0.135, tap 0.135, poly 0.105, li 0.085, met1 0.07, met2 0.07 | yes |
-| logic_capacitor left | front_capacitor | met3 0.15, met4 0.15 | yes |
+
+| Edge facing a channel | Channels | Kept free inside it (um) | Kept |
+|---|---|---|---|
+| photodiode top | rows_met3_met4 | met3 0.15, met4 0.15 | yes |
+| front top | rows_met1_met2 | met1 0.07, met2 0.07 | yes |
+| front_capacitor right | columns_below | met3 0.15, met4 0.15 | yes |
+| amplifier right | columns_above | met1 0.07, met2 0.07 | yes |
+| amplifier bottom | rows_met1_met2 | met1 0.07, met2 0.07 | yes |
+| logic top | rows_met1_met2 | met1 0.07, met2 0.07 | no: met1 4 shapes, 0.00 um inside the edge |
+| logic_capacitor left | columns_below | met3 0.15, met4 0.15 | yes |
+| capacitors bottom | rows_met3_met4 | met3 0.15, met4 0.15 | no: met3 15 shapes, 0.02 um inside the edge; met4 9 shapes, 0.02 um inside the edge |
+
+| Net | Line | Layers | Position (um) | Width (um) | Parts reached (um beside) |
+|---|---|---|---|---|---|
+| VSS | plate | met5 | the cell outside the region of the photodiode |  | photodiode 0.00, front over, amplifier over, logic over, capacitors over |
+| RR | row | met1 | y = 16.75 | 0.14 | logic 0.18 |
+| RA | row | met4 | y = 16.52 | 0.3 | logic over |
+| CAS | column | met3, via2 at y = 16.71, met2 | x = 26.54 | 0.3, 0.14 | front over, amplifier 0.07 |
+| VDD | column | met3, via2 at y = 16.71, met2 | x = 27.305 | 0.6, 0.28 | front over, amplifier 0.77, logic 0.59 |
+| VPH | column | met3, via2 at y = 16.71, met2 | x = 28.07 | 0.3, 0.14 | front over |
+| PR | column | met3, via2 at y = 16.71, met2 | x = 28.7 | 0.3, 0.14 | front 0.35 |
+| SF | column | met3, via2 at y = 16.71, met2 | x = 29.33 | 0.3, 0.14 | front 0.98 |
+| DCAS | column | met3, via2 at y = 16.71, met2 | x = 29.96 | 0.3, 0.14 | amplifier 3.49 |
+| DIFF | column | met3, via2 at y = 16.71, met2 | x = 30.59 | 0.3, 0.14 | amplifier 4.12 |
+| ON | column | met3, via2 at y = 16.71, met2 | x = 31.22 | 0.3, 0.14 | amplifier 4.75 |
+| OFF | column | met3, via2 at y = 16.71, met2 | x = 31.85 | 0.3, 0.14 | amplifier 5.38 |
+| REFR | column | met3, via2 at y = 16.71, met2 | x = 32.48 | 0.3, 0.14 | logic over |
+| CRON | column | met3, via2 at y = 16.71, met2 | x = 33.11 | 0.3, 0.14 | logic over |
+| CROFF | column | met3, via2 at y = 16.71, met2 | x = 33.74 | 0.3, 0.14 | logic over |
+| CA | column | met3, via2 at y = 16.71, met2 | x = 34.37 | 0.3, 0.14 | logic over |
+| GR | column | met3, via2 at y = 16.71, met2 | x = 35 | 0.3, 0.14 | logic over |
+
+| Check | Problems |
+|---|---|
+| one net per layer on each edge | none |
+| no layer on a side edge and on the top or bottom edge under two nets | none |
+| each row and column reaches both edges it crosses, on a layer that no edge line holds there | none |
+| RR and RA run as rows, CRON, CROFF and CA as columns, none on an edge | none |
+| every segment and via landing lies in a channel of its layer, half the layer's spacing from the parts' regions and out of the keep-outs | CA comes within 150 nm of logic_capacitor on met3 at 34.22, 0 to 34.52, 16.71; GR leaves the channels on met3 at 34.85, 0 to 35.15, 16.71; GR comes within 150 nm of logic_capacitor on met3 at 34.85, 0 to 35.15, 16.71 |
+| the layer's spacing between the shapes of any two lines | none |
+| the layer's spacing between every line and the parts as drawn | CAS at 26.375, 16.545 to 26.705, 16.875 is 0.185 um from the capacitors on met3, under m3.2; VDD at 27.14, 16.545 to 27.47, 16.875 is 0.185 um from the capacitors on met3, under m3.2; VPH at 27.905, 16.545 to 28.235, 16.875 is 0.185 um from the capacitors on met3, under m3.2; PR at 28.535, 16.545 to 28.865, 16.875 is 0.185 um from the capacitors on met3, under m3.2; SF at 29.165, 16.545 to 29.495, 16.875 is 0.185 um from the capacitors on met3, under m3.2; DCAS at 29.795, 16.545 to 30.125, 16.875 is 0.185 um from the capacitors on met3, under m3.2; DIFF at 30.425, 16.545 to 30.755, 16.875 is 0.185 um from the capacitors on met3, under m3.2; ON at 31.055, 16.545 to 31.385, 16.875 is 0.185 um from the capacitors on met3, under m3.2; OFF at 31.685, 16.545 to 32.015, 16.875 is 0.185 um from the capacitors on met3, under m3.2; REFR at 32.315, 16.545 to 32.645, 16.875 is 0.185 um from the capacitors on met3, under m3.2; CRON at 32.945, 16.545 to 33.275, 16.875 is 0.185 um from the capacitors on met3, under m3.2; CROFF at 33.575, 16.545 to 33.905, 16.875 is 0.185 um from the capacitors on met3, under m3.2; CA at 34.205, 16.545 to 34.535, 16.875 is 0.185 um from the capacitors on met3, under m3.2; GR at 34.835, 16.545 to 35.165, 16.875 is 0.185 um from the capacitors on met3, under m3.2 |
+| GR runs as no row | none |
+| every global port of a part has a line over its region or within 1 um beside it | DCAS runs 3.49 um from the amplifier, past the reach of 1 um; DIFF runs 4.12 um from the amplifier, past the reach of 1 um; ON runs 4.75 um from the amplifier, past the reach of 1 um; OFF runs 5.38 um from the amplifier, past the reach of 1 um |
+| a line for every global port of the pixel and for no other net | none |

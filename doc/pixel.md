@@ -43,7 +43,7 @@ The pixel is drawn as five parts, each a cell of its own that is signed off on i
 |---|---|---|---|
 | photodiode | the 13.5 µm n-well with its n-tap on PD, a closed p-tap ring on VSS | 0.5, 0.5 to 16.0, 16.0, every layer | 15.43 × 15.43 |
 | front | Mpr, the cascode row (Mn, Mcas), Mb2, then Mfb beside Msf, in four bands of rows with dummies, C_f above | 16.05, 0.5 to 28.2, 16.5 | 12.01 × 14.83 |
-| amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn, the OFF cascode MOFFC and the first ON and OFF inverters | 0.5, 17.0 to 39.5, 39.5, li to met2 | 25.82 × 22.12 |
+| amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn, the OFF cascode MOFFC and the first ON and OFF inverters | 0.5, 17.0 to 26.4, 39.5, li to met2 | 25.82 × 22.12 |
 | logic | Mr and Mgr, the starved NAND, the GR inverter and the second ON inverter, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 10.45 × 16.00 |
 | capacitors | C1 (20 units) and C2 (1 unit) in a 3 × 7 grid inside a ring of 24 dummy units of 2.95 µm, on met3 and met4 only | 0.66, 17.04 to 39.34, 39.34, met3 and met4 | 38.67 × 22.30 |
 
@@ -55,13 +55,26 @@ The capacitor array reaches met2 at three landings (VIN under the middle dummy o
 |---|---|
 | photodiode's corner | 8 |
 | front, li to met2 | 16 |
-| front, met3 and met4 above | 121 |
-| amplifier, li to met2 | 306 |
+| front, met3 and met4 above | 72 |
+| amplifier, li to met2 | 12 |
 | logic, li to met2 | 14 |
-| logic, met3 and met4 above | 158 |
+| logic, met3 and met4 above | 62 |
 | over the array | 1 |
 
-The free area is each region's less its part's bounding box, so it counts only what lies outside the parts. Beside the photodiode there is little: the next step must route mostly over the parts on met2 to met4, and through the 0.5 µm gaps between the photodiode, the front, the logic and the amplifier (design review D53). The amplifier's region now has room to the right of its drawn part, under the capacitor array.
+The free area is each region's less its part's bounding box, so it counts only what lies outside the parts. Beside the photodiode there is little: the next step must route mostly over the parts on met2 to met4, and through the 0.5 µm gaps between the photodiode, the front, the logic and the amplifier (design review D53). The amplifier's region ends 80 nm past its drawn part, and the front's and the logic's capacitor regions end 1.34 µm (capm.11) past C_f and C_refr, so that the lines of the next paragraph have channels of their own.
+
+### Edge and track plan
+
+Every global net has a planned line (`src/hadpix/pixel/tracks.py`, listed with its checks in `doc/floorplan.md`). VSS is the met5 shield plate. RR and RA run as rows in the only band that is free across the cell (y = 16.0 to 17.04 µm; RR on met1 at 16.75 µm, RA on met4 at 16.52 µm), and every other line runs as a column, on met3 between C_f and C_refr below the band and on met2 right of the amplifier above it, with a via2 in the band (design review D60, D71). Channels of their own hold them (`CHANNELS` in `src/hadpix/pixel/regions.py`), and each part keeps half of each layer's spacing inside an edge that faces a channel. The plan does not fit yet, and its tests hold each miss as a strict xfail with its figure:
+
+| Check | Miss |
+|---|---|
+| every line inside a channel of its layer | the 14 columns need 8.70 µm at a 0.63 µm pitch, where 7.93 µm is free between the capacitor regions; CA ends 0.03 µm from C_refr's region and GR runs 0.60 µm into it |
+| every line at the layer's spacing from the parts as drawn | the via2 landings in the band lie 0.185 µm from the array's met3, against 0.30 µm |
+| every global port of a part has a line over its region or within 1 µm | DCAS, DIFF, ON and OFF lie 3.49 to 5.38 µm from the amplifier, whose bias pads sit inside the part |
+| parts keep half the spacing inside an edge facing a channel | the logic draws VIN, VDIFF and two VDD shields on met1 to its top edge; the array draws met3 and met4 0.02 µm inside its bottom edge |
+
+The crossings of VIN, VDIFF, VSF, CAS and the restored requests through the band are not planned yet.
 
 ### How the sized design was made to fit
 
