@@ -173,39 +173,8 @@ def report(parts: dict) -> str:
     for channel in CHANNELS:
         lines.append(f"| {channel.name} (channel) | {', '.join(channel.layers)} | {box_text(channel.box)} | | | |")
 
-    # shared edges, one row per side
-    lines += ["", "| Shared edge | Faces | Kept free inside it (um) | Kept |", "|---|---|---|---|"]
-    for part, names in PARTS.items():
-        drawing = parts[part].drawing
-        dx, dy = (to_nm(value) for value in origin(part))
-        for name in names:
-            sides: dict[str, list[SharedEdge]] = {}
-            for edge in shared_edges(name):
-                sides.setdefault(edge.side, []).append(edge)
-            for side, edges in sides.items():
-                neighbours = sorted({neighbour for edge in edges for neighbour in edge.neighbours})
-                widths = ", ".join(f"{edge.layer} {edge.clearance / 1000:g}" for edge in edges)
-                entered = sum(len(entering(edge, drawing, dx, dy)) for edge in edges)
-                kept = "yes" if entered == 0 else f"no: {entered} shapes"
-                lines.append(f"| {name} {side} | {', '.join(neighbours)} | {widths} | {kept} |")
-
-    # edges facing a channel
-    lines += ["", "| Edge facing a channel | Channels | Kept free inside it (um) | Kept |", "|---|---|---|---|"]
-    for part, names in PARTS.items():
-        drawing = parts[part].drawing
-        dx, dy = (to_nm(value) for value in origin(part))
-        for name in names:
-            sides: dict[str, list[SharedEdge]] = {}
-            for edge in channel_edges(name):
-                sides.setdefault(edge.side, []).append(edge)
-            for side, edges in sides.items():
-                channels = sorted({channel for edge in edges for channel in edge.neighbours})
-                widths = ", ".join(f"{edge.layer} {edge.clearance / 1000:g}" for edge in edges)
-                missed = [f"{edge.layer} {len(found)} shapes, {deepest(edge, found)}"
-                          for edge in edges if (found := entering(edge, drawing, dx, dy))]
-                kept = "yes" if not missed else "no: " + "; ".join(missed)
-                lines.append(f"| {name} {side} | {', '.join(channels)} | {widths} | {kept} |")
-
+    lines += edge_table(parts, "Shared edge", "Faces", shared_edges)
+    lines += edge_table(parts, "Edge facing a channel", "Channels", channel_edges)
     lines += ["", tracks.report().rstrip("\n")]
     return "\n".join(lines) + "\n"
 
@@ -216,6 +185,27 @@ def deepest(edge: SharedEdge, entered: list[db.Box]) -> str:
     gaps = [{"left": shape.left - box.left, "bottom": shape.bottom - box.bottom,
              "right": box.right - shape.right, "top": box.top - shape.top}[edge.side] for shape in entered]
     return f"{max(0, min(gaps)) / 1000:.2f} um inside the edge"
+
+
+def edge_table(parts: dict, heading: str, facing_heading: str, edges_of) -> list[str]:
+    """One row per side of a region whose edges edges_of finds, with what it keeps free and whether the part
+    keeps it."""
+    lines = ["", f"| {heading} | {facing_heading} | Kept free inside it (um) | Kept |", "|---|---|---|---|"]
+    for part, names in PARTS.items():
+        drawing = parts[part].drawing
+        dx, dy = (to_nm(value) for value in origin(part))
+        for name in names:
+            sides: dict[str, list[SharedEdge]] = {}
+            for edge in edges_of(name):
+                sides.setdefault(edge.side, []).append(edge)
+            for side, edges in sides.items():
+                facing_names = sorted({neighbour for edge in edges for neighbour in edge.neighbours})
+                widths = ", ".join(f"{edge.layer} {edge.clearance / 1000:g}" for edge in edges)
+                missed = [f"{edge.layer} {len(found)} shapes, {deepest(edge, found)}"
+                          for edge in edges if (found := entering(edge, drawing, dx, dy))]
+                kept = "yes" if not missed else "no: " + "; ".join(missed)
+                lines.append(f"| {name} {side} | {', '.join(facing_names)} | {widths} | {kept} |")
+    return lines
 
 
 def box_text(box: db.Box) -> str:
