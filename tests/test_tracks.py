@@ -89,6 +89,15 @@ def test_every_port_is_reached(net, part):
     assert nearest is not None and nearest <= to_nm(REACH_UM), f"{net} lies {nearest} nm from the {part}"
 
 
+def test_reach_against_a_hand_calculation():
+    # DCAS's met2 column above the band: its centre line less half its width, less the amplifier region's right edge
+    column = track("DCAS")
+    upper = next(segment for segment in column.segments if segment.layer == "met2")
+    by_hand = column.position - upper.width / 2 - region("amplifier").box_um[2]
+    assert tracks.reach(PLAN, "DCAS", "amplifier") / 1000 == pytest.approx(by_hand, abs=1e-3)
+    assert by_hand == pytest.approx(FAR["DCAS"], abs=0.005)
+
+
 def test_the_amplifier_figures_hold():
     for net, figure in FAR.items():
         assert round(tracks.reach(PLAN, net, "amplifier") / 1000, 2) == figure

@@ -210,6 +210,14 @@ def test_garbled_netlist_fails(tmp_path, table, text, message):
         wiring(written(tmp_path, text), "amplifier", table)
 
 
+def test_budgeted_net_without_capacitance_fails(tmp_path, table):
+    # VSF is present through a device only, as a netlist without parasitics would leave it
+    text = (".subckt front VDD VSS VP VSF\nC1 VP VSS 3f\n"
+            "X0 VDD VP VSF VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1\n.ends front\n")
+    with pytest.raises(WiringError, match="vsf budgeted but without any extracted capacitor in front"):
+        wiring(written(tmp_path, text), "front", table)
+
+
 def test_negative_capacitor_fails(tmp_path, cases, table):
     with pytest.raises(WiringError, match="negative capacitance between vdiff and vss"):
         wiring(with_line(cases, tmp_path, "Cw99 VDIFF VSS -0.1f"), "amplifier", table)

@@ -84,6 +84,11 @@ def wiring(path: str | Path, part: str, table: Table) -> Wiring:
             if {first, second} == set(PAIR_NETS[pair]):
                 coupled[pair] += femtofarads
 
+    # every drawn net carries some wiring, so a net that reads none was lost by the extraction, not drawn short
+    bare = [net for net, value in values.items() if value == 0]
+    if bare:
+        raise WiringError(f"{path}: {', '.join(bare)} budgeted but without any extracted capacitor in {part}")
+
     items = [Item(net, values[net], budget) for net, budget in budgets.items()]
     items += [Item(pair, coupled[pair], budget) for pair, budget in pairs.items()]
     return Wiring(part, items)
