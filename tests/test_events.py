@@ -45,11 +45,35 @@ def steps_file(folder: Path, rr, cron=None, croff=None, marker=None) -> Path:
     return write_waveform(folder / "steps.txt", [step * 1e-6 for step in STEPS], columns)
 
 
-def power_file(folder: Path, times_us, supply, photo, marker, rr=None) -> Path:
+# A power record, a point each microsecond: reading A from 10 to 20 us, B from 30 to 40 us, the ramp up from 50 to
+# 90 us and the ramp down from 100 to 140 us. Each ramp ends on a row request at its 80th percent unless moved.
+POWER_TIMES = range(151)
+IPH = 1e-9
+
+
+def power_file(folder: Path, times_us, supply, photo, marker, rr=None, ramps=None, light=None) -> Path:
     count = len(times_us)
     high = [VDD] * count
-    columns = [high, supply, photo, rr or high, high, high, marker]
+    columns = [high, supply, photo, rr or high, high, high, marker, ramps or [0.0] * count, light or [IPH] * count]
     return write_waveform(folder / "power.txt", [time * 1e-6 for time in times_us], columns)
+
+
+def power_record(folder: Path, held=(100.0, 100.0), ramp_nw=(100.0, 100.0), spikes=(), requests=(82, 132),
+                 light=None) -> Path:
+    """Delivered power in nW at every point: reading A and B at held, each ramp at its level, and each
+    (start, stop, nW) of spikes over it; a row request from each of requests to 5 us later."""
+    power = [held[0] if step < 25 else held[1] if step < 45 else ramp_nw[0] if step < 95 else ramp_nw[1]
+             for step in POWER_TIMES]
+    for first, last, level in spikes:
+        power = [level if first <= step < last else value for step, value in zip(POWER_TIMES, power)]
+    supply = [-value * 1e-9 / VDD for value in power]
+    marker = staircase([(0, 0), (10, 1), (20, 0), (30, -1), (40, 0)], steps=POWER_TIMES)
+    ramps = staircase([(0, 0), (50, 1), (90, 0), (100, -1), (140, 0)], steps=POWER_TIMES)
+    rr = [VDD] * len(POWER_TIMES)
+    for first in requests:
+        rr = [0.0 if first <= step < first + 5 else value for step, value in zip(POWER_TIMES, rr)]
+    return power_file(folder, POWER_TIMES, supply, [0.0] * len(POWER_TIMES), marker, rr=rr, ramps=ramps,
+                      light=light)
 
 
 def rr_requests(folder: Path, rr: list[float]):
@@ -129,23 +153,73 @@ def test_steps_without_a_window_fail(tmp_path):
 
 # POWER
 
-@pytest.mark.parametrize("reset_na, threshold_na", [(200, 100), (100, 200)])
-def test_static_is_the_larger_reading(tmp_path, reset_na, threshold_na):
-    times = [0, 1, 2, 3, 4, 5, 6, 7]
-    marker = [0, 1, 1, 1, 0, -1, -1, -1]
-    supply = [-reset_na * 1e-9] * 4 + [-threshold_na * 1e-9] * 4
-    figures = power_figures(power_file(tmp_path, times, supply, [0.0] * 8, marker))
-    assert figures["reset_nw"] == pytest.approx(reset_na * VDD)
-    assert figures["threshold_nw"] == pytest.approx(threshold_na * VDD)
-    assert figures["static_nw"] == pytest.approx(max(reset_na, threshold_na) * VDD)
+@pytest.mark.parametrize("reset_nw, threshold_nw", [(200, 100), (100, 200)])
+def test_static_is_the_larger_held_reading(tmp_path, reset_nw, threshold_nw):
+    figures = power_figures(power_record(tmp_path, held=(reset_nw, threshold_nw), ramp_nw=(50, 50)))
+    assert figures["reset_nw"] == pytest.approx(reset_nw)
+    assert figures["threshold_nw"] == pytest.approx(threshold_nw)
+    assert figures["static_nw"] == pytest.approx(max(reset_nw, threshold_nw))
+
+
+@pytest.mark.parametrize("on_nw, off_nw", [(900, 400), (400, 900)])
+def test_trip_is_the_larger_ramp_reading(tmp_path, on_nw, off_nw):
+    figures = power_figures(power_record(tmp_path, ramp_nw=(on_nw, off_nw)))
+    assert (figures["on_trip_nw"], figures["off_trip_nw"]) == (pytest.approx(on_nw), pytest.approx(off_nw))
+    assert figures["trip_nw"] == pytest.approx(max(on_nw, off_nw))
+    assert figures["static_nw"] == pytest.approx(max(on_nw, off_nw))
+
+
+def test_ramp_reading_stops_at_the_request(tmp_path):
+    # 600 nW for 20 us before the request counts; 5000 nW once RR is out does not
+    spikes = [(60, 80, 600.0), (82, 90, 5000.0), (110, 130, 300.0), (132, 140, 5000.0)]
+    figures = power_figures(power_record(tmp_path, spikes=spikes))
+    assert figures["on_trip_nw"] == pytest.approx(600)
+    assert figures["off_trip_nw"] == pytest.approx(300)
+
+
+def test_ramp_reading_is_a_ten_microsecond_average(tmp_path):
+    # 5 us of 1100 nW on 100 nW reads 600 nW; a record that read single points would give 1100
+    figures = power_figures(power_record(tmp_path, spikes=[(60, 65, 1100.0)]))
+    assert figures["on_trip_nw"] == pytest.approx(600, rel=0.02)
+
+
+def test_light_above_iph_is_counted_at_iph(tmp_path):
+    # the ramp's photocurrent rises by 100 nA over reading A's light, which VPH delivers on top of the pixel's
+    # 100 nW; the reading is the pixel's power at iph
+    light = [IPH + (100e-9 if 50 <= step < 90 else 0.0) for step in POWER_TIMES]
+    path = power_record(tmp_path, light=light)
+    text = path.read_text().splitlines()
+    rows = []
+    for step, row in zip(POWER_TIMES, text):
+        fields = row.split()
+        if 50 <= step < 90:
+            fields[5] = f"{-100e-9:.9e}"   # VPH delivers the extra photocurrent
+        rows.append(" ".join(fields))
+    path.write_text("\n".join(rows) + "\n")
+    assert power_figures(path)["on_trip_nw"] == pytest.approx(100)
+
+
+def test_delivered_current_reads_positive(tmp_path):
+    count = len(POWER_TIMES)
+    path = power_record(tmp_path)
+    fields = [row.split() for row in path.read_text().splitlines()]
+    for row in fields:
+        row[3], row[5] = f"{-60e-9:.9e}", f"{-40e-9:.9e}"
+    path.write_text("".join(" ".join(row) + "\n" for row in fields))
+    figures = power_figures(path)
+    assert len(fields) == count
+    assert figures["reset_nw"] == pytest.approx(330)
+    assert figures["on_trip_nw"] == pytest.approx(330)
 
 
 def test_trapezoid_average_on_uneven_steps(tmp_path):
-    times = [0, 1, 3, 4, 8, 9, 10, 12]
-    marker = [0, 1, 1, 1, 1, 0, -1, -1]
-    delivered_na = [900, 100, 200, 100, 300, 900, 50, 50]
+    times = [0, 1, 3, 4, 8, 9, 10, 12, 13, 30, 59, 60, 70, 99, 100]
+    marker = [0, 1, 1, 1, 1, 0, -1, -1, 0, 0, 0, 0, 0, 0, 0]
+    ramps = [0, 0, 0, 0, 0, 0, 0, 0, 0, 1, 1, 1, -1, -1, -1]
+    delivered_na = [900, 100, 200, 100, 300, 900, 50, 50, 0, 0, 0, 0, 0, 0, 0]
+    rr = [VDD] * 11 + [0.0, VDD, VDD, 0.0]
     supply = [-current * 1e-9 for current in delivered_na]
-    figures = power_figures(power_file(tmp_path, times, supply, [0.0] * 8, marker))
+    figures = power_figures(power_file(tmp_path, times, supply, [0.0] * 15, marker, rr=rr, ramps=ramps))
 
     # window A runs from 1 to 8 us over powers of 330, 660, 330 and 990 nW
     area = 2 * (330 + 660) / 2 + 1 * (660 + 330) / 2 + 4 * (330 + 990) / 2
@@ -153,24 +227,46 @@ def test_trapezoid_average_on_uneven_steps(tmp_path):
     assert figures["reset_nw"] == pytest.approx(589.2857, rel=1e-6)
 
 
-def test_delivered_current_reads_positive(tmp_path):
-    supply = [-60e-9] * 6
-    photo = [-40e-9] * 6
-    figures = power_figures(power_file(tmp_path, range(6), supply, photo, [0, 1, 1, -1, -1, 0]))
-    assert figures["reset_nw"] == pytest.approx(330)
-    assert figures["threshold_nw"] == pytest.approx(330)
-
-
-def test_event_during_power_record_fails(tmp_path):
-    rr = staircase([(0, VDD), (2, 0.0), (3, VDD)], steps=range(6))
-    path = power_file(tmp_path, range(6), [-1e-7] * 6, [0.0] * 6, [0, 1, 1, -1, -1, 0], rr=rr)
+def test_event_before_the_ramps_fails(tmp_path):
+    path = power_record(tmp_path, requests=(15, 82, 132))
     with pytest.raises(BenchError, match="not static"):
         power_figures(path)
 
 
+@pytest.mark.parametrize("requests, message", [
+    ((132,), "no request on ramp up"),
+    ((82,), "no request on ramp down"),
+    ((56, 132), "ramp up: 5e-06 s to average"),
+], ids=["no_on_request", "no_off_request", "too_short"])
+def test_ramp_without_a_reading_fails(tmp_path, requests, message):
+    with pytest.raises(BenchError, match=message):
+        power_figures(power_record(tmp_path, requests=requests))
+
+
+def test_request_out_at_the_ramp_start_fails(tmp_path):
+    # RR at 0.85 VDD from 49 us is no request before the ramps, but it is out when the ramp starts
+    path = power_record(tmp_path)
+    rows = [row.split() for row in path.read_text().splitlines()]
+    for step in (49, 50, 51):
+        rows[step][7] = f"{0.85 * VDD:.9e}"
+    path.write_text("".join(" ".join(row) + "\n" for row in rows))
+    with pytest.raises(BenchError, match="request is out at the start of ramp up"):
+        power_figures(path)
+
+
 def test_missing_power_window_fails(tmp_path):
-    path = power_file(tmp_path, range(6), [-1e-7] * 6, [0.0] * 6, [0, 1, 1, 1, 0, 0])
+    count = len(POWER_TIMES)
+    marker = staircase([(0, 0), (10, 1), (20, 0)], steps=POWER_TIMES)
+    ramps = staircase([(0, 0), (50, 1), (90, 0), (100, -1), (140, 0)], steps=POWER_TIMES)
+    path = power_file(tmp_path, POWER_TIMES, [-1e-7] * count, [0.0] * count, marker, ramps=ramps)
     with pytest.raises(BenchError, match="no window B"):
+        power_figures(path)
+
+
+def test_missing_light_column_fails(tmp_path):
+    path = power_record(tmp_path)
+    path.write_text("".join(" ".join(row.split()[:-2]) + "\n" for row in path.read_text().splitlines()))
+    with pytest.raises(BenchError, match="16 fields, expected 18"):
         power_figures(path)
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import statistics
@@ -58,21 +59,83 @@ def test_stored_level_does_not_depend_on_the_reset(tmp_path, name):
     assert abs(figures["event_mv"]) <= 2.0
 
 
-# STATIC POWER AGAINST THE BIAS CURRENTS
-def test_static_power_against_bias_currents(tmp_path):
-    # light just short of the ON threshold, so MONp carries nearly I_ON
-    corner = CORNERS["tt"]
+# STATIC POWER AGAINST THE BIAS CURRENTS AND A HELD LIGHT
+@pytest.fixture(scope="module")
+def power_run(tmp_path_factory):
+    """The power bench at tt and 1 nA on the committed netlist."""
+    folder = tmp_path_factory.mktemp("power")
     body = (ROOT / "benches/power.sp").read_text().splitlines()
-    deck = [body[0]] + committed(corner) + [
-        ".param iph=1n", ".param theta_on={theta_on_tt} dark={dark_tt}"] + body[1:]
-    run("\n".join(deck) + "\n", tmp_path, [])
-    figures = power_figures(tmp_path / "power.txt")
+    deck = [body[0]] + committed(CORNERS["tt"]) + [
+        ".param iph=1n", ".param theta_on={theta_on_tt} theta_off={theta_off_tt} dark={dark_tt}"] + body[1:]
+    run("\n".join(deck) + "\n", folder, [])
+    return folder / "power.txt"
 
+
+def test_static_power_against_bias_currents(power_run):
+    # light just short of the ON threshold, so MONp carries nearly I_ON
+    figures = power_figures(power_run)
     currents = sizes.CURRENTS
-    hand_nw = corner.vdd * (currents["PR"] + currents["SF"] + currents["DIFF"] + currents["ON"] + currents["OFF"]
-                            + 1e-9) * 1e9
-    assert figures["static_nw"] == pytest.approx(hand_nw, rel=0.05)
+    hand_nw = CORNERS["tt"].vdd * (currents["PR"] + currents["SF"] + currents["DIFF"] + currents["ON"]
+                                   + currents["OFF"] + 1e-9) * 1e9
+    assert figures["threshold_nw"] == pytest.approx(hand_nw, rel=0.05)
     assert figures["reset_nw"] < figures["threshold_nw"]
+
+
+def test_trip_reading_against_held_light(tmp_path):
+    # The ramp reading takes the ramp as slow enough that the pixel's power follows Vdiff. The bench's ramp up,
+    # with Vdiff written too, against the same pixel ramped to the light of 100 us before the ON ramp's largest
+    # 10 us average and held there for 1 ms: where the ramp's Vdiff passes the held Vdiff, the ramp's 10 us
+    # average must read the held power, both counted like the bench at iph.
+    from hadpix.measure.power import AVERAGE, power_figures
+    from hadpix.measure.waveform import read_waveform, value_at
+    vdd = CORNERS["tt"].vdd
+    body = (ROOT / "benches/power.sp").read_text().splitlines()
+    head = [body[0]] + committed(CORNERS["tt"]) + [
+        ".param iph=1n", ".param theta_on={theta_on_tt} theta_off={theta_off_tt} dark={dark_tt}"]
+    ramp_deck = head + [line if not line.startswith("wrdata") else line + "\nwrdata vdiff.txt v(xdut.vdiff)"
+                        for line in body[1:]]
+    run("\n".join(ramp_deck) + "\n", tmp_path / "ramp", [])
+    names = ("vdd", "supply", "photo", "rr", "cron", "croff", "marker", "ramps", "light")
+    waveform = read_waveform(tmp_path / "ramp/power.txt", names)
+    vdiff = read_waveform(tmp_path / "ramp/vdiff.txt", ("vdiff",)).signals["vdiff"]
+    signals, times = waveform.signals, waveform.times
+    power = [vdd * (-supply - photo - (light - 1e-9)) * 1e9
+             for supply, photo, light in zip(signals["supply"], signals["photo"], signals["light"])]
+    ramp = [index for index, value in enumerate(signals["ramps"]) if value > 0.5]
+    out = next(index for index in ramp if signals["rr"][index] < 0.9 * vdd)
+    area = [0.0]
+    for index in range(ramp[0], out - 1):
+        area.append(area[-1] + (times[index + 1] - times[index]) * (power[index] + power[index + 1]) / 2)
+    stretch = times[ramp[0]:out]
+
+    def average(first, last):
+        return (value_at(stretch, area, last) - value_at(stretch, area, first)) / (last - first)
+
+    reading, at = max((average(time - AVERAGE, time), time) for time in stretch if time - AVERAGE >= stretch[0])
+    assert reading == pytest.approx(power_figures(tmp_path / "ramp/power.txt")["on_trip_nw"], rel=1e-6)
+    logs = math.log(value_at(times, signals["light"], at - 100e-6) / 1e-9)
+
+    # reset theta_on below 1 nA as the bench does, then the bench's ramp to the light found, then a hold
+    theta = sizes.THETA_ON["tt"]
+    reach = (theta + logs) / 100 + 3.9e-3
+    keep = [line for line in body[1:] if not line.startswith(("VLOG", "+ 3900u", "VRAMP", "VMARK", "wrdata", "tran"))]
+    deck = head + keep
+    deck.insert(deck.index(".control") + 1, "tran 20n 6m 0 200n\n"
+                "meas tran held_supply avg i(vdd) from=5m to=6m\nmeas tran held_photo avg i(vph) from=5m to=6m\n"
+                "meas tran held_light avg v(light) from=5m to=6m\nmeas tran held_vdiff avg v(xdut.vdiff) from=5m to=6m\n"
+                "meas tran held_lowest min v(rr) from=4m to=6m\n"
+                'echo "supply = $&held_supply"\necho "photo = $&held_photo"\necho "light = $&held_light"\n'
+                'echo "vdiff = $&held_vdiff"\necho "lowest = $&held_lowest"')
+    deck.insert(deck.index(".control"), f"VLOG loglight 0 pwl(0 0 2600u 0 2601u {-theta:g} 3900u {-theta:g} "
+                                        f"{reach:g} {logs:g} 6m {logs:g})\nVRAMP ramps 0 0\nVMARK marker 0 0")
+    figures = run("\n".join(deck) + "\n", tmp_path / "held", ["supply", "photo", "light", "vdiff", "lowest"])
+    assert figures["lowest"] > 0.9 * vdd, "the held light gave a request"
+    held = vdd * (-figures["supply"] - figures["photo"] - (figures["light"] - 1e-9)) * 1e9
+
+    # the ramp's Vdiff falls towards the ON threshold; where it passes the held level
+    crossing = next(times[index] for index in range(ramp[0], out) if vdiff[index] <= figures["vdiff"])
+    assert stretch[0] + AVERAGE / 2 <= crossing <= stretch[-1] - AVERAGE / 2
+    assert held == pytest.approx(average(crossing - AVERAGE / 2, crossing + AVERAGE / 2), rel=0.20)
 
 
 # THE SIZING AGAINST THE WHOLE PIXEL AT TT

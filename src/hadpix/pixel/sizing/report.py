@@ -313,6 +313,8 @@ def sizes_module(design: Design, results: dict, notes) -> str:
               f"ARRAY_SHAPE = {tuple(notes['array_shape'])!r}", "", "# measured ON threshold at each corner",
               "THETA_ON = {"]
     lines += [f'    "{corner}": {round(values["theta_on"], 4)!r},' for corner, values in results.items()]
+    lines += ["}", "", "# measured OFF threshold at each corner", "THETA_OFF = {"]
+    lines += [f'    "{corner}": {round(values["theta_off"], 4)!r},' for corner, values in results.items()]
     lines += ["}", "", "# dark current of the chosen well at the 10 pA operating point, at each corner (A); at 27 C and below",
               "# it is mostly the 1e-15 S gmin across the junction", "DARK = {"]
     well = PD_SIDES.index(design.pd_um)

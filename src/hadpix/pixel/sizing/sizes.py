@@ -56,6 +56,15 @@ THETA_ON = {
     "ff_hot": 0.1281,
 }
 
+# measured OFF threshold at each corner
+THETA_OFF = {
+    "tt": 0.1501,
+    "ss_cold": 0.1561,
+    "ss_hot": 0.1481,
+    "ff_cold": 0.1583,
+    "ff_hot": 0.1473,
+}
+
 # dark current of the chosen well at the 10 pA operating point, at each corner (A); at 27 C and below
 # it is mostly the 1e-15 S gmin across the junction
 DARK = {

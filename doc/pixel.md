@@ -107,14 +107,14 @@ The masters sit on their own supply, so the pixel's supply current is its own. T
 | steps (`benches/steps.sp`) | GR released at 20 µs, a reset by RA and CA at 100 µs, +20 % at 400 µs, a second reset at 2.4 ms, −20 % at 2.7 ms; windows of 2 ms | on_events, off_events, wrong_events, partial_requests, request_low_v |
 | gain (`benches/gain.sp`) | a reset by RA and CA at 100 µs, +2 % at 300 µs and back at 450 µs, at 1 nA; windows of 150 µs | gain_up, gain_down, closed_loop (their mean, in which the leakage drift cancels) |
 | latency (`benches/latency.sp`) | a reset, +20 % at 400 µs, a reset, −20 % at 1.3 ms, at iph; windows of 600 µs | latency_on_us, latency_off_us, latency_us (the later), overshoot_pct (Vp's peak before the event over its settled rise) |
-| power (`benches/power.sp`, run by `benches/power.sh`) | reading A at iph from 300 to 400 µs after a reset; a reset at (iph + I_dark)·e^(−0.9·θ_on) − I_dark, a rise back to iph at 1.6 ms and reading B from 2.5 to 2.6 ms | reset_nw, threshold_nw, static_nw (the larger) |
+| power (`benches/power.sp`, run by `benches/power.sh`) | reading A at iph from 300 to 400 µs after a reset; a reset at (iph + I_dark)·e^(−0.9·θ_on) − I_dark, a rise back to iph at 1.6 ms and reading B from 2.5 to 2.6 ms; a reset θ_on below iph at 3.7 ms and a ramp up at 100 per second in log units from 3.9 to 6.4 ms; a reset θ_off above iph at 7.5 ms and a ramp down from 7.7 to 10.2 ms | reset_nw, threshold_nw; on_trip_nw and off_trip_nw, each the largest 10 µs average of its ramp before a request line falls below 0.9·VDD; trip_nw (the larger of the two, project row static_power_trip); static_nw (the largest of the four) |
 | threshold (`benches/threshold.sp`) | at 1 nA, a reset by RA and CA 150 µs before each of four exponential ramps: up and down at 200 per second, up and down at 400 per second, each for a log contrast of 0.3 | theta_on_pct, theta_off_pct (200 per second), theta_on_fast_pct, theta_off_fast_pct, theta_on_zero_pct, theta_off_zero_pct |
 | count (`benches/count.sp`) | at 1 nA, a reset, then a ramp up at 75 per second for a log contrast of 1.8 with no reset between events; a reset and a ramp down at 75 per second for 2.1 | events_on, count_theta_on_pct, crossing_theta_on_pct, ratio_on, dead_on_us, dead_fraction_on, rate_on_hz, rate_eq5_on_hz, and the same for OFF |
 | range (`benches/range.sp`, run by `benches/range.sh`) | the steps bench's sequence at 15 photocurrents from 1 pA to 10 µA in half decades, one ngspice run per level; windows of 20 fC/iph, at least 0.5 ms, and at most 2 ms above 27 °C | range_db, range_low_pa, range_high_na |
 | bandwidth (`benches/bandwidth.sp`) | GR held high; an AC photocurrent on 10 pA, 100 pA, 1 nA, 10 nA and 100 nA | f3db_khz_10p to f3db_khz_100n, Vp's −3 dB frequency against its value at 1 Hz |
 | refractory (`benches/refractory.sp`) | at 1 nA, +50 % at 100, 600 and 1100 µs and −33 % at 350 and 850 µs, each event answered by the periphery; the last event's row request sets a latch on the force input, which holds RA and CA high to 1.3 ms (a capacitor charged only while RR is low, so that the solver cannot set it alone, design review D54) | refractory_us (longest, rst reaching Vdiff), opening_us (least, vin and vdiff parting by 1 mV), settling_us (the stored level within 5 mV under the held reset), margin_us (opening less settling) |
 
-`benches/events.py` turns the waveforms into figures (`hadpix.measure`, a module for each bench). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise follows the sizing's θ_on at each corner, and a deck cannot tell its corner.
+`benches/events.py` turns the waveforms into figures (`hadpix.measure`, a module for each bench). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise and before each ramp follows the sizing's θ_on and θ_off at each corner, and a deck cannot tell its corner. The ramps carry Vdiff through each comparator's trip point at about 75 mV per millisecond, slowly enough that the comparator outputs follow it, so each 10 µs average is the power that the pixel draws with the light held at that level. Each ramp starts a threshold below or above iph, so that its comparator trips with the light near iph, and VPH's share of the power is counted at the light of reading A (iph) throughout: the photocurrent's departure from iph is left out. `tests/test_pixel_benches.py` holds the pixel for 1 ms at the light where the ON ramp's largest average ends and compares the two.
 
 The crossing θ is the ramp's rate times the time from its start to the first full-swing request, which must have the ramp's sign. The light is constant from the release of the reset to the ramp's start, so this is the log contrast that the pixel saw since its reset. Each event also waits for the differencing stage and the comparator, so θ reads high on a ramp in proportion to the rate (design review D29). The threshold bench therefore ramps at two rates and extrapolates θ to zero rate along a straight line, and the sizing's θ windows (θ_on 0.10 to 0.15, θ_off 0.12 to 0.18) apply to that figure as two project rows. The 40 Monte Carlo samples of the σθ rows read the figure at 200 per second, since a common lag moves every sample alike.
 
@@ -128,14 +128,15 @@ The refractory bench gives the pixel four events, 250 µs apart, and lets the pe
 
 ## Results on the schematic
 
-From the `signoff run signoff/pixel.toml` of the CI run at commit fc953fa (2026-12-20), on the design resized for the extracted latency (design review D56):
+From the `signoff run signoff/pixel.toml` of the CI run at commit fc953fa (2026-12-20), on the design resized for the extracted latency (design review D56); the static power rows from the `signoff run signoff/pixel.toml` of 2026-12-20 with the power bench's ramps (issue 27), on the same design:
 
 | Row | Corners and points | Result |
 |---|---|---|
 | steps_on/schematic | five corners, 10 pA to 100 nA | exactly one ON event at all 25 points |
 | steps_off/schematic | same | exactly one OFF event at all 25 points |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
-| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 93 to 442 nW, highest at ff_hot and 100 nA |
+| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | missed: 19.0 to 33.0 µW on the ramps through the trip points, highest at ff_cold and 100 nA, where a comparator output rests between the rails and the first restoring inverters conduct (design review D73); the held readings give 93 to 442 nW |
+| static_power_trip/schematic (project row) | same | missed, the same ramp readings |
 | diff_gain/schematic | five corners | 19.89 to 19.92 |
 | latency/schematic | five corners, 1 nA | 26.4 to 39.0 µs, highest at ss_hot; ON 11.6 to 24.7 µs |
 | latency_fast (stretch) | five corners, 10 nA | 23.3 to 32.3 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
