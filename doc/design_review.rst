@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), D63 to D70 and D72 from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17), D71 from our own review of the floorplan for the pixel whole, and D73 from issue 27. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), D63 to D70 and D72 from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17), D71 from our own review of the floorplan for the pixel whole, D73 from issue 27 and D74 from issue 28. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -379,3 +379,8 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - blocking (static_power)
      - Not yet; starving the inverters alone cut requests short.
      - Power bench ramps; row static_power_trip.
+   * - D74
+     - Issue 28: steps rows hold from a reset before each step; without one, or after GR alone, a first −20 % step at 10 pA can miss its OFF event.
+     - risk (use)
+     - Documented in doc/pixel.md and signoff/pending.
+     - The steps bench's resets.

@@ -29,6 +29,8 @@ The comparator outputs move slowly near their trip points, so each is restored b
 - Mref then charges rst and C_refr from REFR. Mr stops conducting while rst is still 0.4 to 0.9 V below Vdiff, and the refractory period is counted until rst reaches Vdiff, which errs on the long side for the count bench's dead time.
 - GR drives Mgr through an inverter.
 
+After power-up and after every GR pulse, each pixel must be reset through Mr, by RA and CA held high together as the benches do, before its events are used. The level stored at power-up is arbitrary, and releasing GR moves Vdiff towards the ON threshold, so after GR alone the first −20 % step at 10 pA gives no OFF event at ff_hot.
+
 The restoring inverters and the GR inverter share one size, and the six pull-downs another. The sizing code holds RR and CROFF below VDD/10 against the 1 MΩ pull-ups at every corner in its whole-pixel run.
 
 ## Reset and refractory capacitor
@@ -132,8 +134,8 @@ From the `signoff run signoff/pixel.toml` of the CI run at commit fc953fa (2026-
 
 | Row | Corners and points | Result |
 |---|---|---|
-| steps_on/schematic | five corners, 10 pA to 100 nA | exactly one ON event at all 25 points |
-| steps_off/schematic | same | exactly one OFF event at all 25 points |
+| steps_on/schematic | five corners, 10 pA to 100 nA | exactly one ON event at all 25 points, from a pixel reset through RA and CA before each step |
+| steps_off/schematic | same | exactly one OFF event at all 25 points, from a pixel reset through RA and CA before each step |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
 | static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | missed: 19.0 to 33.0 µW on the ramps through the trip points, highest at ff_cold and 100 nA, where a comparator output rests between the rails and the first restoring inverters conduct (design review D73); the held readings give 93 to 442 nW |
 | static_power_trip/schematic (project row) | same | missed, the same ramp readings |
@@ -186,6 +188,8 @@ Each part passes drc, lvs, pex and lef in `signoff run signoff/pixel.toml`, exce
 | Latency at 1 nA on the four extracted parts (project row latency_parts, at most 70 µs) | 45.1 to 56.7 µs over the corners, worst at ss_hot | 26.4 to 39.0 µs on the schematic | `signoff sim signoff/pixel.toml latency_parts` |
 | σθ_on and σθ_off over 40 samples on the four extracted parts (project rows sigma_theta_on_parts and sigma_theta_off_parts, at most 2.1 %) | 1.32 % and 0.63 % (CI run at 701a40d); before the keep-outs of D58, 4 of the 40 samples gave no figure because of the bench's acknowledge latch (design review D70) | 1.07 % and 0.66 % on the schematic | `signoff run signoff/pixel.toml` |
 | Largest coupling from RR, RA, CRON, CROFF or CA to VIN or VDIFF in the logic part (project row logic_coupling, at most 0.2 fF) | below Magic's threshold, read as 0 | | coupling bench |
+
+With no reset between the +20 % and the −20 % step, the four extracted parts joined give no OFF event at 10 pA at ss_cold and ff_cold.
 
 The extraction is of capacitance only, so the DC figures agree. The schematic carries no wiring, so the extracted event delay stays about 1.7 times the schematic's, mostly from VDIFF's 21 fF of wiring on the differencing stage. The sizing's models now carry the wiring, and they agree with the extracted parts as the table shows.
 
