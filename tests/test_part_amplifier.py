@@ -314,7 +314,8 @@ def parts_latency(tmp_path_factory, extraction) -> dict[str, float]:
     design = from_sizes()
     schematic = [Pixel(design).parts()[name].spice() for name in ("PHOTODIODE", "FRONT", "LOGIC")]
     body = (ROOT / "benches/latency_parts.sp").read_text().splitlines()
-    deck = [body[0], header(TT), ".option method=gear", include(design, sizes.THETA_ON, sizes.DARK), *schematic,
+    parts = include(design, sizes.THETA_ON, sizes.THETA_OFF, sizes.DARK)
+    deck = [body[0], header(TT), ".option method=gear", parts, *schematic,
             extraction["amplifier"], extraction["capacitors"], *body[1:]]
     folder = tmp_path_factory.mktemp("parts_latency")
     run("\n".join(deck) + "\n", folder, [])

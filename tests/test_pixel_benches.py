@@ -122,7 +122,8 @@ def test_trip_reading_against_held_light(tmp_path):
     deck = head + keep
     deck.insert(deck.index(".control") + 1, "tran 20n 6m 0 200n\n"
                 "meas tran held_supply avg i(vdd) from=5m to=6m\nmeas tran held_photo avg i(vph) from=5m to=6m\n"
-                "meas tran held_light avg v(light) from=5m to=6m\nmeas tran held_vdiff avg v(xdut.vdiff) from=5m to=6m\n"
+                "meas tran held_light avg v(light) from=5m to=6m\n"
+                "meas tran held_vdiff avg v(xdut.vdiff) from=5m to=6m\n"
                 "meas tran held_lowest min v(rr) from=4m to=6m\n"
                 'echo "supply = $&held_supply"\necho "photo = $&held_photo"\necho "light = $&held_light"\n'
                 'echo "vdiff = $&held_vdiff"\necho "lowest = $&held_lowest"')

@@ -69,7 +69,8 @@ def power_figures(path: str | Path) -> dict[str, float]:
     signals = waveform.signals
     iph = window_average(waveform, signals["light"], "A", lambda value: value > 0.5)
     power = [vdd * (-supply - photo - (light - iph)) * 1e9
-             for vdd, supply, photo, light in zip(signals["vdd"], signals["supply"], signals["photo"], signals["light"])]
+             for vdd, supply, photo, light
+             in zip(signals["vdd"], signals["supply"], signals["photo"], signals["light"])]
 
     reset = window_average(waveform, power, "A", lambda value: value > 0.5)
     threshold = window_average(waveform, power, "B", lambda value: value < -0.5)
