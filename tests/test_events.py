@@ -243,6 +243,17 @@ def test_ramp_without_a_reading_fails(tmp_path, requests, message):
         power_figures(power_record(tmp_path, requests=requests))
 
 
+@pytest.mark.parametrize("level, reading", [(0.91, 5000.0), (0.89, 100.0)])
+def test_request_line_just_either_side_of_the_cut(tmp_path, level, reading):
+    # RR dips to the level from 70 us, where 5000 nW starts: above 0.9 VDD the reading goes on into it
+    path = power_record(tmp_path, spikes=[(70, 82, 5000.0)])
+    rows = [row.split() for row in path.read_text().splitlines()]
+    for step in range(70, 82):
+        rows[step][7] = f"{level * VDD:.9e}"
+    path.write_text("".join(" ".join(row) + "\n" for row in rows))
+    assert power_figures(path)["on_trip_nw"] == pytest.approx(reading, rel=0.01)
+
+
 def test_request_out_at_the_ramp_start_fails(tmp_path):
     # RR at 0.85 VDD from 49 us is no request before the ramps, but it is out when the ramp starts
     path = power_record(tmp_path)

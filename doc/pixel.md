@@ -116,7 +116,7 @@ The masters sit on their own supply, so the pixel's supply current is its own. T
 | bandwidth (`benches/bandwidth.sp`) | GR held high; an AC photocurrent on 10 pA, 100 pA, 1 nA, 10 nA and 100 nA | f3db_khz_10p to f3db_khz_100n, Vp's −3 dB frequency against its value at 1 Hz |
 | refractory (`benches/refractory.sp`) | at 1 nA, +50 % at 100, 600 and 1100 µs and −33 % at 350 and 850 µs, each event answered by the periphery; the last event's row request sets a latch on the force input, which holds RA and CA high to 1.3 ms (a capacitor charged only while RR is low, so that the solver cannot set it alone, design review D54) | refractory_us (longest, rst reaching Vdiff), opening_us (least, vin and vdiff parting by 1 mV), settling_us (the stored level within 5 mV under the held reset), margin_us (opening less settling) |
 
-`benches/events.py` turns the waveforms into figures (`hadpix.measure`, a module for each bench). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise and before each ramp follows the sizing's θ_on and θ_off at each corner, and a deck cannot tell its corner. The ramps carry Vdiff through each comparator's trip point at about 75 mV per millisecond, slowly enough that the comparator outputs follow it, so each 10 µs average is the power that the pixel draws with the light held at that level. Each ramp starts a threshold below or above iph, so that its comparator trips with the light near iph, and VPH's share of the power is counted at the light of reading A (iph) throughout: the photocurrent's departure from iph is left out. `tests/test_pixel_benches.py` holds the pixel for 1 ms at the light that the ON ramp passes 100 µs before its largest average ends, and compares the held power with the ramp's 10 µs average where the ramp's Vdiff passes the held Vdiff (within 20 %): held at the light where the average ends, the pixel fires, because Vdiff still catches up with the ramp's lag.
+`benches/events.py` turns the waveforms into figures (`hadpix.measure`, a module for each bench). A request counts only when its line falls below VDD/3 after having been above 2·VDD/3. An event takes its sign from the column request that falls during its row request. An event of the wrong sign, a second event in a window, an event without a column request, an event outside the windows and a column request without a row request are all wrong events. The power bench is a command rather than a deck, because the light before the rise and before each ramp follows the sizing's θ_on and θ_off at each corner, and a deck cannot tell its corner. The ramps carry Vdiff through each comparator's trip point at 100 per second in log units, slowly enough that the comparator outputs follow Vdiff, so each 10 µs average is the power that the pixel draws with Vdiff held at that level. Each ramp starts a threshold below or above iph, so that its comparator trips with the light near iph, and VPH's share of the power is counted at the light of reading A (iph) throughout: the photocurrent's departure from iph is left out. `tests/test_pixel_benches.py` holds the pixel for 1 ms at the light that the ON ramp passes 100 µs before its largest average ends, and compares the held power with the ramp's 10 µs average where the ramp's Vdiff passes the held Vdiff (within 20 %): held at the light where the average ends, the pixel fires, because Vdiff still catches up with the ramp's lag.
 
 The crossing θ is the ramp's rate times the time from its start to the first full-swing request, which must have the ramp's sign. The light is constant from the release of the reset to the ramp's start, so this is the log contrast that the pixel saw since its reset. Each event also waits for the differencing stage and the comparator, so θ reads high on a ramp in proportion to the rate (design review D29). The threshold bench therefore ramps at two rates and extrapolates θ to zero rate along a straight line, and the sizing's θ windows (θ_on 0.10 to 0.15, θ_off 0.12 to 0.18) apply to that figure as two project rows. The 40 Monte Carlo samples of the σθ rows read the figure at 200 per second, since a common lag moves every sample alike.
 
