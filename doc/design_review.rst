@@ -375,9 +375,9 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - None yet. C_f is still sized on the schematic stage's transient, which carries no wiring; sizing it on the extracted front, or on the transient with VP's wiring, is the next step, together with the steps rows on the extracted pixel, which a second event after an overshoot would break.
      - Listed in signoff/pending as hadpix:sizing:overshoot_model; the latency_parts bench prints the overshoot at every corner.
    * - D73
-     - Issue 27: light held near a trip point leaves a comparator output mid-rail; the first restoring inverters draw 19 to 33 µW.
+     - Issue 27: light held near a trip point leaves a comparator output mid-rail; restoring inverters draw 19 to 33 µW.
      - blocking (static_power)
-     - Not yet; starving the inverters alone cut requests short.
+     - Not yet; starved stages with keepers left off_req weak or off_out slow.
      - Power bench ramps; row static_power_trip.
    * - D74
      - Issue 28: steps rows hold from a reset before each step; without one, or after GR alone, a first −20 % step at 10 pA can miss its OFF event.
