@@ -24,8 +24,8 @@ XPER rr cron croff ra ca force vdd pixel_periphery
 * PARTS
 XPHOTODIODE pd 0 photodiode
 XFRONT vdd 0 vdd pd pr cas sf vp vsf front
-XAMPLIFIER vdd 0 vin vdiff dcas cas diff on off on_out off_out on_n off_req amplifier
-XLOGIC vdd 0 vin vdiff refr rr cron croff ra ca gr on_n off_req rst logic
+XAMPLIFIER vdd 0 vin vdiff dcas cas diff on off on_out off_out on_n off_req rst amplifier
+XLOGIC vdd 0 vin vdiff refr off rr cron croff ra ca gr on_n off_req rst logic
 XCAPACITORS vin vsf vdiff 0 capacitors
 
 * GR once, then RA and CA together for 1 us before each ramp

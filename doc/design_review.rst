@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), D63 to D70 and D72 from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17), D71 from our own review of the floorplan for the pixel whole, D73 from issue 27 and D74 from issue 28. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
+This table carries every finding on the pixel plan: D1 to D16 from the first review round, D17 to D19 from the cases of the second review (issue 6), D20 to D25 from our own sizing runs, D26 to D33 from the review of the sized design and its second simulation, D34 to D38 from our own whole-pixel runs, D39 to D43 from the threshold, count, range, bandwidth and refractory benches, D44 to D55 from the review of the floorplan and the parts (step 5), D56 to D60 from the review of the plan for the pixel whole, D61 and D62 from our own review of the split of the code into the sizing, the pixel cell and the bench figures (issue 16), D63 to D70 and D72 from our own review of the comparators and the differencing stage as resized for the extracted latency (issue 17), D71 from our own review of the floorplan for the pixel whole, D73 from issue 27, D74 from issue 28, and D75 and D76 from our own review of the keepers of issue 27. D20 to D25 and D34 onwards were not put to outside reviewers, and are entered here in the same form. Each row names the failing case, how much it matters, the fix or the reason for none, and the test or run that covers it. Where that test or run does not exist yet, the row says so and names the build step that adds it. The steps are those of the plan: 1 core, Mos and mirrors; 2 pairs, capacitor array and guard rings; 3 sizing code; 4 pixel netlist and schematic benches; 5 pixel layout and extracted benches; 6 faults and geometric checks; 7 views and datasheet.
 
 Severity is *blocking* where a binding row or a required fault cannot pass without the fix, *risk* where a row may fail at some corner, and *process* where the finding concerns the flow or the test plan.
 
@@ -258,12 +258,12 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - Wiring in the parts adds capacitance from VIN to VDIFF (0.47 fF in the amplifier, 0.2 fF in the logic) in parallel with C2's 19.2 fF, so the closed-loop gain falls. On the extracted amplifier with the schematic's C1 and C2 it is 19.47 at tt, against 19.94 on the schematic.
      - risk (diff_gain after extraction)
      - VDD shield tracks between the VIN and VDIFF tracks brought the amplifier's share down from 15.8 fF in its first draft, and to 0.41 fF with the 1/2 µm comparator finger (D56). The sizing's gain model now takes every coupling beside C1 and C2 from the wiring budgets (D57, D64).
-     - ``tests/test_part_amplifier.py``: the extracted amplifier on the extracted array gives 19.57 at tt, inside the sizing's 19.5 to 20.5 (the former strict xfail now passes), and the gain model with the wiring that the wiring check reads from the same extraction gives 19.57, within 0.2 (test run of 2026-12-20). Row diff_gain on the extracted pixel (step 5, the pixel whole).
+     - ``tests/test_part_amplifier.py``: the extracted amplifier on the extracted array gives 19.68 at tt, inside the sizing's 19.5 to 20.5 (the former strict xfail now passes), and the gain model with the wiring that the wiring check reads from the same extraction gives 19.57, within 0.2 (test run of 2026-12-21). Row diff_gain on the extracted pixel (step 5, the pixel whole).
    * - D50
      - The comparator outputs and VDIFF carry wiring capacitance that the sizing's latency model leaves out (OFF_OUT 12.5 fF against 6 fF of gates, ON_OUT 5.5 fF against 3 fF, VDIFF 34 fF). On the extracted amplifier a step of 1.3 thresholds takes 91.5 µs for OFF and 59.3 µs for ON at tt, against 44.9 and 29.0 µs on the schematic.
      - risk (latency after extraction)
      - The fix of D56: the first restoring inverters and a cascode on OFF_OUT in the amplifier, a shorter comparator finger, and the wiring budgets in the sizing's latency model.
-     - The project row latency_parts (the latency bench on the four extracted parts, at most 70 µs at 1 nA): 45.1 to 56.7 µs over the corners (``signoff sim signoff/pixel.toml latency_parts``, 2026-12-20). The event delay of a step of 1.3 thresholds, extracted against the schematic, stays a strict xfail in ``tests/test_part_amplifier.py`` (49.5 against 29.6 µs for OFF), because the schematic carries no wiring. Row latency on the extracted pixel (step 5, the pixel whole).
+     - The project row latency_parts (the latency bench on the four extracted parts, at most 70 µs at 1 nA): 37.0 to 46.9 µs over the corners (``signoff run signoff/pixel.toml``, 2026-12-21). The event delay of a step of 1.3 thresholds, extracted against the part's schematic, stays a strict xfail in ``tests/test_part_amplifier.py`` (37.1 against 20.8 µs for OFF, test run of 2026-12-21), because the schematic carries no wiring. Row latency on the extracted pixel (step 5, the pixel whole).
    * - D51
      - signoff extracts with the kit's nominal capacitances only. For a met2 and met3 crossing the kit's maximum table gives about 45 % more, so a coupling of 0.2 fF at nominal could be about 0.29 fF at the high-capacitance corners.
      - risk (check)
@@ -375,12 +375,22 @@ Severity is *blocking* where a binding row or a required fault cannot pass witho
      - None yet. C_f is still sized on the schematic stage's transient, which carries no wiring; sizing it on the extracted front, or on the transient with VP's wiring, is the next step, together with the steps rows on the extracted pixel, which a second event after an overshoot would break.
      - Listed in signoff/pending as hadpix:sizing:overshoot_model; the latency_parts bench prints the overshoot at every corner.
    * - D73
-     - Issue 27: light held near a trip point leaves a comparator output mid-rail; restoring inverters draw 19 to 33 µW.
+     - Issue 27: light held near a trip point left a comparator output mid-rail; the inverters drew 19 to 33 µW.
      - blocking (static_power)
-     - Not yet; starved stages with keepers left off_req weak or off_out slow.
+     - Starved first stages; reset-gated keepers snap ON_N and OFF_OUT.
      - Power bench ramps; row static_power_trip.
    * - D74
      - Issue 28: steps rows hold from a reset before each step; without one, or after GR alone, a first −20 % step at 10 pA can miss its OFF event.
      - risk (use)
      - Documented in doc/pixel.md and signoff/pending.
      - The steps bench's resets.
+   * - D75
+     - The keepers make each path a latch while rst is high. At ngspice's default reltol of 1e-3 the solver jumped into OFF_OUT's latched state during ON events, giving events of both signs in count and threshold decks.
+     - risk (simulation)
+     - The pixel benches and the sizing's whole-pixel run use reltol = 1e-5; the tests that run bench decks take the benches' options from ``signoff/pixel.toml``.
+     - The count, threshold and steps benches at every corner and the 40 σθ samples (``signoff run signoff/pixel.toml``).
+   * - D76
+     - off_k and on_k rest low on a finger's 1 to 4 nA. A kick on either above an nFET's threshold would close its keeper and fire a false event.
+     - risk (function)
+     - Not yet. Both nodes stay inside their parts, and no bench reads their coupling.
+     - Not yet; step 5 adds their couplings to the pixel's coupling bench.

@@ -27,7 +27,7 @@ def echo(name: str, expression: str) -> list[str]:
 
 
 PARTS = {"mfb": "front", "mn": "front", "mcas": "front", "mpr": "front", "msf": "front",
-         "mr": "logic", "mref": "logic", "mra": "logic"}
+         "mr": "logic", "mref": "logic", "mra": "logic", "mon1r": "logic", "moff1r": "amplifier"}
 
 
 def parameter(device: str, model: str, name: str) -> str:
@@ -103,9 +103,11 @@ BAND = 5e-3
 def refractory(tmp_path_factory):
     folder = tmp_path_factory.mktemp("refractory")
     before = (["op"] + echo("mr_cgg", parameter("mr", PFET, "cgg"))
-              + echo("mref_capbd", parameter("mref", PFET, "capbd")) + echo("mra_capbd", parameter("mra", NFET, "capbd")))
+              + echo("mref_capbd", parameter("mref", PFET, "capbd")) + echo("mra_capbd", parameter("mra", NFET, "capbd"))
+              + echo("mon1r_cgg", parameter("mon1r", NFET, "cgg")) + echo("moff1r_cgg", parameter("moff1r", NFET, "cgg")))
     after = ["wrdata refractory.txt v(xdut.rst) v(xdut.vin) v(xdut.vdiff) v(xdut.vsf)"]
-    expected = ["refractory_us", "opening_us", "settling_us", "margin_us", "mr_cgg", "mref_capbd", "mra_capbd"]
+    expected = ["refractory_us", "opening_us", "settling_us", "margin_us", "mr_cgg", "mref_capbd", "mra_capbd",
+                "mon1r_cgg", "moff1r_cgg"]
     figures = run(deck("refractory", before, after), folder, expected)
 
     # wrdata writes the time beside every vector
@@ -155,12 +157,14 @@ def resets(waves):
 
 
 def test_refractory_against_charge_on_rst(refractory):
-    # I_REFR charges C_refr, Mr's gate and the drain junctions of Mref and MRA from the NAND's low level to
-    # the release level of the longest event; the handshake's hold at the low level (under 1 us) is left out
+    # I_REFR charges C_refr, the gates of Mr and of the keepers' RST switches and the drain junctions of Mref
+    # and MRA from the NAND's low level to the release level of the longest event; the handshake's hold at the
+    # low level (under 1 us) is left out
     f, waves = refractory
     longest = max(resets(waves), key=lambda event: event["release"] - event["start"])
     design = from_sizes()
-    capacitance = design.refractory.capacitance_ff() * 1e-15 + f["mr_cgg"] + f["mref_capbd"] + f["mra_capbd"]
+    capacitance = (design.refractory.capacitance_ff() * 1e-15 + f["mr_cgg"] + f["mon1r_cgg"] + f["moff1r_cgg"]
+                   + f["mref_capbd"] + f["mra_capbd"])
     hand = capacitance * (longest["level"] - longest["low"]) / design.i_refr
     assert f["refractory_us"] * 1e-6 == pytest.approx(hand, rel=0.15)
 
@@ -219,6 +223,10 @@ def test_refractory_without_capacitor_voids_run(tmp_path):
     assert re.search(r"(?m)^Error: 2 resets of rst between 0\.00035 and 0\.0006 s", log)
 
 
+# Since the keepers of issue 27 put their RST switches' gates on rst, the pixel without C_refr keeps a positive
+# margin at tt in this bench, so the case that held the margin negative is a listed miss (review D68).
+@pytest.mark.xfail(strict=True, reason="a positive margin without C_refr at tt since the keepers of issue 27: "
+                   "refractory 13.47 us, margin 8.50 us (test run of 2026-12-21)")
 def test_refractory_without_capacitor_misses_the_margin(tmp_path):
     # Mr opens before the stored level has settled, which is what C_refr is grown against (review D31, D32)
     figures = run(deck("refractory", netlist=without_capacitor), tmp_path,

@@ -4,13 +4,14 @@ from pathlib import Path
 
 import pytest
 
+from conftest import BENCH_OPTIONS
 from hadpix.geometry import Drawing
 from hadpix.pixel import floorplan, regions
 from hadpix.pixel.parts.amplifier import ARRANGEMENT, Amplifier, comparator_dummies, comparator_rows
 from hadpix.pixel.sizing import sizes
 from hadpix.pixel.sizing.budgets import GAIN
 from hadpix.pixel.sizing.corners import header, load_corners
-from hadpix.pixel.sizing.design import from_sizes, line, subcircuits
+from hadpix.pixel.sizing.design import from_sizes, subcircuits
 from hadpix.pixel.sizing.ngspice import run
 from hadpix.pixel.sizing.operating import OPEN_LOOP, operating_deck, simulate
 from hadpix.pixel.sizing.search import NO_WIRING, derive, pelgrom, wiring_for
@@ -61,12 +62,13 @@ def conductors(drawing: Drawing, net: str) -> list:
 
 
 def test_off_out_stays_under_the_comparator_rows(part):
-    """MOFFp's drains meet on off_x, so OFF_OUT joins only MOFFC's drain, MOFFn's drain and MOFF1's gates."""
+    """MOFFp's drains meet on off_x, so OFF_OUT joins only MOFFC's drain, MOFFn's drain, the gates of MOFF1 and
+    MOFFK's pFET, and the keeper's drain over Mdn."""
     rows_bottom = min(box.bottom for box in part.drawing.boxes("poly", "VDIFF"))
     assert conductors(part.drawing, "OFF_OUT")
     assert max(box.top for box in conductors(part.drawing, "OFF_OUT")) < rows_bottom
     box = part.drawing.region("met1", "OFF_OUT").bbox() + part.drawing.region("met2", "OFF_OUT").bbox()
-    assert box.width() + box.height() < 8000
+    assert box.width() + box.height() < 11000
 
 
 def test_off_x_is_named_in_the_drawing_but_is_no_port(part):
@@ -192,21 +194,21 @@ def test_budgets_cover_the_measured_wiring(measured_wiring):
 def figures(tmp_path_factory, extracted) -> dict[str, float]:
     # the sizing's operating deck with extracted copies beside its own stages, on the same bias masters:
     # one in unity feedback for the reset level, two at +-10 uV for A_ol, and one per comparator with its
-    # input held where its output sits at half the supply
+    # input held where its output sits at half the supply; RST low holds OFF_OUT's keeper open
     deck = operating_deck(TT, from_sizes())
     deck.lines += [
         extracted,
-        f"XEF vdd 0 xvin xvin {PINS} xon_f xoff_f xonn_f xoffr_f amplifier",
+        f"XEF vdd 0 xvin xvin {PINS} xon_f xoff_f xonn_f xoffr_f 0 amplifier",
         "EXP xino_p 0 xvin 0 1", f"VXP xini_p xino_p {OPEN_LOOP:g}",
-        f"XEP vdd 0 xini_p xout_p {PINS} xon_p xoff_p xonn_p xoffr_p amplifier",
+        f"XEP vdd 0 xini_p xout_p {PINS} xon_p xoff_p xonn_p xoffr_p 0 amplifier",
         "EXM xino_m 0 xvin 0 1", f"VXM xini_m xino_m {-OPEN_LOOP:g}",
-        f"XEM vdd 0 xini_m xout_m {PINS} xon_m xoff_m xonn_m xoffr_m amplifier",
+        f"XEM vdd 0 xini_m xout_m {PINS} xon_m xoff_m xonn_m xoffr_m 0 amplifier",
         # The comparator loops take a gain of 100, not the sizing's 1000, with which ngspice reaches this
         # deck's operating point only by source stepping. The output then sits about 1 mV off half the
         # supply, a few uV at the input.
-        "ETXON xonin xvin xson mid 100", f"XEON vdd 0 xvin xonin {PINS} xson xson_off xson_n xson_r amplifier",
+        "ETXON xonin xvin xson mid 100", f"XEON vdd 0 xvin xonin {PINS} xson xson_off xson_n xson_r 0 amplifier",
         "ETXOFF xoffin xvin xsoff mid 100",
-        f"XEOFF vdd 0 xvin xoffin {PINS} xsoff_on xsoff xsoff_n xsoff_r amplifier",
+        f"XEOFF vdd 0 xvin xoffin {PINS} xsoff_on xsoff xsoff_n xsoff_r 0 amplifier",
     ]
     deck.figure("x_v_reset", "v(xvin)")
     deck.figure("x_a_ol", f"(v(xout_m) - v(xout_p)) / {2 * OPEN_LOOP:g}")
@@ -239,7 +241,7 @@ def closed_loop(tmp_path_factory, extraction) -> dict[str, float]:
             f"VDD vdd 0 {TT.vdd:g}", "XBIAS pr cas sf diff dcas on off refr vdd 0 bias", "VSF vsf 0 dc 1.5 ac 1",
             "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off dcas comparators",
             f"XC1 vin vsf {cap} m={design.units_c1}", f"XC2 vin vdiff {cap} m=1",
-            f"XE vdd 0 xvin xvdiff {PINS} xon xoff xon_n xoff_r amplifier", "XEC xvin vsf xvdiff 0 capacitors",
+            f"XE vdd 0 xvin xvdiff {PINS} xon xoff xon_n xoff_r vdd amplifier", "XEC xvin vsf xvdiff 0 capacitors",
             # a reset of 100 Tohm holds the floating inputs at the amplifiers' own levels, its pole below 0.1 Hz
             "RRESET vin vdiff 1e14", "RXRESET xvin xvdiff 1e14",
             ".control", "set num_threads=1", "op", "ac lin 1 100 100",
@@ -277,16 +279,17 @@ def delays(tmp_path_factory, extraction, figures) -> dict[str, float]:
     on = off + OVERDRIVE * (figures["off_trip"] - figures["on_trip"]) / design.units_c1
     vsf = (f"pwl(0 1.5 {OFF_STEP:g} 1.5 {OFF_STEP + 1e-7:g} {1.5 + off:.6g} {ON_STEP:g} {1.5 + off:.6g} "
            f"{ON_STEP + 1e-7:g} {1.5 + on:.6g})")
-    deck = ["event delay of the schematic and the extracted amplifier", header(TT), subcircuits(design),
+    # the part's own schematic beside its extraction, renamed, so that the two differ only by the wiring; a reset
+    # on RST before the first step opens OFF_OUT's keeper in both, which the operating point may find closed
+    schematic = Amplifier(design).spice().replace(".subckt amplifier ", ".subckt amplifier_schematic ")
+    deck = ["event delay of the schematic and the extracted amplifier", header(TT), subcircuits(design), schematic,
             extraction["amplifier"], extraction["capacitors"],
             f"VDD vdd 0 {TT.vdd:g}", "XBIAS pr cas sf diff dcas on off refr vdd 0 bias", f"VSF vsf 0 {vsf}",
-            "XA vin vdiff vdd 0 diff dcas cas amp", "XCMP vdiff on_out off_out vdd 0 on off dcas comparators",
+            f"VRST rst 0 pwl(0 {TT.vdd:g} 10u {TT.vdd:g} 10.01u 0 {OFF_STEP / 2:g} 0 {OFF_STEP / 2 + 1e-8:g} {TT.vdd:g})",
+            f"XS vdd 0 vin vdiff {PINS} on_out off_out on_n off_r rst amplifier_schematic",
             f"XC1 vin vsf {cap} m={design.units_c1}", f"XC2 vin vdiff {cap} m=1", "RRESET vin vdiff 1e14",
-            f"XE vdd 0 xvin xvdiff {PINS} xon_out xoff_out xon_n xoff_r amplifier", "XEC xvin vsf xvdiff 0 capacitors",
+            f"XE vdd 0 xvin xvdiff {PINS} xon_out xoff_out xon_n xoff_r rst amplifier", "XEC xvin vsf xvdiff 0 capacitors",
             "RXRESET xvin xvdiff 1e14"]
-    for output, restored in (("on_out", "on_n"), ("off_out", "off_r")):
-        deck += [line(f"M{output}P", f"{restored} {output} vdd vdd", design.minvp),
-                 line(f"M{output}N", f"{restored} {output} 0 0", design.minvn)]
     names = []
     deck += [".control", "set num_threads=1", f"tran 50n {ON_STEP + 500e-6:g}"]
     for prefix in ("", "x"):
@@ -300,9 +303,11 @@ def delays(tmp_path_factory, extraction, figures) -> dict[str, float]:
 
 
 # The sizing's model now carries the wiring budgets, the schematic does not: VDIFF's 21 fF of wiring slows the
-# differencing stage, and the extracted part takes 49.5 us for the OFF step and 28.0 us for the ON step, the
-# schematic 29.6 and 15.2 us (test run of 2026-12-20, 1/2 um finger)
-@pytest.mark.xfail(strict=True, reason="VDIFF's wiring, about a third of its load, is not in the schematic")
+# differencing stage and ON_OUT's 5.7 fF the rise to MON1's starved trip point, and the extracted part takes
+# 37.1 us for the OFF step and 36.9 us for the ON step to its restored outputs, the part's schematic 20.8 and
+# 17.8 us (test run of 2026-12-21); ON_N falls on MON1's starving current here, with no keeper from the logic
+@pytest.mark.xfail(strict=True, reason="the parts' wiring, a third of VDIFF's load and most of ON_OUT's, is not in "
+                   "the schematic")
 @pytest.mark.parametrize("event", ["off", "on"])
 def test_event_delay_follows_the_schematic(delays, event):
     assert delays[f"x{event}_us"] <= 1.2 * delays[f"{event}_us"]
@@ -315,7 +320,7 @@ def parts_latency(tmp_path_factory, extraction) -> dict[str, float]:
     schematic = [Pixel(design).parts()[name].spice() for name in ("PHOTODIODE", "FRONT", "LOGIC")]
     body = (ROOT / "benches/latency_parts.sp").read_text().splitlines()
     parts = include(design, sizes.THETA_ON, sizes.THETA_OFF, sizes.DARK)
-    deck = [body[0], header(TT), ".option method=gear", parts, *schematic,
+    deck = [body[0], header(TT), f".option {BENCH_OPTIONS}", parts, *schematic,
             extraction["amplifier"], extraction["capacitors"], *body[1:]]
     folder = tmp_path_factory.mktemp("parts_latency")
     run("\n".join(deck) + "\n", folder, [])

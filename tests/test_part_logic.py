@@ -12,6 +12,7 @@ from hadpix.units import to_nm
 
 HANDSHAKE = ("RR", "RA", "CRON", "CROFF", "CA", "cron_x", "croff_x", "nand_x")
 REQUESTS = ("ON_N", "on_req", "OFF_REQ")   # logic levels from the amplifier's first inverters on
+KEEPER = ("on_k", "on1_k", "OFF")          # the sense node, the keeper's stack node and the sense load's bias
 CONDUCTORS = ("poly", "li", "met1", "met2", "met3", "met4")
 
 
@@ -67,7 +68,7 @@ def test_metal_stops_half_a_spacing_inside_the_left_edge(logic):
     clear = floorplan.clearance("met2")
     assert logic.drawing.bbox(["met2"]).left == left + clear
     assert logic.drawing.bbox(["met1"]).left >= left + clear
-    for net in ("VDIFF", "GR", "ON_N", "CA", "VDD", "VSS"):
+    for net in ("VDIFF", "GR", "ON_N", "CA", "OFF", "VDD", "VSS"):
         assert min(box.left for box in logic.drawing.boxes("met2", net)) == left + clear, net
 
 
@@ -87,9 +88,9 @@ def test_refractory_capacitor_is_one_square(logic):
 # COUPLING
 def test_handshake_keeps_away_from_vin_and_vdiff(logic):
     """A drawn proxy for the extracted coupling: the handshake nets stay 5 um from VIN and VDIFF on every
-    conducting layer, and ON_N and the request nodes 1 um, with the VDD bar between them."""
+    conducting layer, and ON_N, the request nodes and the keeper's nets 1 um, with the VDD bar between them."""
     quiet = net_region(logic.drawing, ("VIN", "VDIFF"))
-    for nets, distance in ((HANDSHAKE, 5000), (REQUESTS, 1000)):
+    for nets, distance in ((HANDSHAKE, 5000), (REQUESTS + KEEPER, 1000)):
         for net in nets:
             near = quiet.separation_check(net_region(logic.drawing, (net,)), distance)
             assert near.is_empty(), f"{net} comes within {distance} nm of VIN or VDIFF"
@@ -97,7 +98,7 @@ def test_handshake_keeps_away_from_vin_and_vdiff(logic):
 
 def test_no_handshake_wire_crosses_vin_or_vdiff(logic):
     quiet = net_region(logic.drawing, ("VIN", "VDIFF"))
-    for net in HANDSHAKE + REQUESTS:
+    for net in HANDSHAKE + REQUESTS + KEEPER:
         assert (quiet & net_region(logic.drawing, (net,))).is_empty(), net
 
 

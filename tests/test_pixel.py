@@ -124,7 +124,7 @@ def test_parts_bench_joins_the_parts_as_the_pixel_does(bench):
 
 def test_parts_bench_check_finds_a_swapped_net():
     deck = PARTS_BENCHES[0].read_text()
-    swapped = deck.replace("on_n off_req amplifier", "off_req on_n amplifier")
+    swapped = deck.replace("on_n off_req rst amplifier", "off_req on_n rst amplifier")
     assert swapped != deck
     expected = {instance.name: (instance.target.name, [BENCH_NETS.get(net, net.lower()) for net in instance.nets])
                 for instance in Pixel().netlist()}

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import BENCH_OPTIONS
 from hadpix.measure.power import power_figures
 from hadpix.measure.threshold import threshold_figures
 from hadpix.pixel.sizing import sizes
@@ -19,8 +20,8 @@ SETTLE = 200e-6
 
 
 def committed(corner) -> list[str]:
-    """Models, the committed pixel netlist and bench parts, gear integration as the benches use."""
-    return [header(corner), ".option method=gear", (ROOT / "views/spice/pixel.spice").read_text(),
+    """Models, the committed pixel netlist and bench parts, with the benches' solver options."""
+    return [header(corner), f".option {BENCH_OPTIONS}", (ROOT / "views/spice/pixel.spice").read_text(),
             (ROOT / "benches/pixel_parts.spice").read_text()]
 
 
@@ -166,11 +167,11 @@ def test_gain_against_sizing(tmp_path, sized):
 
 
 def test_event_time_against_latency_bench(tmp_path, sized):
-    # the sizing's whole-pixel run times its OFF event from a -20 % step at 1 nA to the fall of RA, and the
-    # latency bench from a -20 % step at 1.2 nA to the fall of RR, which the handshake keeps within a microsecond
+    # the sizing's whole-pixel run times its OFF event from a -20 % step at 1 nA to the fall of RR, and the
+    # latency bench from a -20 % step at 1.2 nA to the same fall
     from hadpix.measure.latency import latency_figures
     figures = latency_figures(bench("latency", tmp_path, "1n"))
-    assert sized["event_time"] * 1e6 == pytest.approx(figures["latency_off_us"], rel=0.10)
+    assert sized["request_time"] * 1e6 == pytest.approx(figures["latency_off_us"], rel=0.10)
 
 
 def test_overshoot_against_three_node_model(tmp_path, sized):
@@ -245,7 +246,7 @@ SAMPLES = 40
 def mismatch_sample(folder: Path, seed: int) -> dict[str, float]:
     corner = CORNERS["tt"]
     body = (ROOT / "benches/threshold.sp").read_text().splitlines()
-    deck = [body[0], header(corner, mismatch=True), f".option seed={seed} method=gear",
+    deck = [body[0], header(corner, mismatch=True), f".option seed={seed} {BENCH_OPTIONS}",
             (ROOT / "views/spice/pixel.spice").read_text(), (ROOT / "benches/pixel_parts.spice").read_text()] + body[1:]
     run("\n".join(deck) + "\n", folder, [])
     return threshold_figures(folder / "threshold.txt")

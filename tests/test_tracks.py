@@ -259,7 +259,7 @@ def test_an_unknown_net_fails():
 
 
 def test_every_part_takes_its_ports_from_the_netlist():
-    assert port_nets()["logic"] == ("VDD", "VSS", "REFR", "RR", "CRON", "CROFF", "RA", "CA", "GR")
+    assert port_nets()["logic"] == ("VDD", "VSS", "REFR", "OFF", "RR", "CRON", "CROFF", "RA", "CA", "GR")
     assert port_nets()["capacitors"] == ("VSS",)
 
 

@@ -205,6 +205,9 @@ class Row:
         drawing.rect("li", columns[0] - LI_END, cy, columns[-1] + LICON + LI_END, cy + LICON, self.rail)
         left, right = min(0, columns[0] - MCON_END), max(self.length, columns[-1] + MCON + MCON_END)
         drawing.rect("met1", left, self.rail_y - WIRE // 2, right, self.rail_y + WIRE // 2, self.rail)
+        self._rail_vias(drawing, left, right)
+
+    def _rail_vias(self, drawing: Drawing, left: int, right: int) -> None:
         for x in spread(right - left, VIA, VIA_PITCH, VIA_END):
             drawing.rect("via1", left + x, self.rail_y - VIA // 2, left + x + VIA, self.rail_y + VIA // 2)
 

@@ -69,6 +69,7 @@ RULES = {
     "npc.1": 0.27,
     # poly
     "poly.2": 0.21,        # poly spacing
+    "poly.4": 0.075,       # poly on field to diffusion spacing
     "poly.7": 0.25,        # diffusion extension beyond the gate
     "poly.8": 0.13,        # poly extension beyond diffusion
     # contacts

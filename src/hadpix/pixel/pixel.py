@@ -43,9 +43,9 @@ class Pixel(Cell):
             Instance("FRONT", parts["FRONT"], ("VDD", "VSS", "VPH", "PD", "PR", "CAS", "SF", "vp", "vsf")),
             Instance("AMPLIFIER", parts["AMPLIFIER"],
                      ("VDD", "VSS", "vin", "vdiff", "DCAS", "CAS", "DIFF", "ON", "OFF", "on_out", "off_out", "on_n",
-                      "off_req")),
+                      "off_req", "rst")),
             Instance("LOGIC", parts["LOGIC"],
-                     ("VDD", "VSS", "vin", "vdiff", "REFR", "RR", "CRON", "CROFF", "RA", "CA", "GR", "on_n",
+                     ("VDD", "VSS", "vin", "vdiff", "REFR", "OFF", "RR", "CRON", "CROFF", "RA", "CA", "GR", "on_n",
                       "off_req", "rst")),
             Instance("CAPACITORS", parts["CAPACITORS"], ("vin", "vsf", "vdiff", "VSS")),
         ]

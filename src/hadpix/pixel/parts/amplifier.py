@@ -1,11 +1,13 @@
-"""The cascoded differencing amplifier, the two comparators with the OFF cascode, and the first restoring inverters."""
+"""The cascoded differencing amplifier, the two comparators with the OFF cascode, the first restoring stages and
+OFF_OUT's keeper."""
 
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
 from ...cell import Instance
-from ...draw import LI_END, LICON, MCON, TAP_HEIGHT, TRACK_PITCH, VIA, VIA_END, WIRE, Row
+from ...draw import (CONTACT_PITCH, LI_END, LICON, MCON, MCON_END, TAP_HEIGHT, TRACK_PITCH, VIA, VIA_END, WIRE,
+                      Row, spread)
 from ...geometry import Drawing
 from ...primitives.mos import label_ports
 from ...tech import rule_nm
@@ -38,9 +40,13 @@ COMPARATOR_GAPS = (0, 150, 150, 100)
 # rail inside the rows' n-well, each pFET over its nFET and MOFFC's drain over MOFFn's, so that one met1 riser
 # joins each pair. Mdpc stands on row 0's rail left of the links, over MON1p. The capacitor array lands VDIFF on
 # met2 over row 0's diffusion, where the row has no met2, so row 0 is placed with that band on the landing.
-# VIN and VSF land in a column that the bottom rail crosses on met1 only; Mdn stands beyond it.
+# VIN and VSF land in a column that the bottom rail crosses on met1 only; Mdn stands beyond it. OFF_OUT's keeper
+# hangs over Mdn from a tap of its own, in a corner that the n-well leaves out.
 GAP = rule_nm("difftap.15a")   # between two diffusions of one row
 LINK_OFFSET = 500              # first vertical link beyond the rows' ends
+TAP_TO_WELL_DIFFUSION = 760    # p-tap to diffusion in an n-well, Magic's diff/tap.20 in thick oxide
+STRAP_WIDTH = 500              # poly straps under the lower level, which carry OFF to MON1S and MOFFKn
+STRAP_TOP = -rule_nm("poly.8") - rule_nm("poly.2")
 PAD = 170                      # half height of the met1 pad under a stub's mcon and via1
 
 # vertical links at the rows' ends, from the rows outwards, "" for a free track; VIN's is crossed by quiet tracks
@@ -108,12 +114,17 @@ class GroupedRow(Row):
     pads: tuple[str, ...] = ()   # gate nets whose stub ends on a pad in the first slot, with no track
     tap_contacts: bool = True    # False where another row's tap contacts the same tap
     gaps: tuple[int, ...] = ()   # space below each upper track beyond the track pitch
+    straps: tuple[str, ...] = ()   # gate nets joined by poly outside the row, with no contact
 
     def __post_init__(self):
         # the rail may take tracks among the others as a shield; they meet at the links, not in the row
         span, self.span = self.span, None
         super().__post_init__()
         self.span = span
+        for net in self.straps:
+            index = self.upper.index(net)
+            del self.upper[index]
+            del self.upper_y[-1]
         self.jumpers = [net for net in self.jumpers if net not in (self.rail, "")]
         if span is not None:
             self.x_left, self.x_right = span
@@ -125,7 +136,7 @@ class GroupedRow(Row):
     def groups(self) -> list[tuple[str, list[int]]]:
         found: list[tuple[str, list[int]]] = []
         for index, net in enumerate(self.gates):
-            if net == self.rail:
+            if net == self.rail or net in self.straps:
                 continue
             if found and found[-1][0] == net and found[-1][1][-1] == index - 1:
                 found[-1][1].append(index)
@@ -164,6 +175,8 @@ class GroupedRow(Row):
         for index, net in enumerate(self.gates):
             gx = self.gate_x(index)
             drawing.rect("poly", gx, -rule_nm("poly.8"), gx + self.l, poly_top, net)
+            if net in self.straps:
+                continue
             x = self.contact_x(index)
             drawing.rect("licon", x, y, x + LICON, y + LICON)
             drawing.rect("li", x, y - LI_END, x + LICON, y + LICON + 90, net)
@@ -182,7 +195,8 @@ class GroupedRow(Row):
             drawing.rect("met1", x - WIRE // 2, track - PAD, x + WIRE // 2, track + PAD, net)
             self._via(drawing, x, track, net)
         npc = rule_nm("licon.15")
-        first, last = self.contact_x(0), self.contact_x(len(self.gates) - 1)
+        contacted = [index for index, net in enumerate(self.gates) if net not in self.straps]
+        first, last = self.contact_x(contacted[0]), self.contact_x(contacted[-1])
         drawing.rect("npc", first - npc, y - npc, last + LICON + npc, y + LICON + npc)
 
     def _tap(self, drawing: Drawing) -> None:
@@ -205,6 +219,44 @@ class GroupedRow(Row):
 
 
 @dataclass
+class LocalRow(GroupedRow):
+    """A row with no tracks: each diffusion takes met1 over its contacts, each gate a pad, and the part wires
+    them. The tap stands as close to the diffusion as the rules allow."""
+
+    internal: tuple[str, ...] = ()   # nodes between two gates, left without contacts
+
+    def __post_init__(self):
+        super().__post_init__()
+        self.lower, self.lower_y, self.track_y, self.jumpers = [], [], {}, []
+        self.rail_y = -(rule_nm("difftap.15b") + TAP_HEIGHT // 2)
+
+    def _regions(self, drawing: Drawing) -> None:
+        rows = spread(self.w, LICON, CONTACT_PITCH, rule_nm("licon.5c"))
+        top = rows[-1] + LICON
+        for index, net in enumerate(self.regions):
+            if net in self.internal:
+                continue
+            x = self.region_x(index) + half(self.sd - LICON)
+            for y in rows:
+                drawing.rect("licon", x, y, x + LICON, y + LICON)
+                drawing.rect("mcon", x, y, x + MCON, y + MCON, net)
+            drawing.rect("li", x, rows[0] - LI_END, x + LICON, top + LI_END, net)
+            wire_x = x + half(LICON - WIRE)
+            bottom = self.rail_y if net == self.rail else rows[0] - MCON_END
+            drawing.rect("met1", wire_x, bottom, wire_x + WIRE, top + MCON_END, net)
+
+    def region_centre(self, net: str) -> int:
+        index = self.regions.index(net)
+        return self.region_x(index) + half(self.sd - LICON) + half(LICON)
+
+    def _rail_vias(self, drawing: Drawing, left: int, right: int) -> None:
+        pass
+
+    def _tracks(self, drawing: Drawing) -> None:
+        pass
+
+
+@dataclass
 class Strip:
     """Segments of one polarity and width side by side from x, all on the same tracks."""
 
@@ -219,12 +271,14 @@ class Strip:
     pads: tuple[str, ...] = ()
     tap_contacts: bool = True
     gaps: tuple[int, ...] = ()
+    straps: tuple[str, ...] = ()
 
     def rows(self) -> list[tuple[GroupedRow, int]]:
         placed, x = [], self.x
         for segment in self.segments:
             row = GroupedRow(self.polarity, self.w, segment.l, list(segment.regions), list(segment.gates), self.rail,
-                             lower=list(self.lower), upper=list(self.upper), pads=self.pads, gaps=self.gaps)
+                             lower=list(self.lower), upper=list(self.upper), pads=self.pads, gaps=self.gaps,
+                             straps=self.straps)
             if row.lower != self.lower or row.upper != self.upper:
                 raise ValueError(f"segment {segment} has nets off the tracks {self.lower} and {self.upper}")
             placed.append((row, x))
@@ -272,7 +326,7 @@ class Strip:
             piece = Drawing()
             GroupedRow(self.polarity, self.w, row.l, list(row.regions), list(row.gates), self.rail,
                        lower=list(self.lower), upper=list(self.upper), span=span, reach=local,
-                       pads=self.pads, tap_contacts=self.tap_contacts, gaps=self.gaps).draw(piece)
+                       pads=self.pads, tap_contacts=self.tap_contacts, gaps=self.gaps, straps=self.straps).draw(piece)
             drawing.place(piece, x, self.y, {net: net for net in piece.nets()}, "")
 
         rail_y = self.tracks()[self.rail][0]
@@ -410,7 +464,7 @@ class Amplifier(Part):
     @property
     def ports(self) -> tuple[str, ...]:
         return ("VDD", "VSS", "VIN", "VDIFF", "DCAS", "CAS", "DIFF", "ON", "OFF", "ON_OUT", "OFF_OUT", "ON_N",
-                "OFF_REQ")
+                "OFF_REQ", "RST")
 
     def netlist(self) -> list[Instance]:
         d = self.design
@@ -426,10 +480,20 @@ class Amplifier(Part):
             Instance("MOFFN", d.moffn, ("OFF_OUT", "OFF", "VSS", "VSS")),
         ]
 
-        # first restoring inverters, so that only logic levels leave the part
-        for name, source, sink in (("MON1", "ON_OUT", "ON_N"), ("MOFF1", "OFF_OUT", "OFF_REQ")):
-            instances += [Instance(f"{name}P", d.minvp, (sink, source, "VDD", "VDD")),
-                          Instance(f"{name}N", d.minvn, (sink, source, "VSS", "VSS"))]
+        # first ON stage, its nFET starved on OFF's bias, so that ON_OUT held between the rails draws no more than
+        # that current; ON_N's keeper is in the logic
+        instances += [Instance("MON1P", d.minvp, ("ON_N", "ON_OUT", "VDD", "VDD")),
+                      Instance("MON1N", d.minvn, ("ON_N", "ON_OUT", "on1_s", "VSS")),
+                      Instance("MON1S", d.minvn, ("on1_s", "OFF", "VSS", "VSS"))]
+
+        # OFF_OUT's keeper, closed by MOFFK's pFET once OFF_OUT falls a threshold below VDD and opened by the
+        # reset, so that OFF_OUT leaves the band where MOFF1 conducts from VDD to VSS
+        instances += [Instance("MOFFKP", d.minvp, ("off_k", "OFF_OUT", "VDD", "VDD")),
+                      Instance("MOFFKN", d.minvn, ("off_k", "OFF", "VSS", "VSS")),
+                      Instance("MOFF1R", d.minvn, ("OFF_OUT", "RST", "off1_k", "VSS")),
+                      Instance("MOFF1K", d.minvn, ("off1_k", "off_k", "VSS", "VSS")),
+                      Instance("MOFF1P", d.minvp, ("OFF_REQ", "OFF_OUT", "VDD", "VDD")),
+                      Instance("MOFF1N", d.minvn, ("OFF_REQ", "OFF_OUT", "VSS", "VSS"))]
 
         # the dummies at the ends of the comparator rows
         dummy = d.mdp.renamed("MDUMMY", fingers=1)
@@ -464,10 +528,13 @@ class Amplifier(Part):
 
         # DEVICES, each inverter's pFET over its nFET. The pFETs under row 0 share its tap and Mdpc's, whose
         # contacts would otherwise interleave with their own.
-        on_n = strip("n", d.minvn, ("ON_N", "VSS"), "ON_OUT", ["ON_N", "", ""])
-        on_p = strip("p", d.minvp, ("ON_N", "VDD"), "ON_OUT", ["ON_N", ""])
-        off_n = strip("n", d.minvn, ("VSS", "OFF_REQ"), "OFF_OUT", ["OFF_REQ", "", ""])
-        off_p = strip("p", d.minvp, ("VDD", "OFF_REQ"), "OFF_OUT", ["OFF_REQ", ""])
+        # MON1S's gate is a poly strap from MOFFn's, and MOFFK's pFET shares MOFF1's diffusion
+        on_n = Strip("n", d.minvn.w_nm, [Segment(d.minvn.l_nm, ("VSS", "on1_s", "ON_N"), ("OFF", "ON_OUT"))], "VSS",
+                     ["ON_N", "on1_s", ""], ["ON_OUT"], pads=("ON_OUT",), straps=("OFF",))
+        on_p = strip("p", d.minvp, ("VDD", "ON_N"), "ON_OUT", ["ON_N", ""])
+        off_n = strip("n", d.minvn, ("OFF_REQ", "VSS"), "OFF_OUT", ["OFF_REQ", "", ""])
+        off_p = Strip("p", d.minvp.w_nm, [Segment(d.minvp.l_nm, ("OFF_REQ", "VDD", "off_k"), ("OFF_OUT", "OFF_OUT"))],
+                      "VDD", ["OFF_REQ", "off_k"], ["OFF_OUT"], pads=("OFF_OUT",))
         cascode_n = strip("n", d.mdnc, ("VDIFF", "dn_b"), "CAS", ["VDIFF", "dn_b", ""])
         tail = strip("n", d.mdn, ("dn_b", "VSS"), "DIFF", ["", "dn_b", ""])
         cascode_p = strip("p", d.mdpc, ("dp_a", "VDIFF"), "DCAS", ["VDIFF", "dp_a"], pads=False)
@@ -483,7 +550,8 @@ class Amplifier(Part):
 
         # COLUMNS: MON1 and Mdpc left of the links, Mdnc's drain under VDIFF's link, then the comparators'
         # nFETs with MOFFC's drain over MOFFn's, then MOFF1; the upper level keeps its rail clear of the links
-        on_n.x = on_p.x = edge - on_n.length
+        on_n.x = edge - on_n.length
+        on_p.x = edge - on_p.length
         cascode_p.x = edge - cascode_p.length
         cascode_n.x = left["VDIFF"] - cascode_n.via("VDIFF")
         drain = max(cascode_n.end + GAP + sinks.via("OFF_OUT"),
@@ -561,21 +629,119 @@ class Amplifier(Part):
         link(drawing, "ON_OUT", on_n.via("ON_OUT"), [pad_y(lower, on_n), pad_y(upper_left, on_p)], vias=False)
         link(drawing, "ON_N", on_n.via("ON_N"), ys("ON_N", (lower, on_n), (upper_left, on_p)), vias=False)
         link(drawing, "OFF_OUT", off_n.via("OFF_OUT"), [pad_y(lower, off_n), pad_y(upper, off_p)], vias=False)
+        drawing.rect("met1", off_n.via("OFF_OUT") - WIRE // 2, pad_y(upper, off_p) - WIRE // 2,
+                     off_p.via("OFF_OUT") + WIRE // 2, pad_y(upper, off_p) + WIRE // 2, "OFF_OUT")
         link(drawing, "OFF_REQ", off_n.via("OFF_REQ"), ys("OFF_REQ", (lower, off_n), (upper, off_p)), vias=False)
         link(drawing, "OFF_OUT", drain, ys("OFF_OUT", (lower, sinks), (upper, cascode_off)), vias=False)
         step = pad_y(lower, off_n)
         link(drawing, "OFF_OUT", drain, [step])
-        drawing.rect("met2", drain - VIA // 2 - VIA_END, step - WIRE // 2, off_n.via("OFF_OUT"), step + WIRE // 2,
-                     "OFF_OUT")
+        probe = Drawing()
+        upper.draw(probe)
+        cut = probe.bbox(["nwell"]).right
+        row_tap = rows[0].y + rows[0].row.rail_y - TAP_HEIGHT // 2
+        keeper = self._keeper(drawing, tail, off_p, upper, cut, step, start, bottom, row_tap)
+        drawing.rect("met2", drain - VIA // 2 - VIA_END, step - WIRE // 2, keeper, step + WIRE // 2, "OFF_OUT")
         step = pad_y(lower, on_n)
         link(drawing, "ON_OUT", sinks.via("ON_OUT"), [step])
         drawing.rect("met2", on_n.via("ON_OUT"), step - WIRE // 2, sinks.via("ON_OUT") + VIA // 2 + VIA_END,
                      step + WIRE // 2, "ON_OUT")
 
-        # one n-well over the rows and the pFETs under them, one thick-oxide marker over the part
-        cover(drawing, drawing, {"nwell": "VDD"})
+        self._strap(drawing, "OFF")
+
+        # one n-well over the rows and the pFETs under them, but for the keeper's corner right of MOFF1's pFETs;
+        # one thick-oxide marker over the part
+        box = drawing.bbox(["nwell"])
+        drawing.rect("nwell", box.left, box.bottom, cut, box.top, "VDD")
+        drawing.rect("nwell", cut, self._rows_well(drawing, cut), box.right, box.top, "VDD")
         drawing.merge_layer("hvi")
         off_x = max(drawing.boxes("met2", "off_x"), key=lambda box: box.width())
         drawing.label("met2", "off_x", off_x.center().x, off_x.center().y)
         label_ports(drawing, self.ports)
         return drawing
+
+    # OFF_OUT'S KEEPER
+    @staticmethod
+    def _rows_well(drawing: Drawing, cut: int) -> int:
+        """Bottom of the comparator rows' n-well right of the upper level's pFETs."""
+        return min(box.bottom for box in drawing.boxes("nwell") if box.right > cut)
+
+    def _keeper(self, drawing: Drawing, tail: Strip, off_p: Strip, upper: Level, cut: int, step: int, start: int,
+                bottom: int, row_tap: int) -> int:
+        """MOFF1R, MOFF1K and MOFFKn on one diffusion over Mdn, hanging from a tap under the rows' n-well.
+        MOFFKn's gate drops past Mdn's right end to the poly strap on OFF, the tap joins VSS down Mdn's VSS
+        strip, off_k runs on met2 from MOFFK's pFET clear of the VSF landing, and OFF_OUT rises from its met2
+        step at MOFF1n's gate pad."""
+        d = self.design
+        row = LocalRow("n", d.minvn.w_nm, d.minvn.l_nm, ["OFF_OUT", "off1_k", "VSS", "off_k"], ["RST", "off_k", "OFF"],
+                       "VSS", pads=("RST", "off_k"), straps=("OFF",), internal=("off1_k",))
+        tail_row = tail.row
+        stub = tail.x + tail_row.stub_x([0])
+        x0 = max(tail.x + tail_row.gate_x(0) + tail_row.l - row.gate_x(2) - row.l // 2, cut + rule_nm("difftap.9"))
+        y0 = min(self._rows_well(drawing, cut) - rule_nm("difftap.11"), row_tap - TAP_TO_WELL_DIFFUSION) - 50 \
+            + row.rail_y - TAP_HEIGHT // 2
+        for gate in (0, 1):
+            pad = x0 + row.stub_x([gate])
+            if abs(pad - stub) < WIRE + rule_nm("m1.2") + 100:
+                raise ValueError(f"{self.name}: the keeper's pad at {pad} comes too near Mdn's DIFF stub at {stub}")
+        piece = Drawing()
+        row.draw(piece)
+        drawing.place(piece, x0, y0, {net: net for net in piece.nets()}, "", flip=db.Trans.M0)
+        pad_y = y0 - row.upper_y[0]
+        diffusion = y0 - row.w
+        middle = y0 - row.w // 2
+
+        # gate pads on met2, for RST's label and off_k's wire
+        for gate in (0, 1):
+            x = x0 + row.stub_x([gate])
+            drawing.rect("met2", x - VIA // 2 - VIA_END, pad_y - WIRE // 2, x + VIA // 2 + VIA_END, pad_y + WIRE // 2,
+                         row.gates[gate])
+
+        # MOFFKn's gate down past Mdn's right end to the poly strap on OFF under the lower level
+        gate = x0 + row.gate_x(2)
+        leg = tail.end + rule_nm("poly.4")
+        gate_bottom = y0 - row.gate_contact_y - LICON - rule_nm("licon.8a")
+        joint = diffusion - rule_nm("poly.4") - 65      # the leg passes under the keeper's diffusion
+        drawing.rect("poly", leg, STRAP_TOP - STRAP_WIDTH, leg + STRAP_WIDTH, joint, "OFF")
+        drawing.rect("poly", gate, gate_bottom, leg + STRAP_WIDTH, joint, "OFF")
+
+        # VSS from Mdn's strip up to the keeper's tap
+        strip_x = tail.x + tail_row.region_x(len(tail_row.regions) - 1) + half(tail_row.sd - WIRE)
+        drawing.rect("met1", strip_x, tail_row.w // 2, strip_x + WIRE, y0 - row.rail_y + WIRE // 2, "VSS")
+
+        # off_k on met2 beside the VSF landing: down from MOFFK's pFET drain on met1, over to the keeper's gate and drain
+        landing = local_box("vsf_landing").moved(start, bottom)
+        wire_y = diffusion - (diffusion - pad_y) // 2 + WIRE // 2 + 30
+        drain_p = off_p.via("off_k")
+        via_x = max(drain_p, landing.right + rule_nm("m2.2") + VIA // 2 + VIA_END)
+        drawing.rect("met1", drain_p - WIRE // 2, wire_y - WIRE // 2, drain_p + WIRE // 2, upper.at(off_p.row.w // 2),
+                     "off_k")
+        drawing.rect("met1", drain_p - WIRE // 2, wire_y - WIRE // 2, via_x + VIA // 2 + VIA_END, wire_y + WIRE // 2,
+                     "off_k")
+        drain_k = x0 + row.region_centre("off_k")
+        pad_k = x0 + row.stub_x([1])
+        drawing.rect("met2", via_x - VIA // 2 - VIA_END, wire_y - WIRE // 2, drain_k + VIA // 2 + VIA_END,
+                     wire_y + WIRE // 2, "off_k")
+        drawing.rect("met2", pad_k - WIRE // 2, pad_y, pad_k + WIRE // 2, wire_y, "off_k")
+        drawing.rect("met1", drain_k - WIRE // 2, wire_y - VIA // 2 - VIA_END, drain_k + WIRE // 2, middle, "off_k")
+        for x in (via_x, drain_k):
+            drawing.rect("via1", x - VIA // 2, wire_y - VIA // 2, x + VIA - VIA // 2, wire_y + VIA - VIA // 2)
+
+        # OFF_OUT from the met2 step at MOFF1n's gate pad up to the keeper's drain
+        drain_out = x0 + row.region_centre("OFF_OUT")
+        drawing.rect("met2", drain_out - VIA // 2 - VIA_END, step - WIRE // 2, drain_out + VIA // 2 + VIA_END,
+                     step + WIRE // 2, "OFF_OUT")
+        link(drawing, "OFF_OUT", drain_out, [step])
+        drawing.rect("met1", drain_out - WIRE // 2, step, drain_out + WIRE // 2, middle, "OFF_OUT")
+        return drain_out
+
+    @staticmethod
+    def _strap(drawing: Drawing, net: str) -> None:
+        """A poly strap under the lower level's diffusions from the first gate on the net to the furthest poly
+        on the net to the right."""
+        gates = sorted((box for box in drawing.boxes("poly", net) if box.bottom == -rule_nm("poly.8")),
+                       key=lambda box: box.left)
+        right = max(box.right for box in drawing.boxes("poly", net))
+        for gate in gates:
+            drawing.rect("poly", gate.left, STRAP_TOP - STRAP_WIDTH, gate.left + STRAP_WIDTH, gate.bottom, net)
+        drawing.rect("poly", gates[0].left, STRAP_TOP - STRAP_WIDTH, right, STRAP_TOP, net)
+

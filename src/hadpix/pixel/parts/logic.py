@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from ...cell import Instance
-from ...draw import VIA, VIA_END, WIRE, Row
+from ...draw import TRACK_PITCH, VIA, VIA_END, WIRE, Row
 from ...geometry import Drawing
 from ...primitives.cap_array import TAB, VIA2, VIA3, top_plate
 from ...tech import rule_nm
@@ -75,8 +75,8 @@ class Logic(Part):
 
     @property
     def ports(self) -> tuple[str, ...]:
-        return ("VDD", "VSS", "VIN", "VDIFF", "REFR", "RR", "CRON", "CROFF", "RA", "CA", "GR", "ON_N", "OFF_REQ",
-                "RST")
+        return ("VDD", "VSS", "VIN", "VDIFF", "REFR", "OFF", "RR", "CRON", "CROFF", "RA", "CA", "GR", "ON_N",
+                "OFF_REQ", "RST")
 
     def netlist(self) -> list[Instance]:
         d = self.design
@@ -89,12 +89,20 @@ class Logic(Part):
             Instance("CREFR", d.refractory, ("RST", "VSS")),
         ]
 
-        # GR's inverter, and the ON path's second inverter so that both requests are active high; the first
-        # inverters stand beside the comparators in the amplifier
+        # GR's inverter
         inverter = (d.minvp, d.minvn)
-        for name, source, sink in (("MGRI", "GR", "grb"), ("MON2", "ON_N", "on_req")):
-            instances += [Instance(f"{name}P", inverter[0], (sink, source, "VDD", "VDD")),
-                          Instance(f"{name}N", inverter[1], (sink, source, "VSS", "VSS"))]
+        instances += [Instance("MGRIP", inverter[0], ("grb", "GR", "VDD", "VDD")),
+                      Instance("MGRIN", inverter[1], ("grb", "GR", "VSS", "VSS"))]
+
+        # the ON path's second inverter, so that both requests are active high. MONK, a pFET on ON_N loaded
+        # by a finger on OFF's bias, turns on_k high once ON_N falls a threshold below VDD; on_k closes the
+        # keeper that pulls ON_N down, enabled while RST is high, so ON_N leaves the band where MON2 conducts
+        instances += [Instance("MON2P", inverter[0], ("on_req", "ON_N", "VDD", "VDD")),
+                      Instance("MON2N", inverter[1], ("on_req", "ON_N", "VSS", "VSS")),
+                      Instance("MONKP", inverter[0], ("on_k", "ON_N", "VDD", "VDD")),
+                      Instance("MONKN", inverter[1], ("on_k", "OFF", "VSS", "VSS")),
+                      Instance("MON1R", d.mkeep, ("ON_N", "RST", "on1_k", "VSS")),
+                      Instance("MON1K", d.mkeep, ("on1_k", "on_k", "VSS", "VSS"))]
 
         # open-drain requests: RR on either event, the column request once RA arrives
         pull = d.mpull
@@ -131,6 +139,9 @@ class Logic(Part):
             "pulls": row(d.mpull, ["CRON", "cron_x", "VSS", "RR", "VSS", "croff_x", "CROFF"],
                          ["RA", "on_req", "on_req", "OFF_REQ", "OFF_REQ", "RA"],
                          ["CRON", "cron_x", "RR", "croff_x", "CROFF"], ["RA", "on_req", "OFF_REQ"]),
+            "sense_p": row(d.minvp, ["VDD", "on_k"], ["ON_N"], ["on_k"], ["ON_N"]),
+            "sense_n": row(d.minvn, ["VSS", "on_k"], ["OFF"], ["on_k"], ["OFF"]),
+            "keeper": row(d.mkeep, ["ON_N", "on1_k", "VSS"], ["RST", "on_k"], ["ON_N", "on1_k"], ["RST", "on_k"]),
         }
 
     def placement(self) -> tuple[dict[str, Placed], dict[str, int]]:
@@ -138,7 +149,10 @@ class Logic(Part):
 
         The switches and the starving pFET stand on the VDD rail. The inverters' pFETs hang below the
         switches, mirrored, and share their gate tracks with the nFETs under them. The NAND and the pull-downs
-        hang below the nFETs' VSS rail, mirrored, so that the handshake is at the bottom and VIN at the top."""
+        hang below the nFETs' VSS rail, mirrored, so that the handshake is at the bottom and VIN at the top.
+        In the right column MONK's pFET hangs from the VDD rail and its nFET stands on the VSS rail. The keeper
+        hangs above the starving pFET from a VSS rail of its own, clear of the n-well, which is merged into one
+        rectangle up to the switches' well, and its RST track lines up with the switches'."""
         rows = self.rows()
 
         # TIERS
@@ -149,6 +163,9 @@ class Logic(Part):
         handshake_rail = y["inverters_n"] + n.rail_y - RAIL_PITCH
         y["nand"] = handshake_rail + rows["nand"].rail_y
         y["pulls"] = handshake_rail + rows["pulls"].rail_y
+        y["sense_p"] = rows["sense_p"].rail_y - RAIL_PITCH
+        y["sense_n"] = y["inverters_n"] + n.rail_y - rows["sense_n"].rail_y
+        y["keeper"] = y["switches"] + rows["switches"].upper_y[0] + rows["keeper"].upper_y[0]
 
         # COLUMNS AND CHANNEL; RA's vertical runs below grb's, in the same place
         left_rows = ("switches", "inverters_p", "nand")
@@ -157,13 +174,23 @@ class Logic(Part):
              "inverters_p": 0, "inverters_n": 0}
         tracks_end = max(x[name] + rows[name].x_right for name in left_rows)
         first = max(left + SPACING + WIRE // 2, tracks_end + SPACING + END)
-        channel = {net: first + index * CHANNEL_PITCH for index, net in enumerate(("RST", "grb", "on_req"))}
+        verticals = ("RST", "grb", "on_req", "ON_N", "on_k")
+        channel = {net: first + index * CHANNEL_PITCH for index, net in enumerate(verticals)}
         channel["RA"] = channel["grb"]
         right = channel["on_req"] + WIRE // 2 + SPACING
-        x.update({"starve": right, "pulls": right})
+        x["pulls"] = right
 
-        mirrored = {"inverters_p", "nand", "pulls"}
+        # ON_N's and on_k's verticals stop above the pull-downs, which stay under them
+        upper = channel["on_k"] + WIRE // 2 + SPACING
+        x.update({name: upper for name in ("starve", "sense_p", "sense_n", "keeper")})
+
+        mirrored = {"inverters_p", "nand", "pulls", "sense_p", "keeper"}
         placed = {name: Placed(row, x[name], y[name], name in mirrored) for name, row in rows.items()}
+        lowest = min(placed["sense_n"].track("on_k"), placed["inverters_n"].track("ON_N")) - END
+        if lowest - placed["pulls"].track("VSS") - WIRE // 2 < SPACING:
+            raise ValueError(f"{self.name}: ON_N's or on_k's vertical reaches the pull-downs")
+        if placed["keeper"].track("on_k") - placed["starve"].track("REFR") < TRACK_PITCH:
+            raise ValueError(f"{self.name}: the keeper's on_k track is closer than a track pitch to REFR's")
         return placed, channel
 
     # DRAWING
@@ -181,6 +208,7 @@ class Logic(Part):
             ys = [placed[name].track(net) for name in names]
             drawing.rect("met2", left, min(ys) - WIRE // 2, right, max(ys) + WIRE // 2, net)
         self._screen(drawing, placed["switches"])
+        self._keeper_rail(drawing, placed)
 
         self._outputs(drawing, placed["switches"])
         self._outline(drawing)
@@ -194,10 +222,12 @@ class Logic(Part):
     def _channel(self, drawing: Drawing, placed: dict[str, Placed], channel: dict[str, int]) -> None:
         """Verticals between the columns, each reached by its rows' tracks from the left or the right."""
         links = {
-            "RST": ("switches", "starve", "nand"),
+            "RST": ("switches", "starve", "nand", "keeper"),
             "grb": ("switches", "inverters_p", "inverters_n"),
             "RA": ("nand", "pulls"),
             "on_req": ("inverters_p", "inverters_n", "pulls"),
+            "ON_N": ("inverters_n", "sense_p", "keeper"),
+            "on_k": ("sense_p", "sense_n", "keeper"),
         }
         for net, names in links.items():
             x = channel[net]
@@ -209,6 +239,7 @@ class Logic(Part):
                     drawing.rect("met2", row.right - 5, y - WIRE // 2, x + END, y + WIRE // 2, net)
                 else:
                     drawing.rect("met2", x - END, y - WIRE // 2, row.left + 5, y + WIRE // 2, net)
+            for y in sorted(set(ys)):
                 self._via(drawing, x, y)
 
     def _screen(self, drawing: Drawing, switches: Placed) -> None:
@@ -220,6 +251,18 @@ class Logic(Part):
         rail = switches.at(row.rail_y)
         drawing.rect("met1", x - WIRE // 2, rail, x + WIRE // 2, y + END, "VDD")
         self._via(drawing, x, y)
+
+    def _keeper_rail(self, drawing: Drawing, placed: dict[str, Placed]) -> None:
+        """The keeper's VSS rail drops on met1 to the VSS bar just right of the starving pFET, whose met1
+        ends with its diffusion. The keeper's rail carries met1 over its tap, so the drop needs a via only
+        at the bar."""
+        x = placed["starve"].end + SPACING + WIRE // 2
+        if placed["pulls"].end + SPACING > x - WIRE // 2:
+            raise ValueError(f"{self.name}: the keeper's VSS drop would end over the pull-downs' rail")
+        top = placed["keeper"].track("VSS")
+        bar = placed["sense_n"].track("VSS")
+        drawing.rect("met1", x - WIRE // 2, bar - END, x + WIRE // 2, top + WIRE // 2, "VSS")
+        self._via(drawing, x, bar)
 
     def _outputs(self, drawing: Drawing, switches: Placed) -> None:
         """VIN and VDIFF leave on met1 verticals left of the switches, up to the top edge of the region,
@@ -312,6 +355,7 @@ class Logic(Part):
         left = box.left + EDGE_CLEAR
         ends = {
             "GR": ("inverters_n", left), "ON_N": ("inverters_n", left), "CA": ("nand", left),
+            "OFF": ("sense_n", left),      # under the pixel's OFF column on met3
             "OFF_REQ": ("pulls", box.right), "REFR": ("starve", box.right), "RA": ("pulls", box.right),
             "RR": ("pulls", box.right), "CRON": ("pulls", box.right), "CROFF": ("pulls", box.right),
         }

@@ -21,6 +21,7 @@ SPREAD_MAX = 1e-3                   # V, stored level after short and long reset
 REQUEST_LOW = 0.1                   # request lines below VDD/10 against the 1 Mohm pull-ups
 DRAIN_MIN_UT = 4                    # V_DS of the amplifier devices in units of U_T
 INVERTER_INPUT = 2e-15              # F, the restoring inverter's gate on each comparator output
+ON_N_LOAD = 6e-15                   # F, ON_N's gates, drains and wire to the logic, an estimate
 FINGER_CHOICES = ((1.0, 4.0), (0.5, 4.0), (1.0, 2.0), (0.5, 2.0))   # W, L of Mdp's, MONp's and MOFFp's finger
 STAGE_BUDGET = {"photoreceptor": 6e-6, "follower": 5e-6, "differencing": 13e-6, "comparator": 6e-6}  # at 1 nA
 I_DIFF_CHOICES = [5e-9, 10e-9, 15e-9, 20e-9]

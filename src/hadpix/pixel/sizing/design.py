@@ -46,6 +46,7 @@ class Design:
     minvp: Mos
     minvn: Mos
     mpull: Mos
+    mkeep: Mos      # ON_N keeper and its RST switch, weaker than MON1's pFET fully on
     # bias currents (A)
     i_pr: float
     i_sf: float

@@ -87,8 +87,13 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
                    "ETON onin vdiff son mid 1000", "XCMPON onin son son_off vdd 0 on off dcas comparators",
                    "ETOFF offin vdiff soff mid 1000", "XCMPOFF offin soff_on soff vdd 0 on off dcas comparators"]
 
-    # restoring inverter with its input on its output, at its trip point
-    deck.lines += [line("MTRIPP", "vtrip vtrip vdd vdd", design.minvp), line("MTRIPN", "vtrip vtrip 0 0", design.minvn)]
+    # first restoring stages with their inputs on their outputs, at their trip points: MON1 with its nFET starved
+    # on OFF's bias, and the pFETs on OFF_OUT and on ON_N that close the keepers, each loaded by a finger on
+    # OFF's bias
+    deck.lines += [line("MTRIPP", "vtrip vtrip vdd vdd", design.minvp), line("MTRIPN", "vtrip vtrip trip_s 0", design.minvn),
+                   line("MTRIPS", "trip_s off 0 0", design.minvn),
+                   line("MOFFKP", "voffk voffk vdd vdd", design.minvp), line("MOFFKN", "voffk off 0 0", design.minvn),
+                   line("MONKP", "vonk vonk vdd vdd", design.minvp), line("MONKN", "vonk off 0 0", design.minvn)]
 
     # NAND stack off, output held high: its leakage is what the refractory pull-up must beat
     deck.lines += ["VNAND nand_out 0 {vdd}", line("MRAL", "nand_out 0 nand_mid 0", design.mra),
@@ -127,6 +132,11 @@ def operating_deck(corner: Corner, design: Design) -> Deck:
     deck.figure("a_ol", f"(v(outm) - v(outp)) / {2 * OPEN_LOOP:g}")
     deck.figure("v_cas", "v(cas)")
     deck.figure("inv_trip", "v(vtrip)")
+    deck.figure("starve_on", _op("xmtrips", NFET_OP, "id"))
+    deck.figure("off_keeper_trip", "v(voffk)")
+    deck.figure("off_keeper_load", _op("xmoffkn", NFET_OP, "id"))
+    deck.figure("on_n_trip", "v(vonk)")
+    deck.figure("on_n_load", _op("xmonkn", NFET_OP, "id"))
     deck.figure("v_dcas", "v(dcas)")
     deck.figure("nand_leak", "abs(i(vnand))")
     deck.figure("on_trip", "v(onin) - v(vdiff)")
@@ -164,7 +174,7 @@ def pixel_deck(corner: Corner, design: Design) -> Deck:
 
     # trapezoidal steps of 200 ns let the NAND output jump by 2 V when the acknowledges fall
     deck.lines += [
-        ".option method=gear",
+        ".option method=gear reltol=1e-5",
         Pixel(design).spice(), photodiode(design), periphery(),
         f"VPIX vpix 0 {vdd:g}", f"VPH vph 0 {vdd:g}",
         "XDUT vpix 0 vph pd pr cas sf diff dcas on off refr rr cron croff ra ca gr pixel",
@@ -194,6 +204,7 @@ def pixel_deck(corner: Corner, design: Design) -> Deck:
         "let slope = (rst_late - rst_early) / (late - early)",
         f"meas tran supply_rest avg i(vpix) from={short_end + 150e-6:g} to={LONG_RESET[0] - 1e-6:g}",
         f"meas tran photo_rest avg i(vph) from={short_end + 150e-6:g} to={LONG_RESET[0] - 1e-6:g}",
+        f"meas tran requested when v(rr)={vdd / 3:g} fall=1 td={OFF_STEP:g}",
         f"meas tran acknowledged when v(ra)={vdd / 2:g} fall=1 td={OFF_STEP:g}",
         f"let stored_at = acknowledged + {SETTLE:g}",
         "meas tran stored find v(xdut.vdiff) at=$&stored_at",
@@ -205,7 +216,8 @@ def pixel_deck(corner: Corner, design: Design) -> Deck:
     for name, expression in (("refractory", "refractory"), ("injection_slow", "after_long - level_long"),
                              ("injection_fast", "after_gr - gr_level"), ("rst_slope", "slope"),
                              ("reset_spread", "after_short - after_long"), ("event_spread", "stored - after_long"),
-                             ("event_time", f"acknowledged - {OFF_STEP:g}"), ("rr_low", "rr_low"),
+                             ("event_time", f"acknowledged - {OFF_STEP:g}"),
+                             ("request_time", f"requested - {OFF_STEP:g}"), ("rr_low", "rr_low"),
                              ("croff_low", "croff_low"), ("pixel_rest", "-supply_rest - photo_rest"),
                              ("c_unit", "-unit_current / 1e5"), ("c_f", "-cf_current / 1e5")):
         deck.figure(name, expression)

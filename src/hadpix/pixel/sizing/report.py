@@ -14,27 +14,30 @@ GENERATOR = "hadpix.pixel.sizing (python -m hadpix.pixel.sizing)"
 STAGES = ("photoreceptor", "follower", "differencing", "comparator", "logic")
 
 
-# the study of the stretch row latency_fast, from `.venv/bin/python benches/review/latency_study.py` and the
-# latency_parts bench (`signoff sim signoff/pixel.toml latency_parts`), both on 2026-12-20
+# the study of the stretch row latency_fast: the attempts from `.venv/bin/python benches/review/latency_study.py` of
+# 2026-12-20, the bench figures from `signoff run signoff/pixel.toml` and the tests of 2026-12-21
 LATENCY_STUDY = """### Latency against the extracted parts
 
 The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the \
 photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that \
-each comparator's excess current must carry to the restoring inverter's trip point. The model carries the wiring \
-budgets. Against the latency bench run on the extracted amplifier and capacitor array with the other parts from their \
-schematics, at tt and 1 nA, the model reads 22.5 µs for ON and 37.5 µs for OFF where the parts give 25.2 and 45.0 µs, \
-when both take the wiring that the wiring check reads from the same extraction (`tests/test_part_amplifier.py`, run \
-of 2026-12-20). The latency_parts bench, with all four parts extracted, reads 45.1 to 56.7 µs at 1 nA over the \
-corners (`signoff sim signoff/pixel.toml latency_parts`, 2026-12-20), within the 70 µs that the routing and the bias \
-block leave of the 100 µs row.
+each comparator's excess current must carry to its first stage's trip point, which is MON1's starved trip for ON and \
+the trip of the pFET that closes OFF_OUT's keeper for OFF. The ON path's logic stage adds ON_N's fall on MON1's \
+starving current to the trip of the pFET that closes ON_N's keeper. The model carries the wiring budgets. Against the \
+latency bench run on the extracted amplifier and capacitor array with the other parts from their schematics, at tt \
+and 1 nA, the model reads 27.0 µs for ON and 32.8 µs for OFF where the parts give 32.4 and 36.9 µs, when both take \
+the wiring that the wiring check reads from the same extraction (`tests/test_part_amplifier.py`, run of 2026-12-21). \
+The latency_parts bench, with all four parts extracted, reads 37.0 to 46.9 µs at 1 nA over the corners \
+(`signoff run signoff/pixel.toml`, 2026-12-21), within the 70 µs that the routing and the bias block leave of the \
+100 µs row.
 
 ### Latency at 10 nA
 
-The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 42.3 to 50.0 µs over the corners, and the OFF \
-event sets it everywhere. By the model at tt, the OFF comparator takes 21.4 µs and the differencing stage 11.9 µs: \
-I_OFF (0.94 nA), less what MOFFp still carries, must pull OFF_OUT from VDD to the restoring inverter's trip point, \
-and the stage's time constant grows with VDIFF's load. Three attempts were evaluated with the sizing's model and the \
-wiring budgets at every corner (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
+The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 33.5 to 41.6 µs over the corners, set by the \
+OFF event at four corners and by the ON event at ss_hot (the same run). By the model at tt, the OFF comparator takes \
+16.2 µs and the differencing stage 11.9 µs: I_OFF (0.94 nA), less what MOFFp still carries, must pull OFF_OUT from \
+VDD to the keeper's trip point, and the stage's time constant grows with VDIFF's load. Three attempts were evaluated \
+with the sizing's model and the wiring budgets at every corner, on the design before the keepers of issue 27, whose \
+restoring inverters tripped near 1.3 V (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
 
 | Attempt | OFF at 10 nA, tt, ss_cold, ss_hot, ff_cold, ff_hot (µs) | Power at 100 nA (nW) | Cost |
 |---|---|---|---|
@@ -43,10 +46,10 @@ wiring budgets at every corner (`.venv/bin/python benches/review/latency_study.p
 | I_DIFF, I_ON and I_OFF 1.5 times | 27.3, 26.3, 32.1, 23.9, 28.1 | 488 | over the 450 nW budget, 12 nW inside the 500 nW row |
 | Mdp, MONp and MOFFp on a 0.42/1 finger | 32.0, 31.9, 36.8, 28.7, 32.5 | 454 | σθ_on 2.41 % at tt, over the 2.1 % stretch row |
 
-None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs in every one of them, so the design \
-is not changed and the stretch row stays printed with its best figure (42.3 µs at ff_cold on the extracted parts). A \
-faster OFF path needs another comparator, for example a gain stage between the cascode and the restoring inverter, \
-which is left for a later issue."""
+None of them reaches 15 µs, because the OFF comparator alone took 14 to 20 µs in every one of them, so the design \
+was not changed for the row. The keepers shortened OFF_OUT's swing, and the stretch row stays printed with its best \
+figure, 33.5 µs at ff_hot on the extracted parts. A faster OFF path needs another comparator, for example a gain \
+stage between the cascode and the restoring stages, which is left for a later issue."""
 
 
 def number(value: float, digits: int = 4) -> str:
@@ -93,6 +96,12 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
     rows += [
         ("static power at 10 pA, 1 nA, 100 nA (nW)",
          ", ".join(f"{r[f'power_{k}'] * 1e9:.0f}" for k in (0, 2, 4)), f"at most {POWER_MAX * 1e9:g} at 100 nA"),
+        ("power with a comparator held at a trip point, at 10 pA, 1 nA, 100 nA (nW)",
+         ", ".join(f"{r[f'power_trip_{k}'] * 1e9:.0f}" for k in (0, 2, 4)), "at most 500 at 100 nA"),
+        ("trip points of MON1, of OFF_OUT's keeper pFET, of ON_N's keeper pFET (V)",
+         f"{r['inverter_trip']:.2f}, {r['off_keeper_trip']:.2f}, {r['on_n_trip']:.2f}", ""),
+        ("MON1's starving current, the keeper pFETs' loads on OFF_OUT and ON_N (nA)",
+         f"{r['starve_on'] * 1e9:.2f}, {r['off_keeper_load'] * 1e9:.2f}, {r['on_n_load'] * 1e9:.2f}", ""),
         ("σθ_on, σθ_off (%)", f"{r['sigma_theta_on']:.2f}, {r['sigma_theta_off']:.2f}", f"at most {SIGMA_THETA_MAX:g} at tt"),
         ("V across Mb2 at 10 pA (V)", number(r["headroom"], 3), "at least 0.15"),
         ("pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW)",
@@ -106,7 +115,8 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
          f"within {SPREAD_MAX * 1e3:g}"),
         ("stored Vdiff, after an OFF event less after a 20 µs reset (mV)", f"{r['event_spread'] * 1e3:.2f}",
          f"within {SPREAD_MAX * 1e3:g}"),
-        ("OFF event at 1 nA, step to the end of the handshake (µs)", f"{r['event_time'] * 1e6:.1f}", ""),
+        ("OFF event at 1 nA, step to the row request and to the end of the handshake (µs)",
+         f"{r['request_time'] * 1e6:.1f}, {r['event_time'] * 1e6:.1f}", ""),
         ("lowest RR, CROFF during the event (V)", f"{r['rr_low']:.3f}, {r['croff_low']:.3f}",
          f"at most {REQUEST_LOW * r['vdd']:.2f}"),
         ("NAND stack leakage (pA)", number(r["nand_leak"] * 1e12, 3), f"I_REFR / 10 = {design.i_refr * 1e11:.3g}"),

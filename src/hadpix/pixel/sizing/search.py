@@ -18,9 +18,10 @@ from ..parts.front import Front
 from ..pixel import Pixel
 from .budgets import (A_OL_MIN, ARRAY_PITCH_EXTRA, C1_UNIT_CHOICES, C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT,
                       FILL_FACTOR, FRONT_SCALES, GAIN, HEADROOM_MIN, I_DIFF_CHOICES, I_REFR_CHOICES, I_SF_CHOICES,
-                      FINGER_CHOICES, INVERTER_INPUT, LATENCY_MAX, LEAKAGE_MARGIN, LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET,
-                      PASSES, PD_CLEARANCE_UM, PIXEL_UM, POWER_MAX, REFRACTORY_MAX, REQUEST_LOW, SIGMA_THETA_MAX,
-                      SPREAD_MAX, STAGE_BUDGET, STEP_OFF, STEP_ON, THETA_OFF, THETA_ON, WIDTH_MIN_UM, fill_factor)
+                      FINGER_CHOICES, INVERTER_INPUT, LATENCY_MAX, LEAKAGE_MARGIN, LENGTH_MIN_UM, ON_N_LOAD,
+                      OVERSHOOT_MAX, OVERSHOOT_TARGET, PASSES, PD_CLEARANCE_UM, PIXEL_UM, POWER_MAX, REFRACTORY_MAX,
+                      REQUEST_LOW, SIGMA_THETA_MAX, SPREAD_MAX, STAGE_BUDGET, STEP_OFF, STEP_ON, THETA_OFF, THETA_ON,
+                      WIDTH_MIN_UM, fill_factor)
 from .corners import Corner, SizingError, load_corners, pdk_root
 from .design import NFET, PFET, Design, mos
 from .equations import (Loop, cascade, closed_loop_gain, first_order_time, photoreceptor,
@@ -42,6 +43,7 @@ def initial_design() -> Design:
         mr=mos("MR", PFET, 0.42, 0.5), mgr=mos("MGR", PFET, 0.42, 0.5), mref=mos("MREF", PFET, 0.42, 4),
         mra=mos("MRA", NFET, 0.42, 0.5), mca=mos("MCA", NFET, 0.42, 0.5),
         minvp=mos("MINVP", PFET, 0.42, 1), minvn=mos("MINVN", NFET, 0.42, 1), mpull=mos("MPULL", NFET, 0.42, 0.5),
+        mkeep=mos("MKEEP", NFET, 0.42, 2),
         i_pr=3e-9, i_sf=4e-9, i_diff=10e-9, i_on=18e-9, i_off=2.6e-9, i_refr=0.5e-9,
         unit_um=2.9, units_c1=20, cf_um=5.3, crefr_um=C_REFR_CHOICES[0], pd_um=13.0,
     )
@@ -224,7 +226,8 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float], wiring:
     out["theta_on_eq3_kfb"] = theta_from_ratio(kappa_fb, kappa_fb, out["kappa_onp"], out["gain"], ratio_on)
 
     # reset, refractory period and requests, from the whole pixel
-    for name in ("refractory", "reset_spread", "event_spread", "event_time", "rr_low", "croff_low", "nand_leak",
+    for name in ("refractory", "reset_spread", "event_spread", "event_time", "request_time", "rr_low", "croff_low",
+                 "nand_leak",
                  "rst_slope", "pixel_rest"):
         out[name] = f[name]
     out["c_rst"] = design.i_refr / f["rst_slope"]
@@ -243,11 +246,16 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float], wiring:
     c_sf = c_1 + f[f"sf_css_{reference}"] + f[f"sf_capbs_{reference}"] + wiring["vsf"] - wiring["vin_vsf"]
     c_on = (f["onp_trip_cdd"] + f["onp_trip_capbd"] + f["onn_trip_cdd"] + f["onn_trip_capbd"] + INVERTER_INPUT
             + wiring["on_out"])
-    c_off = (f["offc_trip_cdd"] + f["offc_trip_capbd"] + f["offn_trip_cdd"] + f["offn_trip_capbd"] + INVERTER_INPUT
+    c_off = (f["offc_trip_cdd"] + f["offc_trip_capbd"] + f["offn_trip_cdd"] + f["offn_trip_capbd"] + 2 * INVERTER_INPUT
              + wiring["off_out"])
     out["c_on"], out["c_off"], out["c_vdiff"] = c_on, c_off, c_output
     out["inverter_trip"] = f["inv_trip"]
-    swing = {"on": f["inv_trip"], "off": vdd - f["inv_trip"]}
+    for name in ("starve_on", "off_keeper_trip", "off_keeper_load", "on_n_trip", "on_n_load"):
+        out[name] = abs(f[name])
+    # ON_OUT rises to MON1's starved trip and OFF_OUT falls to the pFET that closes its keeper; ON_N then falls
+    # on MON1's starving current to the pFET that closes ON_N's keeper
+    swing = {"on": f["inv_trip"], "off": vdd - f["off_keeper_trip"]}
+    out["on_n_fall"] = ON_N_LOAD * (vdd - f["on_n_trip"]) / out["starve_on"]
     for k, current in ((2, 1e-9), (3, 10e-9)):
         loop = out[f"_loop_{k}"]
         g_sf = f[f"sf_gm_{k}"] + f[f"sf_gmbs_{k}"]
@@ -269,7 +277,7 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float], wiring:
                     return design.i_off * (1 - math.exp(-kappa * (x - fraction) * volts / ut))
                 charge = c_off * swing["off"]
             stages = cascade(lambda t: loop.value(t) / final, network, fraction, excess, charge, loop.span)
-            stages["logic"] = 0.1e-6
+            stages["logic"] = 0.1e-6 + (out["on_n_fall"] if polarity == "on" else 0.0)
             for stage, value in stages.items():
                 out[f"latency_{polarity}_{stage}_{k}"] = value
             out[f"latency_{polarity}_{k}"] = sum(stages.values())
@@ -286,6 +294,12 @@ def derive(figures: Figures, design: Design, mismatch: dict[str, float], wiring:
     out["logic_rest"] = max(0.0, f["pixel_rest"] - out["rest_branches"])
     for k in range(len(PHOTOCURRENTS)):
         out[f"power_{k}"] = vdd * (branches(k) + design.i_on + out["logic_rest"])
+
+    # with a comparator output held at a trip point, the stages there draw at most their loads: MON1 its
+    # starving current and MON2 what ON_N's keeper pFET carries, or MOFF1 and MOFFK's pFET each the keeper's load
+    trip_extra = max(out["starve_on"] + out["on_n_load"], 2 * out["off_keeper_load"])
+    for k in range(len(PHOTOCURRENTS)):
+        out[f"power_trip_{k}"] = out[f"power_{k}"] + vdd * trip_extra
 
     # threshold mismatch from the kit's Pelgrom coefficients
     def sigma_vt(device):

@@ -27,6 +27,7 @@ DEVICES = {
     "MINVP": Mos("pfet_g5v0d10v5", 0.42, 1.0, 1, 1, "MINVP"),
     "MINVN": Mos("nfet_g5v0d10v5", 0.42, 1.0, 1, 1, "MINVN"),
     "MPULL": Mos("nfet_g5v0d10v5", 0.42, 0.5, 1, 1, "MPULL"),
+    "MKEEP": Mos("nfet_g5v0d10v5", 0.42, 2.0, 1, 1, "MKEEP"),
 }
 
 CURRENTS = {
@@ -35,34 +36,34 @@ CURRENTS = {
     "SF": 6e-09,
     "DIFF": 1e-08,
     "DCAS": 1e-08,
-    "ON": 1.41e-08,
-    "OFF": 9.36e-10,
+    "ON": 1.42e-08,
+    "OFF": 9.41e-10,
     "REFR": 5e-10,
 }
 
 UNIT_UM = 2.95
 UNITS_C1 = 20
 CF_UM = 5.9
-CREFR_UM = 1.75
+CREFR_UM = 1.5
 PD_UM = 13.5
 ARRAY_SHAPE = (3, 7)
 
 # measured ON threshold at each corner
 THETA_ON = {
-    "tt": 0.1249,
-    "ss_cold": 0.1223,
-    "ss_hot": 0.132,
-    "ff_cold": 0.1161,
-    "ff_hot": 0.1281,
+    "tt": 0.125,
+    "ss_cold": 0.1225,
+    "ss_hot": 0.1321,
+    "ff_cold": 0.1165,
+    "ff_hot": 0.1284,
 }
 
 # measured OFF threshold at each corner
 THETA_OFF = {
-    "tt": 0.1501,
+    "tt": 0.15,
     "ss_cold": 0.1561,
     "ss_hot": 0.1481,
-    "ff_cold": 0.1583,
-    "ff_hot": 0.1473,
+    "ff_cold": 0.158,
+    "ff_hot": 0.1471,
 }
 
 # dark current of the chosen well at the 10 pA operating point, at each corner (A); at 27 C and below

@@ -42,8 +42,8 @@ The build needs Python 3.11 and the klayout package from PyPI. Sign-off needs ng
 | `nwell_ring_tc` | D, G, S, VDD | an n-well ring around a 2-finger pfet_g5v0d10v5 with dummies |
 | `photodiode` | PD, VSS | the pixel's 13.5 µm n-well with its n-tap, inside a closed p-tap ring; no device in the netlist |
 | `front` | VDD, VSS, VPH, PD, PR, CAS, SF, VP, VSF | the pixel's photoreceptor and source follower, C_f on met3 and met4 above |
-| `amplifier` | VDD, VSS, VIN, VDIFF, DCAS, CAS, DIFF, ON, OFF, ON_OUT, OFF_OUT, ON_N, OFF_REQ | the cascoded differencing amplifier and the comparators, Mdp, MONp and MOFFp interleaved in three rows, the OFF comparator's cascode and the first restoring inverters |
-| `logic` | VDD, VSS, VIN, VDIFF, REFR, RR, CRON, CROFF, RA, CA, GR, ON_N, OFF_REQ, RST | the reset switches, the starved NAND with C_refr, the GR and second ON inverters and the pull-downs |
+| `amplifier` | VDD, VSS, VIN, VDIFF, DCAS, CAS, DIFF, ON, OFF, ON_OUT, OFF_OUT, ON_N, OFF_REQ, RST | the cascoded differencing amplifier and the comparators, Mdp, MONp and MOFFp interleaved in three rows, the OFF comparator's cascode, the first restoring stages and OFF_OUT's keeper |
+| `logic` | VDD, VSS, VIN, VDIFF, REFR, OFF, RR, CRON, CROFF, RA, CA, GR, ON_N, OFF_REQ, RST | the reset switches, the starved NAND with C_refr, the GR and second ON inverters, ON_N's keeper and the pull-downs |
 | `capacitors` | VIN, VSF, VDIFF, VSS | C1 and C2 of the pixel in a 5 × 9 array of 2.95 µm units on met3 and met4 only, with landings on met2 |
 | `pixel` | VDD, VSS, VPH, PD, PR, CAS, SF, DIFF, DCAS, ON, OFF, REFR, RR, CRON, CROFF, RA, CA, GR | the event pixel, the composition of the five parts, netlist only (`doc/pixel.md`) |
 

@@ -6,8 +6,8 @@
 | front | nwell, diff, tap, poly, li, met1, met2, hvi | 16.05, 0.50 to 28.20, 16.50 | 16.05, 0.50 to 28.06, 15.33 | 16 | yes |
 | front_capacitor | met3, capm, met4 | 16.05, 0.50 to 24.95, 15.70 | 17.39, 3.93 to 23.57, 14.24 | 72 | yes |
 | amplifier | nwell, diff, tap, poly, li, met1, met2, hvi | 0.50, 17.00 to 26.40, 39.50 | 0.50, 17.00 to 26.32, 39.12 | 12 | yes |
-| logic | nwell, diff, tap, poly, li, met1, met2, hvi | 28.20, 0.50 to 39.50, 16.50 | 28.20, 0.50 to 38.65, 16.50 | 14 | yes |
-| logic_capacitor | met3, capm, met4 | 34.55, 0.50 to 39.50, 15.70 | 35.90, 4.79 to 37.93, 11.46 | 62 | yes |
+| logic | nwell, diff, tap, poly, li, met1, met2, hvi | 28.20, 0.50 to 39.50, 16.50 | 28.20, 0.50 to 39.24, 16.50 | 4 | yes |
+| logic_capacitor | met3, capm, met4 | 34.55, 0.50 to 39.50, 15.70 | 36.38, 4.79 to 38.16, 11.46 | 63 | yes |
 | capacitors | met3, capm, met4 | 0.66, 17.04 to 39.34, 39.34 | 0.66, 17.06 to 39.33, 39.34 | 1 | yes |
 | vin_landing (kept free) | met2 | 19.50, 16.90 to 20.50, 17.60 | | | |
 | vsf_landing (kept free) | met2 | 19.50, 21.50 to 20.50, 22.30 | | | |
@@ -49,7 +49,7 @@
 | DCAS | column | met3, via2 at y = 16.71, met2 | x = 29.96 | 0.3, 0.14 | amplifier 3.49 |
 | DIFF | column | met3, via2 at y = 16.71, met2 | x = 30.59 | 0.3, 0.14 | amplifier 4.12 |
 | ON | column | met3, via2 at y = 16.71, met2 | x = 31.22 | 0.3, 0.14 | amplifier 4.75 |
-| OFF | column | met3, via2 at y = 16.71, met2 | x = 31.85 | 0.3, 0.14 | amplifier 5.38 |
+| OFF | column | met3, via2 at y = 16.71, met2 | x = 31.85 | 0.3, 0.14 | amplifier 5.38, logic over |
 | REFR | column | met3, via2 at y = 16.71, met2 | x = 32.48 | 0.3, 0.14 | logic over |
 | CRON | column | met3, via2 at y = 16.71, met2 | x = 33.11 | 0.3, 0.14 | logic over |
 | CROFF | column | met3, via2 at y = 16.71, met2 | x = 33.74 | 0.3, 0.14 | logic over |

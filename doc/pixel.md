@@ -17,11 +17,17 @@ The cell is `hadpix.pixel.pixel.Pixel`. Its netlist is written from the sizing c
 | RA, CA | input | row and column acknowledge, active high |
 | GR | input | global reset, active high |
 
-The inner nets vp, vsf, vin, vdiff, on_out, off_out and rst (the NAND output on Mr's gate) keep their names for the benches. The restored comparator outputs on_n and off_req join the amplifier to the logic.
+The inner nets vp, vsf, vin, vdiff, on_out, off_out and rst (the NAND output on Mr's gate) keep their names for the benches. The restored comparator outputs on_n and off_req join the amplifier to the logic, and rst runs from the logic to the amplifier, where it enables OFF_OUT's keeper.
 
 ## Handshake
 
-The comparator outputs move slowly near their trip points, so each is restored by inverters before it drives the open-drain pull-downs (design review D33). The ON path has two inverters and the OFF path one, because on_out rises on an ON event and off_out falls on an OFF event, and both requests are active high at the pull-downs. The first inverter of each path sits in the amplifier part, beside the comparator's current source, so that on_out and off_out stay a few micrometres long and the nets that cross to the logic (on_n and off_req) carry logic levels (design review D56, below).
+The comparator outputs move slowly near their trip points, so each is restored before it drives the open-drain pull-downs (design review D33). Light held near a trip point can also leave a comparator output between the rails for as long as the scene stays still, so no stage driven by a comparator output may conduct more than a few nanoamperes from VDD to VSS, while the requests must still switch fast and full-swing (design review D73). Each path therefore has a first stage whose current is bounded, and a keeper that snaps the path once it has moved a threshold from rest. Both keepers are enabled while rst is high, and the reset opens them.
+
+- ON path. MON1's nFET is starved by MON1S, a finger on OFF's bias, so ON_OUT rises to MON1's trip point near VDD − |V_tp| before ON_N falls, and ON_N then falls on the starving current. MONK's pFET, on ON_N and loaded by another finger on OFF's bias, turns on_k high once ON_N is a threshold below VDD, and on_k closes the keeper MON1R and MON1K, which pulls ON_N to VSS. MON2 then drives on_req. Before the keeper closes, MON1 conducts at most its starving current and MON2 at most what MONK's pFET carries, because the two pFETs have one size.
+- OFF path. MOFFK's pFET, on OFF_OUT and loaded by a finger on OFF's bias, turns off_k high once OFF_OUT falls a threshold below VDD, and off_k closes the keeper MOFF1R and MOFF1K, which pulls OFF_OUT to VSS. MOFF1 then drives off_req. MOFF1's pFET shares its diffusion and size with MOFFK's, so above the keeper's trip point MOFF1 conducts no more than MOFFK's load.
+- MON1 with MON1S, MOFF1, MOFFK and OFF_OUT's keeper sit in the amplifier, beside the comparators' current sources, so that on_out and off_out stay a few micrometres long and the nets that cross to the logic (on_n, off_req and rst) carry logic levels (design review D56, below). MONK and ON_N's keeper sit in the logic, which takes OFF's bias for MONK's load.
+
+The sizing reads the trip points at 2.4 to 2.7 V and the starving and load currents at 1.0 to 3.8 nA over the corners (`doc/sizing.md`). While rst is high each keeper makes its path a latch, and OFF_OUT's keeper is stronger than the OFF comparator's pull-up at rest, so the latched state is stable until the reset. The pixel benches run with reltol = 1e-5 (`signoff/pixel.toml`), because at ngspice's default tolerance the solver can jump into that state during events of the other sign (design review D75).
 
 - Either request pulls RR low.
 - Once RA is high, the ON request pulls CRON low and the OFF request CROFF, each through two nFETs in series.
@@ -31,36 +37,36 @@ The comparator outputs move slowly near their trip points, so each is restored b
 
 After power-up and after every GR pulse, each pixel must be reset through Mr, by RA and CA held high together as the benches do, before its events are used. The level stored at power-up is arbitrary, and releasing GR moves Vdiff towards the ON threshold, so after GR alone the first −20 % step at 10 pA gives no OFF event at ff_hot.
 
-The restoring inverters and the GR inverter share one size, and the six pull-downs another. The sizing code holds RR and CROFF below VDD/10 against the 1 MΩ pull-ups at every corner in its whole-pixel run.
+The restoring stages, the GR inverter, the starving and load fingers and OFF_OUT's keeper share one size (0.42/1 µm), ON_N's keeper takes 0.42/2 µm, and the six pull-downs another size. The sizing code holds RR and CROFF below VDD/10 against the 1 MΩ pull-ups at every corner in its whole-pixel run.
 
 ## Reset and refractory capacitor
 
-A reset kicks Vsf through C1, and the follower takes several microseconds to pull it back. Whatever is left when Mr opens is amplified by C1/C2. With the refractory ramp of the first sizing (about 5 µs), the stored level depended on how long the reset had been held, and a wrong ON event followed OFF events at tt and −40 °C (design review D31, D32). C_refr slows the ramp so that Mr conducts until the front end has settled. The sizing code grows it until the stored Vdiff after a 1 µs reset, a 20 µs reset and an OFF event answered by the periphery agree within 1 mV at every corner. It chose one 2.0 µm cap_mim_m3_1 unit, and the refractory period is then 38 to 60 µs over the corners (`doc/sizing.md`).
+A reset kicks Vsf through C1, and the follower takes several microseconds to pull it back. Whatever is left when Mr opens is amplified by C1/C2. With the refractory ramp of the first sizing (about 5 µs), the stored level depended on how long the reset had been held, and a wrong ON event followed OFF events at tt and −40 °C (design review D31, D32). C_refr slows the ramp so that Mr conducts until the front end has settled. The sizing code grows it until the stored Vdiff after a 1 µs reset, a 20 µs reset and an OFF event answered by the periphery agree within 1 mV at every corner. It chose one 1.5 µm cap_mim_m3_1 unit, and its whole-pixel run then reads a refractory period of 30.8 to 46.5 µs over the corners (`doc/sizing.md`, `make commit-views` of 2026-12-21). The gates of the keepers' RST switches add about 1 fF to rst beside C_refr's 5.4 fF.
 
 ## Floorplan
 
 The pixel is drawn as five parts, each a cell of its own that is signed off on its own, and the next step places and routes them in the 40 µm cell. The photodiode takes the lower left corner with nothing above it. The capacitor array lies on met3 and met4 over the upper 22.3 µm, and the amplifier's transistors lie under it on li to met2. The front end and the logic share the band beside the photodiode, each with its single capacitor (C_f, C_refr) on met3 and met4 above its devices. A band of 0.5 µm is kept free on every side for the supply and bias lines, which the next step draws at half width on the cell edges. `src/hadpix/pixel/regions.py` holds the regions, `src/hadpix/pixel/floorplan.py` checks the drawn parts against them and writes `doc/floorplan.md`, and `tests/test_floorplan.py` and each part's test hold the parts to them.
 
-| Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm, `make views` of 2026-12-20) |
+| Part | Contents | Region (µm, from the cell's lower left corner) | Drawn size (µm, `make views` of 2026-12-21) |
 |---|---|---|---|
 | photodiode | the 13.5 µm n-well with its n-tap on PD, a closed p-tap ring on VSS | 0.5, 0.5 to 16.0, 16.0, every layer | 15.43 × 15.43 |
 | front | Mpr, the cascode row (Mn, Mcas), Mb2, then Mfb beside Msf, in four bands of rows with dummies, C_f above | 16.05, 0.5 to 28.2, 16.5 | 12.01 × 14.83 |
-| amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn, the OFF cascode MOFFC and the first ON and OFF inverters | 0.5, 17.0 to 26.4, 39.5, li to met2 | 25.82 × 22.12 |
-| logic | Mr and Mgr, the starved NAND, the GR inverter and the second ON inverter, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 10.45 × 16.00 |
+| amplifier | Mdp, MONp and MOFFp interleaved in three rows of 8, 7 and 8 gates, Mdpc, Mdnc, Mdn, MONn, MOFFn, the OFF cascode MOFFC, the first ON and OFF stages with MON1S and MOFFK, and OFF_OUT's keeper over Mdn | 0.5, 17.0 to 26.4, 39.5, li to met2 | 25.82 × 22.12 |
+| logic | Mr and Mgr, the starved NAND, the GR inverter, the second ON inverter, MONK and ON_N's keeper, six pull-downs, C_refr above | 28.2, 0.5 to 39.5, 16.5 | 11.04 × 16.00 |
 | capacitors | C1 (20 units) and C2 (1 unit) in a 3 × 7 grid inside a ring of 24 dummy units of 2.95 µm, on met3 and met4 only | 0.66, 17.04 to 39.34, 39.34, met3 and met4 | 38.67 × 22.30 |
 
-The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.97 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. The boundary at 28.2 µm was set to the drawn widths of the front and of the logic as first drawn, which left 0.10 µm and 0.12 µm of their regions free across. With its first inverters moved to the amplifier and its keep-out on the left, the logic now leaves 0.85 µm, and the amplifier, drawn with the shorter comparator finger, leaves 13.2 µm of its region's width free (`make views` of 2026-12-20). `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair, and the spacing of diff, tap, poly, li and met1 to met4 between every pair. Every part keeps half of each of those spacings inside an edge of its region that another part's region faces closer than the spacing (design review D58), so that the parts placed at their origins are clean before any route is drawn. `doc/floorplan.md` lists those edges.
+The front's region starts 0.05 µm past the photodiode's, where Mpr's n-well, 0.97 µm inside the front's left edge, keeps nwell.8's 2.0 µm from the photodiode's well. The logic takes the rest of the band. The boundary at 28.2 µm was set to the drawn widths of the front and of the logic as first drawn, which left 0.10 µm and 0.12 µm of their regions free across. With its first inverters moved to the amplifier, its keep-out on the left and ON_N's keeper in its right column, the logic now leaves 0.26 µm, and the amplifier, drawn with the shorter comparator finger, leaves 13.2 µm of its region's width free (`make views` of 2026-12-21). `tests/test_floorplan.py` places every part at its origin and checks nwell.8 and hvi.2a between each pair, and the spacing of diff, tap, poly, li and met1 to met4 between every pair. Every part keeps half of each of those spacings inside an edge of its region that another part's region faces closer than the spacing (design review D58), so that the parts placed at their origins are clean before any route is drawn. `doc/floorplan.md` lists those edges.
 
 The capacitor array reaches met2 at three landings (VIN under the middle dummy of the bottom row, VSF under the C1 unit above it, VDIFF under C2), which the amplifier keeps free on met2 (design review D44, D45). The table of regions against the drawn parts, with the free area left in each region for routing, is generated as `doc/floorplan.md` by `python -m hadpix.pixel.floorplan` (run by `make views`, compared by signoff).
 
-| Region | Free for routing (µm², build of 2026-12-20) |
+| Region | Free for routing (µm², build of 2026-12-21) |
 |---|---|
 | photodiode's corner | 8 |
 | front, li to met2 | 16 |
 | front, met3 and met4 above | 72 |
 | amplifier, li to met2 | 12 |
-| logic, li to met2 | 14 |
-| logic, met3 and met4 above | 62 |
+| logic, li to met2 | 4 |
+| logic, met3 and met4 above | 63 |
 | over the array | 1 |
 
 The free area is each region's less its part's bounding box, so it counts only what lies outside the parts. Beside the photodiode there is little: the next step must route mostly over the parts on met2 to met4, and through the 0.5 µm gaps between the photodiode, the front, the logic and the amplifier (design review D53). The amplifier's region ends 80 nm past its drawn part, and the front's and the logic's capacitor regions end 1.34 µm (capm.11) past C_f and C_refr, so that the lines of the next paragraph have channels of their own.
@@ -130,75 +136,89 @@ The refractory bench gives the pixel four events, 250 µs apart, and lets the pe
 
 ## Results on the schematic
 
-From the `signoff run signoff/pixel.toml` of the CI run at commit fc953fa (2026-12-20), on the design resized for the extracted latency (design review D56); the static power rows from the `signoff run signoff/pixel.toml` of 2026-12-20 with the power bench's ramps (issue 27), on the same design:
+From the `signoff run signoff/pixel.toml` of 2026-12-21, on the design with the starved first stages and the keepers of issue 27 (design review D73), run with reltol = 1e-5:
 
 | Row | Corners and points | Result |
 |---|---|---|
 | steps_on/schematic | five corners, 10 pA to 100 nA | exactly one ON event at all 25 points, from a pixel reset through RA and CA before each step |
 | steps_off/schematic | same | exactly one OFF event at all 25 points, from a pixel reset through RA and CA before each step |
 | steps_wrong/schematic | same | no wrong event at any point, no partial request |
-| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | missed: 19.0 to 33.0 µW on the ramps through the trip points, highest at ff_cold and 100 nA, where a comparator output rests between the rails and the first restoring inverters conduct (design review D73); the held readings give 93 to 442 nW |
-| static_power_trip/schematic (project row) | same | missed, the same ramp readings |
+| static_power/schematic | five corners, 10 pA, 1 nA, 100 nA | 126 to 465 nW, highest at ff_cold and 100 nA on the ON ramp; the held readings give 93 to 443 nW |
+| static_power_trip/schematic (project row) | same | 126 to 465 nW on the ramps through the trip points, the ON ramp highest at every point |
 | diff_gain/schematic | five corners | 19.89 to 19.92 |
-| latency/schematic | five corners, 1 nA | 26.4 to 39.0 µs, highest at ss_hot; ON 11.6 to 24.7 µs |
-| latency_fast (stretch) | five corners, 10 nA | 23.3 to 32.3 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
-| request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.140 V, no partial request |
-| sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 1.07 % and 0.66 %, also under the stretch rows' 2.1 % |
-| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.0 to 12.7 %, lowest at ff_cold; θ_off 14.9 to 15.9 %, highest at ff_cold |
-| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.009 to 1.014 and 1.009 to 1.024 |
+| latency/schematic | five corners, 1 nA | 21.1 to 31.8 µs, highest at ss_hot; ON 13.5 to 29.0 µs |
+| latency_fast (stretch) | five corners, 10 nA | 18.1 to 25.3 µs against 15 µs, missed (`doc/sizing.md`, Latency at 10 nA) |
+| request_low/schematic, partial_requests/schematic (project rows) | five corners, 10 pA to 100 nA | at most 0.048 V, no partial request |
+| sigma_theta_on/schematic, sigma_theta_off/schematic | 40 samples at tt | 1.05 % and 0.63 %, also under the stretch rows' 2.1 % |
+| theta_on_window/schematic, theta_off_window/schematic (project rows) | five corners, zero rate | θ_on 11.8 to 13.5 %, lowest at ff_cold; θ_off 14.4 to 15.5 %, lowest at ff_hot |
+| theta_agreement_on/schematic, theta_agreement_off/schematic | five corners | 1.008 to 1.012 and 1.010 to 1.024 |
 | operating_range (stretch) | five corners | 140 dB (1 pA to 10 µA, the whole grid) at tt, ss_cold and ff_cold; 120 dB (10 pA to 10 µA) at ss_hot and ff_hot |
 | bandwidth/schematic (project row), bandwidth_fast (stretch) | five corners | 34.9 to 75.9 kHz at 1 nA and 667 to 1468 kHz at 10 nA, lowest at ss_hot |
-| refractory_margin/schematic (project row) | five corners | 15.8 to 22.5 µs, least at ss_cold |
-| refractory/schematic (project row) | five corners | 31.5 to 50.5 µs against 10 µs, missed (design review D42, D68) |
+| refractory_margin/schematic (project row) | five corners | 16.5 to 34.7 µs, least at ff_cold |
+| refractory/schematic (project row) | five corners | 31.7 to 47.5 µs against 10 µs, missed (design review D42, D68) |
 
-The highest low level of any request was 0.140 V (ss_hot, 10 pA), against the project row request_low of 0.33 V (VDD/10); it was 0.060 V before the resize. The photoreceptor's overshoot after the +20 % step is 0 at 1 nA and 4.9 to 11.7 % at 10 nA, most at ff_cold; the stage's transient, on which the sizing sets C_f, reads 4.6 to 9.8 % there (design review D55). A run took about 12 s for steps, 7 s for power, 4 s for gain and 9 s for latency on this machine, measured before the resize.
+The power bench's readings in nW, at reset (A), held 0.9·θ_on short of the ON threshold (B) and on the ON and OFF ramps:
+
+| Corner | 10 pA: A, B, ON, OFF | 1 nA: A, B, ON, OFF | 100 nA: A, B, ON, OFF |
+|---|---|---|---|
+| tt | 74, 99, 129, 78 | 77, 116, 133, 77 | 404, 441, 460, 404 |
+| ss_cold | 74, 103, 127, 76 | 77, 115, 130, 79 | 404, 440, 457, 404 |
+| ss_hot | 73, 93, 127, 77 | 76, 115, 131, 76 | 403, 440, 458, 407 |
+| ff_cold | 75, 110, 135, 75 | 79, 119, 139, 79 | 405, 442, 465, 405 |
+| ff_hot | 73, 100, 133, 79 | 77, 119, 136, 83 | 404, 443, 463, 404 |
+
+The ON ramp reads 15 to 34 nW above reading B. The sizing's bound with a comparator held at a trip point, the bias branches plus MON1's starving current and MONK's load, is 451 to 471 nW at 100 nA (`doc/sizing.md`).
+
+The highest low level of any request was 0.048 V (ss_hot, 10 pA), against the project row request_low of 0.33 V (VDD/10). The photoreceptor's overshoot after the +20 % step is 0 at 1 nA and 4.9 to 11.6 % at 10 nA, most at ff_cold; the stage's transient, on which the sizing sets C_f, reads 4.6 to 9.8 % there (design review D55). The whole run spent 723 s in spec on 8 cores.
 
 The threshold and count benches give these figures at 1 nA (the same run):
 
-| Corner | θ_on at 200/s, 400/s, 0 (%) | θ_off at 200/s, 400/s, 0 (%) | Count θ_on, θ_off (%) | Events ON, OFF | Dead time (µs) | Event rate ON against equation (5) (Hz) |
+| Corner | θ_on at 200/s, 400/s, 0 (%) | θ_off at 200/s, 400/s, 0 (%) | Count θ_on, θ_off (%) | Events ON, OFF | Dead time ON, OFF (µs) | Event rate ON against equation (5) (Hz) |
 |---|---|---|---|---|---|---|
-| tt | 12.40, 12.81, 11.99 | 16.05, 16.98, 15.13 | 12.24, 15.54 | 14, 13 | 39.9 | 613 against 620 |
-| ss_cold | 12.16, 12.54, 11.79 | 16.66, 17.54, 15.78 | 12.05, 16.15 | 14, 13 | 43.3 | 622 against 631 |
-| ss_hot | 13.25, 13.76, 12.74 | 16.11, 17.15, 15.08 | 13.01, 15.71 | 13, 13 | 50.1 | 577 against 583 |
-| ff_cold | 11.29, 11.62, 10.97 | 16.66, 17.47, 15.85 | 11.16, 16.17 | 16, 12 | 31.2 | 672 against 678 |
-| ff_hot | 12.62, 13.06, 12.18 | 15.78, 16.72, 14.85 | 12.38, 15.43 | 14, 13 | 37.4 | 606 against 611 |
+| tt | 13.13, 13.57, 12.69 | 15.52, 16.26, 14.79 | 12.97, 15.19 | 13, 13 | 37.8, 38.8 | 578 against 584 |
+| ss_cold | 12.86, 13.29, 12.43 | 16.22, 16.95, 15.48 | 12.72, 15.85 | 14, 13 | 40.5, 41.4 | 589 against 597 |
+| ss_hot | 14.01, 14.58, 13.45 | 15.50, 16.33, 14.68 | 13.76, 15.29 | 13, 13 | 46.2, 47.3 | 545 against 551 |
+| ff_cold | 12.11, 12.45, 11.77 | 16.12, 16.77, 15.48 | 11.98, 15.78 | 15, 13 | 30.8, 31.5 | 626 against 632 |
+| ff_hot | 13.44, 13.91, 12.97 | 15.07, 15.77, 14.37 | 13.19, 14.94 | 13, 14 | 36.4, 37.3 | 569 against 573 |
+
+The ON thresholds at zero rate lie 0.1 to 0.3 % of log contrast above the sizing's θ_on from its operating points (`doc/sizing.md`).
 
 The bandwidth bench reads 0.34 to 0.60 kHz at 10 pA, 2.9 to 6.0 kHz at 100 pA, 35 to 76 kHz at 1 nA, 0.67 to 1.47 MHz at 10 nA and 5.9 to 12.0 MHz at 100 nA; the larger C_f of the fit (D46) lowered it by about 40 % at 1 nA. Below 1 nA it is proportional to the photocurrent, as the paper's section on pixel bandwidth describes. The refractory bench (the same run) gives:
 
 | Corner | refractory_us | opening_us | settling_us | margin_us |
 |---|---|---|---|---|
-| tt | 40.3 | 28.6 | 9.9 | 18.7 |
-| ss_cold | 43.5 | 24.5 | 8.7 | 15.8 |
-| ss_hot | 50.5 | 37.9 | 16.8 | 21.1 |
-| ff_cold | 31.5 | 20.3 | 3.2 | 17.2 |
-| ff_hot | 37.9 | 31.0 | 8.6 | 22.5 |
-
-A run took about 3.7 s for threshold, 20 s for count, 1 to 1.6 s for bandwidth and 7 to 9 s for refractory, and the range bench 33 to 45 s per corner for its 15 levels, each alone on this machine before the resize. The whole `signoff run signoff/pixel.toml` of the CI run at fc953fa spent 290 s in spec on 8 cores, with the new parts benches (latency_parts, threshold_parts and the wiring benches) in it.
+| tt | 39.1 | 28.1 | 3.1 | 25.0 |
+| ss_cold | 41.6 | 25.0 | 7.1 | 17.9 |
+| ss_hot | 47.5 | 36.2 | 1.5 | 34.7 |
+| ff_cold | 31.7 | 21.0 | 4.5 | 16.5 |
+| ff_hot | 37.6 | 31.0 | 3.6 | 27.3 |
 
 ## Parts after extraction
 
-Each part passes drc, lvs, pex and lef in `signoff run signoff/pixel.toml`, except the photodiode's lvs, which signoff refuses because the part's netlist holds no device (listed with a 'tool:' reason; Magic extracts the well as PD with 25 fF to VSS and no device, and `tests/test_part_photodiode.py` holds the ports and the closed ring). On the extracted parts at tt (2026-12-20):
+Each part passes drc, lvs, pex and lef in `signoff run signoff/pixel.toml`, except the photodiode's lvs, which signoff refuses because the part's netlist holds no device (listed with a 'tool:' reason; Magic extracts the well as PD with 25 fF to VSS and no device, and `tests/test_part_photodiode.py` holds the ports and the closed ring). On the extracted parts at tt (`signoff run signoff/pixel.toml` and the tests of 2026-12-21):
 
 | Figure | Extracted | Schematic or sizing | Run |
 |---|---|---|---|
 | C1 over C2, seen from vin (project row capacitor_ratio, 19.9 to 20.1) | 20.031 to 20.043 at the five corners | 20.000 | capacitors bench |
-| Closed-loop gain, extracted amplifier on the extracted array | 19.57 | 19.92 on the schematic, 19.57 by the sizing's model with the same wiring | `tests/test_part_amplifier.py` |
-| Event delay for a step of 1.3 thresholds on vsf, to the restored output, OFF and ON | 49.5 and 28.0 µs | 29.6 and 15.2 µs on the schematic | same, a listed miss |
-| Latency at 1 nA, extracted amplifier and array, other parts from their schematics, ON and OFF | 25.2 and 45.0 µs | 22.5 and 37.5 µs by the sizing's model with the same wiring | same |
-| Latency at 1 nA on the four extracted parts (project row latency_parts, at most 70 µs) | 45.1 to 56.7 µs over the corners, worst at ss_hot | 26.4 to 39.0 µs on the schematic | `signoff sim signoff/pixel.toml latency_parts` |
-| σθ_on and σθ_off over 40 samples on the four extracted parts (project rows sigma_theta_on_parts and sigma_theta_off_parts, at most 2.1 %) | 1.32 % and 0.63 % (CI run at 701a40d); before the keep-outs of D58, 4 of the 40 samples gave no figure because of the bench's acknowledge latch (design review D70) | 1.07 % and 0.66 % on the schematic | `signoff run signoff/pixel.toml` |
+| Closed-loop gain, extracted amplifier on the extracted array | 19.68 | 19.92 on the schematic, 19.57 by the sizing's model with the same wiring | `tests/test_part_amplifier.py` |
+| Event delay for a step of 1.3 thresholds on vsf, to the amplifier's restored outputs, OFF and ON | 37.1 and 36.9 µs | 20.8 and 17.8 µs on the part's schematic | same, a listed miss |
+| Latency at 1 nA, extracted amplifier and array, other parts from their schematics, ON and OFF | 32.4 and 36.9 µs | 27.0 and 32.8 µs by the sizing's model with the same wiring | same |
+| Latency at 1 nA on the four extracted parts (project row latency_parts, at most 70 µs) | 37.0 to 46.9 µs over the corners, worst at ss_hot | 21.1 to 31.8 µs on the schematic | `signoff run signoff/pixel.toml` |
+| σθ_on and σθ_off over 40 samples on the four extracted parts (project rows sigma_theta_on_parts and sigma_theta_off_parts, at most 2.1 %) | 1.40 % and 0.55 % | 1.05 % and 0.63 % on the schematic | same |
 | Largest coupling from RR, RA, CRON, CROFF or CA to VIN or VDIFF in the logic part (project row logic_coupling, at most 0.2 fF) | below Magic's threshold, read as 0 | | coupling bench |
 
-With no reset between the +20 % and the −20 % step, the four extracted parts joined give no OFF event at 10 pA at ss_cold and ff_cold.
+The event delay is taken on the amplifier alone, where ON_N falls on MON1's starving current with no keeper from the logic, so its ON figure runs longer than the pixel's.
 
-The extraction is of capacitance only, so the DC figures agree. The schematic carries no wiring, so the extracted event delay stays about 1.7 times the schematic's, mostly from VDIFF's 21 fF of wiring on the differencing stage. The sizing's models now carry the wiring, and they agree with the extracted parts as the table shows.
+On the design before the repair of issue 27, with no reset between the +20 % and the −20 % step, the four extracted parts joined gave no OFF event at 10 pA at ss_cold and ff_cold (runs of issue 28); that sequence was not rerun on the repaired design.
+
+The extraction is of capacitance only, so the DC figures agree. The schematic carries no wiring, so the extracted event delay is 1.8 times the part schematic's for OFF and 2.1 times for ON, from VDIFF's 21 fF of wiring on the differencing stage and ON_OUT's 5.7 fF on the rise to MON1's trip point. The sizing's models carry the wiring, and they agree with the extracted parts within 20 % as the table shows.
 
 ## Latency after extraction
 
 On the first extracted amplifier, OFF_OUT carried 12.5 fF of wiring against 6 fF of gates and VDIFF 34 fF, and a step of 1.3 thresholds took 91.5 µs for OFF at tt, twice the schematic's figure (design review D50). The comparator pulls OFF_OUT down with a fraction of I_OFF, about 0.9 nA, so its delay is about the capacitance times the swing over that current, and routing OFF_OUT to the logic would have added 4 to 10 fF more (D56). We cut the capacitance rather than raise the current:
 
 - The first inverters moved into the amplifier part. We chose that over turning the amplifier's n-channel strip so that MONn and MOFFn sit above the logic's inputs, because it keeps both comparator outputs inside one part, where their length is fixed by the part and held by its own tests, whatever the routing of the pixel does. The logic becomes narrower by the two inverters, which gives the band beside the photodiode 0.8 µm more room.
-- A pFET cascode MOFFC (0.42/8 µm, gate on DCAS) sits between MOFFp's drains (off_x) and OFF_OUT. MOFFp's eight drains and the track that joins them across the comparator rows (8.0 fF of wiring) now hang on off_x, a low-impedance node, and OFF_OUT carries 2.0 fF of wiring. The cascode's W/L keeps 5 to 6 U_T across MOFFp at the trip point over the corners (doc/sizing.md), above the 4 U_T of saturation. The ON comparator has no cascode, because MONp is a single finger and the ON comparator decides with an exponentially growing excess current.
+- A pFET cascode MOFFC (0.42/8 µm, gate on DCAS) sits between MOFFp's drains (off_x) and OFF_OUT. MOFFp's eight drains and the track that joins them across the comparator rows (8.0 fF of wiring) now hang on off_x, a low-impedance node, and OFF_OUT carried 2.0 fF of wiring, 3.6 fF since OFF_OUT's keeper of issue 27 joined it. The cascode's W/L keeps 5 to 6 U_T across MOFFp at the trip point over the corners (doc/sizing.md), above the 4 U_T of saturation. The ON comparator has no cascode, because MONp is a single finger and the ON comparator decides with an exponentially growing excess current.
 - Mdp, MONp and MOFFp shrank together from a 1/4 µm finger to 1/2 µm. The sizing evaluates four candidates with the wiring budgets and takes the fastest whose σθ by the kit's Pelgrom terms stays within 1.5 % at tt (doc/sizing.md). The shorter rows cut VDIFF's wiring from 33.9 to 21.3 fF and VIN's from 26.7 to 16.4 fF. σθ rose from 0.82 % to 1.07 % for ON and from 0.56 % to 0.66 % for OFF over the 40-sample run (`signoff run signoff/pixel.toml`, 2026-12-20).
 
 The sizing takes each net's wiring from a committed table of budgets (`src/hadpix/pixel/sizing/wiring.toml`), which names the extraction that it was set from and adds an allowance for the routing between the parts. The couplings from VIN to VDIFF and from VIN to VSF are budgeted apart, because they lie beside C2 and C1. The benches wiring_amplifier, wiring_capacitors, wiring_logic and wiring_front read each part's extracted capacitors, and the project rows amplifier_wiring, capacitors_wiring, logic_wiring and front_wiring hold every value at or below its budget, so a part that outgrows the sizing's assumption fails CI. The routing allowances are judged only once the whole pixel is extracted.
@@ -211,3 +231,4 @@ The sizing takes each net's wiring from a committed table of budgets (`src/hadpi
 | Pixel layout | The handshake lines stay outside the C1 and C2 plates and away from vsf and vdiff, or cross under a grounded plane. The extracted coupling from each handshake net to vin, vsf and vdiff is at most 0.2 fF, read by `benches/coupling.py` on the extracted pixel as it is on the extracted logic part now. | D28, D51 |
 | Pixel layout | vin, vsf and vdiff are labelled in the pixel's top cell, so that the coupling check finds them by name. The parts' hvi layers are joined across the gaps between regions (hvi.2a), and n-wells in the band beside the photodiode stay below 16.45 µm, 2 µm from the amplifier's wells. | D44 |
 | Extracted benches | Every finger and capacitor unit draws its own mismatch, as the schematic now writes them, so the σθ rows on the extracted netlist compare with the schematic's. | D39 |
+| Pixel layout | The pixel's coupling bench also reads the couplings from the handshake nets onto off_k and on_k, which rest low on 1 to 4 nA and close a keeper above an nFET's threshold. | D76 |

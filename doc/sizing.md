@@ -31,6 +31,7 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 | MINVP | pMOS | 0.42/1 | 1 |
 | MINVN | nMOS | 0.42/1 | 1 |
 | MPULL | nMOS | 0.42/0.5 | 1 |
+| MKEEP | nMOS | 0.42/2 | 1 |
 
 | Bias | Current | Master |
 |---|---|---|
@@ -39,8 +40,8 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 | SF | 6 nA | 50 × 1/2 |
 | DIFF | 10 nA | 13 × 2/4 |
 | DCAS | 10 nA | 1 × 0.42/13.44 |
-| ON | 14.1 nA | 13 × 2/4 |
-| OFF | 936 pA | 13 × 2/4 |
+| ON | 14.2 nA | 13 × 2/4 |
+| OFF | 941 pA | 13 × 2/4 |
 | REFR | 500 pA | 60 × 0.42/4 |
 
 | Capacitor or photodiode | Value |
@@ -48,7 +49,7 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 | unit of C1 and C2 | 2.95 µm square cap_mim_m3_1, 19.2 fF at tt |
 | C1, C2 | 20 units, 1 unit, in a 3 × 7 grid inside a ring of dummy units |
 | C_f | one 5.9 µm square cap_mim_m3_1, 73.2 fF at tt |
-| C_refr | one 1.75 µm square cap_mim_m3_1 on the NAND output, 7.2 fF at tt |
+| C_refr | one 1.5 µm square cap_mim_m3_1 on the NAND output, 5.4 fF at tt |
 | photodiode | 13.5 µm square n-well, fill factor 9.8 % with the shield opening 0.5 µm inside |
 
 ## Choices
@@ -60,10 +61,10 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 
   | Finger W/L (µm) | σθ on, off at tt (%) | Latency at 1 nA, tt, ss_cold, ss_hot, ff_cold, ff_hot (µs) | VDIFF wiring (fF) | Outcome |
   |---|---|---|---|---|
-  | 1/4 | 0.93, 0.55 | 48.4, 44.9, 55.2, 43.9, 52.4 | 53.0 | rejected, slower |
-  | 0.5/4 | 1.23, 0.66 | 44.0, 47.8, 48.6, 42.7, 45.6 | 53.0 | rejected, slower |
-  | 1/2 | 1.19, 0.65 | 40.2, 38.4, 47.6, 34.8, 41.6 | 32.3 | chosen |
-  | 0.5/2 | 1.62, 0.83 | 38.4, 39.2, 43.1, 35.4, 40.2 | 32.3 | rejected, σθ over 1.5 % |
+  | 1/4 | 0.93, 0.55 | 43.6, 42.9, 48.7, 40.8, 44.7 | 53.0 | rejected, slower |
+  | 0.5/4 | 1.23, 0.66 | 39.4, 45.6, 42.5, 39.4, 38.5 | 53.0 | rejected, slower |
+  | 1/2 | 1.19, 0.65 | 35.5, 36.3, 41.5, 31.8, 34.4 | 32.3 | chosen |
+  | 0.5/2 | 1.62, 0.83 | 33.7, 37.0, 36.9, 32.2, 33.0 | 32.3 | rejected, σθ over 1.5 % |
 
 - The unit is the largest side on a 0.05 µm step whose array and dummy ring fit the pixel beside the photodiode and its guard ring.
 - C_f is 5.9 µm, the smallest side on a 0.05 µm step whose photoreceptor, stepped by +20 % at 10 nA in a transient of the stage, overshoots by at most 10 % at every corner (4.6 to 9.8 %). The search starts from 4.3 µm, from κ·C_pd/(1 − κ) at 1 nA and tt. It uses the transient because the three-node model reads the overshoot low since the fit (review D55).
@@ -77,7 +78,7 @@ The pixel's currents, capacitors and comparator ratios below come from the sizin
 | Figure | Paper | Recomputed |
 |---|---|---|
 | C1/C2 = 467 fF/24 fF, as a closed-loop gain with our A_ol and input capacitance at tt | 19.46 | 19.39 (our 20 units give 19.24) |
-| θ_on from equation (3), κ values at tt | κ_sf taken equal to κ_fb: 0.223 | follower gain and trip-point κ: 0.135; measured with injection: 0.125 |
+| θ_on from equation (3), κ values at tt | κ_sf taken equal to κ_fb: 0.224 | follower gain and trip-point κ: 0.135; measured with injection: 0.125 |
 
 ## Budgets
 
@@ -86,24 +87,24 @@ These budgets are missed:
 | Check | Corner | Value | Budget |
 |---|---|---|---|
 | closed_loop_gain | tt | 19.24 | 19.5 to 20.5 |
-| latency_1e-09_us | tt | 41.33 | at most 30 |
-| latency_1e-08_us | tt | 36.95 | at most 15 |
+| latency_1e-09_us | tt | 36.1 | at most 30 |
+| latency_1e-08_us | tt | 31.73 | at most 15 |
 | closed_loop_gain | ss_cold | 19.31 | 19.5 to 20.5 |
-| latency_1e-09_us | ss_cold | 39.55 | at most 30 |
-| latency_1e-08_us | ss_cold | 35.65 | at most 15 |
+| latency_1e-09_us | ss_cold | 36.98 | at most 30 |
+| latency_1e-08_us | ss_cold | 33.08 | at most 15 |
 | closed_loop_gain | ss_hot | 19.32 | 19.5 to 20.5 |
-| latency_1e-09_us | ss_hot | 48.88 | at most 30 |
-| latency_1e-08_us | ss_hot | 42.8 | at most 15 |
+| latency_1e-09_us | ss_hot | 41.67 | at most 30 |
+| latency_1e-08_us | ss_hot | 35.61 | at most 15 |
 | closed_loop_gain | ff_cold | 19.11 | 19.5 to 20.5 |
-| latency_1e-09_us | ff_cold | 35.73 | at most 30 |
-| latency_1e-08_us | ff_cold | 32.82 | at most 15 |
+| latency_1e-09_us | ff_cold | 32.43 | at most 30 |
+| latency_1e-08_us | ff_cold | 29.52 | at most 15 |
 | closed_loop_gain | ff_hot | 19.11 | 19.5 to 20.5 |
-| latency_1e-09_us | ff_hot | 42.64 | at most 30 |
-| latency_1e-08_us | ff_hot | 38.13 | at most 15 |
+| latency_1e-09_us | ff_hot | 34.96 | at most 30 |
+| latency_1e-08_us | ff_hot | 30.46 | at most 15 |
 
 ### Wiring
 
-The latency and gain models add each net's wiring from the budget table (src/hadpix/pixel/sizing/wiring.toml, set from `signoff sim signoff/pixel.toml wiring_amplifier wiring_capacitors wiring_logic wiring_front` on the parts of issue 17: restoring inverters and the OFF cascode in the amplifier, 1/2 um comparator finger, 2026-12-20), the parts' extracted wiring with an allowance for the routing between them. The wiring_* rows of signoff/pixel.toml hold every extracted value at or below its budget. A net's figure holds its couplings to the other nets, and the models take vin_vdiff and vin_vsf beside C2 and C1 rather than as load. At the chosen finger the models take:
+The latency and gain models add each net's wiring from the budget table (src/hadpix/pixel/sizing/wiring.toml, set from `signoff sim signoff/pixel.toml wiring_amplifier wiring_capacitors wiring_logic wiring_front` on the parts of issue 27: starved first stages and reset-gated keepers, 1/2 um comparator finger, 2026-12-21), the parts' extracted wiring with an allowance for the routing between them. The wiring_* rows of signoff/pixel.toml hold every extracted value at or below its budget. A net's figure holds its couplings to the other nets, and the models take vin_vdiff and vin_vsf beside C2 and C1 rather than as load. At the chosen finger the models take:
 
 | Net | Wiring (fF) |
 |---|---|
@@ -111,19 +112,19 @@ The latency and gain models add each net's wiring from the budget table (src/had
 | vsf | 48.10 |
 | vin | 61.50 |
 | vdiff | 32.30 |
-| on_out | 6.10 |
-| off_out | 2.30 |
+| on_out | 6.40 |
+| off_out | 4.00 |
 | off_x | 8.80 |
 | vin_vdiff | 2.09 |
 | vin_vsf | 27.00 |
 
 ### Latency against the extracted parts
 
-The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that each comparator's excess current must carry to the restoring inverter's trip point. The model carries the wiring budgets. Against the latency bench run on the extracted amplifier and capacitor array with the other parts from their schematics, at tt and 1 nA, the model reads 22.5 µs for ON and 37.5 µs for OFF where the parts give 25.2 and 45.0 µs, when both take the wiring that the wiring check reads from the same extraction (`tests/test_part_amplifier.py`, run of 2026-12-20). The latency_parts bench, with all four parts extracted, reads 45.1 to 56.7 µs at 1 nA over the corners (`signoff sim signoff/pixel.toml latency_parts`, 2026-12-20), within the 70 µs that the routing and the bias block leave of the 100 µs row.
+The latency by stage is the model's arrival of each node at the threshold fraction of its final change: the photoreceptor's loop, then the follower, C1, C2 and the amplifier as one network driven by it, then the charge that each comparator's excess current must carry to its first stage's trip point, which is MON1's starved trip for ON and the trip of the pFET that closes OFF_OUT's keeper for OFF. The ON path's logic stage adds ON_N's fall on MON1's starving current to the trip of the pFET that closes ON_N's keeper. The model carries the wiring budgets. Against the latency bench run on the extracted amplifier and capacitor array with the other parts from their schematics, at tt and 1 nA, the model reads 27.0 µs for ON and 32.8 µs for OFF where the parts give 32.4 and 36.9 µs, when both take the wiring that the wiring check reads from the same extraction (`tests/test_part_amplifier.py`, run of 2026-12-21). The latency_parts bench, with all four parts extracted, reads 37.0 to 46.9 µs at 1 nA over the corners (`signoff run signoff/pixel.toml`, 2026-12-21), within the 70 µs that the routing and the bias block leave of the 100 µs row.
 
 ### Latency at 10 nA
 
-The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 42.3 to 50.0 µs over the corners, and the OFF event sets it everywhere. By the model at tt, the OFF comparator takes 21.4 µs and the differencing stage 11.9 µs: I_OFF (0.94 nA), less what MOFFp still carries, must pull OFF_OUT from VDD to the restoring inverter's trip point, and the stage's time constant grows with VDIFF's load. Three attempts were evaluated with the sizing's model and the wiring budgets at every corner (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
+The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 33.5 to 41.6 µs over the corners, set by the OFF event at four corners and by the ON event at ss_hot (the same run). By the model at tt, the OFF comparator takes 16.2 µs and the differencing stage 11.9 µs: I_OFF (0.94 nA), less what MOFFp still carries, must pull OFF_OUT from VDD to the keeper's trip point, and the stage's time constant grows with VDIFF's load. Three attempts were evaluated with the sizing's model and the wiring budgets at every corner, on the design before the keepers of issue 27, whose restoring inverters tripped near 1.3 V (`.venv/bin/python benches/review/latency_study.py`, 2026-12-20):
 
 | Attempt | OFF at 10 nA, tt, ss_cold, ss_hot, ff_cold, ff_hot (µs) | Power at 100 nA (nW) | Cost |
 |---|---|---|---|
@@ -132,9 +133,9 @@ The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 42.3 to 
 | I_DIFF, I_ON and I_OFF 1.5 times | 27.3, 26.3, 32.1, 23.9, 28.1 | 488 | over the 450 nW budget, 12 nW inside the 500 nW row |
 | Mdp, MONp and MOFFp on a 0.42/1 finger | 32.0, 31.9, 36.8, 28.7, 32.5 | 454 | σθ_on 2.41 % at tt, over the 2.1 % stretch row |
 
-None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs in every one of them, so the design is not changed and the stretch row stays printed with its best figure (42.3 µs at ff_cold on the extracted parts). A faster OFF path needs another comparator, for example a gain stage between the cascode and the restoring inverter, which is left for a later issue.
+None of them reaches 15 µs, because the OFF comparator alone took 14 to 20 µs in every one of them, so the design was not changed for the row. The keepers shortened OFF_OUT's swing, and the stretch row stays printed with its best figure, 33.5 µs at ff_hot on the extracted parts. A faster OFF path needs another comparator, for example a gain stage between the cascode and the restoring stages, which is left for a later issue.
 
-116 of 131 budget checks are met, after 5 sizing passes.
+116 of 131 budget checks are met, after 4 sizing passes.
 
 ## Corners
 
@@ -145,7 +146,7 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | κ of Mfb at 1 nA | 0.484 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.803 |  |
 | Vsf per unit ln I at 1 nA (mV) | 42.9 |  |
-| κ of MONp, MONn at the ON trip | 0.492, 0.464 |  |
+| κ of MONp, MONn at the ON trip | 0.491, 0.464 |  |
 | κ of MOFFp, MOFFn at the OFF trip | 0.550, 0.441 |  |
 | open-loop gain A_ol | 6402 | at least 1000 |
 | amplifier input capacitance (fF) | 50.1 |  |
@@ -154,27 +155,30 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | θ_on, measured | 0.125 | 0.1 to 0.15 |
 | θ_off, measured | 0.15 | 0.12 to 0.18 |
 | θ_on, θ_off from equations (3) and (4) | 0.135, 0.135 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -11.1, -33.4 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -11.3, -33.5 |  |
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.5, 0.0 | at most 20 |
 | the same without C_f (%) | 39.9, 4.9, 0.0 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.3, 2.4 |  |
-| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.3, 9.1, 5.1 |  |
-| latency ON at 1 nA, by stage (µs) | 6.8, 2.6, 10.7, 4.8, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 6.7, 2.5, 10.5, 21.5, 0.1 |  |
-| latency at 1 nA (µs) | 41.3 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 2.3, 1.2, 12.3, 4.7, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 2.3, 1.2, 11.9, 21.4, 0.1 |  |
-| latency at 10 nA (µs) | 37 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 114, 118, 445 | at most 450 at 100 nA |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.3, 9.4, 8.8 |  |
+| latency ON at 1 nA, by stage (µs) | 6.9, 2.6, 10.7, 6.6, 2.9 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.7, 2.5, 10.5, 16.3, 0.1 |  |
+| latency at 1 nA (µs) | 36.1 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.3, 1.3, 12.3, 6.6, 2.9 |  |
+| latency OFF at 10 nA, by stage (µs) | 2.3, 1.2, 11.9, 16.2, 0.1 |  |
+| latency at 10 nA (µs) | 31.7 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 115, 118, 445 | at most 450 at 100 nA |
+| power with a comparator held at a trip point, at 10 pA, 1 nA, 100 nA (nW) | 126, 130, 456 | at most 500 at 100 nA |
+| trip points of MON1, of OFF_OUT's keeper pFET, of ON_N's keeper pFET (V) | 2.55, 2.55, 2.55 |  |
+| MON1's starving current, the keeper pFETs' loads on OFF_OUT and ON_N (nA) | 1.60, 1.72, 1.72 |  |
 | σθ_on, σθ_off (%) | 1.19, 0.65 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.423 | at least 0.15 |
 | pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 77.0, 75.6 |  |
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 21, 17, 5, 26, 79, 18, 6 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 39.7 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.16 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.28 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 34.3 |  |
-| lowest RR, CROFF during the event (V) | 0.033, 0.050 | at most 0.33 |
+| refractory period after a 1 µs reset (µs) | 38.0 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.19 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.27 | within 1 |
+| OFF event at 1 nA, step to the row request and to the end of the handshake (µs) | 27.5, 29.3 |  |
+| lowest RR, CROFF during the event (V) | 0.017, 0.034 | at most 0.33 |
 | NAND stack leakage (pA) | 0.502 | I_REFR / 10 = 50 |
 
 ### ss_cold
@@ -185,35 +189,38 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.821 |  |
 | Vsf per unit ln I at 1 nA (mV) | 33.5 |  |
 | κ of MONp, MONn at the ON trip | 0.468, 0.464 |  |
-| κ of MOFFp, MOFFn at the OFF trip | 0.541, 0.438 |  |
+| κ of MOFFp, MOFFn at the OFF trip | 0.540, 0.438 |  |
 | open-loop gain A_ol | 4527 | at least 1000 |
 | amplifier input capacitance (fF) | 49.9 |  |
 | unit capacitor (fF) | 22.76 |  |
 | closed-loop gain | 19.31 | 19.5 to 20.5 |
-| θ_on, measured | 0.122 | 0.1 to 0.15 |
+| θ_on, measured | 0.123 | 0.1 to 0.15 |
 | θ_off, measured | 0.156 | 0.12 to 0.18 |
 | θ_on, θ_off from equations (3) and (4) | 0.136, 0.136 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -10.3, -23.0 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -10.5, -23.1 |  |
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.8, 0.0 | at most 20 |
 | the same without C_f (%) | 39.6, 6.2, 0.0 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.5, 2.9 |  |
-| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.0, 9.2, 5.2 |  |
-| latency ON at 1 nA, by stage (µs) | 5.9, 2.4, 8.6, 4.5, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 6.2, 2.6, 9.0, 21.7, 0.1 |  |
-| latency at 1 nA (µs) | 39.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 2.0, 1.0, 10.1, 4.4, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 2.0, 1.2, 10.7, 21.6, 0.1 |  |
-| latency at 10 nA (µs) | 35.6 | at most 15 |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.0, 9.5, 8.9 |  |
+| latency ON at 1 nA, by stage (µs) | 5.9, 2.4, 8.6, 5.9, 5.4 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.2, 2.6, 9.0, 19.1, 0.1 |  |
+| latency at 1 nA (µs) | 37 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.0, 1.1, 10.1, 5.8, 5.4 |  |
+| latency OFF at 10 nA, by stage (µs) | 2.0, 1.2, 10.7, 19.1, 0.1 |  |
+| latency at 10 nA (µs) | 33.1 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 115, 118, 445 | at most 450 at 100 nA |
+| power with a comparator held at a trip point, at 10 pA, 1 nA, 100 nA (nW) | 123, 126, 453 | at most 500 at 100 nA |
+| trip points of MON1, of OFF_OUT's keeper pFET, of ON_N's keeper pFET (V) | 2.36, 2.36, 2.36 |  |
+| MON1's starving current, the keeper pFETs' loads on OFF_OUT and ON_N (nA) | 1.07, 1.18, 1.18 |  |
 | σθ_on, σθ_off (%) | 1.53, 0.83 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.641 | at least 0.15 |
 | pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 77.4, 75.6 |  |
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 36, 37, 4, 45, 82, 33, 6 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 43.2 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.19 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.35 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 32.6 |  |
-| lowest RR, CROFF during the event (V) | 0.030, 0.044 | at most 0.33 |
+| refractory period after a 1 µs reset (µs) | 40.5 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.24 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.30 | within 1 |
+| OFF event at 1 nA, step to the row request and to the end of the handshake (µs) | 27.3, 29.0 |  |
+| lowest RR, CROFF during the event (V) | 0.015, 0.030 | at most 0.33 |
 | NAND stack leakage (pA) | 0.00393 | I_REFR / 10 = 50 |
 
 ### ss_hot
@@ -223,7 +230,7 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | κ of Mfb at 1 nA | 0.479 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.779 |  |
 | Vsf per unit ln I at 1 nA (mV) | 50.2 |  |
-| κ of MONp, MONn at the ON trip | 0.498, 0.464 |  |
+| κ of MONp, MONn at the ON trip | 0.498, 0.465 |  |
 | κ of MOFFp, MOFFn at the OFF trip | 0.546, 0.458 |  |
 | open-loop gain A_ol | 5438 | at least 1000 |
 | amplifier input capacitance (fF) | 50.5 |  |
@@ -231,28 +238,31 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | closed-loop gain | 19.32 | 19.5 to 20.5 |
 | θ_on, measured | 0.132 | 0.1 to 0.15 |
 | θ_off, measured | 0.148 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.137, 0.138 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -8.9, -29.2 |  |
+| θ_on, θ_off from equations (3) and (4) | 0.138, 0.138 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -9.3, -29.3 |  |
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.4, 0.0 | at most 20 |
 | the same without C_f (%) | 43.5, 6.4, 0.0 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.3, 3.8 |  |
-| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 54.1, 9.2, 5.2 |  |
-| latency ON at 1 nA, by stage (µs) | 10.0, 4.3, 14.1, 6.0, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 9.0, 3.5, 13.0, 23.2, 0.1 |  |
-| latency at 1 nA (µs) | 48.9 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 3.3, 2.1, 17.1, 5.9, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 3.1, 1.6, 15.0, 23.0, 0.1 |  |
-| latency at 10 nA (µs) | 42.8 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 114, 117, 444 | at most 450 at 100 nA |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 54.1, 9.5, 8.9 |  |
+| latency ON at 1 nA, by stage (µs) | 10.0, 4.4, 14.2, 8.4, 4.0 |  |
+| latency OFF at 1 nA, by stage (µs) | 9.0, 3.5, 13.0, 16.0, 0.1 |  |
+| latency at 1 nA (µs) | 41.7 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 3.3, 2.1, 17.1, 8.3, 4.0 |  |
+| latency OFF at 10 nA, by stage (µs) | 3.1, 1.6, 15.0, 15.8, 0.1 |  |
+| latency at 10 nA (µs) | 35.6 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 114, 118, 444 | at most 450 at 100 nA |
+| power with a comparator held at a trip point, at 10 pA, 1 nA, 100 nA (nW) | 121, 125, 451 | at most 500 at 100 nA |
+| trip points of MON1, of OFF_OUT's keeper pFET, of ON_N's keeper pFET (V) | 2.67, 2.66, 2.66 |  |
+| MON1's starving current, the keeper pFETs' loads on OFF_OUT and ON_N (nA) | 0.99, 1.05, 1.05 |  |
 | σθ_on, σθ_off (%) | 1.01, 0.56 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.281 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.2, 75.3 |  |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.3, 75.3 |  |
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 14, 9, 5, 18, 73, 12, 5 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 49.9 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.18 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.36 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 41.8 |  |
-| lowest RR, CROFF during the event (V) | 0.042, 0.065 | at most 0.33 |
+| refractory period after a 1 µs reset (µs) | 46.5 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.24 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.35 | within 1 |
+| OFF event at 1 nA, step to the row request and to the end of the handshake (µs) | 33.8, 35.7 |  |
+| lowest RR, CROFF during the event (V) | 0.023, 0.045 | at most 0.33 |
 | NAND stack leakage (pA) | 3.74 | I_REFR / 10 = 50 |
 
 ### ff_cold
@@ -262,7 +272,7 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | κ of Mfb at 1 nA | 0.49 |  |
 | follower gain ∂Vsf/∂Vp at 1 nA | 0.827 |  |
 | Vsf per unit ln I at 1 nA (mV) | 33.9 |  |
-| κ of MONp, MONn at the ON trip | 0.471, 0.464 |  |
+| κ of MONp, MONn at the ON trip | 0.470, 0.464 |  |
 | κ of MOFFp, MOFFn at the OFF trip | 0.550, 0.438 |  |
 | open-loop gain A_ol | 6236 | at least 1000 |
 | amplifier input capacitance (fF) | 49.4 |  |
@@ -270,28 +280,31 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | closed-loop gain | 19.11 | 19.5 to 20.5 |
 | θ_on, measured | 0.116 | 0.1 to 0.15 |
 | θ_off, measured | 0.158 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.135, 0.134 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -14.3, -37.7 |  |
+| θ_on, θ_off from equations (3) and (4) | 0.135, 0.133 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -14.3, -38.0 |  |
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.4, 0.0 | at most 20 |
 | the same without C_f (%) | 35.2, 3.2, 0.0 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.2, 1.1 |  |
-| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 52.2, 8.9, 5.0 |  |
-| latency ON at 1 nA, by stage (µs) | 4.3, 1.4, 7.4, 3.8, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 4.8, 1.8, 8.3, 20.7, 0.1 |  |
-| latency at 1 nA (µs) | 35.7 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 1.5, 0.7, 8.0, 3.7, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 1.6, 0.9, 9.5, 20.6, 0.1 |  |
-| latency at 10 nA (µs) | 32.8 | at most 15 |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 52.2, 9.2, 8.7 |  |
+| latency ON at 1 nA, by stage (µs) | 4.3, 1.5, 7.4, 5.1, 1.7 |  |
+| latency OFF at 1 nA, by stage (µs) | 4.8, 1.8, 8.3, 17.4, 0.1 |  |
+| latency at 1 nA (µs) | 32.4 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 1.5, 0.7, 8.1, 5.1, 1.7 |  |
+| latency OFF at 10 nA, by stage (µs) | 1.6, 0.9, 9.5, 17.4, 0.1 |  |
+| latency at 10 nA (µs) | 29.5 | at most 15 |
 | static power at 10 pA, 1 nA, 100 nA (nW) | 116, 119, 446 | at most 450 at 100 nA |
+| power with a comparator held at a trip point, at 10 pA, 1 nA, 100 nA (nW) | 141, 144, 471 | at most 500 at 100 nA |
+| trip points of MON1, of OFF_OUT's keeper pFET, of ON_N's keeper pFET (V) | 2.41, 2.41, 2.41 |  |
+| MON1's starving current, the keeper pFETs' loads on OFF_OUT and ON_N (nA) | 3.44, 3.78, 3.78 |  |
 | σθ_on, σθ_off (%) | 1.52, 0.83 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.606 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 78.5, 75.9 |  |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 78.6, 76.0 |  |
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 32, 32, 5, 40, 91, 29, 6 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 30.9 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.12 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.17 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 28.3 |  |
-| lowest RR, CROFF during the event (V) | 0.028, 0.041 | at most 0.33 |
+| refractory period after a 1 µs reset (µs) | 30.8 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.11 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.12 | within 1 |
+| OFF event at 1 nA, step to the row request and to the end of the handshake (µs) | 22.4, 24.0 |  |
+| lowest RR, CROFF during the event (V) | 0.013, 0.025 | at most 0.33 |
 | NAND stack leakage (pA) | 0.0147 | I_REFR / 10 = 50 |
 
 ### ff_hot
@@ -309,28 +322,31 @@ None of them reaches 15 µs, because the OFF comparator alone takes 14 to 20 µs
 | closed-loop gain | 19.11 | 19.5 to 20.5 |
 | θ_on, measured | 0.128 | 0.1 to 0.15 |
 | θ_off, measured | 0.147 | 0.12 to 0.18 |
-| θ_on, θ_off from equations (3) and (4) | 0.136, 0.136 |  |
-| Vdiff step on release by Mr, by Mgr (mV) | -11.6, -46.6 |  |
+| θ_on, θ_off from equations (3) and (4) | 0.136, 0.135 |  |
+| Vdiff step on release by Mr, by Mgr (mV) | -11.8, -46.9 |  |
 | photoreceptor overshoot at 1, 10, 100 nA (%) | 0.0, 0.2, 0.0 | at most 20 |
 | the same without C_f (%) | 39.3, 3.3, 0.0 |  |
 | two-node model of Fig. 9(a), with and without C_f, at 10 nA (%) | 0.1, 1.6 |  |
-| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.3, 9.0, 5.0 |  |
-| latency ON at 1 nA, by stage (µs) | 7.4, 2.7, 12.6, 5.1, 0.1 |  |
-| latency OFF at 1 nA, by stage (µs) | 6.9, 2.4, 11.7, 21.5, 0.1 |  |
-| latency at 1 nA (µs) | 42.6 | at most 30 |
-| latency ON at 10 nA, by stage (µs) | 2.6, 1.4, 14.3, 5.1, 0.1 |  |
-| latency OFF at 10 nA, by stage (µs) | 2.5, 1.2, 12.9, 21.4, 0.1 |  |
-| latency at 10 nA (µs) | 38.1 | at most 15 |
-| static power at 10 pA, 1 nA, 100 nA (nW) | 114, 118, 445 | at most 450 at 100 nA |
+| load on VDIFF, ON_OUT, OFF_OUT with wiring (fF) | 53.3, 9.3, 8.7 |  |
+| latency ON at 1 nA, by stage (µs) | 7.5, 2.7, 12.6, 7.4, 1.6 |  |
+| latency OFF at 1 nA, by stage (µs) | 6.9, 2.4, 11.7, 13.9, 0.1 |  |
+| latency at 1 nA (µs) | 35 | at most 30 |
+| latency ON at 10 nA, by stage (µs) | 2.6, 1.4, 14.3, 7.3, 1.6 |  |
+| latency OFF at 10 nA, by stage (µs) | 2.5, 1.2, 12.9, 13.8, 0.1 |  |
+| latency at 10 nA (µs) | 30.5 | at most 15 |
+| static power at 10 pA, 1 nA, 100 nA (nW) | 115, 118, 445 | at most 450 at 100 nA |
+| power with a comparator held at a trip point, at 10 pA, 1 nA, 100 nA (nW) | 131, 135, 461 | at most 500 at 100 nA |
+| trip points of MON1, of OFF_OUT's keeper pFET, of ON_N's keeper pFET (V) | 2.72, 2.71, 2.71 |  |
+| MON1's starving current, the keeper pFETs' loads on OFF_OUT and ON_N (nA) | 2.32, 2.46, 2.46 |  |
 | σθ_on, σθ_off (%) | 1.01, 0.56 | at most 1.5 at tt |
 | V across Mb2 at 10 pA (V) | 0.241 | at least 0.15 |
-| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.8, 75.4 |  |
+| pixel supply at rest at 1 nA, whole pixel against the stages' branches (nW) | 76.9, 75.5 |  |
 | V_DS of Mn, Mcas, Mdp, Mdpc, Mdnc, Mdn, and of MOFFp at its trip point, in U_T | 12, 6, 5, 15, 78, 9, 5 | at least 4 |
-| refractory period after a 1 µs reset (µs) | 37.2 | at most 80 |
-| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.13 | within 1 |
-| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.22 | within 1 |
-| OFF event at 1 nA, step to the end of the handshake (µs) | 35.2 |  |
-| lowest RR, CROFF during the event (V) | 0.035, 0.054 | at most 0.33 |
+| refractory period after a 1 µs reset (µs) | 36.8 | at most 80 |
+| stored Vdiff, 1 µs reset less 20 µs reset (mV) | 0.15 | within 1 |
+| stored Vdiff, after an OFF event less after a 20 µs reset (mV) | -0.29 | within 1 |
+| OFF event at 1 nA, step to the row request and to the end of the handshake (µs) | 27.0, 28.8 |  |
+| lowest RR, CROFF during the event (V) | 0.018, 0.037 | at most 0.33 |
 | NAND stack leakage (pA) | 29.7 | I_REFR / 10 = 50 |
 
 ## Operating points over photocurrent at tt
