@@ -82,6 +82,12 @@ def test_static_power_against_bias_currents(power_run):
     assert figures["reset_nw"] < figures["threshold_nw"]
 
 
+def test_trip_power_against_sizing(power_run, sized):
+    # the sizing's bound with a comparator held at a trip point against the bench's slow ramps, at tt and 1 nA
+    figures = power_figures(power_run)
+    assert figures["trip_nw"] == pytest.approx(sized["power_trip_2"] * 1e9, rel=0.10)
+
+
 def test_trip_reading_against_held_light(tmp_path):
     # The ramp reading takes the ramp as slow enough that the pixel's power follows Vdiff. The bench's ramp up,
     # with Vdiff written too, against the same pixel ramped to the light of 100 us before the ON ramp's largest

@@ -168,13 +168,14 @@ def test_open_loop_gain_against_small_signal_hand_calculation(tmp_path):
 
 
 def test_refractory_period_against_hand_calculation(tmp_path):
-    # Mr stops conducting once the NAND output has ramped past Vdiff: C_refr plus about 2 fF of Mr's gate, the
-    # gates of the keepers' RST switches and the junctions, charged by I_REFR from 0 V to the reset level
+    # Mr stops conducting once the NAND output has ramped past Vdiff: C_refr plus about 1.4 fF of Mr's gate, the
+    # gates of the keepers' RST switches and the junctions of Mref and MRA (0.17, 0.79 and 0.41 fF at rest at tt),
+    # charged by I_REFR from 0 V to the reset level
     from hadpix.pixel.sizing.design import from_sizes
     from hadpix.pixel.sizing.operating import simulate
     design = from_sizes()
     f = simulate(TT, design, tmp_path)
-    capacitance = (design.refractory.capacitance_ff() + 2.0) * 1e-15
+    capacitance = (design.refractory.capacitance_ff() + 1.4) * 1e-15
     hand = capacitance * f["v_reset"] / design.i_refr
     assert f["refractory"] == pytest.approx(hand, rel=0.15)
 

@@ -41,7 +41,7 @@ The restoring stages, the GR inverter, the starving and load fingers and OFF_OUT
 
 ## Reset and refractory capacitor
 
-A reset kicks Vsf through C1, and the follower takes several microseconds to pull it back. Whatever is left when Mr opens is amplified by C1/C2. With the refractory ramp of the first sizing (about 5 µs), the stored level depended on how long the reset had been held, and a wrong ON event followed OFF events at tt and −40 °C (design review D31, D32). C_refr slows the ramp so that Mr conducts until the front end has settled. The sizing code grows it until the stored Vdiff after a 1 µs reset, a 20 µs reset and an OFF event answered by the periphery agree within 1 mV at every corner. It chose one 1.5 µm cap_mim_m3_1 unit, and its whole-pixel run then reads a refractory period of 30.8 to 46.5 µs over the corners (`doc/sizing.md`, `make commit-views` of 2026-12-21). The gates of the keepers' RST switches add about 1 fF to rst beside C_refr's 5.4 fF.
+A reset kicks Vsf through C1, and the follower takes several microseconds to pull it back. Whatever is left when Mr opens is amplified by C1/C2. With the refractory ramp of the first sizing (about 5 µs), the stored level depended on how long the reset had been held, and a wrong ON event followed OFF events at tt and −40 °C (design review D31, D32). C_refr slows the ramp so that Mr conducts until the front end has settled. The sizing code grows it until the stored Vdiff after a 1 µs reset, a 20 µs reset and an OFF event answered by the periphery agree within 1 mV at every corner. It chose one 1.5 µm cap_mim_m3_1 unit, and its whole-pixel run then reads a refractory period of 30.8 to 46.5 µs over the corners (`doc/sizing.md`, `make commit-views` of 2026-12-21). The gates of the keepers' RST switches add 0.8 fF to rst beside C_refr's 5.4 fF (at rest at tt, `tests/test_bandwidth_refractory.py`).
 
 ## Floorplan
 
