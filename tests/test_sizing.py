@@ -69,6 +69,7 @@ def test_choices_just_past_each_limit_fail():
     assert not window("closed_loop_gain", 19.45, 19.5, 20.5).passed
     assert window("closed_loop_gain", 19.55, 19.5, 20.5).passed
     assert not at_most("power_100n_nw", 450.5, 450).passed
+    assert not at_most("power_trip_100n_nw", 500.5, 500).passed
     assert not at_least("headroom_mb2_v", 0.145, 0.15).passed
     with pytest.raises(DeviceError, match="L = 20.205"):
         mos("MPR", NFET, 2, 20.205)

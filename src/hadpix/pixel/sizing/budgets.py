@@ -13,6 +13,7 @@ OVERSHOOT_MAX = 0.20                # photoreceptor, 1 nA to 100 nA
 OVERSHOOT_TARGET = 0.10             # what C_f is sized for, half the budget, for the whole pixel's margin (D55)
 LATENCY_MAX = {1e-9: 30e-6, 10e-9: 15e-6}
 POWER_MAX = 450e-9                  # at 100 nA, the ON comparator at I_ON
+POWER_TRIP_MAX = 500e-9             # at 100 nA, a comparator output held at a trip point
 SIGMA_THETA_MAX = 1.5               # % at tt
 HEADROOM_MIN = 0.15                 # V across Mb2 at 10 pA
 LEAKAGE_MARGIN = 10                 # I_REFR over the NAND stack's leakage at ff_hot

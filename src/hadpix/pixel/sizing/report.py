@@ -4,8 +4,8 @@ from pathlib import Path
 
 from ..regions import region
 from .budgets import (C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT, FILL_FACTOR, FRONT_SCALES, LATENCY_MAX,
-                      LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET, POWER_MAX, REFRACTORY_MAX, REQUEST_LOW,
-                      SIGMA_THETA_MAX, SPREAD_MAX, STAGE_BUDGET, THETA_OFF, THETA_ON, fill_factor)
+                      LENGTH_MIN_UM, OVERSHOOT_MAX, OVERSHOOT_TARGET, POWER_MAX, POWER_TRIP_MAX, REFRACTORY_MAX,
+                      REQUEST_LOW, SIGMA_THETA_MAX, SPREAD_MAX, STAGE_BUDGET, THETA_OFF, THETA_ON, fill_factor)
 from .design import Design, masters
 from .equations import closed_loop_gain
 from .operating import PD_SIDES, PHOTOCURRENTS
@@ -97,7 +97,7 @@ def corner_table(name: str, r: dict, design: Design) -> list[str]:
         ("static power at 10 pA, 1 nA, 100 nA (nW)",
          ", ".join(f"{r[f'power_{k}'] * 1e9:.0f}" for k in (0, 2, 4)), f"at most {POWER_MAX * 1e9:g} at 100 nA"),
         ("power with a comparator held at a trip point, at 10 pA, 1 nA, 100 nA (nW)",
-         ", ".join(f"{r[f'power_trip_{k}'] * 1e9:.0f}" for k in (0, 2, 4)), "at most 500 at 100 nA"),
+         ", ".join(f"{r[f'power_trip_{k}'] * 1e9:.0f}" for k in (0, 2, 4)), f"at most {POWER_TRIP_MAX * 1e9:g} at 100 nA"),
         ("trip points of MON1, of OFF_OUT's keeper pFET, of ON_N's keeper pFET (V)",
          f"{r['inverter_trip']:.2f}, {r['off_keeper_trip']:.2f}, {r['on_n_trip']:.2f}", ""),
         ("MON1's starving current, the keeper pFETs' loads on OFF_OUT and ON_N (nA)",

@@ -19,9 +19,9 @@ from ..pixel import Pixel
 from .budgets import (A_OL_MIN, ARRAY_PITCH_EXTRA, C1_UNIT_CHOICES, C_REFR_CHOICES, DARK_MARGIN, DRAIN_MIN_UT,
                       FILL_FACTOR, FRONT_SCALES, GAIN, HEADROOM_MIN, I_DIFF_CHOICES, I_REFR_CHOICES, I_SF_CHOICES,
                       FINGER_CHOICES, INVERTER_INPUT, LATENCY_MAX, LEAKAGE_MARGIN, LENGTH_MIN_UM, ON_N_LOAD,
-                      OVERSHOOT_MAX, OVERSHOOT_TARGET, PASSES, PD_CLEARANCE_UM, PIXEL_UM, POWER_MAX, REFRACTORY_MAX,
-                      REQUEST_LOW, SIGMA_THETA_MAX, SPREAD_MAX, STAGE_BUDGET, STEP_OFF, STEP_ON, THETA_OFF, THETA_ON,
-                      WIDTH_MIN_UM, fill_factor)
+                      OVERSHOOT_MAX, OVERSHOOT_TARGET, PASSES, PD_CLEARANCE_UM, PIXEL_UM, POWER_MAX, POWER_TRIP_MAX,
+                      REFRACTORY_MAX, REQUEST_LOW, SIGMA_THETA_MAX, SPREAD_MAX, STAGE_BUDGET, STEP_OFF, STEP_ON, THETA_OFF,
+                      THETA_ON, WIDTH_MIN_UM, fill_factor)
 from .corners import Corner, SizingError, load_corners, pdk_root
 from .design import NFET, PFET, Design, mos
 from .equations import (Loop, cascade, closed_loop_gain, first_order_time, photoreceptor,
@@ -600,6 +600,7 @@ def checks(design: Design, results: dict, tt: str) -> list[Check]:
         for k, current in ((2, 1e-9), (3, 10e-9)):
             found.append(at_most(f"latency_{current:.0e}_us", r[f"latency_{k}"] * 1e6, LATENCY_MAX[current] * 1e6, name))
         found.append(at_most("power_100n_nw", r["power_4"] * 1e9, POWER_MAX * 1e9, name))
+        found.append(at_most("power_trip_100n_nw", r["power_trip_4"] * 1e9, POWER_TRIP_MAX * 1e9, name))
         found.append(at_least("headroom_mb2_v", r["headroom"], HEADROOM_MIN, name))
         found.append(at_most("reset_spread_mv", abs(r["reset_spread"]) * 1e3, SPREAD_MAX * 1e3, name))
         found.append(at_most("event_spread_mv", abs(r["event_spread"]) * 1e3, SPREAD_MAX * 1e3, name))

@@ -135,7 +135,7 @@ The stretch row asks for 15 µs at 10 nA. The latency_parts bench reads 33.5 to 
 
 None of them reaches 15 µs, because the OFF comparator alone took 14 to 20 µs in every one of them, so the design was not changed for the row. The keepers shortened OFF_OUT's swing, and the stretch row stays printed with its best figure, 33.5 µs at ff_hot on the extracted parts. A faster OFF path needs another comparator, for example a gain stage between the cascode and the restoring stages, which is left for a later issue.
 
-116 of 131 budget checks are met, after 4 sizing passes.
+121 of 136 budget checks are met, after 4 sizing passes.
 
 ## Corners
 
